@@ -1,0 +1,61 @@
+# ------------------------------------------------------------------------------
+# Makefile   Drift-Sieve build, benches and sign-off
+# ------------------------------------------------------------------------------
+
+PYTHON  ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+BENCHES := ac noise thd wake supply powerdown chain stability startup
+CORNER  ?= typical
+
+.PHONY: all build control biquads gmid test bench signoff ci review crossings clean
+
+all: build
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+
+build: control biquads
+
+control: build/control/control.sp
+
+build/control/control.sp: rtl/control.sv tools/control_synth.ys tools/control_spice.py tools/control_build.sh
+	bash tools/control_build.sh
+
+# The biquads are committed; this target checks that they still match their generator.
+biquads:
+	mkdir -p build/biquads
+	$(PYTHON) tools/biquads.py build/biquads build/biquads
+	for name in low mid high; do cmp build/biquads/biquad_$${name}_q.sp cells/biquad_$${name}_q.sp; done; cmp build/biquads/probes.inc benches/probes.inc
+
+gmid:
+	$(PYTHON) tools/gmid.py --out build/gmid
+
+# ------------------------------------------------------------------------------
+# Tests, benches, sign-off
+# ------------------------------------------------------------------------------
+
+test: build
+	$(PYTHON) -m pytest -q tests
+
+bench: build
+	signoff sim signoff/drift_sieve.toml $(BENCHES) --corner $(CORNER) --samples 0
+
+signoff: build
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+ci: test signoff
+
+# ------------------------------------------------------------------------------
+# Records outside CI
+# ------------------------------------------------------------------------------
+
+review: build
+	bash tools/review.sh
+
+crossings: build
+	bash tools/crossings.sh
+
+clean:
+	rm -rf build

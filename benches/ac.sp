@@ -1,0 +1,72 @@
+* ac: cutoff of every setting and the 160 kHz stopband
+* ------------------------------------------------------------------------------
+* ac.sp   Cutoff of every setting, 160 kHz stopband
+* ------------------------------------------------------------------------------
+.include macro.inc
+
+.param sel1=0 sel0=0
+
+* supply and pins
+vdd     vdd    0   {vdd}
+vsrc    src    0   dc {vdd/2} ac 1
+rsrc    src    in  10k
+vsel1   sel1d  0   {vdd*sel1}
+rsel1   sel1d  sel1  1k
+vsel0   sel0d  0   {vdd*sel0}
+rsel0   sel0d  sel0  1k
+vpd     pdd    0   {vdd}
+rpd     pdd    pd_n  1k
+cload   out    0   2p
+
+xdut    vdd 0 in out sel1 sel0 pd_n  drift_sieve
+
+.control
+set wr_singlescale
+save v(out)
+
+* code 00, 4 kHz
+alterparam sel1=0
+alterparam sel0=0
+reset
+ac dec 40 100 1meg
+meas ac g0_4k find vdb(out) at=100
+let gain = vdb(out) - g0_4k
+meas ac f3db_4k_hz when gain=-3.0103 fall=1
+set f3db_4k = "$&f3db_4k_hz"
+
+* code 01, 10 kHz
+alterparam sel1=0
+alterparam sel0=1
+reset
+ac dec 40 100 1meg
+meas ac g0_10k find vdb(out) at=100
+let gain = vdb(out) - g0_10k
+meas ac f3db_10k_hz when gain=-3.0103 fall=1
+
+* code 10, 20 kHz
+alterparam sel1=1
+alterparam sel0=0
+reset
+ac dec 40 100 1meg
+meas ac g0_20k find vdb(out) at=100
+let gain = vdb(out) - g0_20k
+meas ac f3db_20k_hz when gain=-3.0103 fall=1
+set f3db_20k = "$&f3db_20k_hz"
+meas ac g160k find vdb(out) at=160k
+let atten_160k_db = g0_20k - g160k
+print atten_160k_db
+
+* code 11, 20 kHz
+alterparam sel1=1
+alterparam sel0=1
+reset
+ac dec 40 100 1meg
+meas ac g0_code3 find vdb(out) at=100
+let gain = vdb(out) - g0_code3
+meas ac f3db_code3_hz when gain=-3.0103 fall=1
+
+* Measures live in their own plots, so the two cutoffs are carried as variables.
+let ratio_20k_4k = $f3db_20k / $f3db_4k
+print ratio_20k_4k
+.endc
+.end

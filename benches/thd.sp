@@ -1,0 +1,42 @@
+* Drift-Sieve thd bench
+* ------------------------------------------------------------------------------
+* thd.sp   THD at 100 mVpp and 1 kHz, 10 kHz setting
+* ------------------------------------------------------------------------------
+.include macro.inc
+.options reltol=1e-5 abstol=1e-14 vntol=1e-8
+
+* supply and pins, code 01
+vdd     vdd    0   {vdd}
+vsrc    src    0   dc {vdd/2} sin({vdd/2} 50m 1k)
+rsrc    src    in  10k
+vsel1   sel1d  0   0
+rsel1   sel1d  sel1  1k
+vsel0   sel0d  0   {vdd}
+rsel0   sel0d  sel0  1k
+vpd     pdd    0   {vdd}
+rpd     pdd    pd_n  1k
+cload   out    0   2p
+
+xdut    vdd 0 in out sel1 sel0 pd_n  drift_sieve
+
+.control
+save v(out)
+tran 2u 5m 0 2u
+linearize v(out)
+
+* harmonics over the last two periods
+let phase = 2 * pi * 1k * time
+foreach k 1 2 3 4 5
+  let in_phase = v(out) * sin($k * phase)
+  let quadrature = v(out) * cos($k * phase)
+  meas tran si$k integ in_phase from=3m to=5m
+  meas tran sq$k integ quadrature from=3m to=5m
+end
+let h1 = sqrt(si1^2 + sq1^2)
+let rest = sqrt(si2^2 + sq2^2 + si3^2 + sq3^2 + si4^2 + sq4^2 + si5^2 + sq5^2)
+let thd_dbc = 20 * log10(rest / h1)
+let fundamental_mv = h1 * 1e6
+print fundamental_mv
+print thd_dbc
+.endc
+.end

@@ -1,0 +1,112 @@
+* ------------------------------------------------------------------------------
+* bias.sp   Beta-multiplier bias with re-arming start-up
+* ------------------------------------------------------------------------------
+
+.subckt bias vbn run vdd vss
+
+* core resistor
+* Trim the cutoff centring here: rseg alone sets R (eight segments in series).
+.param rseg=114.1
+xr1      vdd   r1    vss   sky130_fd_pr__res_high_po    w=0.35 l={rseg}
+xr2      r1    r2    vss   sky130_fd_pr__res_high_po    w=0.35 l={rseg}
+xr3      r2    r3    vss   sky130_fd_pr__res_high_po    w=0.35 l={rseg}
+xr4      r3    r4    vss   sky130_fd_pr__res_high_po    w=0.35 l={rseg}
+xr5      r4    r5    vss   sky130_fd_pr__res_high_po    w=0.35 l={rseg}
+xr6      r5    r6    vss   sky130_fd_pr__res_high_po    w=0.35 l={rseg}
+xr7      r6    r7    vss   sky130_fd_pr__res_high_po    w=0.35 l={rseg}
+xr8      r7    s2    vss   sky130_fd_pr__res_high_po    w=0.35 l={rseg}
+
+* pair
+xm1_1    gp    gp    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58               $ 4 fingers at 1.25 nA/um like an OTA input device
+xm1_2    gp    gp    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm1_3    gp    gp    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm1_4    gp    gp    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_1    d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58               $ K = 8, well at source so I R = n UT ln K
+xm2_2    d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_3    d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_4    d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_5    d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_6    d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_7    d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_8    d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_9    d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_10   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_11   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_12   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_13   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_14   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_15   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_16   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_17   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_18   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_19   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_20   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_21   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_22   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_23   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_24   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_25   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_26   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_27   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_28   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_29   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_30   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_31   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_32   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* pair cascode
+xpc2     gn    vcp   d2    d2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58               $ lvt under the pfet diode keeps m2 saturated
+
+* core mirror
+xnc3     gn    vcn   d3    vss   sky130_fd_pr__nfet_01v8      w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58               $ wide-swing cascode, same density as xnc4
+xn3_1    d3    gn    vss   vss   sky130_fd_pr__nfet_01v8      w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ five units of the vbn device
+xn3_2    d3    gn    vss   vss   sky130_fd_pr__nfet_01v8      w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn3_3    d3    gn    vss   vss   sky130_fd_pr__nfet_01v8      w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn3_4    d3    gn    vss   vss   sky130_fd_pr__nfet_01v8      w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn3_5    d3    gn    vss   vss   sky130_fd_pr__nfet_01v8      w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnc4     gp    vcn   d4    vss   sky130_fd_pr__nfet_01v8      w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58               $ equal to xnc3 so d3 and d4 track
+xn4_1    d4    gn    vss   vss   sky130_fd_pr__nfet_01v8      w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ 1:1 with xn3
+xn4_2    d4    gn    vss   vss   sky130_fd_pr__nfet_01v8      w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn4_3    d4    gn    vss   vss   sky130_fd_pr__nfet_01v8      w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn4_4    d4    gn    vss   vss   sky130_fd_pr__nfet_01v8      w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn4_5    d4    gn    vss   vss   sky130_fd_pr__nfet_01v8      w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* output copy
+xnc5     vcp   vcn   d5    vss   sky130_fd_pr__nfet_01v8      w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                $ same density as xnc3
+xn5_1    d5    gn    vss   vss   sky130_fd_pr__nfet_01v8      w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ 2:5 of the core gives I_u
+xn5_2    d5    gn    vss   vss   sky130_fd_pr__nfet_01v8      w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp5_1    vcp   vcp   vdd   vdd   sky130_fd_pr__pfet_01v8      w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58                $ regular vt diode also biases the lvt cascodes
+xp5_2    vcp   vcp   vdd   vdd   sky130_fd_pr__pfet_01v8      w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* output mirror
+xp6_1    d6    vcp   vdd   vdd   sky130_fd_pr__pfet_01v8      w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58                $ 1:1 with xp5
+xp6_2    d6    vcp   vdd   vdd   sky130_fd_pr__pfet_01v8      w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpc6     vbn   vcp   d6    d6    sky130_fd_pr__pfet_01v8_lvt  w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58              $ same density as xpc2
+xnd      vbn   vbn   vss   vss   sky130_fd_pr__nfet_01v8      w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ diode for the bank and buffer mirrors
+
+* cascode bias
+xp7      vcn   vcp   vdd   vdd   sky130_fd_pr__pfet_01v8      w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58                $ half of xp5
+xnb1     vcn   vcn   nb1   vss   sky130_fd_pr__nfet_01v8      w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58           $ long stack sets about 0.2 V across xn3 and xn4
+xnb2     nb1   vcn   nb2   vss   sky130_fd_pr__nfet_01v8      w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58           $
+xnb3     nb2   vcn   vss   vss   sky130_fd_pr__nfet_01v8      w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58           $
+
+* run inverter
+xinp     runb  run   vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       $
+xinn     runb  run   vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $
+
+* power-down clamps
+xcgp     gp    run   vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $
+xccp     vcp   run   vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $
+xcgn     gn    runb  vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $
+xccn     vcn   runb  vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $
+xcbn     vbn   runb  vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $
+
+* start-up
+xsen     su    runb  vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ blocks the kick path in power-down
+xsgn     gn    kick  su    vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $
+xscn     vcn   kick  su    vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ the cascodes need a kick as well
+xsup     kick  gp    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58              $
+xckick   kick  vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xsrs     kick  runb  vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ re-arms the kick in power-down
+
+.ends bias

@@ -1,0 +1,83 @@
+# ------------------------------------------------------------------------------
+# test_control_spice.py   Tests for the control SPICE writer
+# ------------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+WRITER = ROOT / "tools" / "control_spice.py"
+CASES = Path(__file__).resolve().parent / "cases"
+KIT_CELLS = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref"
+             / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice")
+
+
+def run_writer(netlist, output, cells=CASES / "cells.spice"):
+    return subprocess.run(
+        [sys.executable, str(WRITER), "--cells", str(cells), str(netlist), str(output)],
+        capture_output=True, text=True)
+
+
+def card_lines(path):
+    return [line for line in path.read_text().splitlines()
+            if line and not line.startswith("*")]
+
+
+def test_small_netlist(tmp_path):
+    output = tmp_path / "small.sp"
+    result = run_writer(CASES / "small.v", output)
+    assert result.returncode == 0, result.stderr
+    assert card_lines(output) == [
+        ".subckt small a b y y_n vdd vss",
+        "x_1_ a b vss vss vdd vdd _0_ sky130_fd_sc_hd__nand2_1",
+        "x_2_ _0_ vss vss vdd vdd y sky130_fd_sc_hd__inv_1",
+        "xu3_gate a _0_ b vss vss vdd vdd y_n sky130_fd_sc_hd__o21ai_1",
+        ".ends",
+    ]
+    text = output.read_text()
+    assert text.startswith("* " + "-" * 78 + "\n* small.sp ")
+    assert "Do not edit" in text
+    assert ".include" not in text.lower()
+
+
+@pytest.mark.skipif(not KIT_CELLS.is_file(), reason="kit cell file not installed")
+def test_small_netlist_with_kit_cells(tmp_path):
+    output = tmp_path / "small.sp"
+    result = run_writer(CASES / "small.v", output, cells=KIT_CELLS)
+    assert result.returncode == 0, result.stderr
+    assert "xu3_gate a _0_ b vss vss vdd vdd y_n sky130_fd_sc_hd__o21ai_1" in card_lines(output)
+
+
+def test_unknown_cell_fails(tmp_path):
+    output = tmp_path / "unknown.sp"
+    result = run_writer(CASES / "unknown_cell.v", output)
+    assert result.returncode != 0
+    assert "sky130_fd_sc_hd__inv_9" in result.stderr
+    assert not output.exists()
+
+
+def test_missing_netlist_fails(tmp_path):
+    output = tmp_path / "missing.sp"
+    result = run_writer(CASES / "no_such_netlist.v", output)
+    assert result.returncode != 0
+    assert "cannot read netlist" in result.stderr
+    assert not output.exists()
+
+
+def test_missing_cell_file_fails(tmp_path):
+    result = run_writer(CASES / "small.v", tmp_path / "x.sp", cells=tmp_path / "none.spice")
+    assert result.returncode != 0
+    assert "cannot read cell file" in result.stderr
+
+
+def test_garbled_netlist_fails(tmp_path):
+    output = tmp_path / "garbled.sp"
+    result = run_writer(CASES / "garbled.v", output)
+    assert result.returncode != 0
+    assert "error" in result.stderr
+    assert "Traceback" not in result.stderr
+    assert not output.exists()

@@ -1,0 +1,240 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# control_spice.py   Write a Yosys gate netlist as SPICE
+# ------------------------------------------------------------------------------
+
+import argparse
+import os
+import re
+import sys
+
+SUPPLY_PINS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
+SUPPLY_PORTS = ["vdd", "vss"]
+RULE = "* " + "-" * 78
+
+
+class NetlistError(Exception):
+    pass
+
+
+def default_cell_file():
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return os.path.join(pdk_root, "sky130A", "libs.ref", "sky130_fd_sc_hd",
+                        "spice", "sky130_fd_sc_hd.spice")
+
+
+def read_text(path, what):
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        raise NetlistError(f"cannot read {what} {path}: {error.strerror}")
+
+
+# cell pin order
+
+def read_cell_pins(path):
+    lines = []
+    for raw in read_text(path, "cell file").splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+
+    pins = {}
+    for line in lines:
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt":
+            pins[fields[1]] = [f for f in fields[2:] if "=" not in f]
+    if not pins:
+        raise NetlistError(f"no .subckt found in cell file {path}")
+    return pins
+
+
+# Verilog netlist
+
+TOKEN = re.compile(r"\\\S+|[A-Za-z_][A-Za-z0-9_$]*|\d+'[bBhHdD][0-9a-fA-FxXzZ_]+"
+                   r"|\d+|[(),;.=:\[\]]")
+
+
+def tokenize(text):
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    text = re.sub(r"//[^\n]*", " ", text)
+    tokens = []
+    position = 0
+    while position < len(text):
+        if text[position].isspace():
+            position += 1
+            continue
+        match = TOKEN.match(text, position)
+        if not match:
+            line = text.count("\n", 0, position) + 1
+            raise NetlistError(f"unexpected character {text[position]!r} on line {line}")
+        tokens.append(match.group(0))
+        position = match.end()
+    return tokens
+
+
+class Parser:
+    def __init__(self, tokens):
+        self.tokens = tokens
+        self.index = 0
+
+    def peek(self):
+        return self.tokens[self.index] if self.index < len(self.tokens) else None
+
+    def take(self, expected=None):
+        token = self.peek()
+        if token is None:
+            raise NetlistError("netlist ends early")
+        if expected is not None and token != expected:
+            raise NetlistError(f"expected {expected!r} but found {token!r}")
+        self.index += 1
+        return token
+
+    def name(self):
+        token = self.take()
+        if not re.match(r"\\|[A-Za-z_]", token):
+            raise NetlistError(f"expected a name but found {token!r}")
+        return token
+
+    def name_list(self, end):
+        names = [self.name()]
+        while self.peek() == ",":
+            self.take(",")
+            names.append(self.name())
+        self.take(end)
+        return names
+
+
+def parse_module(text):
+    parser = Parser(tokenize(text))
+    parser.take("module")
+    module = {"name": parser.name(), "cells": []}
+    parser.take("(")
+    module["ports"] = parser.name_list(")")
+    parser.take(";")
+    directions = {}
+
+    while True:
+        token = parser.peek()
+        if token is None:
+            raise NetlistError("missing endmodule")
+        if token == "endmodule":
+            break
+        if token in ("input", "output", "inout", "wire"):
+            parser.take()
+            if parser.peek() == "[":
+                raise NetlistError("bus declarations are not supported, flatten the netlist")
+            for name in parser.name_list(";"):
+                if token != "wire":
+                    directions[name] = token
+        elif token == "assign":
+            raise NetlistError("assign statements cannot be written as cells, "
+                               "buffer them in synthesis")
+        else:
+            module["cells"].append(parse_instance(parser))
+    parser.take("endmodule")
+
+    for port in module["ports"]:
+        if port not in directions:
+            raise NetlistError(f"port {port} has no direction")
+    return module
+
+
+def parse_instance(parser):
+    cell = parser.name()
+    instance = parser.name()
+    parser.take("(")
+    connections = {}
+    while parser.peek() == ".":
+        parser.take(".")
+        pin = parser.name()
+        parser.take("(")
+        net = parser.take()
+        if not re.match(r"\\|[A-Za-z_]", net):
+            raise NetlistError(f"pin {pin} of {instance} is tied to {net}, "
+                               "only named nets are supported")
+        parser.take(")")
+        connections[pin] = net
+        if parser.peek() == ",":
+            parser.take(",")
+    parser.take(")")
+    parser.take(";")
+    return {"cell": cell, "instance": instance, "connections": connections}
+
+
+# SPICE output
+
+def spice_name(name):
+    if name.startswith("\\"):
+        name = name[1:]
+    return re.sub(r"[^A-Za-z0-9_]", "_", name)
+
+
+def instance_line(cell, pin_order):
+    nodes = []
+    for pin in pin_order:
+        if pin in SUPPLY_PINS:
+            nodes.append(SUPPLY_PINS[pin])
+        elif pin in cell["connections"]:
+            nodes.append(spice_name(cell["connections"][pin]))
+        else:
+            raise NetlistError(f"pin {pin} of {cell['instance']} is not connected")
+    extra = set(cell["connections"]) - set(pin_order)
+    if extra:
+        raise NetlistError(f"{cell['instance']} connects pins {sorted(extra)} "
+                           f"that {cell['cell']} does not have")
+    return " ".join(["x" + spice_name(cell["instance"])] + nodes + [cell["cell"]])
+
+
+def write_spice(module, cell_pins, output_name, source):
+    lines = []
+    for cell in module["cells"]:
+        if cell["cell"] not in cell_pins:
+            raise NetlistError(f"cell {cell['cell']} of {cell['instance']} "
+                               "is not in the cell file")
+        lines.append(instance_line(cell, cell_pins[cell["cell"]]))
+
+    ports = [spice_name(port) for port in module["ports"]] + SUPPLY_PORTS
+    title = f"{output_name}   Gate netlist of {module['name']} on sky130_fd_sc_hd"
+    return "\n".join([
+        RULE,
+        "* " + title,
+        RULE,
+        "",
+        f"* Generated by tools/control_spice.py from {source}. Do not edit.",
+        "",
+        f".subckt {spice_name(module['name'])} " + " ".join(ports),
+        *lines,
+        ".ends",
+        "",
+    ])
+
+
+def main(argv=None):
+    arguments = argparse.ArgumentParser(prog="control_spice.py")
+    arguments.add_argument("netlist", help="Yosys structural Verilog")
+    arguments.add_argument("output", help="SPICE file to write")
+    arguments.add_argument("--cells", default=default_cell_file(),
+                           help="kit SPICE file that defines the cells")
+    arguments.add_argument("--source", default="rtl/control.sv",
+                           help="RTL named in the generated header")
+    options = arguments.parse_args(argv)
+
+    try:
+        module = parse_module(read_text(options.netlist, "netlist"))
+        cell_pins = read_cell_pins(options.cells)
+        text = write_spice(module, cell_pins, os.path.basename(options.output),
+                           options.source)
+    except NetlistError as error:
+        print(f"control_spice.py: error: {error}", file=sys.stderr)
+        return 1
+
+    with open(options.output, "w") as handle:
+        handle.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
