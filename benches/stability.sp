@@ -5,7 +5,8 @@
 * The fixture is the macro built from the probe copies of the biquads, whose
 * follower loops open at fb. A zero-volt source closes each loop for DC and
 * injects the test signal in series with the OTA input, so the loop gain of
-* follower k is -v(outk) / v(fbk).
+* follower k is -v(outk) / v(fbk). Its phase is taken against its own phase at
+* 100 Hz, where the loop gain is real and positive.
 .include macro.inc
 .include probes.inc
 
@@ -95,7 +96,8 @@ foreach code 0 1 2
     let loop_phase = cph(loop) * 180 / pi
     meas ac fc_$code$stage when loop_db=0 fall=1
     meas ac ph_$code$stage find loop_phase at=fc_$code$stage
-    let margin = 180 + ph_{$code}$stage
+    meas ac ph0_$code$stage find loop_phase at=100
+    let margin = 180 + ph_{$code}$stage - ph0_{$code}$stage
     let pm_deg = (margin lt pm_deg) * margin + (margin ge pm_deg) * pm_deg
   end
 end
@@ -113,7 +115,8 @@ let loop_db = db(loop)
 let loop_phase = cph(loop) * 180 / pi
 meas ac fc_buffer when loop_db=0 fall=1
 meas ac ph_buffer find loop_phase at=fc_buffer
-let margin = 180 + ph_buffer
+meas ac ph0_buffer find loop_phase at=100
+let margin = 180 + ph_buffer - ph0_buffer
 let pm_deg = (margin lt pm_deg) * margin + (margin ge pm_deg) * pm_deg
 print q_ratio
 print pm_deg

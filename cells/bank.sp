@@ -31,21 +31,39 @@ xsw2    vtune  en2    drain2 vss  sky130_fd_pr__nfet_01v8      w=2  l=0.5 ad=0.5
 xsw3    vtune  en3    drain3 vss  sky130_fd_pr__nfet_01v8      w=4  l=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ drop under 3 mV at 320 nA
 
 * unit sinks, 1 2 4 8
-xu0a    drain0 vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2  l=10 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ the bias diode's device, L=10 for matching and output resistance
-xu1a    drain1 vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2  l=10 ad=0.58 as=0.58 pd=4.58  ps=4.58
-xu1b    drain1 vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2  l=10 ad=0.58 as=0.58 pd=4.58  ps=4.58
-xu2a    drain2 vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2  l=10 ad=0.58 as=0.58 pd=4.58  ps=4.58
-xu2b    drain2 vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2  l=10 ad=0.58 as=0.58 pd=4.58  ps=4.58
-xu2c    drain2 vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2  l=10 ad=0.58 as=0.58 pd=4.58  ps=4.58
-xu2d    drain2 vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2  l=10 ad=0.58 as=0.58 pd=4.58  ps=4.58
-xu3a    drain3 vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2  l=10 ad=0.58 as=0.58 pd=4.58  ps=4.58
-xu3b    drain3 vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2  l=10 ad=0.58 as=0.58 pd=4.58  ps=4.58
-xu3c    drain3 vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2  l=10 ad=0.58 as=0.58 pd=4.58  ps=4.58
-xu3d    drain3 vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2  l=10 ad=0.58 as=0.58 pd=4.58  ps=4.58
-xu3e    drain3 vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2  l=10 ad=0.58 as=0.58 pd=4.58  ps=4.58
-xu3f    drain3 vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2  l=10 ad=0.58 as=0.58 pd=4.58  ps=4.58
-xu3g    drain3 vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2  l=10 ad=0.58 as=0.58 pd=4.58  ps=4.58
-xu3h    drain3 vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2  l=10 ad=0.58 as=0.58 pd=4.58  ps=4.58
+* Each unit is a composite pair on vbn: the bias diode's own 2/10 device at the
+* bottom and a 2/1 top device that holds it near 3 UT, so the unit current does
+* not follow vtune as vdd moves.
+xu0ab   mid0   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2  l=10 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ the bias diode's device, L=10 for matching
+xu0at   drain0 vbn    mid0  vss   sky130_fd_pr__nfet_01v8      w=2  l=1  ad=0.58 as=0.58 pd=4.58  ps=4.58  $ W/L ten times the bottom
+xu1ab   mid1   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2  l=10 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xu1bb   mid1   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2  l=10 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xu1at   drain1 vbn    mid1  vss   sky130_fd_pr__nfet_01v8      w=2  l=1  ad=0.58 as=0.58 pd=4.58  ps=4.58
+xu1bt   drain1 vbn    mid1  vss   sky130_fd_pr__nfet_01v8      w=2  l=1  ad=0.58 as=0.58 pd=4.58  ps=4.58
+xu2ab   mid2   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2  l=10 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xu2bb   mid2   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2  l=10 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xu2cb   mid2   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2  l=10 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xu2db   mid2   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2  l=10 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xu2at   drain2 vbn    mid2  vss   sky130_fd_pr__nfet_01v8      w=2  l=1  ad=0.58 as=0.58 pd=4.58  ps=4.58
+xu2bt   drain2 vbn    mid2  vss   sky130_fd_pr__nfet_01v8      w=2  l=1  ad=0.58 as=0.58 pd=4.58  ps=4.58
+xu2ct   drain2 vbn    mid2  vss   sky130_fd_pr__nfet_01v8      w=2  l=1  ad=0.58 as=0.58 pd=4.58  ps=4.58
+xu2dt   drain2 vbn    mid2  vss   sky130_fd_pr__nfet_01v8      w=2  l=1  ad=0.58 as=0.58 pd=4.58  ps=4.58
+xu3ab   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2  l=10 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xu3bb   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2  l=10 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xu3cb   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2  l=10 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xu3db   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2  l=10 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xu3eb   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2  l=10 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xu3fb   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2  l=10 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xu3gb   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2  l=10 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xu3hb   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=2  l=10 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xu3at   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=2  l=1  ad=0.58 as=0.58 pd=4.58  ps=4.58
+xu3bt   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=2  l=1  ad=0.58 as=0.58 pd=4.58  ps=4.58
+xu3ct   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=2  l=1  ad=0.58 as=0.58 pd=4.58  ps=4.58
+xu3dt   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=2  l=1  ad=0.58 as=0.58 pd=4.58  ps=4.58
+xu3et   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=2  l=1  ad=0.58 as=0.58 pd=4.58  ps=4.58
+xu3ft   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=2  l=1  ad=0.58 as=0.58 pd=4.58  ps=4.58
+xu3gt   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=2  l=1  ad=0.58 as=0.58 pd=4.58  ps=4.58
+xu3ht   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=2  l=1  ad=0.58 as=0.58 pd=4.58  ps=4.58
 
 * estimated wire loads
 cwtune  vtune  vss  50f  $ estimated wire load, vtune runs to all six OTAs

@@ -7,7 +7,7 @@
 * core resistor
 * Trim the cutoff centring here: rseg alone sets R (eight segments in series).
 .param rseg=114.1
-xr1      vdd   r1    vss   sky130_fd_pr__res_high_po    w=0.35 l={rseg}
+xr1      rtop  r1    vss   sky130_fd_pr__res_high_po    w=0.35 l={rseg}
 xr2      r1    r2    vss   sky130_fd_pr__res_high_po    w=0.35 l={rseg}
 xr3      r2    r3    vss   sky130_fd_pr__res_high_po    w=0.35 l={rseg}
 xr4      r3    r4    vss   sky130_fd_pr__res_high_po    w=0.35 l={rseg}
@@ -16,11 +16,15 @@ xr6      r5    r6    vss   sky130_fd_pr__res_high_po    w=0.35 l={rseg}
 xr7      r6    r7    vss   sky130_fd_pr__res_high_po    w=0.35 l={rseg}
 xr8      r7    s2    vss   sky130_fd_pr__res_high_po    w=0.35 l={rseg}
 
+* supply switches
+xen1     s1    runb  vdd   vdd   sky130_fd_pr__pfet_01v8      w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58              $
+xen2     rtop  runb  vdd   vdd   sky130_fd_pr__pfet_01v8      w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58              $
+
 * pair
-xm1_1    gp    gp    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58               $ 4 fingers at 1.25 nA/um like an OTA input device
-xm1_2    gp    gp    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm1_3    gp    gp    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm1_4    gp    gp    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm1_1    gp    gp    s1    s1    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58               $ 4 fingers at 1.25 nA/um like an OTA input device
+xm1_2    gp    gp    s1    s1    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm1_3    gp    gp    s1    s1    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm1_4    gp    gp    s1    s1    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm2_1    d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58               $ K = 8, well at source so I R = n UT ln K
 xm2_2    d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm2_3    d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -105,7 +109,7 @@ xcbn     vbn   runb  vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.5 ad=0.
 xsen     su    runb  vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ blocks the kick path in power-down
 xsgn     gn    kick  su    vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $
 xscn     vcn   kick  su    vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ the cascodes need a kick as well
-xsup     kick  gp    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58              $
+xsup     kick  vcp   vdd   vdd   sky130_fd_pr__pfet_01v8      w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58                $
 xckick   kick  vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xsrs     kick  runb  vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ re-arms the kick in power-down
 

@@ -22,18 +22,31 @@ xinp3   right inp    tail  tail  sky130_fd_pr__pfet_01v8_lvt  w=20 l=1  ad=5.8  
 xinp4   right inp    tail  tail  sky130_fd_pr__pfet_01v8_lvt  w=20 l=1  ad=5.8  as=5.8  pd=40.58 ps=40.58
 
 * NMOS loads, 4 units each
-xdl1    left  left   vss   vss   sky130_fd_pr__nfet_01v8      w=10 l=4  ad=2.9  as=2.9  pd=20.58 ps=20.58  $ unit of 40 um2 sets the flicker floor of the 1/4 copy
-xdl2    left  left   vss   vss   sky130_fd_pr__nfet_01v8      w=10 l=4  ad=2.9  as=2.9  pd=20.58 ps=20.58
-xdl3    left  left   vss   vss   sky130_fd_pr__nfet_01v8      w=10 l=4  ad=2.9  as=2.9  pd=20.58 ps=20.58
-xdl4    left  left   vss   vss   sky130_fd_pr__nfet_01v8      w=10 l=4  ad=2.9  as=2.9  pd=20.58 ps=20.58
-xdr1    right right  vss   vss   sky130_fd_pr__nfet_01v8      w=10 l=4  ad=2.9  as=2.9  pd=20.58 ps=20.58
-xdr2    right right  vss   vss   sky130_fd_pr__nfet_01v8      w=10 l=4  ad=2.9  as=2.9  pd=20.58 ps=20.58
-xdr3    right right  vss   vss   sky130_fd_pr__nfet_01v8      w=10 l=4  ad=2.9  as=2.9  pd=20.58 ps=20.58
-xdr4    right right  vss   vss   sky130_fd_pr__nfet_01v8      w=10 l=4  ad=2.9  as=2.9  pd=20.58 ps=20.58
+* Every NMOS unit is a composite pair on one gate: a 10/4 bottom device and a
+* 20/1 top device. The top device holds the bottom one near 3 UT, so the
+* 1/4 copies keep their ratio while their drains move with vdd and vcm.
+xdl1b   lmid   left   vss   vss   sky130_fd_pr__nfet_01v8      w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58  $ 40 um2 bottom sets the flicker floor
+xdl2b   lmid   left   vss   vss   sky130_fd_pr__nfet_01v8      w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
+xdl3b   lmid   left   vss   vss   sky130_fd_pr__nfet_01v8      w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
+xdl4b   lmid   left   vss   vss   sky130_fd_pr__nfet_01v8      w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
+xdl1t   left   left   lmid  vss   sky130_fd_pr__nfet_01v8      w=20 l=1   ad=5.8  as=5.8  pd=40.58 ps=40.58  $ W/L eight times the bottom, little gate area
+xdl2t   left   left   lmid  vss   sky130_fd_pr__nfet_01v8      w=20 l=1   ad=5.8  as=5.8  pd=40.58 ps=40.58
+xdl3t   left   left   lmid  vss   sky130_fd_pr__nfet_01v8      w=20 l=1   ad=5.8  as=5.8  pd=40.58 ps=40.58
+xdl4t   left   left   lmid  vss   sky130_fd_pr__nfet_01v8      w=20 l=1   ad=5.8  as=5.8  pd=40.58 ps=40.58
+xdr1b   rmid   right  vss   vss   sky130_fd_pr__nfet_01v8      w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
+xdr2b   rmid   right  vss   vss   sky130_fd_pr__nfet_01v8      w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
+xdr3b   rmid   right  vss   vss   sky130_fd_pr__nfet_01v8      w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
+xdr4b   rmid   right  vss   vss   sky130_fd_pr__nfet_01v8      w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
+xdr1t   right  right  rmid  vss   sky130_fd_pr__nfet_01v8      w=20 l=1   ad=5.8  as=5.8  pd=40.58 ps=40.58
+xdr2t   right  right  rmid  vss   sky130_fd_pr__nfet_01v8      w=20 l=1   ad=5.8  as=5.8  pd=40.58 ps=40.58
+xdr3t   right  right  rmid  vss   sky130_fd_pr__nfet_01v8      w=20 l=1   ad=5.8  as=5.8  pd=40.58 ps=40.58
+xdr4t   right  right  rmid  vss   sky130_fd_pr__nfet_01v8      w=20 l=1   ad=5.8  as=5.8  pd=40.58 ps=40.58
 
-* 1:4 copies, B = 1/4
-xml     mirror left  vss   vss   sky130_fd_pr__nfet_01v8      w=10 l=4  ad=2.9  as=2.9  pd=20.58 ps=20.58  $ one unit, B = 1/4 lowers gm per amp of tail
-xmr     out   right  vss   vss   sky130_fd_pr__nfet_01v8      w=10 l=4  ad=2.9  as=2.9  pd=20.58 ps=20.58
+* 1/4 copies
+xmlb    mlmid  left   vss   vss   sky130_fd_pr__nfet_01v8      w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58  $ one unit, B = 1/4 lowers gm per amp of tail
+xmlt    mirror left   mlmid vss   sky130_fd_pr__nfet_01v8      w=20 l=1   ad=5.8  as=5.8  pd=40.58 ps=40.58
+xmrb    mrmid  right  vss   vss   sky130_fd_pr__nfet_01v8      w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
+xmrt    out    right  mrmid vss   sky130_fd_pr__nfet_01v8      w=20 l=1   ad=5.8  as=5.8  pd=40.58 ps=40.58
 
 * PMOS output mirror
 xpm     mirror mirror vdd  vdd   sky130_fd_pr__pfet_01v8      w=10 l=4  ad=2.9  as=2.9  pd=20.58 ps=20.58  $ 40 um2, L=4 for output resistance
