@@ -5,9 +5,9 @@
 .subckt bias vbn run vdd vss
 
 * core resistor
-* Trim the cutoff centring here: rseg alone sets R (eight segments in series).
-.param rseg=114.1
-xr1      rtop  r1    vss   sky130_fd_pr__res_high_po    w=0.35 l={rseg}
+* Trim the cutoff centring here. rseg alone sets R (eight segments, 0.92 MOhm at 114.1).
+.param rseg=67.2
+xr1      vdd   r1    vss   sky130_fd_pr__res_high_po    w=0.35 l={rseg}
 xr2      r1    r2    vss   sky130_fd_pr__res_high_po    w=0.35 l={rseg}
 xr3      r2    r3    vss   sky130_fd_pr__res_high_po    w=0.35 l={rseg}
 xr4      r3    r4    vss   sky130_fd_pr__res_high_po    w=0.35 l={rseg}
@@ -16,16 +16,12 @@ xr6      r5    r6    vss   sky130_fd_pr__res_high_po    w=0.35 l={rseg}
 xr7      r6    r7    vss   sky130_fd_pr__res_high_po    w=0.35 l={rseg}
 xr8      r7    s2    vss   sky130_fd_pr__res_high_po    w=0.35 l={rseg}
 
-* supply switches
-xen1     s1    runb  vdd   vdd   sky130_fd_pr__pfet_01v8      w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58              $
-xen2     rtop  runb  vdd   vdd   sky130_fd_pr__pfet_01v8      w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58              $
-
 * pair
-xm1_1    gp    gp    s1    s1    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58               $ 4 fingers at 1.25 nA/um like an OTA input device
-xm1_2    gp    gp    s1    s1    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm1_3    gp    gp    s1    s1    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm1_4    gp    gp    s1    s1    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2_1    d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58               $ K = 8, well at source so I R = n UT ln K
+xm1_1    gp    gp    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58               $ 4 x 20 um at 1.25 nA/um, the OTA input density
+xm1_2    gp    gp    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm1_3    gp    gp    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm1_4    gp    gp    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_1    d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58               $ K = 8, well on its own source
 xm2_2    d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm2_3    d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm2_4    d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -59,16 +55,28 @@ xm2_31   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as
 xm2_32   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * pair cascode
-xpc2     gn    vcp   d2    d2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58               $ lvt under the pfet diode keeps m2 saturated
+* The lvt pair has strong DIBL, so xm2 must see the drain voltage of xm1, which
+* is its own VSG. Two lvt diodes at the cascode's density put the cascode gate
+* two VSG below vdd, and hold xm2 within about 40 mV of xm1's VSD at every corner.
+xpc2     d2c   vg    d2    d2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58               $ 5 nA/um at 100 nA
+xvg1     ga    ga    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                $ 5 nA/um at 20 nA, as xpc2
+xvg2     vg    vg    ga    ga    sky130_fd_pr__pfet_01v8_lvt  w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                $ well on its own source, no body effect
+xvgn     vg    gn    vss   vss   sky130_fd_pr__nfet_01v8      w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ one unit of the core mirror, 20 nA
+
+
+* leakage switch
+* The switch sits below the cascode. In power-down it stops about 9 nA of lvt leakage
+* through xm2 and xpc2 at ff 70 C, and above the cascode its drop would track vdd.
+xen      gn    run   d2c   vss   sky130_fd_pr__nfet_01v8      w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ few mV at 100 nA
 
 * core mirror
-xnc3     gn    vcn   d3    vss   sky130_fd_pr__nfet_01v8      w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58               $ wide-swing cascode, same density as xnc4
-xn3_1    d3    gn    vss   vss   sky130_fd_pr__nfet_01v8      w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ five units of the vbn device
+xnc3     gn    vcn   d3    vss   sky130_fd_pr__nfet_01v8      w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58               $ 10 nA/um, equal to xnc4 so d3 and d4 track
+xn3_1    d3    gn    vss   vss   sky130_fd_pr__nfet_01v8      w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ five units of the vbn device, 20 nA each
 xn3_2    d3    gn    vss   vss   sky130_fd_pr__nfet_01v8      w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn3_3    d3    gn    vss   vss   sky130_fd_pr__nfet_01v8      w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn3_4    d3    gn    vss   vss   sky130_fd_pr__nfet_01v8      w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn3_5    d3    gn    vss   vss   sky130_fd_pr__nfet_01v8      w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc4     gp    vcn   d4    vss   sky130_fd_pr__nfet_01v8      w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58               $ equal to xnc3 so d3 and d4 track
+xnc4     gp    vcn   d4    vss   sky130_fd_pr__nfet_01v8      w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58               $ equal to xnc3
 xn4_1    d4    gn    vss   vss   sky130_fd_pr__nfet_01v8      w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ 1:1 with xn3
 xn4_2    d4    gn    vss   vss   sky130_fd_pr__nfet_01v8      w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn4_3    d4    gn    vss   vss   sky130_fd_pr__nfet_01v8      w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -77,40 +85,43 @@ xn4_5    d4    gn    vss   vss   sky130_fd_pr__nfet_01v8      w=2 l=10 ad=0.58 a
 
 * output copy
 xnc5     vcp   vcn   d5    vss   sky130_fd_pr__nfet_01v8      w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                $ same density as xnc3
-xn5_1    d5    gn    vss   vss   sky130_fd_pr__nfet_01v8      w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ 2:5 of the core gives I_u
+xn5_1    d5    gn    vss   vss   sky130_fd_pr__nfet_01v8      w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ two units, 2/5 of the core current
 xn5_2    d5    gn    vss   vss   sky130_fd_pr__nfet_01v8      w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp5_1    vcp   vcp   vdd   vdd   sky130_fd_pr__pfet_01v8      w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58                $ regular vt diode also biases the lvt cascodes
+xp5_1    vcp   vcp   vdd   vdd   sky130_fd_pr__pfet_01v8      w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58                $ regular-vt diode, also biases the lvt cascodes
 xp5_2    vcp   vcp   vdd   vdd   sky130_fd_pr__pfet_01v8      w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * output mirror
 xp6_1    d6    vcp   vdd   vdd   sky130_fd_pr__pfet_01v8      w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58                $ 1:1 with xp5
 xp6_2    d6    vcp   vdd   vdd   sky130_fd_pr__pfet_01v8      w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpc6     vbn   vcp   d6    d6    sky130_fd_pr__pfet_01v8_lvt  w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58              $ same density as xpc2
-xnd      vbn   vbn   vss   vss   sky130_fd_pr__nfet_01v8      w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ diode for the bank and buffer mirrors
+xnd      vbn   vbn   vss   vss   sky130_fd_pr__nfet_01v8      w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ unit device copied by the bank and buffer
 
 * cascode bias
-xp7      vcn   vcp   vdd   vdd   sky130_fd_pr__pfet_01v8      w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58                $ half of xp5
-xnb1     vcn   vcn   nb1   vss   sky130_fd_pr__nfet_01v8      w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58           $ long stack sets about 0.2 V across xn3 and xn4
-xnb2     nb1   vcn   nb2   vss   sky130_fd_pr__nfet_01v8      w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58           $
-xnb3     nb2   vcn   vss   vss   sky130_fd_pr__nfet_01v8      w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58           $
+* Width 0.5 rather than 0.42 because that ss bin returns NaN with the source above vss.
+xp7      vcn   vcp   vdd   vdd   sky130_fd_pr__pfet_01v8      w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58                $ half of xp5, 20 nA
+xnb1     vcn   vcn   nb1   vss   sky130_fd_pr__nfet_01v8      w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58           $ 60 um in series puts about 0.2 V on d3 and d4
+xnb2     nb1   vcn   nb2   vss   sky130_fd_pr__nfet_01v8      w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnb3     nb2   vcn   vss   vss   sky130_fd_pr__nfet_01v8      w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * run inverter
-xinp     runb  run   vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       $
-xinn     runb  run   vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $
+xinp     runb  run   vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       $ small, drives gates only
+xinn     runb  run   vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * power-down clamps
-xcgp     gp    run   vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $
-xccp     vcp   run   vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $
-xcgn     gn    runb  vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $
-xccn     vcn   runb  vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $
-xcbn     vbn   runb  vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $
+xcgp     gp    run   vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ small, the nodes carry no current when off
+xccp     vcp   run   vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcgn     gn    runb  vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xccn     vcn   runb  vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcbn     vbn   runb  vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * start-up
-xsen     su    runb  vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ blocks the kick path in power-down
-xsgn     gn    kick  su    vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $
-xscn     vcn   kick  su    vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ the cascodes need a kick as well
-xsup     kick  vcp   vdd   vdd   sky130_fd_pr__pfet_01v8      w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58                $
-xckick   kick  vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xsrs     kick  runb  vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ re-arms the kick in power-down
+* Only regular-vt devices may pull kick up, because an lvt pull-up leaks enough at
+* ff 70 C to hold the start-up off during a slow supply ramp.
+xsen     su    runb  vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ regular vt, opens the kick path in power-down
+xsgn     gn    kick  su    vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ long, limits each kick to about 2 uA
+xscn     vcn   kick  su    vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ the cascode gates need a kick as well
+xsup     kick  vcp   vdd   vdd   sky130_fd_pr__pfet_01v8      w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58                $ weak copy of xp5, ends the kick a few us after the core runs
+xckick   kick  vss               sky130_fd_pr__cap_mim_m3_1   w=10 l=10                                              $ 0.2 pF holds kick low while the supply ramps
+xsrs     kick  runb  vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ re-arms the start-up in power-down
 
 .ends bias

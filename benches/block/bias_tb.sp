@@ -3,6 +3,7 @@
 * ------------------------------------------------------------------------------
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* The include path is relative to the run folder build/work/bias.
 .include ../../../cells/bias.sp
 .temp 27
 
@@ -79,6 +80,7 @@ meas tran idd_pd avg i(vedge) from=9.3m to=10.3m
 let ipd_na = -idd_pd*1e9
 
 * start-up, last exit from the 1 % band of the final vbn
+* The ramp case counts from the start of the supply ramp.
 let edge_r = 0
 let edge_s = 151.01u
 let edge_l = 10.30001m

@@ -1,0 +1,80 @@
+* Drift-Sieve OTA noise bench
+* ------------------------------------------------------------------------------
+* ota_noise.sp   Noise shares of one OTA follower, 20 kHz setting
+* ------------------------------------------------------------------------------
+* One OTA closed as a follower into 12 pF (Ceq), on the macro's own bias.
+* Each group's share is its part of the output noise power, 20 Hz to 20 kHz.
+.include macro.inc
+
+* supply and pins, code 10
+vdd     vdd    0   {vdd}
+vsel1   sel1d  0   {vdd}
+rsel1   sel1d  sel1  1k
+vsel0   sel0d  0   0
+rsel0   sel0d  sel0  1k
+vpd     pdd    0   {vdd}
+rpd     pdd    pd_n  1k
+
+xcontrol sel1 sel0 pd_n en3 en2 en1 en0 hold run vdd 0  control
+xbias    vbn run vdd 0                                   bias
+xbank    vbn vcm en3 en2 en1 en0 vtune vdd 0             bank
+xcmref   vcm vbn hold run vdd 0                          cmref
+
+* follower under test
+vin     inp    0    dc {vdd/2} ac 1
+xota    inp out out vtune vdd 0  ota
+xload   out 0  sky130_fd_pr__cap_mim_m3_1  w=77.3 l=77.3
+
+.control
+noise v(out) vin dec 40 20 20k 1
+setplot noise2
+let total_uvrms = onoise_total * 1e6
+print total_uvrms
+
+* input pair
+let power = 0
+foreach device xinp1 xinp2 xinp3 xinp4 xinn1 xinn2 xinn3 xinn4
+  let power = power + onoise_total.m.xota.{$device}.msky130_fd_pr__pfet_01v8_lvt^2
+end
+let pair_pct = 100 * power / onoise_total^2
+print pair_pct
+
+* NMOS loads
+let power = 0
+foreach device xdl1b xdl2b xdl3b xdl4b xdl1t xdl2t xdl3t xdl4t xdr1b xdr2b xdr3b xdr4b xdr1t xdr2t xdr3t xdr4t
+  let power = power + onoise_total.m.xota.{$device}.msky130_fd_pr__nfet_01v8^2
+end
+let loads_pct = 100 * power / onoise_total^2
+print loads_pct
+
+* 1/4 copies
+let power = 0
+foreach device xmlb xmlt xmrb xmrt
+  let power = power + onoise_total.m.xota.{$device}.msky130_fd_pr__nfet_01v8^2
+end
+let copies_pct = 100 * power / onoise_total^2
+print copies_pct
+
+* PMOS mirror and tail
+let power = 0
+foreach device xpm xpo
+  let power = power + onoise_total.m.xota.{$device}.msky130_fd_pr__pfet_01v8^2
+end
+let mirror_pct = 100 * power / onoise_total^2
+print mirror_pct
+let power = 0
+foreach device xtail1 xtail2
+  let power = power + onoise_total.m.xota.{$device}.msky130_fd_pr__pfet_01v8^2
+end
+let tail_pct = 100 * power / onoise_total^2
+print tail_pct
+
+* flicker part of the pair
+let power = 0
+foreach device xinp1 xinp2 xinp3 xinp4 xinn1 xinn2 xinn3 xinn4
+  let power = power + onoise_total.m.xota.{$device}.msky130_fd_pr__pfet_01v8_lvt.1overf^2
+end
+let pair_flicker_pct = 100 * power / onoise_total^2
+print pair_flicker_pct
+.endc
+.end

@@ -1,0 +1,33 @@
+#!/usr/bin/env bash
+# ------------------------------------------------------------------------------
+# logic_bench.sh   Control testbench on the RTL and the gate netlist
+# ------------------------------------------------------------------------------
+
+set -euo pipefail
+cd "$(dirname "$0")/.."
+CELLS=${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+folder=${SIGNOFF_DIR:-build/work/logic}
+mkdir -p "$folder"
+
+if [ ! -f build/control/control.v ]; then
+    echo "logic_bench.sh: build/control/control.v is missing; run make control" >&2
+    exit 1
+fi
+
+# RTL
+iverilog -g2012 -o "$folder/rtl.vvp" tb/control_tb.sv rtl/control.sv
+vvp -n "$folder/rtl.vvp" | tee "$folder/rtl.log"
+
+# gate netlist on the kit's cell models
+iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o "$folder/gate.vvp" tb/control_tb.sv build/control/control.v \
+    "$CELLS/primitives.v" "$CELLS/sky130_fd_sc_hd.v"
+vvp -n "$folder/gate.vvp" | tee "$folder/gate.log"
+
+for log in "$folder/rtl.log" "$folder/gate.log"; do
+    for figure in failures unknowns; do
+        if ! grep -Eq "^$figure = [0-9]+$" "$log"; then
+            echo "logic_bench.sh: $log has no line '$figure = N'" >&2
+            exit 1
+        fi
+    done
+done
