@@ -5,8 +5,9 @@
 * The fixture is the macro built from the probe copies of the biquads, whose
 * follower loops open at fb. A zero-volt source closes each loop for DC and
 * injects the test signal in series with the OTA input, so the loop gain of
-* follower k is -v(outk) / v(fbk). Its phase is taken against its own phase at
-* 100 Hz, where the loop gain is real and positive.
+* follower k is -v(outk) / v(fbk). With the integrator closed around it, that
+* loop gain has a zero at the origin, so its phase at crossover is brought into
+* -180 to 180 degrees before the margin is taken.
 .include macro.inc
 .include probes.inc
 
@@ -96,8 +97,7 @@ foreach code 0 1 2
     let loop_phase = cph(loop) * 180 / pi
     meas ac fc_$code$stage when loop_db=0 fall=1
     meas ac ph_$code$stage find loop_phase at=fc_$code$stage
-    meas ac ph0_$code$stage find loop_phase at=100
-    let margin = 180 + ph_{$code}$stage - ph0_{$code}$stage
+    let margin = 180 + ph_{$code}$stage - 360 * floor((ph_{$code}$stage + 180) / 360)
     let pm_deg = (margin lt pm_deg) * margin + (margin ge pm_deg) * pm_deg
   end
 end
@@ -115,8 +115,7 @@ let loop_db = db(loop)
 let loop_phase = cph(loop) * 180 / pi
 meas ac fc_buffer when loop_db=0 fall=1
 meas ac ph_buffer find loop_phase at=fc_buffer
-meas ac ph0_buffer find loop_phase at=100
-let margin = 180 + ph_buffer - ph0_buffer
+let margin = 180 + ph_buffer - 360 * floor((ph_buffer + 180) / 360)
 let pm_deg = (margin lt pm_deg) * margin + (margin ge pm_deg) * pm_deg
 print q_ratio
 print pm_deg

@@ -6,6 +6,10 @@
 * value, about 1.2 % of the unit current.
 .include macro.inc
 
+* Gear integration, because with a start-up that fails the held nodes float and
+* the trapezoidal rule stalls on them for minutes.
+.options method=gear
+
 .param ramp=1 sleep=1u
 
 * supply and pins, code 10

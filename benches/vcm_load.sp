@@ -34,17 +34,15 @@ end
 print replica_cgg_ff
 
 * open hold switches, source at vcm
-foreach stage xlow xmid xhigh
-  foreach device xh1n xh2n
-    let leak_pa = 1e12 * @m.xdut.{$stage}.{$device}.msky130_fd_pr__nfet_01v8[id]
-    echo "hold switch $stage.$device nmos"
-    print leak_pa
-  end
-  foreach device xh1p xh2p
-    let leak_pa = 1e12 * @m.xdut.{$stage}.{$device}.msky130_fd_pr__pfet_01v8_lvt[id]
-    echo "hold switch $stage.$device pmos"
-    print leak_pa
-  end
+foreach switch xlow.xh1n xlow.xh2n xmid.xh1n xmid.xh2n xhigh.xh1n xhigh.xh2n
+  let leak_pa = 1e12 * @m.xdut.{$switch}.msky130_fd_pr__nfet_01v8[id]
+  echo "hold switch $switch"
+  print leak_pa
+end
+foreach switch xlow.xh1p xlow.xh2p xmid.xh1p xmid.xh2p xhigh.xh1p xhigh.xh2p
+  let leak_pa = 1e12 * @m.xdut.{$switch}.msky130_fd_pr__pfet_01v8_lvt[id]
+  echo "hold switch $switch"
+  print leak_pa
 end
 
 * bypass gate, off in run mode

@@ -19,14 +19,14 @@ MIM_GROWTH_UM = 0.15
 PARASITIC_C1 = 0.1e-12
 PARASITIC_C2 = 0.3e-12
 
-# The drawn Q sits below the Butterworth Q by the excess that the stability
-# bench measured at typical in the 10 kHz setting (6 %, 8 % and 15 %), which
-# the OTA mirror poles add.
+# The drawn Q sits below the Butterworth Q by the factor that the stability
+# bench measured at typical in the 10 kHz setting (1.10, 1.13 and 1.17), which
+# the OTA mirror poles and the input-pair gate capacitance on each node add.
 # name, Q, C1 units, C2 units, unit side in um, load on C2 in F
 BIQUADS = [
-    ("biquad_low_q", 0.518, 22, 5, 23.4, 0.0),
-    ("biquad_mid_q", 0.707, 19, 8, 21.7, 0.0),
-    ("biquad_high_q", 1.932, 7, 18, 22.2, 2e-12),
+    ("biquad_low_q", 0.518, 19, 4, 25.7, 0.0),
+    ("biquad_mid_q", 0.707, 21, 8, 21.1, 0.0),
+    ("biquad_high_q", 1.932, 7, 17, 22.5, 2e-12),
 ]
 
 
