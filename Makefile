@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := ac noise thd wake supply powerdown chain stability startup
 CORNER  ?= typical
 
-.PHONY: all build control biquads gmid test bench signoff ci review crossings clean
+.PHONY: all build control biquads gmid test bench signoff ci review crossings blocks plot clean
 
 all: build
 
@@ -56,6 +56,17 @@ review: build
 
 crossings: build
 	bash tools/crossings.sh
+
+# Block testbenches of bias and cmref, at tt, from their own run folder
+blocks:
+	mkdir -p build/work/blocks
+	printf 'set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n' > build/work/blocks/.spiceinit
+	cd build/work/blocks && ngspice -b ../../../benches/block/bias_tb.sp > bias.log && grep -E '^[a-z_]+ = ' bias.log
+	cd build/work/blocks && ngspice -b ../../../benches/block/cmref_tb.sp > cmref.log && grep -E '^[a-z_]+ = ' cmref.log
+
+# doc/response.png, written by tools/plot_response.py (needs matplotlib)
+plot: build
+	$(PYTHON) tools/plot_response.py
 
 clean:
 	rm -rf build

@@ -33,7 +33,7 @@ print total_uvrms
 
 * input pair
 let power = 0
-foreach device xinp1 xinp2 xinp3 xinp4 xinn1 xinn2 xinn3 xinn4
+foreach device xinp1 xinp2 xinp3 xinp4 xinp5 xinp6 xinp7 xinp8 xinp9 xinp10 xinp11 xinp12 xinn1 xinn2 xinn3 xinn4 xinn5 xinn6 xinn7 xinn8 xinn9 xinn10 xinn11 xinn12
   let power = power + onoise_total.m.xota.{$device}.msky130_fd_pr__pfet_01v8_lvt^2
 end
 let pair_pct = 100 * power / onoise_total^2
@@ -41,13 +41,13 @@ print pair_pct
 
 * NMOS loads
 let power = 0
-foreach device xdl1b xdl2b xdl3b xdl4b xdl1t xdl2t xdl3t xdl4t xdr1b xdr2b xdr3b xdr4b xdr1t xdr2t xdr3t xdr4t
+foreach device xdl1b xdl2b xdl1t xdl2t xdr1b xdr2b xdr1t xdr2t
   let power = power + onoise_total.m.xota.{$device}.msky130_fd_pr__nfet_01v8^2
 end
 let loads_pct = 100 * power / onoise_total^2
 print loads_pct
 
-* 1/4 copies
+* 1/2 copies
 let power = 0
 foreach device xmlb xmlt xmrb xmrt
   let power = power + onoise_total.m.xota.{$device}.msky130_fd_pr__nfet_01v8^2
@@ -71,7 +71,7 @@ print tail_pct
 
 * flicker part of the pair
 let power = 0
-foreach device xinp1 xinp2 xinp3 xinp4 xinn1 xinn2 xinn3 xinn4
+foreach device xinp1 xinp2 xinp3 xinp4 xinp5 xinp6 xinp7 xinp8 xinp9 xinp10 xinp11 xinp12 xinn1 xinn2 xinn3 xinn4 xinn5 xinn6 xinn7 xinn8 xinn9 xinn10 xinn11 xinn12
   let power = power + onoise_total.m.xota.{$device}.msky130_fd_pr__pfet_01v8_lvt.1overf^2
 end
 let pair_flicker_pct = 100 * power / onoise_total^2

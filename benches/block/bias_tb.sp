@@ -3,8 +3,7 @@
 * ------------------------------------------------------------------------------
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-* The include path is relative to the run folder build/work/bias.
-.include ../../../cells/bias.sp
+.include ../../cells/bias.sp
 .temp 27
 
 .param vsup=1.8

@@ -1,0 +1,123 @@
+Drift-Sieve design review
+=========================
+
+1. Review of the plan
+---------------------
+
+The plan was reviewed by reading and arithmetic on the kit's model files before any
+design work, and fixed. The table below keeps each finding with its fix and the test or run
+that covers it. Figures are from the schematic. "make review" and "make crossings" record
+the block runs in build/review and build/crossings; they are not part of CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its result
+   * - 1
+     - An NMOS bias pair in the substrate keeps n in gm R, and the typical cutoff lands
+       near 0.71 of each setting.
+     - serious
+     - Bias pair and every OTA pair are PMOS (pfet_01v8_lvt) in wells tied to their
+       sources. A cascode from two lvt diodes holds the bias pair at equal VSD.
+     - ota_gm at every corner at 1.62 V and 1.98 V (make review): gm R 1.705 and 1.766
+       at typical, 1.700 and 1.760 at slow, 1.552 and 1.660 at fast, so -4.3 % over the
+       locked corners at their own supplies. The ac rows are met at slow and fast.
+   * - 2
+     - The tail current moves with the input common mode by -3.4 % / +4 %.
+     - serious
+     - Long-channel tails, a vtune master that copies a tail over the pair with its gate at
+       vcm, and composite bank units.
+     - ota_gm tail current from 1.62 V to 1.98 V: 247.6 to 251.0 nA at typical (+1.4 %),
+       205.9 to 208.9 nA at slow (+1.5 %), 286.5 to 299.5 nA at fast (+4.5 %).
+   * - 3
+     - The noise budget used a noise factor of 2 and left out flicker noise.
+     - serious
+     - Ceq = 12 pF, every OTA device at least 40 um2 of gate except the 20/1 cascode tops
+       of the composite NMOS and the 10/0.5 pair fingers (60 um2 a side in all).
+     - noise bench at every corner: 88.2 to 90.4 uVrms against 150. ota_noise (one OTA
+       follower into 12 pF, make review): 33.1 uVrms at typical, of it the 1/2 copies 50 %,
+       the NMOS loads 23 %, the PMOS mirror 17 %, the pair 11 % (flicker 1.3 %), the tail
+       under 0.001 %.
+   * - 4
+     - Mirror poles at 50 times w0 move the cutoff by 4 % while a model of gm alone does
+       not.
+     - serious
+     - The model takes each OTA's phase at w0 from a block bench.
+     - Not built: the model rows stand in signoff/pending.
+   * - 5
+     - The inversion level splits the settings, 4 kHz sits 2.3 % high against 20 kHz.
+     - serious
+     - An inversion coefficient of 0.01 is not reachable with this kit's lvt pair, whose
+       gm/ID keeps rising down to 0.1 nA/um. The pair is 12 fingers of 10/0.5 a side with
+       B = 1/2, about 0.5 nA/um at 10 units.
+     - ac at every corner: 20 kHz to 4 kHz ratio 4.82 to 4.88 (stretch row missed),
+       cutoff_4k met at fast (4871 Hz) and cutoff_20k met at slow (15356 Hz).
+   * - 6
+     - The MIM edge term and the centring left no margin, and no mismatch allowance stood
+       behind the 16-sample row.
+     - serious
+     - MIM units of 21.1 to 25.7 um square, centring by the bias resistor length.
+     - ac at the locked corners, all cutoff rows met. cutoff_20k_mismatch, 16 samples at
+       typical: 17.14 to 20.64 kHz.
+   * - 7
+     - Transistors against passives cannot meet the untrimmed window.
+     - serious
+     - None untrimmed: the remedy is the master-slave tuning loop, which is later work.
+       The crossings are run outside CI and each miss is listed.
+     - make crossings. The cutoff is met at slow, cold and 1.98 V and at fast, hot and
+       1.62 V (20 kHz setting 15968 and 22137 Hz), and at tt with high passives at 0 C. It is
+       missed with low passives at ss, 0 C (27180 Hz), at tt, 0 C (27054 Hz) and at tt, 70 C
+       (25374 Hz), and with high passives at ff, 70 C (13150 Hz) and at tt, 70 C
+       (14321 Hz); the 4 and 10 kHz settings miss at the same crossings. Start-up, phase
+       margin and Q are met at all eight crossings.
+   * - 8
+     - The wake bench could not fail on a dead bias.
+     - serious
+     - The input rests 50 mV above mid-rail, the start-up row covers pd_n after 1 us and
+       10 ms of power-down, and reject_db is the ratio of the output's two tones.
+     - Planted fault tests/faults/startup_no_rearm.patch, caught by the start-up row at
+       every corner in CI. With it the wake bench at slow misses the 4 kHz row (1088 us) and
+       meets 10 and 20 kHz (723 and 601 us), run once by make review.
+   * - 9
+     - A wake 100 us after power-up starts 280 mV low and takes 1.1 to 1.2 ms.
+     - minor
+     - The datasheet states a minimum power-down time of 0.6 ms after the supply settles.
+     - late_wake at slow, 4 kHz setting (make review): vcm at wake 0.803 V, wake-up 591 us.
+   * - 10
+     - The common-mode buffer drove nothing in run mode.
+     - minor
+     - In run mode vcm drives the vtune master's replica gates and the sources of the open
+       hold switches; the buffer's phase margin is measured with that load.
+     - vcm_load at typical (make review): replica gates 323 fF, the buffer's own feedback
+       gate 67 fF, twelve hold switches and the bypass gate under 0.1 pA each, buffer output
+       device 58 nA. Phase margin row met (75.3 to 78.0 degrees).
+
+2. Cases from a second review of the plan
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its result
+   * - 11
+     - No bench checks the cutoff with the drawn biquad extracted. 0.5 pF of layout on the
+       6.21 pF C1 of biquad_high_q lowers its w0 and Q by 3.8 %, the cutoff by about 3 %,
+       and the slow corner can fall under 0.75 of the setting while the schematic rows and
+       the extracted stopband row pass.
+     - serious
+     - The final ac and stability benches run with the extracted biquad_high_q in place at
+       all three locked corners, and the cutoff, stopband and Q rows take their figures
+       from those runs (doc/design.rst, section 5).
+     - Not built: the layout does not exist yet. The row extracted_ac_stability stands in
+       signoff/pending. At the slow corner the 20 kHz cutoff has 2.4 % of margin on the
+       schematic, so a 3 % shift would fail it.

@@ -1,0 +1,113 @@
+# Drift-Sieve
+
+Drift-Sieve is a sixth-order Gm-C anti-aliasing low-pass hard macro on SKY130 for the
+audio ADC of a sensor chip's microphone and vibration channel. Three cutoff settings of
+4, 10 and 20 kHz hold from 0 to 70 C and from 1.62 to 1.98 V, and the macro wakes from
+power-down in a bounded time. It is transistor-level IP built with the kit's 1.8 V MOS,
+cap_mim_m3_1 and res_high_po. The circuit is described in doc/design.rst.
+
+```
+ in ─(10 kΩ)─► biquad_low_q ─► biquad_mid_q ─► biquad_high_q ─► out (2 pF)
+   Q = 0.518        ▲          Q = 0.707  ▲       Q = 1.932  ▲
+                    └───────── vtune (2, 5 or 10 units) ─────┘
+   bias (beta multiplier, re-arming start-up) ─► bank (1, 2, 4, 8 units) ─► vtune master
+   sel1, sel0, pd_n ─► control (sky130_fd_sc_hd) ─► bank enables, hold, run
+   divider (res_high_po) ─► unity buffer ─► vcm ─► hold switches, vtune master
+```
+
+## 1. Results
+
+Every figure below comes from the schematic (transistor netlists with junction areas and
+estimated wire loads; no layout is extracted yet), from the run `signoff run
+signoff/drift_sieve.toml`, which CI makes on every landing. The corners are typical (tt,
+1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high resistors and capacitors) and fast (ff, 1.98 V,
+70 C, low resistors and capacitors). Mismatch rows are 16 fixed-seed samples at typical.
+
+| Row | Limit | Typical | Slow | Fast | Status |
+|---|---|---|---|---|---|
+| Cutoff, 4 kHz setting | 3 to 5 kHz | 4.029 kHz | 3.188 kHz | 4.871 kHz | met |
+| Cutoff, 10 kHz setting | 7.5 to 12.5 kHz | 9.956 kHz | 7.845 kHz | 12.056 kHz | met |
+| Cutoff, 20 kHz setting | 15 to 25 kHz | 19.52 kHz | 15.36 kHz | 23.79 kHz | met |
+| Cutoff, code 11 | 15 to 25 kHz | 19.52 kHz | 15.36 kHz | 23.79 kHz | met |
+| Cutoff, 20 kHz, 16 mismatch samples | 15 to 25 kHz | 17.14 to 20.64 kHz | | | met |
+| 20 kHz to 4 kHz ratio (stretch) | 4.9 to 5.1 | 4.844 | 4.817 | 4.884 | missed |
+| Attenuation at 160 kHz, 20 kHz setting | at least 60 dB | 111.2 dB | 115.9 dB | 105.0 dB | met on the schematic, extraction pending |
+| Output noise 20 Hz to 20 kHz, 20 kHz setting | at most 150 uVrms | 90.2 | 90.4 | 88.2 | met |
+| THD, 100 mVpp at 1 kHz, 10 kHz setting | at most -40 dBc | -62.7 | -59.4 | -64.2 | met |
+| THD, stretch | at most -50 dBc | -62.7 | -59.4 | -64.2 | met |
+| Wake-up, 4 kHz setting | at most 1000 us | 508 | 635 | 420 | met |
+| Wake-up, 10 kHz setting | at most 1000 us | 213 | 271 | 174 | met |
+| Wake-up, 20 kHz setting | at most 1000 us | 114 | 147 | 90 | met |
+| Supply current, 20 kHz setting | at most 20 uA, typical | 3.23 uA | | | met |
+| Power-down current, divider included | at most 1 uA, fast | | | 0.457 uA | met |
+| Held capacitor offset in power-down | at most 10 mV | 0.0035 mV | 0.0018 mV | 0.0016 mV | met |
+| 1 kHz gain after wake-up, 20 kHz setting | -0.5 to 0.5 dB, typical | -0.055 dB | | | met |
+| 1 kHz over 50 kHz output, equal tones | at least 30 dB | 47.6 dB | 59.4 dB | 38.2 dB | met |
+| Phase margin, followers and buffer | at least 60 deg | 76.7 | 78.0 | 75.3 | met |
+| Biquad Q over design | at most 1.5 | 1.022 | 0.993 | 1.050 | met |
+| Biquad Q over design, 16 mismatch samples | at most 1.5 | 0.997 to 1.046 | | | met |
+| Bias start-up | at most 200 us | 21.6 | 32.2 | 16.1 | met |
+| Control bench failures, reset unknowns | 0 | 0, 0 | | | met (Icarus) |
+| Model cutoff error, three settings | at most 3 % | | | | not built |
+| Control flow slack and routing | no negative slack, 0 violations | | | | not built |
+
+The rows that are not built or not met stand in signoff/pending with their reasons, and
+CI prints that list after every run. The stopband row is met on the schematic only until
+the drawn biquad_high_q is extracted in place. At the crossings of transistors against
+passives the untrimmed cutoff leaves its window, because no single centring covers both
+ends of that spread. Those runs are recorded in doc/design_review.rst (finding 7).
+
+The magnitude response of the three settings at typical is shown below (schematic,
+written by tools/plot_response.py from the response bench).
+
+![Magnitude response of the three settings](doc/response.png)
+
+## 2. Ports
+
+The macro has one supply and these pins.
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| in | input | Signal at mid-rail, driven through 10 kOhm |
+| out | output | Filter output, static 2 pF load |
+| sel1, sel0 | input | Static setting code; 00 4 kHz, 01 10 kHz, 10 and 11 20 kHz |
+| pd_n | input | Power-down, active low |
+
+The setting pins must be driven to a rail at all times. Left at mid-rail in power-down,
+the input gates of the control logic draw about 28 uA at the fast corner. After the supply
+has settled the macro must stay in power-down for at least 0.6 ms before it is woken,
+because vcm charges the held capacitors through the divider alone.
+
+## 3. Use
+
+The project needs the kit under $PDK_ROOT (sky130A), ngspice, Yosys, Icarus Verilog,
+Python 3 with pytest, and `signoff`, the project's sign-off tool, which is installed on the
+machine. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed is on the pending list.
+
+Run the macro's benches at the typical corner:
+
+    make bench
+
+Run the tests that CI runs (the build, pytest, then `signoff run` on every configuration
+in signoff/):
+
+    make ci
+
+`make review` and `make crossings` record the block runs behind the design review and the
+crossing corners in build/review and build/crossings, `make blocks` runs the block
+testbenches of the bias and the reference, and `make plot` redraws doc/response.png. None
+of them is part of CI.
+
+## 4. Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | One SPICE subcircuit a block; the biquads are written by tools/biquads.py |
+| rtl/, tb/ | Control logic and its self-checking Icarus bench |
+| benches/ | ngspice decks of the whole macro, one per bench of signoff/drift_sieve.toml |
+| tools/ | Sizing tables, generators, the control build, review and crossing scripts |
+| signoff/ | Configuration, the copy of the locked limits, the pending list |
+| tests/ | pytest tests, their inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | Design, design review, design failures |
