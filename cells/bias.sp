@@ -5,7 +5,7 @@
 .subckt bias vbn run vdd vss
 
 * core resistor
-* Trim the cutoff centring here. rseg alone sets R (eight segments, 0.92 MOhm at 114.1).
+* Trim the cutoff centring here. rseg alone sets R (eight segments, 1.14 MOhm at 142).
 .param rseg=142
 xr1      vdd   r1    vss   sky130_fd_pr__res_high_po    w=0.35 l={rseg}
 xr2      r1    r2    vss   sky130_fd_pr__res_high_po    w=0.35 l={rseg}
@@ -17,7 +17,7 @@ xr7      r6    r7    vss   sky130_fd_pr__res_high_po    w=0.35 l={rseg}
 xr8      r7    s2    vss   sky130_fd_pr__res_high_po    w=0.35 l={rseg}
 
 * pair
-xm1_1    gp    gp    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58               $ 4 x 20 um at 1.25 nA/um, the OTA input density
+xm1_1    gp    gp    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58               $ 4 x 20/1, weak inversion at about 3 times the OTA pairs' level at 5 units
 xm1_2    gp    gp    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm1_3    gp    gp    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm1_4    gp    gp    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -58,20 +58,20 @@ xm2_32   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as
 * The lvt pair has strong DIBL, so xm2 must see the drain voltage of xm1, which
 * is its own VSG. Two lvt diodes at the cascode's density put the cascode gate
 * two VSG below vdd, and hold xm2 within about 40 mV of xm1's VSD at every corner.
-xpc2     d2c   vg    d2    d2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58               $ 5 nA/um at 100 nA
-xvg1     ga    ga    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                $ 5 nA/um at 20 nA, as xpc2
+xpc2     d2c   vg    d2    d2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58               $ 3.7 nA/um at the core current
+xvg1     ga    ga    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                $ 3.7 nA/um at a fifth of the core current, as xpc2
 xvg2     vg    vg    ga    ga    sky130_fd_pr__pfet_01v8_lvt  w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                $ well on its own source, no body effect
-xvgn     vg    gn    vss   vss   sky130_fd_pr__nfet_01v8      w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ one unit of the core mirror, 20 nA
+xvgn     vg    gn    vss   vss   sky130_fd_pr__nfet_01v8      w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ one unit of the core mirror, a fifth of the core current
 
 
 * leakage switch
 * The switch sits below the cascode. In power-down it stops about 9 nA of lvt leakage
 * through xm2 and xpc2 at ff 70 C, and above the cascode its drop would track vdd.
-xen      gn    run   d2c   vss   sky130_fd_pr__nfet_01v8      w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ few mV at 100 nA
+xen      gn    run   d2c   vss   sky130_fd_pr__nfet_01v8      w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ few mV at the core current
 
 * core mirror
-xnc3     gn    vcn   d3    vss   sky130_fd_pr__nfet_01v8      w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58               $ 10 nA/um, equal to xnc4 so d3 and d4 track
-xn3_1    d3    gn    vss   vss   sky130_fd_pr__nfet_01v8      w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ five units of the vbn device, 20 nA each
+xnc3     gn    vcn   d3    vss   sky130_fd_pr__nfet_01v8      w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58               $ equal to xnc4 so d3 and d4 track
+xn3_1    d3    gn    vss   vss   sky130_fd_pr__nfet_01v8      w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ five units of the vbn device
 xn3_2    d3    gn    vss   vss   sky130_fd_pr__nfet_01v8      w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn3_3    d3    gn    vss   vss   sky130_fd_pr__nfet_01v8      w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn3_4    d3    gn    vss   vss   sky130_fd_pr__nfet_01v8      w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -98,7 +98,7 @@ xnd      vbn   vbn   vss   vss   sky130_fd_pr__nfet_01v8      w=2 l=10 ad=0.58 a
 
 * cascode bias
 * Width 0.5 rather than 0.42 because that ss bin returns NaN with the source above vss.
-xp7      vcn   vcp   vdd   vdd   sky130_fd_pr__pfet_01v8      w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58                $ half of xp5, 20 nA
+xp7      vcn   vcp   vdd   vdd   sky130_fd_pr__pfet_01v8      w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58                $ half of xp5
 xnb1     vcn   vcn   nb1   vss   sky130_fd_pr__nfet_01v8      w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58           $ 60 um in series puts about 0.2 V on d3 and d4
 xnb2     nb1   vcn   nb2   vss   sky130_fd_pr__nfet_01v8      w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xnb3     nb2   vcn   vss   vss   sky130_fd_pr__nfet_01v8      w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -43,10 +43,10 @@ xrbot15 bot14   bot15   vss     sky130_fd_pr__res_high_po    w=0.35 l=150  $ sam
 xrbot16 bot15   vss     vss     sky130_fd_pr__res_high_po    w=0.35 l=150  $ same segment as the upper half
 
 * tail, unit sinks
-xtail1  tail    vbn     vss     vss     sky130_fd_pr__nfet_01v8      w=2    l=10   ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit sink, four give 160 nA
-xtail2  tail    vbn     vss     vss     sky130_fd_pr__nfet_01v8      w=2    l=10   ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit sink, four give 160 nA
-xtail3  tail    vbn     vss     vss     sky130_fd_pr__nfet_01v8      w=2    l=10   ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit sink, four give 160 nA
-xtail4  tail    vbn     vss     vss     sky130_fd_pr__nfet_01v8      w=2    l=10   ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit sink, four give 160 nA
+xtail1  tail    vbn     vss     vss     sky130_fd_pr__nfet_01v8      w=2    l=10   ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit sink, four give about 120 nA at typical
+xtail2  tail    vbn     vss     vss     sky130_fd_pr__nfet_01v8      w=2    l=10   ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail3  tail    vbn     vss     vss     sky130_fd_pr__nfet_01v8      w=2    l=10   ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail4  tail    vbn     vss     vss     sky130_fd_pr__nfet_01v8      w=2    l=10   ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair
 xinp    mir     tap     tail    vss     sky130_fd_pr__nfet_01v8      w=4    l=4    ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 16 um2 keeps random offset to a few mV
@@ -68,7 +68,8 @@ xbypp   tap     run     vcm     vdd     sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.
 * output capacitor
 * Without it the loop has about 25 degrees of phase margin at tt, because the
 * replica gate is bootstrapped by its own source and adds little load. About 1 pF
-* moves the unity-gain frequency to 300 kHz, well below the mirror pole.
+* keeps the unity-gain frequency well below the mirror pole (300 kHz with the
+* 40 nA unit of the block bench).
 xcout   vcm     vss     sky130_fd_pr__cap_mim_m3_1   w=22   l=22   $ 1 pF on 22.15 um x 22.15 um
 
 .ends cmref_core

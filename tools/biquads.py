@@ -94,7 +94,8 @@ def main():
         probes.append(netlist(name, quality, units1, units2, side, load, probe=True))
         print(f"wrote {cells / name}.sp")
     # The probe copies open OTA2's feedback at fb, so a bench can inject in series there.
-    (benches / "probes.inc").write_text("\n".join(probes))
+    banner = ["* " + "-" * 78, "* probes.inc   Biquads with the follower loop opened at fb", "* " + "-" * 78, ""]
+    (benches / "probes.inc").write_text("\n".join(banner + probes))
     print(f"wrote {benches / 'probes.inc'}")
 
 
