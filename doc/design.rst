@@ -96,7 +96,7 @@ en2 release vtune to vdd when the bank is idle.
 ~~~~~~~~~~~~~
 
 The divider is 2 x 16 res_high_po segments, 4.8 MOhm nominal. The buffer is a five-transistor
-follower with an NMOS pair and a tail of four unit sinks (160 nA at typical), loaded by a
+follower with an NMOS pair and a tail of four unit sinks (about 120 nA at typical), loaded by a
 1 pF MIM capacitor for phase margin. In power-down the bypass gate connects the tap to vcm,
 the mirror gate is pulled to vdd and the divider alone drives vcm.
 
@@ -119,7 +119,8 @@ The figures below come from the schematic, at tt, 1.8 V and 27 C, in the 20 kHz 
 Item                                     Value
 =======================================  ===========
 Bias core current, each branch           73 nA
-OTA tail current, 10 units               250 nA
+Unit current I_u (2/5 of the core)       29 nA
+OTA tail current, 10 units               250 nA (the master's lvt replica sits at its own density)
 OTA gm                                   1.5 uS
 gm R (OTA gm times the bias resistor)    1.70 to 1.77 from 1.62 V to 1.98 V
 Supply current, whole macro              3.2 uA

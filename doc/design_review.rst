@@ -121,3 +121,55 @@ the block runs in build/review and build/crossings; they are not part of CI.
      - Not built: the layout does not exist yet. The row extracted_ac_stability stands in
        signoff/pending. At the slow corner the 20 kHz cutoff has 2.4 % of margin on the
        schematic, so a 3 % shift would fail it.
+
+3. Review of the changed plan
+-----------------------------
+
+The changes of the OTA pair, the mirrors and the bias cascode were reviewed against the
+specification and the plan alone, with single-device ngspice runs and arithmetic. Each
+finding is checked below against the built design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and its result
+   * - 12
+     - At ff and 70 C the bias diode M1 has only about 70 mV of VSG, and the cascode's
+       tolerance of 40 mV on M2's VSD spans from no operating point to +5.6 % of gm R.
+     - serious
+     - Still open and listed (bias_core_fast in signoff/pending): cascode M1 and M2 from
+       one gate, or size the pair for more VSG. The built bias has a non-zero operating
+       point and starts at every locked and crossing corner.
+     - ota_gm (make review): bias gm R 1.829 at fast and 1.98 V against 1.943 at typical,
+       -5.9 %. Start-up row met at every corner (16.1 to 32.2 us) and at every crossing.
+       The ac rows are met at fast.
+   * - 13
+     - The 5 % gm/ID step between 2 and 10 units and the supply term of gm R leave no
+       centring for the 4 kHz setting at fast and the 20 kHz setting at slow, taking the
+       plan's corner span of 0.82 to 1.26.
+     - serious
+     - Does not hold for the built design, whose measured span is narrower. The stretch
+       ratio row is missed and stays printed.
+     - ac at the locked corners: 4 kHz at fast 4871 Hz (2.6 % inside), 20 kHz at slow
+       15356 Hz (2.4 % inside). Ratio 4.82 to 4.88 against 4.9.
+   * - 14
+     - The NMOS mirror poles sit near 38 times the cutoff, not 100, so the high-Q biquad's
+       Q rises about 17 % and the calibration holds only at typical.
+     - minor
+     - The drawn Q is calibrated at typical, and the Q rows are run at every corner and
+       setting.
+     - stability at every corner, every setting: Q over design 0.993 to 1.050; 16
+       mismatch samples 0.997 to 1.046; eight crossings 0.984 to 1.061.
+   * - 15
+     - The unit current was stated three ways (29, 25 and 40 nA), so the buffer's tail and
+       the current of its phase-margin run were unclear.
+     - minor
+     - doc/design.rst states I_u = 29 nA at typical and the buffer tail of four units
+       (about 120 nA).
+     - vcm_load at typical: buffer output device 58 nA, half the tail. The phase-margin row
+       runs the buffer on the macro's own bias at every corner (75.3 to 78.0 degrees).
