@@ -1,23 +1,39 @@
 * ------------------------------------------------------------------------------
 * bank.sp   Binary unit-sink bank and vtune master
 * ------------------------------------------------------------------------------
-* Each unit is the bias diode's own device, so one unit carries I_u (40 nA
-* nominal). The master is one OTA tail over two input devices' worth of pair
-* with its gate at vcm, so the tail sees the same drain voltage as in the OTAs.
+* Each unit is the bias diode's own device, so one unit carries I_u (29 nA at
+* typical). The master is one OTA tail over both halves of an OTA pair with
+* their gate at vcm, so the tail sees the same drain voltage as in the OTAs.
 
 .subckt bank vbn vcm en3 en2 en1 en0 vtune vdd vss
 
 * vtune master
 xmt1    top    vtune  vdd   vdd   sky130_fd_pr__pfet_01v8      w=10 l=4  ad=2.9  as=2.9  pd=20.58 ps=20.58  $ exact copy of an OTA tail
 xmt2    top    vtune  vdd   vdd   sky130_fd_pr__pfet_01v8      w=10 l=4  ad=2.9  as=2.9  pd=20.58 ps=20.58
-xmr1    vtune  vcm    top   top   sky130_fd_pr__pfet_01v8_lvt  w=20 l=1  ad=5.8  as=5.8  pd=40.58 ps=40.58  $ both pair halves, so the density equals an OTA input device
-xmr2    vtune  vcm    top   top   sky130_fd_pr__pfet_01v8_lvt  w=20 l=1  ad=5.8  as=5.8  pd=40.58 ps=40.58
-xmr3    vtune  vcm    top   top   sky130_fd_pr__pfet_01v8_lvt  w=20 l=1  ad=5.8  as=5.8  pd=40.58 ps=40.58
-xmr4    vtune  vcm    top   top   sky130_fd_pr__pfet_01v8_lvt  w=20 l=1  ad=5.8  as=5.8  pd=40.58 ps=40.58
-xmr5    vtune  vcm    top   top   sky130_fd_pr__pfet_01v8_lvt  w=20 l=1  ad=5.8  as=5.8  pd=40.58 ps=40.58
-xmr6    vtune  vcm    top   top   sky130_fd_pr__pfet_01v8_lvt  w=20 l=1  ad=5.8  as=5.8  pd=40.58 ps=40.58
-xmr7    vtune  vcm    top   top   sky130_fd_pr__pfet_01v8_lvt  w=20 l=1  ad=5.8  as=5.8  pd=40.58 ps=40.58
-xmr8    vtune  vcm    top   top   sky130_fd_pr__pfet_01v8_lvt  w=20 l=1  ad=5.8  as=5.8  pd=40.58 ps=40.58
+xmr1    vtune  vcm    top   top   sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58  $ both halves of an OTA pair, 24 fingers of 10/0.5
+xmr2    vtune  vcm    top   top   sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xmr3    vtune  vcm    top   top   sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xmr4    vtune  vcm    top   top   sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xmr5    vtune  vcm    top   top   sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xmr6    vtune  vcm    top   top   sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xmr7    vtune  vcm    top   top   sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xmr8    vtune  vcm    top   top   sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xmr9    vtune  vcm    top   top   sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xmr10   vtune  vcm    top   top   sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xmr11   vtune  vcm    top   top   sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xmr12   vtune  vcm    top   top   sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xmr13   vtune  vcm    top   top   sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xmr14   vtune  vcm    top   top   sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xmr15   vtune  vcm    top   top   sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xmr16   vtune  vcm    top   top   sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xmr17   vtune  vcm    top   top   sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xmr18   vtune  vcm    top   top   sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xmr19   vtune  vcm    top   top   sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xmr20   vtune  vcm    top   top   sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xmr21   vtune  vcm    top   top   sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xmr22   vtune  vcm    top   top   sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xmr23   vtune  vcm    top   top   sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xmr24   vtune  vcm    top   top   sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
 
 * idle pull-up
 * en1 or en2 is high in every setting, so vtune goes to vdd only with the bank idle.

@@ -88,7 +88,7 @@ whenever run is low, so every wake starts the bias afresh.
 
 The bank's unit sinks are composite pairs on vbn (the bias diode's 2/10 device under a 2/1
 top device), so the bank current does not follow vtune as vdd moves. The vtune master is a
-copy of an OTA tail over one pair's worth of lvt fingers with their gate at vcm, so the
+copy of an OTA tail over both halves of an OTA pair (24 fingers of 10/0.5) with their gate at vcm, so the
 master tail sees the same drain voltage as the OTA tails. Two series PMOS gated by en1 and
 en2 release vtune to vdd when the bank is idle.
 
@@ -120,7 +120,7 @@ Item                                     Value
 =======================================  ===========
 Bias core current, each branch           73 nA
 Unit current I_u (2/5 of the core)       29 nA
-OTA tail current, 10 units               250 nA (the master's lvt replica sits at its own density)
+OTA tail current, 10 units               250 nA
 OTA gm                                   1.5 uS
 gm R (OTA gm times the bias resistor)    1.70 to 1.77 from 1.62 V to 1.98 V
 Supply current, whole macro              3.2 uA

@@ -24,16 +24,16 @@ the block runs in build/review and build/crossings; they are not part of CI.
      - serious
      - Bias pair and every OTA pair are PMOS (pfet_01v8_lvt) in wells tied to their
        sources. A cascode from two lvt diodes holds the bias pair at equal VSD.
-     - ota_gm at every corner at 1.62 V and 1.98 V (make review): gm R 1.705 and 1.766
-       at typical, 1.700 and 1.760 at slow, 1.552 and 1.660 at fast, so -4.3 % over the
+     - ota_gm at every corner at 1.62 V and 1.98 V (make review): gm R 1.703 and 1.764
+       at typical, 1.698 and 1.758 at slow, 1.551 and 1.659 at fast, so -4.3 % over the
        locked corners at their own supplies. The ac rows are met at slow and fast.
    * - 2
      - The tail current moves with the input common mode by -3.4 % / +4 %.
      - serious
      - Long-channel tails, a vtune master that copies a tail over the pair with its gate at
        vcm, and composite bank units.
-     - ota_gm tail current from 1.62 V to 1.98 V: 247.6 to 251.0 nA at typical (+1.4 %),
-       205.9 to 208.9 nA at slow (+1.5 %), 286.5 to 299.5 nA at fast (+4.5 %).
+     - ota_gm tail current from 1.62 V to 1.98 V: 247.3 to 250.8 nA at typical (+1.4 %),
+       205.6 to 208.7 nA at slow (+1.5 %), 286.2 to 299.4 nA at fast (+4.6 %).
    * - 3
      - The noise budget used a noise factor of 2 and left out flicker noise.
      - serious
@@ -56,24 +56,24 @@ the block runs in build/review and build/crossings; they are not part of CI.
        gm/ID keeps rising down to 0.1 nA/um. The pair is 12 fingers of 10/0.5 a side with
        B = 1/2, about 0.5 nA/um at 10 units.
      - ac at every corner: 20 kHz to 4 kHz ratio 4.82 to 4.88 (stretch row missed),
-       cutoff_4k met at fast (4871 Hz) and cutoff_20k met at slow (15356 Hz).
+       cutoff_4k met at fast (4871 Hz) and cutoff_20k met at slow (15336 Hz).
    * - 6
      - The MIM edge term and the centring left no margin, and no mismatch allowance stood
        behind the 16-sample row.
      - serious
      - MIM units of 21.1 to 25.7 um square, centring by the bias resistor length.
      - ac at the locked corners, all cutoff rows met. cutoff_20k_mismatch, 16 samples at
-       typical: 17.14 to 20.64 kHz.
+       typical: 17.83 to 20.70 kHz.
    * - 7
      - Transistors against passives cannot meet the untrimmed window.
      - serious
      - None untrimmed: the remedy is the master-slave tuning loop, which is later work.
        The crossings are run outside CI and each miss is listed.
      - make crossings. The cutoff is met at slow, cold and 1.98 V and at fast, hot and
-       1.62 V (20 kHz setting 15968 and 22137 Hz), and at tt with high passives at 0 C. It is
-       missed with low passives at ss, 0 C (27180 Hz), at tt, 0 C (27054 Hz) and at tt, 70 C
-       (25374 Hz), and with high passives at ff, 70 C (13150 Hz) and at tt, 70 C
-       (14321 Hz); the 4 and 10 kHz settings miss at the same crossings. Start-up, phase
+       1.62 V (20 kHz setting 15955 and 22115 Hz), and at tt with high passives at 0 C. It is
+       missed with low passives at ss, 0 C (27146 Hz), at tt, 0 C (27029 Hz) and at tt, 70 C
+       (25354 Hz), and with high passives at ff, 70 C (13148 Hz) and at tt, 70 C
+       (14310 Hz); the 4 and 10 kHz settings miss at the same crossings. Start-up, phase
        margin and Q are met at all eight crossings.
    * - 8
      - The wake bench could not fail on a dead bias.
@@ -81,19 +81,19 @@ the block runs in build/review and build/crossings; they are not part of CI.
      - The input rests 50 mV above mid-rail, the start-up row covers pd_n after 1 us and
        10 ms of power-down, and reject_db is the ratio of the output's two tones.
      - Planted fault tests/faults/startup_no_rearm.patch, caught by the start-up row at
-       every corner in CI. With it the wake bench at slow misses the 4 kHz row (1088 us) and
-       meets 10 and 20 kHz (723 and 601 us), run once by make review.
+       every corner in CI. With it the wake bench at slow misses the 4 kHz row (1087 us) and
+       meets 10 and 20 kHz (723 and 600 us), run once by make review.
    * - 9
      - A wake 100 us after power-up starts 280 mV low and takes 1.1 to 1.2 ms.
      - minor
      - The datasheet states a minimum power-down time of 0.6 ms after the supply settles.
-     - late_wake at slow, 4 kHz setting (make review): vcm at wake 0.803 V, wake-up 591 us.
+     - late_wake at slow, 4 kHz setting (make review): vcm at wake 0.803 V, wake-up 592 us.
    * - 10
      - The common-mode buffer drove nothing in run mode.
      - minor
      - In run mode vcm drives the vtune master's replica gates and the sources of the open
        hold switches; the buffer's phase margin is measured with that load.
-     - vcm_load at typical (make review): replica gates 323 fF, the buffer's own feedback
+     - vcm_load at typical (make review): replica gates 249 fF, the buffer's own feedback
        gate 67 fF, twelve hold switches and the bypass gate under 0.1 pA each, buffer output
        device 58 nA. Phase margin row met (75.3 to 78.0 degrees).
 
@@ -119,7 +119,7 @@ the block runs in build/review and build/crossings; they are not part of CI.
        all three locked corners, and the cutoff, stopband and Q rows take their figures
        from those runs (doc/design.rst, section 5).
      - Not built: the layout does not exist yet. The row extracted_ac_stability stands in
-       signoff/pending. At the slow corner the 20 kHz cutoff has 2.4 % of margin on the
+       signoff/pending. At the slow corner the 20 kHz cutoff has 2.2 % of margin on the
        schematic, so a 3 % shift would fail it.
 
 3. Review of the changed plan
@@ -146,7 +146,7 @@ finding is checked below against the built design.
        one gate, or size the pair for more VSG. The built bias has a non-zero operating
        point and starts at every locked and crossing corner.
      - ota_gm (make review): bias gm R 1.829 at fast and 1.98 V against 1.943 at typical,
-       -5.9 %. Start-up row met at every corner (16.1 to 32.2 us) and at every crossing.
+       -5.9 %. Start-up row met at every corner (16.1 to 32.3 us) and at every crossing.
        The ac rows are met at fast.
    * - 13
      - The 5 % gm/ID step between 2 and 10 units and the supply term of gm R leave no
@@ -156,7 +156,7 @@ finding is checked below against the built design.
      - Does not hold for the built design, whose measured span is narrower. The stretch
        ratio row is missed and stays printed.
      - ac at the locked corners: 4 kHz at fast 4871 Hz (2.6 % inside), 20 kHz at slow
-       15356 Hz (2.4 % inside). Ratio 4.82 to 4.88 against 4.9.
+       15336 Hz (2.2 % inside). Ratio 4.82 to 4.88 against 4.9.
    * - 14
      - The NMOS mirror poles sit near 38 times the cutoff, not 100, so the high-Q biquad's
        Q rises about 17 % and the calibration holds only at typical.
@@ -164,7 +164,7 @@ finding is checked below against the built design.
      - The drawn Q is calibrated at typical, and the Q rows are run at every corner and
        setting.
      - stability at every corner, every setting: Q over design 0.993 to 1.050; 16
-       mismatch samples 0.997 to 1.046; eight crossings 0.984 to 1.061.
+       mismatch samples 0.998 to 1.058; eight crossings 0.984 to 1.062.
    * - 15
      - The unit current was stated three ways (29, 25 and 40 nA), so the buffer's tail and
        the current of its phase-margin run were unclear.

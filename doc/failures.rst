@@ -48,7 +48,7 @@ Figures are from the schematic unless a line says otherwise.
    jumped by up to 100 mV after the hold switches had opened. A tail precharge switch to
    the input removed the kick, but in power-down the lvt pair then sat at VSG = 0 and drew
    2.5 uA at fast, and the held nodes moved 118 mV, so it was withdrawn. Fingers of 10/0.5
-   have a quarter of the gate area, and the wake-up is 635 us.
+   have a quarter of the gate area, and the wake-up is 630 us.
 
 1.8 Biquad Q above design
    The mirror poles and the pair's gate capacitance on each node raised Q by 6 to 15 % at
@@ -69,6 +69,12 @@ Figures are from the schematic unless a line says otherwise.
 1.11 Floating setting pins in power-down
    With sel1 and sel0 at mid-rail the control cells draw 28 uA at ff and 3.7 uA at tt.
    The pins are static and must be driven to a rail. The datasheet says so.
+
+1.12 vtune master left behind the OTA pair
+   When the OTA pair became 12 fingers of 10/0.5 a side, the master in bank.sp kept eight
+   fingers of 20/1, so the master's tail no longer saw the OTA tails' drain voltage. The
+   master now holds both halves of an OTA pair, 24 fingers of 10/0.5. The cutoffs moved by
+   under 0.2 %.
 
 2. Benches and tools
 --------------------

@@ -25,28 +25,28 @@ signoff/drift_sieve.toml`, which CI makes on every landing. The corners are typi
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
-| Cutoff, 4 kHz setting | 3 to 5 kHz | 4.029 kHz | 3.188 kHz | 4.871 kHz | met |
-| Cutoff, 10 kHz setting | 7.5 to 12.5 kHz | 9.956 kHz | 7.845 kHz | 12.056 kHz | met |
-| Cutoff, 20 kHz setting | 15 to 25 kHz | 19.52 kHz | 15.36 kHz | 23.79 kHz | met |
-| Cutoff, code 11 | 15 to 25 kHz | 19.52 kHz | 15.36 kHz | 23.79 kHz | met |
-| Cutoff, 20 kHz, 16 mismatch samples | 15 to 25 kHz | 17.14 to 20.64 kHz | | | met |
-| 20 kHz to 4 kHz ratio (stretch) | 4.9 to 5.1 | 4.844 | 4.817 | 4.884 | missed |
-| Attenuation at 160 kHz, 20 kHz setting | at least 60 dB | 111.2 dB | 115.9 dB | 105.0 dB | met on the schematic, extraction pending |
-| Output noise 20 Hz to 20 kHz, 20 kHz setting | at most 150 uVrms | 90.2 | 90.4 | 88.2 | met |
+| Cutoff, 4 kHz setting | 3 to 5 kHz | 4.026 kHz | 3.184 kHz | 4.871 kHz | met |
+| Cutoff, 10 kHz setting | 7.5 to 12.5 kHz | 9.945 kHz | 7.834 kHz | 12.056 kHz | met |
+| Cutoff, 20 kHz setting | 15 to 25 kHz | 19.50 kHz | 15.34 kHz | 23.79 kHz | met |
+| Cutoff, code 11 | 15 to 25 kHz | 19.50 kHz | 15.34 kHz | 23.79 kHz | met |
+| Cutoff, 20 kHz, 16 mismatch samples | 15 to 25 kHz | 17.83 to 20.70 kHz | | | met |
+| 20 kHz to 4 kHz ratio (stretch) | 4.9 to 5.1 | 4.843 | 4.816 | 4.883 | missed |
+| Attenuation at 160 kHz, 20 kHz setting | at least 60 dB | 111.3 dB | 116.0 dB | 105.0 dB | met on the schematic, extraction pending |
+| Output noise 20 Hz to 20 kHz, 20 kHz setting | at most 150 uVrms | 90.3 | 90.4 | 88.2 | met |
 | THD, 100 mVpp at 1 kHz, 10 kHz setting | at most -40 dBc | -62.7 | -59.4 | -64.2 | met |
 | THD, stretch | at most -50 dBc | -62.7 | -59.4 | -64.2 | met |
-| Wake-up, 4 kHz setting | at most 1000 us | 508 | 635 | 420 | met |
-| Wake-up, 10 kHz setting | at most 1000 us | 213 | 271 | 174 | met |
-| Wake-up, 20 kHz setting | at most 1000 us | 114 | 147 | 90 | met |
+| Wake-up, 4 kHz setting | at most 1000 us | 506 | 630 | 418 | met |
+| Wake-up, 10 kHz setting | at most 1000 us | 212 | 271 | 172 | met |
+| Wake-up, 20 kHz setting | at most 1000 us | 112 | 147 | 90 | met |
 | Supply current, 20 kHz setting | at most 20 uA, typical | 3.23 uA | | | met |
 | Power-down current, divider included | at most 1 uA, fast | | | 0.457 uA | met |
 | Held capacitor offset in power-down | at most 10 mV | 0.0035 mV | 0.0018 mV | 0.0016 mV | met |
 | 1 kHz gain after wake-up, 20 kHz setting | -0.5 to 0.5 dB, typical | -0.055 dB | | | met |
-| 1 kHz over 50 kHz output, equal tones | at least 30 dB | 47.6 dB | 59.4 dB | 38.2 dB | met |
+| 1 kHz over 50 kHz output, equal tones | at least 30 dB | 47.6 dB | 59.5 dB | 38.2 dB | met |
 | Phase margin, followers and buffer | at least 60 deg | 76.7 | 78.0 | 75.3 | met |
 | Biquad Q over design | at most 1.5 | 1.022 | 0.993 | 1.050 | met |
-| Biquad Q over design, 16 mismatch samples | at most 1.5 | 0.997 to 1.046 | | | met |
-| Bias start-up | at most 200 us | 21.6 | 32.2 | 16.1 | met |
+| Biquad Q over design, 16 mismatch samples | at most 1.5 | 0.998 to 1.058 | | | met |
+| Bias start-up | at most 200 us | 21.4 | 32.3 | 16.1 | met |
 | Control bench failures, reset unknowns | 0 | 0, 0 | | | met (Icarus) |
 | Model cutoff error, three settings | at most 3 % | | | | not built |
 | Control flow slack and routing | no negative slack, 0 violations | | | | not built |
