@@ -28,29 +28,47 @@ save v(out)
 alterparam sel1=0
 alterparam sel0=0
 reset
-ac dec 40 100 1meg
+ac dec 100 100 1meg
 meas ac g0_4k find vdb(out) at=100
 let gain = vdb(out) - g0_4k
 meas ac f3db_4k_hz when gain=-3.0103 fall=1
+let ideal = -10 * log10(1 + (real(frequency) / f3db_4k_hz)^12)
+let error = abs(gain - ideal)
+let low = 0.1 * f3db_4k_hz
+let high = 1.5 * f3db_4k_hz
+meas ac shape_4k max error from=$&low to=$&high
+set shape_4k = "$&shape_4k"
 set f3db_4k = "$&f3db_4k_hz"
 
 * code 01, 10 kHz
 alterparam sel1=0
 alterparam sel0=1
 reset
-ac dec 40 100 1meg
+ac dec 100 100 1meg
 meas ac g0_10k find vdb(out) at=100
 let gain = vdb(out) - g0_10k
 meas ac f3db_10k_hz when gain=-3.0103 fall=1
+let ideal = -10 * log10(1 + (real(frequency) / f3db_10k_hz)^12)
+let error = abs(gain - ideal)
+let low = 0.1 * f3db_10k_hz
+let high = 1.5 * f3db_10k_hz
+meas ac shape_10k max error from=$&low to=$&high
+set shape_10k = "$&shape_10k"
 
 * code 10, 20 kHz
 alterparam sel1=1
 alterparam sel0=0
 reset
-ac dec 40 100 1meg
+ac dec 100 100 1meg
 meas ac g0_20k find vdb(out) at=100
 let gain = vdb(out) - g0_20k
 meas ac f3db_20k_hz when gain=-3.0103 fall=1
+let ideal = -10 * log10(1 + (real(frequency) / f3db_20k_hz)^12)
+let error = abs(gain - ideal)
+let low = 0.1 * f3db_20k_hz
+let high = 1.5 * f3db_20k_hz
+meas ac shape_20k max error from=$&low to=$&high
+set shape_20k = "$&shape_20k"
 set f3db_20k = "$&f3db_20k_hz"
 meas ac g160k find vdb(out) at=160k
 let atten_160k_db = g0_20k - g160k
@@ -60,7 +78,7 @@ print atten_160k_db
 alterparam sel1=1
 alterparam sel0=1
 reset
-ac dec 40 100 1meg
+ac dec 100 100 1meg
 meas ac g0_code3 find vdb(out) at=100
 let gain = vdb(out) - g0_code3
 meas ac f3db_code3_hz when gain=-3.0103 fall=1
@@ -68,5 +86,11 @@ meas ac f3db_code3_hz when gain=-3.0103 fall=1
 * Measures live in their own plots, so the two cutoffs are carried as variables.
 let ratio_20k_4k = $f3db_20k / $f3db_4k
 print ratio_20k_4k
+let shapes = vector(3)
+let shapes[0] = $shape_4k
+let shapes[1] = $shape_10k
+let shapes[2] = $shape_20k
+let shape_db = vecmax(shapes)
+print shape_db
 .endc
 .end

@@ -8,8 +8,10 @@
 .subckt bank vbn vcm en3 en2 en1 en0 vtune vdd vss
 
 * vtune master
-xmt1    top    vtune  vdd   vdd   sky130_fd_pr__pfet_01v8      w=10 l=4  ad=2.9  as=2.9  pd=20.58 ps=20.58  $ exact copy of an OTA tail
-xmt2    top    vtune  vdd   vdd   sky130_fd_pr__pfet_01v8      w=10 l=4  ad=2.9  as=2.9  pd=20.58 ps=20.58
+xmt1    top    vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt2    top    vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt3    top    vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt4    top    vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmr1    vtune  vcm    top   top   sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58  $ both halves of an OTA pair, 24 fingers of 10/0.5
 xmr2    vtune  vcm    top   top   sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
 xmr3    vtune  vcm    top   top   sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58

@@ -8,9 +8,12 @@
 
 .subckt ota inp inn out vtune vdd vss
 
+
 * tail
-xtail1  tail   vtune  vdd   vdd   sky130_fd_pr__pfet_01v8      w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58  $ L=4 keeps VA near 100 V, so the tail holds across the input range
-xtail2  tail   vtune  vdd   vdd   sky130_fd_pr__pfet_01v8      w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58  $ 80 um2 in all, the same pair as the vtune master
+xtail1  tail   vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail2  tail   vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail3  tail   vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail4  tail   vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair, wells at the tail
 xinn1   left   inn    tail  tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58  $ lvt leaves 0.4 V of tail headroom at ss, 0 C, 1.62 V
@@ -38,33 +41,25 @@ xinp10  right  inp    tail  tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9
 xinp11  right  inp    tail  tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
 xinp12  right  inp    tail  tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
 
+
 * NMOS loads, 2 units each
-* Every NMOS unit is a composite pair on one gate: a 10/4 bottom device and a
-* 20/1 top device. The top device holds the bottom one near 3 UT, so the
-* 1/2 copies keep their ratio while their drains move with vdd and vcm.
-xdl1b   lmid   left   vss   vss   sky130_fd_pr__nfet_01v8      w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58  $ 40 um2 bottom sets the flicker floor
-xdl2b   lmid   left   vss   vss   sky130_fd_pr__nfet_01v8      w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
-xdl1t   left   left   lmid  vss   sky130_fd_pr__nfet_01v8      w=20 l=1   ad=5.8  as=5.8  pd=40.58 ps=40.58  $ W/L eight times the bottom
-xdl2t   left   left   lmid  vss   sky130_fd_pr__nfet_01v8      w=20 l=1   ad=5.8  as=5.8  pd=40.58 ps=40.58
-xdr1b   rmid   right  vss   vss   sky130_fd_pr__nfet_01v8      w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
-xdr2b   rmid   right  vss   vss   sky130_fd_pr__nfet_01v8      w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
-xdr1t   right  right  rmid  vss   sky130_fd_pr__nfet_01v8      w=20 l=1   ad=5.8  as=5.8  pd=40.58 ps=40.58
-xdr2t   right  right  rmid  vss   sky130_fd_pr__nfet_01v8      w=20 l=1   ad=5.8  as=5.8  pd=40.58 ps=40.58
+xdl1    left   left   vss    vss   sky130_fd_pr__nfet_01v8      w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdl2    left   left   vss    vss   sky130_fd_pr__nfet_01v8      w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdr1    right  right  vss    vss   sky130_fd_pr__nfet_01v8      w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdr2    right  right  vss    vss   sky130_fd_pr__nfet_01v8      w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * 1/2 copies
-xmlb    mlmid  left   vss   vss   sky130_fd_pr__nfet_01v8      w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58  $ one unit, B = 1/2
-xmlt    mirror left   mlmid vss   sky130_fd_pr__nfet_01v8      w=20 l=1   ad=5.8  as=5.8  pd=40.58 ps=40.58
-xmrb    mrmid  right  vss   vss   sky130_fd_pr__nfet_01v8      w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
-xmrt    out    right  mrmid vss   sky130_fd_pr__nfet_01v8      w=20 l=1   ad=5.8  as=5.8  pd=40.58 ps=40.58
+xml     mirror left   vss    vss   sky130_fd_pr__nfet_01v8      w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmr     out    right  vss    vss   sky130_fd_pr__nfet_01v8      w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PMOS output mirror
-xpm     mirror mirror vdd   vdd   sky130_fd_pr__pfet_01v8      w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58  $ 40 um2, L=4 for output resistance
-xpo     out    mirror vdd   vdd   sky130_fd_pr__pfet_01v8      w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
+xpm     mirror mirror vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpo     out    mirror vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire loads
-cwtail  tail   vss  10f  $ estimated wire load
-cwleft  left   vss   5f  $ estimated wire load
-cwright right  vss   5f  $ estimated wire load
-cwmir   mirror vss   5f  $ estimated wire load
+cwtail  tail   vss  10f
+cwleft  left   vss   5f
+cwright right  vss   5f
+cwmir   mirror vss   5f
 
 .ends ota
