@@ -37,6 +37,7 @@ gmid:
 # ------------------------------------------------------------------------------
 
 test: build
+	$(PYTHON) -m pytest --version > /dev/null 2>&1 || $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
 	$(PYTHON) -m pytest -q tests
 
 bench: build

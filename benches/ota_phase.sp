@@ -27,6 +27,12 @@ if $code eq 2
 alterparam sel1=1
 end
 reset
+op
+let tail_na = 4e9 * @m.xota.xtail1.msky130_fd_pr__pfet_01v8[id]
+let copy_na = 1e9 * @m.xota.xmr.msky130_fd_pr__nfet_01v8[id]
+let diode_na = 2e9 * @m.xota.xdr1.msky130_fd_pr__nfet_01v8[id]
+let pair_gm_us = 12e6 * @m.xota.xinp1.msky130_fd_pr__pfet_01v8_lvt[gm]
+print tail_na copy_na diode_na pair_gm_us
 ac dec 20 100 10meg
 let gm = -i(vout)
 let gmag = mag(gm)

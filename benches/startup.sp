@@ -2,8 +2,9 @@
 * ------------------------------------------------------------------------------
 * startup.sp   Bias start-up after a supply ramp and after power-down
 * ------------------------------------------------------------------------------
-* The bias counts as started once vbn stays within 0.5 mV of its settled
-* value, about 1.2 % of the unit current.
+* The bias counts as started once vbn stays within 0.5 mV of its running level,
+* about 1.2 % of the unit current. That level is taken from the operating point
+* with pd_n high, never from a later part of the same transient.
 .include macro.inc
 
 * Gear integration, because with a start-up that fails the held nodes float and
@@ -29,47 +30,52 @@ xdut    vdd 0 in out sel1 sel0 pd_n  drift_sieve
 .control
 save v(xdut.vbn)
 
-* supply ramp with pd_n high, from zero
-alterparam ramp=1
-reset
-tran 0.5u 400u 0 0.5u uic
-meas tran vbn_ramp avg v(xdut.vbn) from=350u to=400u
-let late = (abs(v(xdut.vbn) - vbn_ramp) gt 0.5m) * time
-meas tran last_ramp max late from=10u to=400u
-let ramp_us = (last_ramp - 10u) * 1e6
-print ramp_us
-set ramp_time = "$&ramp_us"
-
-* pd_n rising after 1 us of power-down
+* running level, from the running operating point before a short power-down
 alterparam ramp=0
 alterparam sleep=1u
 reset
 tran 0.5u 400u 0 0.5u
-meas tran vbn_short avg v(xdut.vbn) from=0 to=15u
-let late = (abs(v(xdut.vbn) - vbn_short) gt 0.5m) * time
+meas tran vbn_running avg v(xdut.vbn) from=0 to=15u
+set running = "$&vbn_running"
+
+* pd_n rising after 1 us of power-down
+let late = (abs(v(xdut.vbn) - $running) gt 0.5m) * time
 meas tran last_short max late from=21u to=400u
 let short_us = (last_short - 21.01u) * 1e6
 print short_us
 set short_time = "$&short_us"
+
+* supply ramp with pd_n high, from zero, judged against the running level
+alterparam ramp=1
+reset
+tran 0.5u 400u 0 0.5u uic
+let late = (abs(v(xdut.vbn) - $running) gt 0.5m) * time
+meas tran last_ramp max late from=10u to=400u
+let ramp_us = (last_ramp - 10u) * 1e6
+print ramp_us
+set ramp_time = "$&ramp_us"
 
 * pd_n rising after 10 ms of power-down
 alterparam ramp=0
 alterparam sleep=10m
 reset
 tran 5u 10.4m 0 5u
-meas tran vbn_long avg v(xdut.vbn) from=0 to=15u
-let late = (abs(v(xdut.vbn) - vbn_long) gt 0.5m) * time
+let late = (abs(v(xdut.vbn) - $running) gt 0.5m) * time
 meas tran last_long max late from=10.02m to=10.4m
 let long_us = (last_long - 10.02001m) * 1e6
 print long_us
 set long_time = "$&long_us"
 
 * Each transient has its plot of its own, so the times are carried as variables.
+* A running level under 0.2 V is no running bias, and fails the row.
 let times = vector(3)
 let times[0] = $ramp_time
 let times[1] = $short_time
 let times[2] = $long_time
 let bias_us = vecmax(times)
+if $running lt 0.2
+  let bias_us = 9999
+end
 print bias_us
 .endc
 .end

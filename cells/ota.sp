@@ -43,18 +43,18 @@ xinp12  right  inp    tail  tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9
 
 
 * NMOS loads, 2 units each
-xdl1    left   left   vss    vss   sky130_fd_pr__nfet_01v8      w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdl2    left   left   vss    vss   sky130_fd_pr__nfet_01v8      w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdr1    right  right  vss    vss   sky130_fd_pr__nfet_01v8      w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdr2    right  right  vss    vss   sky130_fd_pr__nfet_01v8      w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdl1    left   left   vss    vss   sky130_fd_pr__nfet_01v8      w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdl2    left   left   vss    vss   sky130_fd_pr__nfet_01v8      w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdr1    right  right  vss    vss   sky130_fd_pr__nfet_01v8      w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdr2    right  right  vss    vss   sky130_fd_pr__nfet_01v8      w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * 1/2 copies
-xml     mirror left   vss    vss   sky130_fd_pr__nfet_01v8      w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmr     out    right  vss    vss   sky130_fd_pr__nfet_01v8      w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xml     mirror left   vss    vss   sky130_fd_pr__nfet_01v8      w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmr     out    right  vss    vss   sky130_fd_pr__nfet_01v8      w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PMOS output mirror
-xpm     mirror mirror vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpo     out    mirror vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpm     mirror mirror vdd    vdd   sky130_fd_pr__pfet_01v8      w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpo     out    mirror vdd    vdd   sky130_fd_pr__pfet_01v8      w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * estimated wire loads
 cwtail  tail   vss  10f

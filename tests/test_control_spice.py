@@ -7,8 +7,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import pytest
-
 ROOT = Path(__file__).resolve().parents[1]
 WRITER = ROOT / "tools" / "control_spice.py"
 CASES = Path(__file__).resolve().parent / "cases"
@@ -44,8 +42,8 @@ def test_small_netlist(tmp_path):
     assert ".include" not in text.lower()
 
 
-@pytest.mark.skipif(not KIT_CELLS.is_file(), reason="kit cell file not installed")
 def test_small_netlist_with_kit_cells(tmp_path):
+    assert KIT_CELLS.is_file(), f"kit cell file {KIT_CELLS} is missing"
     output = tmp_path / "small.sp"
     result = run_writer(CASES / "small.v", output, cells=KIT_CELLS)
     assert result.returncode == 0, result.stderr

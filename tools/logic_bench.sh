@@ -16,18 +16,24 @@ fi
 
 # RTL
 iverilog -g2012 -o "$folder/rtl.vvp" tb/control_tb.sv rtl/control.sv
-vvp -n "$folder/rtl.vvp" | tee "$folder/rtl.log"
+vvp -n "$folder/rtl.vvp" > "$folder/rtl.log"
 
 # gate netlist on the kit's cell models
 iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o "$folder/gate.vvp" tb/control_tb.sv build/control/control.v \
     "$CELLS/primitives.v" "$CELLS/sky130_fd_sc_hd.v"
-vvp -n "$folder/gate.vvp" | tee "$folder/gate.log"
+vvp -n "$folder/gate.vvp" > "$folder/gate.log"
 
-for log in "$folder/rtl.log" "$folder/gate.log"; do
-    for figure in failures unknowns; do
-        if ! grep -Eq "^$figure = [0-9]+$" "$log"; then
-            echo "logic_bench.sh: $log has no line '$figure = N'" >&2
+# One figure each, summed over the RTL and the gate netlist, so neither hides the other
+for figure in failures unknowns; do
+    total=0
+    for log in "$folder/rtl.log" "$folder/gate.log"; do
+        line=$(grep -E "^$figure = [0-9]+$" "$log" || true)
+        if [ "$(printf '%s\n' "$line" | grep -c .)" -ne 1 ]; then
+            echo "logic_bench.sh: $log has no single line '$figure = N'" >&2
             exit 1
         fi
+        grep '^FAIL\|^UNKNOWN' "$log" >&2 || true
+        total=$((total + ${line##* }))
     done
+    echo "$figure = $total"
 done
