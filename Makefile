@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := ac noise thd wake supply powerdown chain stability startup
 CORNER  ?= typical
 
-.PHONY: all build control biquads gmid test bench signoff ci review crossings blocks plot clean
+.PHONY: all build control biquads layout layout-plot gmid test bench signoff ci review crossings blocks plot clean
 
 all: build
 
@@ -16,7 +16,7 @@ all: build
 # Build
 # ------------------------------------------------------------------------------
 
-build: control biquads
+build: control biquads layout
 
 control: build/control/control.sp
 
@@ -28,6 +28,12 @@ biquads:
 	mkdir -p build/biquads
 	$(PYTHON) tools/biquads.py build/biquads build/biquads
 	for name in low mid high; do cmp build/biquads/biquad_$${name}_q.sp cells/biquad_$${name}_q.sp; done; cmp build/biquads/probes.inc benches/probes.inc
+
+# Drawn biquad_high_q and its LVS schematic, which drops the OTA's estimated wire loads
+layout:
+	$(PYTHON) tools/layout/biquad_high_q.py build/gds/biquad_high_q.gds
+	mkdir -p build/lvs
+	cat cells/biquad_high_q.sp > build/lvs/biquad_high_q.sp && grep -v '^cw' cells/ota.sp >> build/lvs/biquad_high_q.sp
 
 gmid:
 	$(PYTHON) tools/gmid.py --out build/gmid
@@ -63,6 +69,10 @@ blocks:
 	printf 'set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n' > build/work/blocks/.spiceinit
 	cd build/work/blocks && ngspice -b ../../../benches/block/bias_tb.sp > bias.log && grep -E '^[a-z_]+ = ' bias.log
 	cd build/work/blocks && ngspice -b ../../../benches/block/cmref_tb.sp > cmref.log && grep -E '^[a-z_]+ = ' cmref.log
+
+# doc/biquad_high_q.png, drawn by KLayout in batch mode
+layout-plot: layout
+	klayout -zz -r tools/layout/plot_layout.py -rd gds=build/gds/biquad_high_q.gds -rd png=doc/biquad_high_q.png
 
 # doc/response.png, written by tools/plot_response.py (needs matplotlib)
 plot: build

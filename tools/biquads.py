@@ -19,6 +19,10 @@ MIM_GROWTH_UM = 0.15
 PARASITIC_C1 = 0.1e-12
 PARASITIC_C2 = 0.3e-12
 
+# A drawn biquad is checked on its extracted wiring, so it carries no estimated
+# wire loads, and LVS would refuse them as ideal capacitors.
+DRAWN = {"biquad_high_q"}
+
 # The drawn Q sits below the Butterworth Q by the factor that the stability
 # bench measured at typical in the 10 kHz setting (1.10, 1.13 and 1.17), which
 # the OTA mirror poles and the input-pair gate capacitance on each node add.
@@ -72,10 +76,12 @@ def netlist(name, quality, units1, units2, side, load, probe=False):
         "xh1p   c1   run   vcm  vdd  sky130_fd_pr__pfet_01v8_lvt  w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58",
         "xh2n   out  hold  vcm  vss  sky130_fd_pr__nfet_01v8      w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58",
         "xh2p   out  run   vcm  vdd  sky130_fd_pr__pfet_01v8_lvt  w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-        "",
-        "* estimated wire loads",
-        "cwc1   c1   vss  20f  $ estimated wire load",
-        "cwout  out  vss  40f  $ estimated wire load, the output runs to the next stage",
+        *([] if name in DRAWN else [
+            "",
+            "* estimated wire loads",
+            "cwc1   c1   vss  20f  $ estimated wire load",
+            "cwout  out  vss  40f  $ estimated wire load, the output runs to the next stage",
+        ]),
         "",
         f".ends {title}",
         "",

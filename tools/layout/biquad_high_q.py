@@ -1,0 +1,390 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# biquad_high_q.py   Drawn biquad_high_q, two OTAs and MIM array
+# ------------------------------------------------------------------------------
+
+import pathlib
+import sys
+
+import gdstk
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from biquads import BIQUADS  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Device groups (W and L in um)
+# ------------------------------------------------------------------------------
+
+TAIL_W,   TAIL_L,   TAIL_COUNT   = 1.0,  16.0, 4
+PAIR_W,   PAIR_L,   PAIR_FINGERS = 10.0, 0.5,  12
+LOAD_W,   LOAD_L,   LOAD_COUNT   = 1.0,  12.0, 2
+COPY_W,   COPY_L,   COPY_COUNT   = 1.0,  12.0, 1
+MIRROR_W, MIRROR_L               = 1.0,  12.0
+SWITCH_W, SWITCH_L               = 1.0,  0.5
+
+CELL = "biquad_high_q"
+_, _, C1_UNITS, C2_UNITS, MIM_SIDE, _ = next(row for row in BIQUADS if row[0] == CELL)
+
+# ------------------------------------------------------------------------------
+# Layers and drawn dimensions
+# ------------------------------------------------------------------------------
+
+NWELL, DIFF, TAP, POLY = (64, 20), (65, 20), (65, 44), (66, 20)
+NPC, NSDM, PSDM, LVTN  = (95, 20), (93, 44), (94, 20), (125, 44)
+LICON, LI, MCON, MET1  = (66, 44), (67, 20), (67, 44), (68, 20)
+VIA1, MET2, VIA2, MET3 = (68, 44), (69, 20), (69, 44), (70, 20)
+VIA3, MET4, CAPM       = (70, 44), (71, 20), (89, 44)
+LABEL = {MET1: (68, 5), MET3: (70, 5)}
+
+REGION      = 0.45   # source or drain length, contact centred
+CUT         = 0.17   # licon and mcon
+GATE_CUT    = 0.35   # poly contact above the diffusion
+ENDCAP      = 0.13
+DEVICE_GAP  = 0.6
+GROUP_GAP   = 4.0
+TAP_H       = 0.5
+TAP_GAP     = 0.6
+RISER       = 1.0    # tap riser beside a group
+WIRE        = 0.26   # met1 verticals
+TRACK       = 0.3    # met2 tracks
+TRACK_PITCH = 0.7
+LINK        = 0.4    # met3 columns
+LINK_PITCH  = 1.0
+NW_MARGIN   = 0.5
+
+MIM_ENCL    = 0.14
+COL_GAP     = 2.0
+ROW_GAP     = 4.0
+STRAP       = 1.0
+MIM_SPACE   = 0.6
+VIA3_PITCH  = 2.0
+BAR         = 1.5
+
+lib = gdstk.Library(unit=1e-6, precision=1e-9)
+top = lib.new_cell(CELL)
+
+
+def snap(value):
+    return round(value * 200) / 200
+
+
+def rect(layer, x0, y0, x1, y1):
+    top.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
+
+
+def square(layer, x, y, size):
+    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def label(layer, text, x, y):
+    top.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+
+
+# ------------------------------------------------------------------------------
+# Transistor strip
+# ------------------------------------------------------------------------------
+# One diffusion with gates across it; regions[i] and gates[i] are net names.
+# Every region and gate gets a met1 pin at its x, running up to the channel.
+
+def strip(x, top_y, width, length, regions, gates):
+    pitch = REGION + length
+    x1 = x + len(regions) * REGION + len(gates) * length
+    y0 = top_y - width
+    rect(DIFF, x, y0, x1, top_y)
+    pins = []
+
+    cuts = max(1, int((width - 0.24 + CUT) // (2 * CUT)))
+    span = cuts * 2 * CUT - CUT
+    first = y0 + (width - span) / 2
+    vias = max(1, int((span + 0.19) // 0.5))
+    via_first = y0 + width / 2 - (vias - 1) * 0.25
+    for index, net in enumerate(regions):
+        cx = x + index * pitch + REGION / 2
+        for cut in range(cuts):
+            square(LICON, cx, first + CUT / 2 + cut * 2 * CUT, CUT)
+        rect(LI, cx - CUT / 2, first - 0.08, cx + CUT / 2, first + span + 0.08)
+        for via in range(vias):
+            square(MCON, cx, via_first + via * 0.5, CUT)
+        pins.append((net, cx, via_first - CUT / 2 - 0.06))
+
+    for index, net in enumerate(gates):
+        gx = x + REGION + index * pitch
+        cx = gx + length / 2
+        cy = top_y + GATE_CUT + CUT / 2
+        rect(POLY, gx, y0 - ENDCAP, gx + length, cy + CUT / 2 + 0.08)
+        square(LICON, cx, cy, CUT)
+        square(NPC, cx, cy, CUT + 0.2)
+        rect(LI, cx - 0.165, cy - 0.115, cx + 0.165, cy + 0.115)
+        square(MCON, cx, cy, CUT)
+        pins.append((net, cx, cy - CUT / 2 - 0.06))
+    return x1, pins
+
+
+def device(w, l, drain, gate, source):
+    return (w, l, [drain, source], [gate])
+
+
+def pair_strip(inn, inp):
+    # ABBA of two-finger units sharing their drain, so both sides see the same gradient
+    units = PAIR_FINGERS // 2
+    order = [("left", inn), ("right", inp), ("right", inp), ("left", inn)] * units
+    regions, gates = ["tail"], []
+    for drain, gate in order[:2 * units]:
+        regions += [drain, "tail"]
+        gates += [gate, gate]
+    return (PAIR_W, PAIR_L, regions, gates)
+
+
+# ------------------------------------------------------------------------------
+# Device groups and rows
+# ------------------------------------------------------------------------------
+
+def group(kind, body, devices, x, top_y, lvt=False):
+    pins = []
+    start = x
+    for w, l, regions, gates in devices:
+        x, found = strip(x, top_y, w, l, regions, gates)
+        pins += found
+        x += DEVICE_GAP
+    end = x - DEVICE_GAP
+    bottom = top_y - max(d[0] for d in devices)
+
+    # body tap strip with a riser at each end
+    tap_top = bottom - TAP_GAP
+    tap_bottom = tap_top - TAP_H
+    rect(TAP, start, tap_bottom, end, tap_top)
+    rect(NSDM if kind == "p" else PSDM, start - 0.125, tap_bottom - 0.125, end + 0.125, tap_top + 0.125)
+    rect(LI, start, tap_bottom + 0.165, end, tap_top - 0.165)
+    rect(MET1, start - RISER - WIRE / 2, tap_bottom + 0.1, end + RISER + WIRE / 2, tap_top - 0.1)
+    position = start + 0.25
+    while position + 0.25 <= end:
+        square(LICON, position, (tap_top + tap_bottom) / 2, CUT)
+        square(MCON, position, (tap_top + tap_bottom) / 2, CUT)
+        position += 0.5
+    pins.append((body, start - RISER, tap_bottom + 0.1))
+    pins.append((body, end + RISER, tap_bottom + 0.1))
+
+    # implants and wells
+    rect(PSDM if kind == "p" else NSDM, start - 0.125, bottom - 0.125, end + 0.125, top_y + 0.125)
+    if lvt:
+        rect(LVTN, start - 0.2, bottom - 0.2, end + 0.2, top_y + 0.2)
+    if kind == "p":
+        rect(NWELL, start - NW_MARGIN, tap_bottom - NW_MARGIN, end + NW_MARGIN, top_y + NW_MARGIN)
+    return end, pins, (start, tap_bottom)
+
+
+def row(y0, x0, groups, tracks):
+    """Places the groups left to right and routes every pin up to its track."""
+    top_y = y0 + RISER + TAP_H + TAP_GAP + max(d[0] for g in groups for d in g[2])
+    x = x0
+    pins, corners = [], []
+    for kind, body, devices, lvt in groups:
+        x, found, corner = group(kind, body, devices, x + RISER + WIRE, top_y, lvt)
+        pins += found
+        corners.append(corner)
+        x += GROUP_GAP
+    track_y = {net: top_y + 1.2 + TRACK / 2 + index * TRACK_PITCH for index, net in enumerate(tracks)}
+
+    spans = {}
+    for net, px, py in pins:
+        ty = track_y[net]
+        rect(MET1, px - WIRE / 2, py, px + WIRE / 2, ty + 0.16)
+        square(VIA1, px, ty, 0.15)
+        low, high = spans.get(net, (px, px))
+        spans[net] = (min(low, px), max(high, px))
+    end_y = top_y + 1.2 + len(tracks) * TRACK_PITCH + 1.0
+    return track_y, spans, end_y, corners
+
+
+def ota_groups(inp, inn, out):
+    nmos = ["dl", "dr"] * (LOAD_COUNT // 2) + ["ml", "mr"] * COPY_COUNT + ["dr", "dl"] * (LOAD_COUNT // 2)
+    loads = {
+        "dl": device(LOAD_W, LOAD_L, "left", "left", "vss"),
+        "dr": device(LOAD_W, LOAD_L, "right", "right", "vss"),
+        "ml": device(COPY_W, COPY_L, "mirror", "left", "vss"),
+        "mr": device(COPY_W, COPY_L, out, "right", "vss"),
+    }
+    half = [device(TAIL_W, TAIL_L, "tail", "vtune", "vdd")] * (TAIL_COUNT // 2)
+    pmos = half + [device(MIRROR_W, MIRROR_L, "mirror", "mirror", "vdd"),
+                   device(MIRROR_W, MIRROR_L, out, "mirror", "vdd")] + half
+    return [
+        ("n", "vss", [loads[name] for name in nmos], False),
+        ("p", "tail", [pair_strip(inn, inp)], True),
+        ("p", "vdd", pmos, False),
+    ]
+
+
+def rename(groups, suffix):
+    local = {"tail", "left", "right", "mirror"}
+    named = []
+    for kind, body, devices, lvt in groups:
+        devices = [(w, l, [n + suffix if n in local else n for n in regions],
+                    [n + suffix if n in local else n for n in gates]) for w, l, regions, gates in devices]
+        named.append((kind, body + suffix if body in local else body, devices, lvt))
+    return named
+
+
+# ------------------------------------------------------------------------------
+# OTA1 (integrator) and OTA2 (follower, hold switches)
+# ------------------------------------------------------------------------------
+
+LINKS = ["c1", "vss", "vdd", "vtune", "in", "vcm", "hold", "run"]
+link_x = {net: 0.5 + index * LINK_PITCH for index, net in enumerate(LINKS)}
+ROW_X = len(LINKS) * LINK_PITCH + 2.0
+
+ota1 = rename(ota_groups("in", "out", "c1"), "1")
+tracks1 = ["tail1", "left1", "right1", "mirror1", "vss", "vdd", "vtune", "in", "out", "c1"]
+track1, span1, row1_end, corners1 = row(0.0, ROW_X, ota1, tracks1)
+
+switches = [
+    ("n", "vss", [device(SWITCH_W, SWITCH_L, "c1", "hold", "vcm"),
+                  device(SWITCH_W, SWITCH_L, "out", "hold", "vcm")], False),
+    ("p", "vdd", [device(SWITCH_W, SWITCH_L, "c1", "run", "vcm"),
+                  device(SWITCH_W, SWITCH_L, "out", "run", "vcm")], True),
+]
+ota2 = rename(ota_groups("c1", "out", "out"), "2") + switches
+tracks2 = ["tail2", "left2", "right2", "mirror2", "vss", "vdd", "vtune", "vcm", "hold", "run", "c1", "out"]
+track2, span2, row2_end, _ = row(row1_end, ROW_X, ota2, tracks2)
+
+# ------------------------------------------------------------------------------
+# MIM array
+# ------------------------------------------------------------------------------
+# Active units sit in three rows inside a ring of dummies. C1 is spread over
+# point-symmetric pairs of positions so that C1 and C2 share one centroid.
+
+ROWS = 3
+COLS = -(-(C1_UNITS + C2_UNITS) // ROWS)
+col_pitch = MIM_SIDE + COL_GAP
+row_pitch = MIM_SIDE + ROW_GAP
+array_x = link_x["c1"] + 3.0
+array_y = row2_end + 3.0
+grid_cols, grid_rows = COLS + 2, ROWS + 2
+sheet = (array_x, array_y,
+         array_x + 2 * MIM_ENCL + grid_cols * col_pitch - COL_GAP,
+         array_y + 2 * MIM_ENCL + grid_rows * row_pitch - ROW_GAP)
+
+
+def unit_origin(column, line):
+    return (array_x + MIM_ENCL + column * col_pitch, array_y + MIM_ENCL + line * row_pitch)
+
+
+positions = [(r, c) for r in range(ROWS) for c in range(COLS)]
+pairs = []
+for r, c in positions:
+    mate = (ROWS - 1 - r, COLS - 1 - c)
+    if (r, c) < mate:
+        pairs.append(((r, c), mate))
+pairs.sort(key=lambda p: (p[0][1] * ROWS + (p[0][0] * 2) % ROWS, p[0][0]))
+step = len(pairs) / max(1, C1_UNITS // 2)
+c1_set = set()
+for index in range(C1_UNITS // 2):
+    c1_set.update(pairs[int(index * step + step / 2)])
+if C1_UNITS % 2:
+    centre = ((ROWS - 1) / 2, (COLS - 1) / 2)
+    free = [p for p in positions if p not in c1_set]
+    c1_set.add(min(free, key=lambda p: (abs(p[0] - centre[0]) + abs(p[1] - centre[1]), p)))
+c2_list = [p for p in positions if p not in c1_set][:C2_UNITS]
+
+count = int((MIM_SIDE - 1.0) // VIA3_PITCH) + 1
+offset = (MIM_SIDE - (count - 1) * VIA3_PITCH) / 2
+reach = offset - 0.2
+c1_reach, out_reach = {}, {}
+for line in range(grid_rows):
+    for column in range(grid_cols):
+        x, y = unit_origin(column, line)
+        rect(CAPM, x, y, x + MIM_SIDE, y + MIM_SIDE)
+        rect(MET3, x - MIM_ENCL, y - MIM_ENCL, x + MIM_SIDE + MIM_ENCL, y + MIM_SIDE + MIM_ENCL)
+
+        # Magic counts met4 over capm as overlap and fringe on the bottom plate,
+        # which the top plate shields in silicon, so met4 is one cross of via3.
+        centre_x = x + offset + (count // 2) * VIA3_PITCH
+        centre_y = y + offset + (count // 2) * VIA3_PITCH
+        rect(MET4, centre_x - 0.2, y + reach, centre_x + 0.2, y + MIM_SIDE - reach)
+        rect(MET4, x + reach, centre_y - 0.2, x + MIM_SIDE - reach, centre_y + 0.2)
+        for i in range(count):
+            square(VIA3, centre_x, y + offset + i * VIA3_PITCH, 0.2)
+            if i != count // 2:
+                square(VIA3, x + offset + i * VIA3_PITCH, centre_y, 0.2)
+
+        spot = (line - 1, column - 1)
+        if spot in c1_set:
+            rect(MET4, centre_x - 1.0, y + MIM_SIDE - reach, centre_x + 1.0, y + MIM_SIDE + MIM_SPACE + STRAP)
+            c1_reach[line] = max(c1_reach.get(line, centre_x), centre_x + 1.0)
+        elif spot in c2_list:
+            rect(MET4, centre_x - 1.0, y - MIM_SPACE - STRAP, centre_x + 1.0, y + reach)
+            out_reach[line] = min(out_reach.get(line, centre_x), centre_x - 1.0)
+        else:
+            # dummy, top plate to the vss bottom plate in the column gap
+            side = -1 if column == grid_cols - 1 else 1
+            edge = x + MIM_SIDE - reach if side > 0 else x + reach
+            via_x = (x + MIM_SIDE if side > 0 else x) + side * COL_GAP / 2
+            rect(MET4, min(edge, via_x + side * 0.2), centre_y - 0.7, max(edge, via_x + side * 0.2), centre_y + 0.7)
+            for k in range(-1, 2):
+                square(VIA3, via_x, centre_y + k * 0.4, 0.2)
+
+# bottom plate bridges, kept out from under the straps
+for line in range(grid_rows):
+    for column in range(grid_cols - 1):
+        x, y = unit_origin(column, line)
+        centre_y = y + offset + (count // 2) * VIA3_PITCH
+        rect(MET3, x + MIM_SIDE, centre_y - 1.0, x + MIM_SIDE + COL_GAP, centre_y + 1.0)
+for column in (0, grid_cols - 2):
+    x, y = unit_origin(column, 0)
+    rect(MET3, x + MIM_SIDE, y, x + MIM_SIDE + COL_GAP, y + grid_rows * row_pitch - ROW_GAP)
+
+# top plate straps, C1 out to the left, C2 out to the right
+c1_bar = link_x["c1"]
+out_bar = max(sheet[2], max(s[1] for s in list(span1.values()) + list(span2.values()))) + 3.0
+link_x["out"] = out_bar
+for line, reach in c1_reach.items():
+    y = unit_origin(0, line)[1] + MIM_SIDE + MIM_SPACE
+    rect(MET4, c1_bar - BAR / 2, y, reach, y + STRAP)
+for line, reach in out_reach.items():
+    y = unit_origin(0, line)[1] - MIM_SPACE - STRAP
+    rect(MET4, reach, y, out_bar + BAR / 2, y + STRAP)
+bar_top = unit_origin(0, grid_rows - 1)[1] - MIM_SPACE
+for bar in (c1_bar, out_bar):
+    rect(MET4, bar - BAR / 2, array_y, bar + BAR / 2, bar_top)
+    for k in range(3):
+        square(VIA3, bar, array_y + 0.5 + k * 0.4, 0.2)
+
+# ------------------------------------------------------------------------------
+# Tracks, links and ports
+# ------------------------------------------------------------------------------
+# A link is a met3 column joining a net's tracks in both channels; c1 and out
+# run on up to their top plate bars. The bottom plate drops onto the vss track.
+
+for track_y, spans in ((track1, span1), (track2, span2)):
+    for net, y in track_y.items():
+        low, high = spans.get(net, (link_x.get(net, 0), link_x.get(net, 0)))
+        if net in link_x:
+            low, high = min(low, link_x[net]), max(high, link_x[net])
+        rect(MET2, low - 0.2, y - TRACK / 2, high + 0.2, y + TRACK / 2)
+
+for net, x in link_x.items():
+    ys = [t[net] for t in (track1, track2) if net in t]
+    high = array_y + 1.6 if net in ("c1", "out") else max(ys) + 0.3
+    rect(MET3, x - LINK / 2, min(ys) - 0.3, x + LINK / 2, high)
+    for y in ys:
+        square(VIA2, x, y, 0.2)
+    if net not in ("c1", "vss"):
+        label(MET3, net, x, min(ys))
+
+drop_x = sheet[0] + 10.0
+rect(MET3, drop_x - LINK / 2, track2["vss"] - 0.3, drop_x + LINK / 2, sheet[1] + 0.5)
+square(VIA2, drop_x, track2["vss"], 0.2)
+
+# the substrate port on the OTA1 load tap
+tap_x, tap_y = corners1[0]
+label(MET1, "vss", tap_x + 0.25, tap_y + 0.25)
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+out_path = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else f"build/gds/{CELL}.gds")
+out_path.parent.mkdir(parents=True, exist_ok=True)
+lib.write_gds(out_path)
+x0, y0 = top.bounding_box()[0]
+x1, y1 = top.bounding_box()[1]
+print(f"wrote {out_path}, {x1 - x0:.1f} x {y1 - y0:.1f} um")

@@ -62,6 +62,24 @@ written by tools/plot_response.py from the response bench).
 
 ![Magnitude response of the three settings](doc/response.png)
 
+The last biquad, biquad_high_q, is drawn (tools/layout/biquad_high_q.py, `make layout`).
+It passes the KLayout and Magic DRC and matches its schematic in LVS, and its own
+configuration, signoff/biquad_high_q.toml, simulates the extracted block on the schematic
+control, bias, bank and reference. The figures of that run are listed below.
+
+| Row | Limit | Typical | Slow | Fast | Status |
+|---|---|---|---|---|---|
+| Q over design, extracted biquad_high_q | at most 1.5 | 0.914 | 0.898 | 0.930 | met |
+| Area | | 43957 um2 (250.8 by 175.3 um) | | | |
+| Extracted wiring capacitance | | 1046 fF | | | |
+
+Each OTA is one row of devices under its own routing channel, with the input pair as
+common-centroid two-finger units and the NMOS loads and copies interleaved. The 24 MIM units
+of C1 and C2 share one centroid inside a ring of dummies (`make layout-plot` redraws the
+picture).
+
+![Layout of biquad_high_q](doc/biquad_high_q.png)
+
 ## 2. Ports
 
 The macro has one supply and these pins.
@@ -82,8 +100,8 @@ because vcm charges the held capacitors through the divider alone.
 ## 3. Use
 
 The project needs the kit under $PDK_ROOT (sky130A), ngspice, Yosys, Icarus Verilog,
-Python 3 with pytest, and `signoff`, the project's sign-off tool, which is installed on the
-machine. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means
+Python 3 with pytest and gdstk, KLayout for the layout picture, and `signoff`, the
+project's sign-off tool, which is installed on the machine. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list.
 
 Run the macro's benches at the typical corner:
@@ -107,7 +125,7 @@ of them is part of CI.
 | cells/ | One SPICE subcircuit a block; the biquads are written by tools/biquads.py |
 | rtl/, tb/ | Control logic and its self-checking Icarus bench |
 | benches/ | ngspice decks of the whole macro, one per bench of signoff/drift_sieve.toml |
-| tools/ | Sizing tables, generators, the control build, review and crossing scripts |
+| tools/ | Sizing tables, generators, the layout of biquad_high_q, the control build, review and crossing scripts |
 | signoff/ | Configuration, the copy of the locked limits, the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | Design, design review, design failures |
