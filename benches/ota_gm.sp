@@ -32,7 +32,7 @@ xota    inp vcm held vtune vdd 0  ota
 op
 let core_a = 32 * @m.xbias.xm2_1.msky130_fd_pr__pfet_01v8_lvt[id]
 let r_ohm = (v(vdd) - v(xbias.s2)) / core_a
-let tail_na = 1e9 * (@m.xota.xtail1.msky130_fd_pr__pfet_01v8[id] + @m.xota.xtail2.msky130_fd_pr__pfet_01v8[id])
+let tail_na = 4e9 * @m.xota.xtail1.msky130_fd_pr__pfet_01v8[id]
 let core_na = core_a * 1e9
 let bias_gm_r = 4 * @m.xbias.xm1_1.msky130_fd_pr__pfet_01v8_lvt[gm] * r_ohm
 let pair_gm_r = 12 * @m.xota.xinp1.msky130_fd_pr__pfet_01v8_lvt[gm] * r_ohm

@@ -2,9 +2,12 @@
 * ------------------------------------------------------------------------------
 * stability.sp   Follower loop gains, biquad Q and step decay, every setting
 * ------------------------------------------------------------------------------
-* The fixture is the macro built from the probe copies of the biquads. A
-* zero-volt source closes each follower loop at fb for DC and injects the test
-* signal in series, so the loop gain of follower k is -v(outk) / v(fbk). While a
+* Q and the step are taken on the macro itself, with biquad_high_q as whatever
+* the configuration supplies (its extracted layout). The drawn block exposes no
+* node inside its follower loop, so the loop gains are taken on a second macro
+* built from the schematic probe copies of the biquads. There a zero-volt source
+* closes each follower loop at fb for DC and injects the test signal in series,
+* so the loop gain of follower k is -v(outk) / v(fbk). While a
 * loop gain is taken, OTA1's feedback input fbi reaches the stage output only
 * through 1 TOhm against 1 F to ground, so the integrator holds its DC point and
 * is still for the signal. The loop then starts at 0 degrees, falls to -90 past
@@ -24,6 +27,7 @@
 vdd     vdd    0   {vdd}
 vsrc    src    0   pwl(0 {vdd/2} 1.2m {vdd/2} 1.20001m {vdd/2 + step}) ac {drive}
 rsrc    src    in  10k
+rsrcq   src    inq 10k
 vsel1   sel1d  0   {vdd*sel1}
 rsel1   sel1d  sel1  1k
 vsel0   sel0d  0   {vdd*sel0}
@@ -31,6 +35,10 @@ rsel0   sel0d  sel0  1k
 vpd     pdd    0   pwl(0 {asleep ? 0 : vdd} 10u {asleep ? 0 : vdd} 10.01u {vdd})
 rpd     pdd    pd_n  1k
 cload   out3   0   2p
+cloadq  outq   0   2p
+
+* macro for Q and the step
+xdut     vdd 0 inq outq sel1 sel0 pd_n  drift_sieve
 
 * macro with opened loops
 xcontrol sel1 sel0 pd_n en3 en2 en1 en0 hold run vdd 0  control
@@ -54,7 +62,7 @@ cfbi2    fbi2 0     {held ? 1 : 1e-18}
 cfbi3    fbi3 0     {held ? 1 : 1e-18}
 
 .control
-save v(in) v(out1) v(out2) v(out3) v(fb1) v(fb2) v(fb3) v(vcm) v(fb4)
+save v(in) v(out1) v(out2) v(out3) v(fb1) v(fb2) v(fb3) v(vcm) v(fb4) v(inq) v(xdut.stage1) v(xdut.stage2) v(outq)
 let pm_deg = 180
 let q_ratio = 0
 let settle_pct = 0
@@ -86,9 +94,9 @@ foreach code 0 1 2
   alterparam inject4=0
   reset
   ac dec 40 100 1meg
-  let stage1 = v(out1) / v(in)
-  let stage2 = v(out2) / v(out1)
-  let stage3 = v(out3) / v(out2)
+  let stage1 = v(xdut.stage1) / v(inq)
+  let stage2 = v(xdut.stage2) / v(xdut.stage1)
+  let stage3 = v(outq) / v(xdut.stage2)
   foreach stage 1 2 3
     let phase = cph(stage$stage)
     let size = mag(stage$stage)
@@ -144,9 +152,12 @@ foreach code 0 1 2
   set late = "$&late"
   set final = "$&final"
   tran 1u $final 0 1u
+  let level1 = v(xdut.stage1)
+  let level2 = v(xdut.stage2)
+  let level3 = v(outq)
   foreach stage 1 2 3
-    meas tran before_$stage avg v(out$stage) from=1.1m to=1.2m
-    let residue = abs(v(out$stage) - before_$stage - 0.02)
+    meas tran before_$stage avg level$stage from=1.1m to=1.2m
+    let residue = abs(level$stage - before_$stage - 0.02)
     meas tran worst_$stage max residue from=$late to=$final
     let percent = worst_$stage / 0.02 * 100
     let settle_pct = (percent gt settle_pct) * percent + (percent le settle_pct) * settle_pct

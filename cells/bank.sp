@@ -78,6 +78,9 @@ xsw2    vtune  en2    drain2 vss  sky130_fd_pr__nfet_01v8      w=2  l=0.5 ad=0.5
 xsw3    vtune  en3    drain3 vss  sky130_fd_pr__nfet_01v8      w=4  l=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ eight units
 
 * unit sinks, 1 2 4 8
+* The 4 and 8 groups are 4.7 % and 8.4 % wider than their count, because the
+* OTA pair's gm/ID falls with its current density. The settings then stand at
+* 2.5 and 5 times the 4 kHz cutoff at every corner.
 * Each unit is a composite pair on vbn: an 8/20 device at the bottom and an 8/2
 * top device that holds it near 3 UT, so the unit current does
 * not follow vtune as vdd moves.
@@ -87,30 +90,30 @@ xu1ab   mid1   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8  l=20  ad=2.3
 xu1bb   mid1   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8  l=20  ad=2.32 as=2.32 pd=16.58 ps=16.58
 xu1at   drain1 vbn    mid1  vss   sky130_fd_pr__nfet_01v8      w=8  l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
 xu1bt   drain1 vbn    mid1  vss   sky130_fd_pr__nfet_01v8      w=8  l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
-xu2ab   mid2   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8  l=20  ad=2.32 as=2.32 pd=16.58 ps=16.58
-xu2bb   mid2   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8  l=20  ad=2.32 as=2.32 pd=16.58 ps=16.58
-xu2cb   mid2   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8  l=20  ad=2.32 as=2.32 pd=16.58 ps=16.58
-xu2db   mid2   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8  l=20  ad=2.32 as=2.32 pd=16.58 ps=16.58
-xu2at   drain2 vbn    mid2  vss   sky130_fd_pr__nfet_01v8      w=8  l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
-xu2bt   drain2 vbn    mid2  vss   sky130_fd_pr__nfet_01v8      w=8  l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
-xu2ct   drain2 vbn    mid2  vss   sky130_fd_pr__nfet_01v8      w=8  l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
-xu2dt   drain2 vbn    mid2  vss   sky130_fd_pr__nfet_01v8      w=8  l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
-xu3ab   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8  l=20  ad=2.32 as=2.32 pd=16.58 ps=16.58
-xu3bb   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8  l=20  ad=2.32 as=2.32 pd=16.58 ps=16.58
-xu3cb   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8  l=20  ad=2.32 as=2.32 pd=16.58 ps=16.58
-xu3db   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8  l=20  ad=2.32 as=2.32 pd=16.58 ps=16.58
-xu3eb   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8  l=20  ad=2.32 as=2.32 pd=16.58 ps=16.58
-xu3fb   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8  l=20  ad=2.32 as=2.32 pd=16.58 ps=16.58
-xu3gb   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8  l=20  ad=2.32 as=2.32 pd=16.58 ps=16.58
-xu3hb   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8  l=20  ad=2.32 as=2.32 pd=16.58 ps=16.58
-xu3at   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=8  l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
-xu3bt   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=8  l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
-xu3ct   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=8  l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
-xu3dt   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=8  l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
-xu3et   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=8  l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
-xu3ft   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=8  l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
-xu3gt   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=8  l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
-xu3ht   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=8  l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
+xu2ab   mid2   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8.38 l=20 ad=2.4302 as=2.4302 pd=17.34 ps=17.34
+xu2bb   mid2   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8.38 l=20 ad=2.4302 as=2.4302 pd=17.34 ps=17.34
+xu2cb   mid2   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8.38 l=20 ad=2.4302 as=2.4302 pd=17.34 ps=17.34
+xu2db   mid2   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8.38 l=20 ad=2.4302 as=2.4302 pd=17.34 ps=17.34
+xu2at   drain2 vbn    mid2  vss   sky130_fd_pr__nfet_01v8      w=8.38 l=2  ad=2.4302 as=2.4302 pd=17.34 ps=17.34
+xu2bt   drain2 vbn    mid2  vss   sky130_fd_pr__nfet_01v8      w=8.38 l=2  ad=2.4302 as=2.4302 pd=17.34 ps=17.34
+xu2ct   drain2 vbn    mid2  vss   sky130_fd_pr__nfet_01v8      w=8.38 l=2  ad=2.4302 as=2.4302 pd=17.34 ps=17.34
+xu2dt   drain2 vbn    mid2  vss   sky130_fd_pr__nfet_01v8      w=8.38 l=2  ad=2.4302 as=2.4302 pd=17.34 ps=17.34
+xu3ab   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8.67 l=20 ad=2.5143 as=2.5143 pd=17.92 ps=17.92
+xu3bb   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8.67 l=20 ad=2.5143 as=2.5143 pd=17.92 ps=17.92
+xu3cb   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8.67 l=20 ad=2.5143 as=2.5143 pd=17.92 ps=17.92
+xu3db   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8.67 l=20 ad=2.5143 as=2.5143 pd=17.92 ps=17.92
+xu3eb   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8.67 l=20 ad=2.5143 as=2.5143 pd=17.92 ps=17.92
+xu3fb   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8.67 l=20 ad=2.5143 as=2.5143 pd=17.92 ps=17.92
+xu3gb   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8.67 l=20 ad=2.5143 as=2.5143 pd=17.92 ps=17.92
+xu3hb   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8.67 l=20 ad=2.5143 as=2.5143 pd=17.92 ps=17.92
+xu3at   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=8.67 l=2  ad=2.5143 as=2.5143 pd=17.92 ps=17.92
+xu3bt   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=8.67 l=2  ad=2.5143 as=2.5143 pd=17.92 ps=17.92
+xu3ct   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=8.67 l=2  ad=2.5143 as=2.5143 pd=17.92 ps=17.92
+xu3dt   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=8.67 l=2  ad=2.5143 as=2.5143 pd=17.92 ps=17.92
+xu3et   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=8.67 l=2  ad=2.5143 as=2.5143 pd=17.92 ps=17.92
+xu3ft   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=8.67 l=2  ad=2.5143 as=2.5143 pd=17.92 ps=17.92
+xu3gt   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=8.67 l=2  ad=2.5143 as=2.5143 pd=17.92 ps=17.92
+xu3ht   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=8.67 l=2  ad=2.5143 as=2.5143 pd=17.92 ps=17.92
 
 * estimated wire loads
 cwtune  vtune  vss  50f  $ estimated wire load, vtune runs to all six OTAs

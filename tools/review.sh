@@ -35,13 +35,32 @@ record late_wake late_wake --corner slow
 # devices on vcm in run mode
 record vcm_load vcm_load --corner typical
 
-# the planted start-up fault, on the wake bench at the slow corner
-copy=$out/fault_copy
-rm -rf "$copy"
-mkdir -p "$copy/build"
-git ls-files -z | xargs -0 cp --parents -t "$copy"
-cp -r build/control "$copy/build/"
-(cd "$copy" && patch -s -p1 < tests/faults/startup_no_rearm.patch)
-(cd "$copy" && signoff sim "$config" wake --corner slow) > "$out/fault_wake.log" 2>&1
-echo "fault_wake: exit $?" | tee -a "$out/status.log"
-grep -v '^Not a sign-off' "$out/fault_wake.log"
+# OTA excess phase at w0 and the OTA's own gm spread
+record ota_phase ota_phase --corner typical,slow,fast
+record ota_phase_mismatch ota_phase --corner typical --samples 16
+
+# shared part of the tail current over mismatch
+record shared_mismatch shared_mismatch --corner typical --samples 16
+
+# planted faults on a copy, each judged by benches outside its own row
+faulted() {
+    local name=$1 patch=$2
+    shift 2
+    local copy=$out/copy_$name
+    rm -rf "$copy"
+    mkdir -p "$copy/build"
+    git ls-files -z | xargs -0 cp --parents -t "$copy"
+    cp -r build/control build/gds build/lvs "$copy/build/"
+    (cd "$copy" && patch -s -p1 < "$patch")
+    (cd "$copy" && signoff sim "$config" "$@") > "$out/$name.log" 2>&1
+    echo "$name: exit $?" | tee -a "$out/status.log"
+    grep '^row\|^[a-z_]* [a-z]*:' "$out/$name.log"
+}
+
+# the re-arm fault on the wake bench at the slow corner
+faulted rearm_wake tests/faults/startup_no_rearm.patch wake --corner slow
+
+# the disabled kick on the wake, start-up and stability benches at every corner
+faulted kick_wake tests/faults/kick_disabled.patch wake --corner typical,slow,fast
+faulted kick_startup tests/faults/kick_disabled.patch startup --corner typical,slow,fast
+faulted kick_stability tests/faults/kick_disabled.patch stability --corner typical,slow,fast
