@@ -41,7 +41,7 @@ print pair_pct
 
 * NMOS loads
 let power = 0
-foreach device xdl1b xdl2b xdl1t xdl2t xdr1b xdr2b xdr1t xdr2t
+foreach device xdl1 xdl2 xdr1 xdr2
   let power = power + onoise_total.m.xota.{$device}.msky130_fd_pr__nfet_01v8^2
 end
 let loads_pct = 100 * power / onoise_total^2
@@ -49,7 +49,7 @@ print loads_pct
 
 * 1/2 copies
 let power = 0
-foreach device xmlb xmlt xmrb xmrt
+foreach device xml xmr
   let power = power + onoise_total.m.xota.{$device}.msky130_fd_pr__nfet_01v8^2
 end
 let copies_pct = 100 * power / onoise_total^2
@@ -63,7 +63,7 @@ end
 let mirror_pct = 100 * power / onoise_total^2
 print mirror_pct
 let power = 0
-foreach device xtail1 xtail2
+foreach device xtail1 xtail2 xtail3 xtail4
   let power = power + onoise_total.m.xota.{$device}.msky130_fd_pr__pfet_01v8^2
 end
 let tail_pct = 100 * power / onoise_total^2

@@ -1,6 +1,18 @@
 * Drift-Sieve OTA excess phase bench
+* ------------------------------------------------------------------------------
+* ota_phase.sp   OTA gm, its phase lag at w0 and its DC gain
+* ------------------------------------------------------------------------------
+* Two OTAs on the macro's own bias, bank and reference, outputs held at vcm.
+* The output current flows out of vout1, so -i(vout1) is +gm. Its phase lag
+* at w0 = gm / 12 pF gives the effective mirror pole in units of w0 as
+* pole_ratio = 1 / tan(lag). gm_pct is the gm of one OTA over
+* the other, so over mismatch samples its spread is sqrt(2) times one OTA's own.
+* Each loop prints the 4 kHz setting first and the 20 kHz setting second.
 .include macro.inc
-.param sel1=1 sel0=0
+
+.param sel1=0 sel0=0
+
+* supply and pins
 vdd     vdd    0   {vdd}
 vsel1   sel1d  0   {vdd*sel1}
 rsel1   sel1d  sel1  1k
@@ -8,49 +20,53 @@ vsel0   sel0d  0   {vdd*sel0}
 rsel0   sel0d  sel0  1k
 vpd     pdd    0   {vdd}
 rpd     pdd    pd_n  1k
+
 xcontrol sel1 sel0 pd_n en3 en2 en1 en0 hold run vdd 0  control
 xbias    vbn run vdd 0                                   bias
 xbank    vbn vcm en3 en2 en1 en0 vtune vdd 0             bank
 xcmref   vcm vbn hold run vdd 0                          cmref
-vin     inp    vcm  dc 0 ac 1
-vout    held   vcm  dc 0
-xota    inp vcm held vtune vdd 0  ota
+
+* devices under test, driven on opposite inputs
+vin1    inp1   vcm  dc 0 ac 1
+vout1   vcm    held1  dc 0
+xota1   inp1 vcm held1 vtune vdd 0  ota
 vin2    inn2   vcm  dc 0 ac -1
-vout2   held2  vcm  dc 0
+vout2   vcm    held2  dc 0
 xota2   vcm inn2 held2 vtune vdd 0  ota
+
 .control
 foreach code 0 2
-if $code eq 0
-alterparam sel1=0
-end
-if $code eq 2
-alterparam sel1=1
-end
-reset
-op
-let tail_na = 4e9 * @m.xota.xtail1.msky130_fd_pr__pfet_01v8[id]
-let copy_na = 1e9 * @m.xota.xmr.msky130_fd_pr__nfet_01v8[id]
-let diode_na = 2e9 * @m.xota.xdr1.msky130_fd_pr__nfet_01v8[id]
-let pair_gm_us = 12e6 * @m.xota.xinp1.msky130_fd_pr__pfet_01v8_lvt[gm]
-print tail_na copy_na diode_na pair_gm_us
-ac dec 20 100 10meg
-let gm = -i(vout)
-let gmag = mag(gm)
-let ph = cph(gm)*180/pi
-let gmn = -i(vout2)
-let phn = cph(gmn)*180/pi
-meas ac gm0 find gmag at=100
-let f0 = gm0/(2*pi*12p)
-set fw0 = "$&f0"
-meas ac phw0 find ph at=$fw0
-meas ac phnw0 find phn at=$fw0
-let ratio_p = 1/tan(-phw0*pi/180)
-let ratio_n = 1/tan(-phnw0*pi/180)
-let gmagn = mag(gmn)
-meas ac gm0n find gmagn at=100
-let gm_pct = (gm0/gm0n - 1)*100
-print gm_pct
-print gm0 phw0 phnw0 ratio_p ratio_n
+  if $code eq 0
+    alterparam sel1=0
+  end
+  if $code eq 2
+    alterparam sel1=1
+  end
+  reset
+
+  * operating point
+  op
+  let tail_na = 4e9 * @m.xota1.xtail1.msky130_fd_pr__pfet_01v8[id]
+  let copy_na = 1e9 * @m.xota1.xmr.msky130_fd_pr__nfet_01v8[id]
+  let diode_na = 2e9 * @m.xota1.xdr1.msky130_fd_pr__nfet_01v8[id]
+  let pair_gm_us = 12e6 * @m.xota1.xinp1.msky130_fd_pr__pfet_01v8_lvt[gm]
+  let gain = (0.5 * pair_gm_us * 1e-6) / (@m.xota1.xmr.msky130_fd_pr__nfet_01v8[gds] + @m.xota1.xpo.msky130_fd_pr__pfet_01v8[gds])
+  print tail_na copy_na diode_na pair_gm_us gain
+
+  * gm and its lag at w0
+  ac dec 20 100 10meg
+  let gm1 = mag(i(vout1))
+  let gm2 = mag(i(vout2))
+  let lag1 = -cph(-i(vout1)) * 180 / pi
+  meas ac gm_a find gm1 at=100
+  meas ac gm_b find gm2 at=100
+  let w0_hz = gm_a / (2 * pi * 12p)
+  set w0 = "$&w0_hz"
+  meas ac lag_deg find lag1 at=$w0
+  let pole_ratio = 1 / tan(lag_deg * pi / 180)
+  let gm_us = gm_a * 1e6
+  let gm_pct = (gm_a / gm_b - 1) * 100
+  print gm_us lag_deg pole_ratio gm_pct
 end
 .endc
 .end

@@ -28,7 +28,7 @@ print vcm_v
 
 * replica gates in the vtune master
 let replica_cgg_ff = 0
-foreach finger 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
+foreach finger 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48
   let replica_cgg_ff = replica_cgg_ff + 1e15 * @m.xdut.xbank.xmr{$finger}.msky130_fd_pr__pfet_01v8_lvt[cgg]
 end
 print replica_cgg_ff

@@ -64,32 +64,44 @@ sel1 sel0  Cutoff  Units  Enables en3 en2 en1 en0
 The input pair is pfet_01v8_lvt, 12 fingers of 10/0.5 a side. With pfet_01v8 (|VT| near
 1 V) the tail has about 10 mV of headroom at ss, 0 C and 1.62 V with the input at mid-rail.
 The lvt pair's gm/ID keeps rising down to 0.1 nA/um, so no practical size reaches an
-inversion coefficient of 0.01. The gm/ID step between 2 and 10 units is the largest error
-between the settings, so the pair is made wide (low density), and B = 1/2 halves the
-current for a given gm. Short 0.5 um fingers keep the gate-to-well capacitance small.
-That capacitance couples the tail's jump at wake-up into every capacitor node, and with
-1 um fingers it added up to 100 mV and stretched the 4 kHz wake-up past 1 ms at the slow
-corner.
+inversion coefficient of 0.01, and the pair's gm rises only 4.75 times from 2 to 10 units.
+The bank corrects this (section 3.2). Short 0.5 um fingers keep the gate-to-well
+capacitance small. That capacitance couples the tail's jump at wake-up into every
+capacitor node, and with 1 um fingers it added up to 100 mV and stretched the 4 kHz
+wake-up past 1 ms at the slow corner.
 
-Every NMOS in the loads and 1/2 copies is a composite pair, a 10/4 bottom device (40 um2,
-for flicker noise) under a 20/1 top device on the same gate, so that the copies keep their
-ratio while their drains move with vdd and vcm. The tail is two pfet_01v8 of 10/4.
+The tail is four pfet_01v8 of 1/16. At about IC 10 its current error is near 0.6 % for
+its 64 um2, and its VSG holds the vtune master's pair out of deep triode.
+
+The NMOS loads and the B = 1/2 copies are single nfet_01v8 of 4/4, and the PMOS output
+mirror is pfet_01v8 of 4/8. Both stay in weak or moderate inversion, so their gm, like
+the pair's, follows the tail current, and the mirror poles keep a nearly constant ratio to
+w0 in every setting (37 to 41 at typical, 37 to 43 over the locked corners, ota_phase). In
+strong inversion (1/12 devices) the poles sat at 43 to 57 w0, but the loads' gm then grew
+more slowly than the pair's output conductance, and the 20 kHz to 4 kHz ratio fell from
+4.75 to 4.61. The small mirrors raise the output noise to about 119 uVrms, most of it the
+copies' flicker noise (ota_noise).
 
 3.2 Bias and bank
 ~~~~~~~~~~~~~~~~~
 
-The beta multiplier has K = 8 (M1 four fingers of 20/1, M2 32 fingers) and R = eight
-res_high_po segments of 0.35 by 142 um, about 1.2 MOhm. The lvt pair has strong DIBL, so
-M2 must see the same drain voltage as the diode M1. A cascode whose gate sits two lvt VSG
-below vdd holds M2 within about 40 mV of M1's VSD. Without it gm R moved from -5 % to
-+10 % over the corners. The unit current I_u is 2/5 of the core current through cascoded
-mirrors. The start-up kicks the NMOS mirror through a MIM-held node that is pulled to vss
-whenever run is low, so every wake starts the bias afresh.
+The beta multiplier has K = 8 (M1 four fingers of 20/4, M2 32 fingers) and R = eight
+res_high_po segments of 0.35 um width, about 1.28 MOhm; the segment length rseg is the
+one centring knob. The lvt pair has strong DIBL, so M2 must see the same drain voltage as
+the diode M1. A cascode whose gate sits two lvt VSG below vdd holds M2 within about 40 mV
+of M1's VSD. Every copy that all six OTAs share is sized for matching: the pair for area,
+the NMOS mirrors (4/20) and the PMOS mirror (8/16) for low gm/ID. The vbn diode is four
+composites of the W/L of one 2/10 unit and carries 4 I_u, which keeps vbn quick to settle
+despite its gate load. The start-up kicks the NMOS mirror through a MIM-held node that is
+pulled to vss whenever run is low, so every wake starts the bias afresh.
 
-The bank's unit sinks are composite pairs on vbn (the bias diode's 2/10 device under a 2/1
-top device), so the bank current does not follow vtune as vdd moves. The vtune master is a
-copy of an OTA tail over both halves of an OTA pair (24 fingers of 10/0.5) with their gate at vcm, so the
-master tail sees the same drain voltage as the OTA tails. Two series PMOS gated by en1 and
+The bank's unit sinks are composite pairs on vbn (an 8/20 bottom under an 8/2 top), so the
+bank current does not follow vtune as vdd moves. Each unit carries 2 I_u. The groups of 4
+and 8 units are 4.7 % and 8.4 % wider than their count, because the pair's gm/ID falls with
+its current density. The 10 kHz and 20 kHz cutoffs then stand at 2.51 and 5.01 times the
+4 kHz cutoff at every locked corner. The vtune master is two OTA tails over two OTA pairs
+(48 fingers of 10/0.5) with their gates at vcm, so each master tail sees the drain voltage
+of an OTA tail, and its own mismatch is averaged over two. Two series PMOS gated by en1 and
 en2 release vtune to vdd when the bank is idle.
 
 3.3 Reference
@@ -103,11 +115,26 @@ the mirror gate is pulled to vdd and the divider alone drives vcm.
 3.4 Biquads
 ~~~~~~~~~~~
 
-C1 and C2 are arrays of equal MIM units of at least 20 um square, written by
-tools/biquads.py. The drawn Q of each biquad sits below the Butterworth Q by the factor
-that the stability bench measured at typical in the 10 kHz setting, which the OTA mirror
-poles and the input-pair gate capacitance on each node add. The 2 pF load is part of C2 of
+C1 and C2 are arrays of one equal MIM unit of at least 20 um square, written by
+tools/biquads.py. The unit side is solved from Ceq, so the counts set Q to within about
+1 %. The drawn Q of each biquad sits below the Butterworth Q by the factor that the
+stability bench measured at typical in the 10 kHz setting (1.028, 1.042 and 1.081), which
+the OTA mirror poles and the input-pair gate capacitance on each node add, and Ceq is set
+per stage so that the three stages share one w0 within 1 %. For biquad_high_q both were
+taken with its extracted layout in the chain. The 2 pF load is part of C2 of
 biquad_high_q.
+
+3.5 Layout of biquad_high_q
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+biquad_high_q is drawn by tools/layout/biquad_high_q.py with gdstk. Each OTA is one row of
+devices under its own met2 channel. The input pair is placed ABBA in two-finger units that
+share their drain, in an lvtn well tied to the tail, and the NMOS loads and copies are
+interleaved. The MIM units sit in three rows inside a ring of dummy units with both plates
+on vss, and the C1 units are placed as point-symmetric pairs so that C1 and C2 share one
+centroid. The top plates are joined by a cross of via3 under a narrow met4 strap, because
+Magic counts met4 over capm as capacitance to the bottom plate, which the top plate
+shields in silicon. Every port is labelled on met3, and vss on met1 over a p-tap.
 
 4. Budgets at typical
 ---------------------
@@ -133,10 +160,21 @@ Divider current                          0.37 uA
 Every row of the specification is a bench of the whole macro on transistors: the input is
 driven through 10 kOhm, the setting and power-down pins through 1 kOhm with 10 ns edges,
 and the output carries the 2 pF load. The benches are plain ngspice decks in benches/, and
-signoff supplies the corners, the mismatch samples and the leaf cells. The stability bench
-uses copies of the biquads whose follower loop is open at one node (benches/probes.inc,
-written by tools/biquads.py), and cmref_core with its feedback gate as a port.
+signoff supplies the corners, the mismatch samples and the leaf cells. biquad_high_q is a
+listed cell with its layout, so every bench of the macro simulates its extracted netlist
+(capacitance only), and its estimated wire loads are gone from the schematic.
 
-The final ac and stability benches will run with the extracted biquad_high_q in place at all
-three locked corners, and the cutoff, stopband and Q rows will take their figures from those
-runs. Until the layout exists those rows are met on the schematic only.
+A bench judges the circuit against a level that does not come from the same transient. The
+wake rows compare the output with its level in a run of its own that starts from the
+running operating point, which must lie within 20 mV of the input pin. The start-up rows
+compare vbn with its level at the running operating point. The power-down bench enters
+power-down from a running state.
+
+The stability bench takes Q and a 20 mV step on the macro itself, with the extracted
+biquad_high_q. The drawn block exposes no node inside its follower loop, so the loop gains
+are taken on a second macro built from the schematic probe copies of the biquads
+(benches/probes.inc, written by tools/biquads.py), whose loops open at fb and fbi. OTA1's
+input fbi then reaches the stage output through 1 TOhm against 1 F, which holds the
+integrator, so each follower loop starts at 0 degrees and its margin needs no phase wrap.
+The step comes 1.2 ms after a wake from power-down, so a filter that never starts, or a
+pole pair in the right half-plane, leaves a residue.

@@ -76,6 +76,49 @@ Figures are from the schematic unless a line says otherwise.
    master now holds both halves of an OTA pair, 24 fingers of 10/0.5. The cutoffs moved by
    under 0.2 %.
 
+1.13 Mirrors in strong inversion cost the settings' ratio
+   With the OTA's loads, copies and PMOS mirror at 1/12 the mirror poles rose from 18 to
+   43 to 57 times w0, but the loads' gm then grew more slowly than the lvt pair's output
+   conductance, which shunts the signal current. The OTA gm rose only 4.61 times from 2 to
+   10 units, and the 20 kHz to 4 kHz ratio fell to 4.70. The mirrors are 4/4 and 4/8 in
+   weak and moderate inversion, and the bank's 4- and 8-unit groups are widened by 4.7 %
+   and 8.4 %, which brings the ratio to 5.01.
+
+1.14 Shared copies slowed the bias start-up
+   Four times the gate area on the bias pair and mirrors brought the shared part of the
+   tail current from 4.9 % to 1.3 % sigma, but the start-up at typical took 105 us, because
+   the nA currents settle the larger gates slowly. The vbn diode carries 4 I_u in four
+   composites of one unit's W/L, and the start-up is 59 us.
+
+1.15 MIM unit counts set Q only to a few percent
+   With equal units per array, one unit of 7 moves the high-Q biquad's Q by 7 %. The unit
+   side is now solved from Ceq and the counts are chosen for Q, within about 1 %. Separate
+   unit sides for C1 and C2 were tried first and given up, because the drawn arrays then
+   lose their common unit.
+
+1.16 Extracted wiring lowers biquad_high_q's w0
+   With its extracted layout in the chain, biquad_high_q's w0 was 1.9 % below the other
+   stages, and the macro's cutoff 2.5 % lower. Its Ceq and Q factor are taken from the
+   stability bench with the extracted block in place, and the cutoff was recentred.
+
+1.17 Passband shape at the corners
+   A change of 1.5 % in every stage's Q moves the gain at 1.5 fc by about 0.57 dB against
+   the Butterworth curve, because the response falls 36 dB an octave there. The stage Q
+   moves by 1 to 2.5 % between the slow and the fast corner and by up to 2 % between
+   settings, so no single calibration holds the shape within 0.5 dB everywhere. The three
+   attempts and their figures are kept in doc/design_review.rst (R2).
+
+1.18 Overstated MIM wiring capacitance
+   Magic counts met4 over capm as capacitance to the met3 bottom plate, which the top
+   plate shields in silicon. With a full met4 plate over every unit and one shared met3
+   plate, out had 968 fF and c1 457 fF of wiring to vss. Each unit now has its own met3
+   plate joined by bridges in the gaps, and met4 is a cross of via3 rows, which gives 245
+   fF and 138 fF.
+
+1.19 Floating dummy top plates
+   met4 over capm does not contact the top plate without via3 inside capm, and the first
+   LVS run found 26 floating dummies. Every dummy has its via3 cross.
+
 2. Benches and tools
 --------------------
 
@@ -110,3 +153,38 @@ Figures are from the schematic unless a line says otherwise.
 2.7 Kit model at ss
    An nfet_01v8 of W 0.42, L 20 with its source above vss returns NaN at ss (block bench
    of the bias). The bias uses W 0.5 there.
+
+2.8 Wake rows passed on a filter that never starts
+   The settled level was the average of 2.4 to 2.6 ms of the same run, so an output stuck
+   at the held vcm counted as settled, and a copy with the start-up kick disabled met all
+   three rows. The level now comes from a run that starts at the running operating point,
+   and must lie within 20 mV of the input pin.
+
+2.9 Start-up ramp case passed a dead bias
+   vbn was judged against its own average from 350 to 400 us of the same run. It is judged
+   against the running operating point of the pd_n case.
+
+2.10 Follower margin taken with the integrator closed
+   With OTA1's loop closed the follower's open loop held a resonant pole pair, and the
+   0 to 360 degree wrap could report a late follower as early. OTA1's feedback now reaches
+   the output through 1 TOhm against 1 F, and the margin is 180 degrees plus the phase at
+   crossover.
+
+2.11 Step after a supply ramp
+   A step 400 us after a supply ramp from zero left residues of 0.8 V, because with pd_n
+   high during the ramp the capacitors start at 0 V and the 4 kHz setting slews for about
+   2 ms. The step now follows a wake from power-down, as in use.
+
+2.12 Control-language names
+   A name built as t_{$name}_us with name set to 4k became t_4000_us, and a measure with
+   from={0.1 * f} took no window. Figures are named in each branch, and windows are first
+   computed with let and passed as $&vector.
+
+2.13 Planted start-up patch out of date
+   After the bias was resized the start-up patch no longer matched its context. The
+   patches are made against the current cells and checked with patch --dry-run.
+
+2.14 KLayout's capm rules
+   The kit's KLayout deck checks the capm rules against met2 and via2, so only Magic's
+   full rules check met3 around capm. Both DRCs must pass.
+

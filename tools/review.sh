@@ -33,7 +33,7 @@ record ota_noise ota_noise --corner typical,slow,fast
 record late_wake late_wake --corner slow
 
 # devices on vcm in run mode
-record vcm_load vcm_load --corner typical
+record vcm_load vcm_load --corner typical --schematic
 
 # OTA excess phase at w0 and the OTA's own gm spread
 record ota_phase ota_phase --corner typical,slow,fast
