@@ -64,22 +64,23 @@ sel1 sel0  Cutoff  Units  Enables en3 en2 en1 en0
 The input pair is pfet_01v8_lvt, 12 fingers of 10/0.5 a side. With pfet_01v8 (|VT| near
 1 V) the tail has about 10 mV of headroom at ss, 0 C and 1.62 V with the input at mid-rail.
 The lvt pair's gm/ID keeps rising down to 0.1 nA/um, so no practical size reaches an
-inversion coefficient of 0.01, and the pair's gm rises only 4.75 times from 2 to 10 units.
-The bank corrects this (section 3.2). Short 0.5 um fingers keep the gate-to-well
+inversion coefficient of 0.01, and the pair's gm rises only 4.75 times from 2 to 10
+units. The bank corrects this (section 3.2). Short 0.5 um fingers keep the gate-to-well
 capacitance small. That capacitance couples the tail's jump at wake-up into every
 capacitor node, and with 1 um fingers it added up to 100 mV and stretched the 4 kHz
 wake-up past 1 ms at the slow corner.
 
 The tail is four pfet_01v8 of 1/16. At about IC 10 its current error is near 0.6 % for
-its 64 um2, and its VSG holds the vtune master's pair out of deep triode.
+its 64 um2, and its L of 16 um keeps its current within about 0.2 % of the vtune master's,
+although the master's pair sits in triode at the fast corner (1.5 to 65 mV of VSD).
 
 The NMOS loads and the B = 1/2 copies are single nfet_01v8 of 4/4, and the PMOS output
 mirror is pfet_01v8 of 4/8. Both stay in weak or moderate inversion, so their gm, like
 the pair's, follows the tail current, and the mirror poles keep a nearly constant ratio to
 w0 in every setting (37 to 41 at typical, 37 to 43 over the locked corners, ota_phase). In
 strong inversion (1/12 devices) the poles sat at 43 to 57 w0, but the loads' gm then grew
-more slowly than the pair's output conductance, and the 20 kHz to 4 kHz ratio fell from
-4.75 to 4.61. The small mirrors raise the output noise to about 119 uVrms, most of it the
+more slowly than the pair's output conductance, and the OTA's gm ratio between the 20 kHz
+and 4 kHz settings fell from 4.75 to 4.61. The small mirrors raise the output noise to about 119 uVrms, most of it the
 copies' flicker noise (ota_noise).
 
 3.2 Bias and bank
@@ -139,20 +140,19 @@ shields in silicon. Every port is labelled on met3, and vss on met1 over a p-tap
 4. Budgets at typical
 ---------------------
 
-The figures below come from the schematic, at tt, 1.8 V and 27 C, in the 20 kHz setting
-(ota_gm, supply and vcm_load benches).
+The figures below come from the schematic with biquad_high_q extracted, at tt and 27 C in
+the 20 kHz setting (ota_gm at 1.62 and 1.98 V, supply and powerdown at 1.8 V).
 
-=======================================  ===========
+=======================================  ==============================
 Item                                     Value
-=======================================  ===========
-Bias core current, each branch           73 nA
-Unit current I_u (2/5 of the core)       29 nA
-OTA tail current, 10 units               250 nA
-OTA gm                                   1.5 uS
-gm R (OTA gm times the bias resistor)    1.70 to 1.77 from 1.62 V to 1.98 V
-Supply current, whole macro              3.2 uA
-Divider current                          0.37 uA
-=======================================  ===========
+=======================================  ==============================
+Bias core current, each branch           71 nA
+OTA tail current, 10 units               244 to 247 nA
+OTA gm                                   1.47 to 1.55 uS
+gm R (OTA gm times the bias resistor)    1.89 to 1.98 from 1.62 V to 1.98 V
+Supply current, whole macro              3.54 uA
+Power-down current                       0.37 uA
+=======================================  ==============================
 
 5. Verification
 ---------------

@@ -173,3 +173,173 @@ finding is checked below against the built design.
        (about 120 nA).
      - vcm_load at typical: buffer output device 58 nA, half the tail. The phase-margin row
        runs the buffer on the macro's own bias at every corner (75.3 to 78.0 degrees).
+
+4. Review of the first landing
+------------------------------
+
+The landed macro was run on a clean clone at its three corners, with its mismatch
+samples and with a copy whose start-up kick was disabled. Each finding is kept below with
+its fix and the run that covers it. Figures are from the schematic with biquad_high_q
+extracted in place, from ``signoff sim`` runs of the benches named, and from ``make
+review`` (build/review).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and its result
+   * - R1
+     - Over 16 samples at typical the cutoff sigma was 5.1 %, 5.2 % and 4.8 % in the three
+       settings, while the slow and fast corners left 2.2 % and 2.6 % to the window. The
+       copies that all six OTAs share were single small draws.
+     - serious
+     - Shared copies resized for area and low gm/ID, the vbn diode carries 4 I_u, the
+       vtune master is two OTA tails, the OTA tail is 4 x 1/16. The bank's 4- and 8-unit
+       groups are widened so that the settings stand at 2.5 and 5 times the 4 kHz cutoff,
+       and the cutoff is recentred, which leaves about 5.6 % to the window at both ends.
+       Still open: the project rows of mean and 3 sigma at slow and fast are missed, after
+       three recorded attempts (below), and stand in signoff/pending.
+     - shared_mismatch, 16 samples (make review): the shared part of the tail current fell
+       from 4.9, 4.9, 4.5 % to 1.3, 1.2, 1.3 % at typical. ac, 16 samples: cutoff sigma at
+       typical 1.9, 1.5, 1.6 %; at slow 2.1, 1.7, 1.7 %; at fast 3.0, 2.9, 2.9 %. The rows
+       cutoff_*_mismatch_corners reach 2982 Hz (4 kHz, slow) and 5100, 12769 and 25476 Hz
+       (fast). One OTA's own gm sigma (ota_phase, 16 samples) is 2.4 % at 2 units and
+       1.9 % at 10 units.
+   * - R2
+     - The passband was not Butterworth (-0.78 dB at fc / 2, -1.34 dB at 0.8 fc), because
+       the mirror poles sat near 17 w0 and the three stages' w0 differed by 3 %.
+     - serious
+     - OTA mirrors in weak and moderate inversion with poles at 37 to 43 w0 at every
+       corner, Q and Ceq of each stage calibrated on the stability bench (biquad_high_q
+       extracted), w0 aligned within 0.3 %. The project row shape (0.5 dB from 0.1 to 1.5 fc,
+       every setting and corner) is still missed and stands in signoff/pending. A 1.5 %
+       change of every stage's Q moves the gain at 1.5 fc by 0.57 dB, and the stage Q moves
+       by 1 to 2.5 % between the slow and fast corners.
+     - ac at every corner. Attempt 1, mirrors of 1/12 in strong inversion: 0.17 to 0.74 dB
+       (poles 43 to 57 w0, ratio of the settings 4.70). Attempt 2, mirrors 4/4 and 4/8
+       calibrated at typical: 0.35 dB at typical, 0.73 dB at slow. Attempt 3, with
+       biquad_high_q extracted and its MIM counts chosen between the corners: 0.31 dB at
+       typical, 0.55 dB at slow, 0.58 dB at fast.
+   * - R3
+     - The wake rows passed a filter that never starts, because the settled level came from
+       the end of the same run.
+     - serious
+     - The level comes from a run of its own that starts at the running operating point
+       and must lie within 20 mV of the input pin.
+     - make review, tests/faults/kick_disabled.patch: wake misses all three rows at typical,
+       slow and fast (2500 us each). Unfaulted: 522, 217 and 116 us at typical.
+   * - R4
+     - The start-up ramp case passed a dead bias.
+     - serious
+     - The ramp case is judged against vbn at the running operating point, and a running
+       level under 0.2 V fails the row.
+     - make review, kick_disabled.patch: bias_us 390 us at every corner (row 200 us).
+       Unfaulted: 59 us at typical.
+   * - R5
+     - The follower loop gain was taken with the integrator loop closed, and the phase wrap
+       could hide a late follower. q_ratio from .ac cannot tell a left from a right
+       half-plane pole pair.
+     - serious (method)
+     - The integrator is held through 1 TOhm against 1 F while a loop gain is taken, and
+       the margin is 180 degrees plus the phase at crossover. A 20 mV step 1.2 ms after a
+       wake must die to 5 % at every biquad output within six cutoff periods (project row
+       step_decay).
+     - stability at every corner: margin 86 to 88 degrees, step residue 1.5 to 1.6 %.
+       make review, kick_disabled.patch: step residue 99.97 % at every corner.
+   * - R6
+     - The vtune master pair sat in triode at fast.
+     - minor
+     - None: the master pair is still in triode at fast, and the master tail's L = 16 keeps
+       its copy to the OTA tails within about 0.2 %. doc/design.rst says so.
+     - One operating point at fast: master pair VSD 1.5, 14.5 and 65 mV in the three
+       settings.
+   * - R7
+     - The logic bench printed each figure twice, once per netlist.
+     - minor
+     - tools/logic_bench.sh prints one sum of each figure over the RTL and the gate netlist,
+       and fails unless each log has exactly one line of each.
+     - logic bench: failures = 0, unknowns = 0.
+   * - R8
+     - A test was skipped when the kit's cell file was missing.
+     - minor
+     - The test asserts that the file is there.
+     - pytest.
+   * - R9
+     - make ci failed on a machine without pytest.
+     - minor
+     - make test installs pytest when it is missing.
+     - make ci on a clean clone.
+   * - R10
+     - The power-down bench never entered power-down from a running state.
+     - minor
+     - The macro runs until pd_n falls at 200 us, and the bench prints the output's running
+       level before it.
+     - powerdown: running level 47 mV above mid-rail, hold 0.06 mV at typical, 0.46 uA at
+       fast.
+
+The bias finding of the changed plan (row 12) had one recorded attempt. Cascoding both pair
+devices from one gate made bias gm R flat (1.94, 1.92 and 1.97 at typical, slow and fast)
+and cut the shared sigma at fast from 3.1 % to 0.9 %. The 4 kHz cutoff at fast then rose
+to 5277 Hz, outside the window, because the old 9 % drop of gm R at fast had been taking up
+part of the passive spread, and the locked corners then span the whole window. The attempt
+was not kept, and the row bias_core_fast stays in signoff/pending.
+
+5. Review of the second changed plan
+------------------------------------
+
+The changed OTA, bias, bank and biquads were reviewed against the specification and the
+plan alone, with single-device ngspice runs and arithmetic. Each finding is checked below
+against the built design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and its result
+   * - 16
+     - Each OTA's own 4/4 and 4/8 mirrors give about 2.4 % of gm sigma, so 1.4 % of cutoff
+       sigma, over the 1.2 % goal before any shared term. Larger mirrors lower the mirror
+       poles.
+     - serious
+     - Holds. The mismatch rows at slow and fast and the shape row pull the mirror size in
+       opposite directions, and both are listed in signoff/pending.
+     - ota_phase, 16 samples at typical: one OTA's gm sigma 2.4 % at 2 units, 1.9 % at
+       10 units. ac, 16 samples: cutoff sigma 1.5 to 1.9 % at typical.
+   * - 17
+     - The plan's passive factors and the supply slope of gm R leave no centring that
+       holds the window at the slow and fast corners with 3 sigma of mismatch.
+     - serious
+     - The nominal part does not hold for the built design: its spread is 0.79 to 1.18 of
+       each setting, about 5.6 % inside the window at both ends. The 3 sigma part holds,
+       and the rows stand in signoff/pending (R1).
+     - ac at the locked corners: 3178 Hz (4 kHz, slow) to 11784 Hz (10 kHz, fast).
+   * - 18
+     - The follower margins cannot fail on a biquad that oscillates: a model with one pole
+       per OTA goes unstable at 3.6 w0 with 82 degrees still on the follower.
+     - serious (method)
+     - The step_decay row judges every biquad by a step after a wake, and the shape row
+       catches a lowered mirror pole. A planted biquad with poles in the right half-plane
+       was not run.
+     - make review, tests/faults/mirror_width.patch (PMOS mirror 40/8 for 4/8): shape 1.65
+       dB, missed; margin 78.6 degrees, q_ratio 1.18 and step residue 2.4 %, all met.
+   * - 19
+     - The vtune master pair is in deep triode at fast, so the stated reason for the tail's
+       length was wrong.
+     - minor
+     - doc/design.rst corrected; the copy holds within about 0.2 %.
+     - As R6.
+   * - 20
+     - The budget table did not reconcile: B = 1/2 from equal devices, 250 nA of tail, 3.2
+       uA of supply.
+     - minor
+     - B = 1/2 holds: each side's load is two 4/4 devices and its copy one. The table is
+       renewed from one run.
+     - ota_gm and supply at typical (doc/design.rst, section 4).

@@ -64,3 +64,6 @@ faulted rearm_wake tests/faults/startup_no_rearm.patch wake --corner slow
 faulted kick_wake tests/faults/kick_disabled.patch wake --corner typical,slow,fast
 faulted kick_startup tests/faults/kick_disabled.patch startup --corner typical,slow,fast
 faulted kick_stability tests/faults/kick_disabled.patch stability --corner typical,slow,fast
+
+# a PMOS mirror drawn ten times too wide, on the passband and stability rows
+faulted mirror_shape tests/faults/mirror_width.patch ac stability --corner typical
