@@ -75,8 +75,9 @@ blocks:
 layout-plot: layout
 	klayout -zz -r tools/layout/plot_layout.py -rd gds=build/gds/biquad_high_q.gds -rd png=doc/biquad_high_q.png
 
-# doc/response.png, written by tools/plot_response.py (needs matplotlib)
+# doc/response.png, written by tools/plot_response.py
 plot: build
+	$(PYTHON) -c 'import matplotlib' 2> /dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) tools/plot_response.py
 
 clean:

@@ -69,12 +69,14 @@ the block runs in build/review and build/crossings; they are not part of CI.
      - serious
      - None untrimmed: the remedy is the master-slave tuning loop, which is later work.
        The crossings are run outside CI and each miss is listed.
-     - make crossings. The cutoff is met at slow, cold and 1.98 V and at fast, hot and
-       1.62 V (20 kHz setting 15955 and 22115 Hz), and at tt with high passives at 0 C. It is
-       missed with low passives at ss, 0 C (27146 Hz), at tt, 0 C (27029 Hz) and at tt, 70 C
-       (25354 Hz), and with high passives at ff, 70 C (13148 Hz) and at tt, 70 C
-       (14310 Hz); the 4 and 10 kHz settings miss at the same crossings. Start-up, phase
-       margin and Q are met at all eight crossings.
+     - make crossings, after the changes of section 4. The cutoff is met at slow, cold and
+       1.98 V and at fast, hot and 1.62 V (20 kHz setting 16829 and 21513 Hz), and at tt
+       with high passives at 0 C (16035 Hz). It is missed with low passives at ss, 0 C
+       (27812 Hz), at tt, 0 C (27938 Hz) and at tt, 70 C (26168 Hz), and with high passives
+       at ff, 70 C (12957 Hz) and at tt, 70 C (14998 Hz); the 4 and 10 kHz settings miss at
+       the same crossings. Start-up (49 to 81 us), phase margin (86 to 88 degrees), Q (at
+       most 1.043 of design) and the step residue (at most 2.0 %) are met at all eight
+       crossings. The shape row is met only at the first two (0.49 and 0.48 dB).
    * - 8
      - The wake bench could not fail on a dead bias.
      - serious

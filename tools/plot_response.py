@@ -46,7 +46,7 @@ def main():
     axes.set_ylim(-160, 5)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Gain (dB)")
-    axes.set_title("Drift-Sieve response, schematic, tt 1.8 V 27 C")
+    axes.set_title("Drift-Sieve response, schematic with biquad_high_q extracted, tt 1.8 V 27 C", fontsize=10)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(loc="lower left")
     figure.tight_layout()

@@ -17,66 +17,79 @@ cap_mim_m3_1 and res_high_po. The circuit is described in doc/design.rst.
 
 ## 1. Results
 
-Every figure below comes from the schematic (transistor netlists with junction areas and
-estimated wire loads; no layout is extracted yet), from the run `signoff run
-signoff/drift_sieve.toml`, which CI makes on every landing. The corners are typical (tt,
-1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high resistors and capacitors) and fast (ff, 1.98 V,
-70 C, low resistors and capacitors). Mismatch rows are 16 fixed-seed samples at typical.
+Every figure below comes from the run `signoff run signoff/drift_sieve.toml`, which CI
+makes on every landing. biquad_high_q is simulated as its extracted layout (capacitance
+only) in every bench of the macro, and every other block as its schematic (transistor
+netlists with junction areas and estimated wire loads), so each figure is "schematic with
+biquad_high_q extracted". The follower loop gains of the phase-margin row are the one
+exception: they are taken on schematic probe copies of the biquads, because the drawn block
+exposes no node inside its follower loop (doc/design.rst, section 5). The corners are
+typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high resistors and capacitors) and fast
+(ff, 1.98 V, 70 C, low resistors and capacitors). Mismatch rows are 16 fixed-seed samples.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
-| Cutoff, 4 kHz setting | 3 to 5 kHz | 4.026 kHz | 3.184 kHz | 4.871 kHz | met |
-| Cutoff, 10 kHz setting | 7.5 to 12.5 kHz | 9.945 kHz | 7.834 kHz | 12.056 kHz | met |
-| Cutoff, 20 kHz setting | 15 to 25 kHz | 19.50 kHz | 15.34 kHz | 23.79 kHz | met |
-| Cutoff, code 11 | 15 to 25 kHz | 19.50 kHz | 15.34 kHz | 23.79 kHz | met |
-| Cutoff, 20 kHz, 16 mismatch samples | 15 to 25 kHz | 17.83 to 20.70 kHz | | | met |
-| 20 kHz to 4 kHz ratio (stretch) | 4.9 to 5.1 | 4.843 | 4.816 | 4.883 | missed |
-| Attenuation at 160 kHz, 20 kHz setting | at least 60 dB | 111.3 dB | 116.0 dB | 105.0 dB | met on the schematic, extraction pending |
-| Output noise 20 Hz to 20 kHz, 20 kHz setting | at most 150 uVrms | 90.3 | 90.4 | 88.2 | met |
-| THD, 100 mVpp at 1 kHz, 10 kHz setting | at most -40 dBc | -62.7 | -59.4 | -64.2 | met |
-| THD, stretch | at most -50 dBc | -62.7 | -59.4 | -64.2 | met |
-| Wake-up, 4 kHz setting | at most 1000 us | 506 | 630 | 418 | met |
-| Wake-up, 10 kHz setting | at most 1000 us | 212 | 271 | 172 | met |
-| Wake-up, 20 kHz setting | at most 1000 us | 112 | 147 | 90 | met |
-| Supply current, 20 kHz setting | at most 20 uA, typical | 3.23 uA | | | met |
+| Cutoff, 4 kHz setting | 3 to 5 kHz | 4.053 kHz | 3.178 kHz | 4.685 kHz | met |
+| Cutoff, 10 kHz setting | 7.5 to 12.5 kHz | 10.198 kHz | 8.000 kHz | 11.784 kHz | met |
+| Cutoff, 20 kHz setting | 15 to 25 kHz | 20.31 kHz | 15.94 kHz | 23.50 kHz | met |
+| Cutoff, code 11 | 15 to 25 kHz | 20.31 kHz | 15.94 kHz | 23.50 kHz | met |
+| Cutoff, 20 kHz, 16 samples at typical | 15 to 25 kHz | 19.69 to 20.80 kHz | | | met |
+| Cutoff, 4 kHz, mean and 3 sigma at slow and fast (project row) | 3 to 5 kHz | | 2.982 kHz low end | 5.100 kHz high end | missed, pending |
+| Cutoff, 10 kHz, mean and 3 sigma (project row) | 7.5 to 12.5 kHz | | 7.596 kHz low end | 12.769 kHz high end | missed, pending |
+| Cutoff, 20 kHz, mean and 3 sigma (project row) | 15 to 25 kHz | | 15.12 kHz low end | 25.48 kHz high end | missed, pending |
+| 20 kHz to 4 kHz ratio (stretch) | 4.9 to 5.1 | 5.013 | 5.017 | 5.016 | met |
+| Passband against Butterworth, 0.1 to 1.5 fc (project row) | at most 0.5 dB | 0.31 dB | 0.55 dB | 0.58 dB | missed, pending |
+| Attenuation at 160 kHz, 20 kHz setting | at least 60 dB | 121.8 dB | 127.1 dB | 112.9 dB | met |
+| Output noise 20 Hz to 20 kHz, 20 kHz setting | at most 150 uVrms | 118.8 | 119.0 | 119.7 | met |
+| THD, 100 mVpp at 1 kHz, 10 kHz setting | at most -40 dBc | -58.7 | -55.6 | -60.1 | met |
+| THD, stretch | at most -50 dBc | -58.7 | -55.6 | -60.1 | met |
+| Wake-up, 4 kHz setting | at most 1000 us | 522 | 675 | 441 | met |
+| Wake-up, 10 kHz setting | at most 1000 us | 217 | 290 | 173 | met |
+| Wake-up, 20 kHz setting | at most 1000 us | 116 | 163 | 81 | met |
+| Supply current, 20 kHz setting | at most 20 uA, typical | 3.54 uA | | | met |
 | Power-down current, divider included | at most 1 uA, fast | | | 0.457 uA | met |
-| Held capacitor offset in power-down | at most 10 mV | 0.0035 mV | 0.0018 mV | 0.0016 mV | met |
-| 1 kHz gain after wake-up, 20 kHz setting | -0.5 to 0.5 dB, typical | -0.055 dB | | | met |
-| 1 kHz over 50 kHz output, equal tones | at least 30 dB | 47.6 dB | 59.5 dB | 38.2 dB | met |
-| Phase margin, followers and buffer | at least 60 deg | 76.7 | 78.0 | 75.3 | met |
-| Biquad Q over design | at most 1.5 | 1.022 | 0.993 | 1.050 | met |
-| Biquad Q over design, 16 mismatch samples | at most 1.5 | 0.998 to 1.058 | | | met |
-| Bias start-up | at most 200 us | 21.4 | 32.3 | 16.1 | met |
+| Held capacitor offset in power-down | at most 10 mV | 0.064 mV | 0.056 mV | 0.078 mV | met |
+| 1 kHz gain after wake-up, 20 kHz setting | -0.5 to 0.5 dB, typical | -0.129 dB | | | met |
+| 1 kHz over 50 kHz output, equal tones | at least 30 dB | 47.9 dB | 60.6 dB | 40.5 dB | met |
+| Phase margin, followers and buffer | at least 60 deg | 87.1 | 87.7 | 87.5 | met |
+| Biquad Q over design | at most 1.5 | 1.021 | 1.003 | 1.034 | met |
+| Biquad Q over design, 16 samples at typical | at most 1.5 | 1.012 to 1.051 | | | met |
+| Step residue after six cutoff periods (project row) | at most 5 % | 1.59 % | 2.09 % | 1.47 % | met |
+| Bias start-up | at most 200 us | 59.3 | 71.3 | 59.8 | met |
 | Control bench failures, reset unknowns | 0 | 0, 0 | | | met (Icarus) |
 | Model cutoff error, three settings | at most 3 % | | | | not built |
 | Control flow slack and routing | no negative slack, 0 violations | | | | not built |
 
 The rows that are not built or not met stand in signoff/pending with their reasons, and
-CI prints that list after every run. The stopband row is met on the schematic only until
-the drawn biquad_high_q is extracted in place. At the crossings of transistors against
-passives the untrimmed cutoff leaves its window, because no single centring covers both
-ends of that spread. Those runs are recorded in doc/design_review.rst (finding 7).
+CI prints that list after every run. The mismatch rows at the slow and fast corners and the
+passband row are missed after three recorded attempts each (doc/design_review.rst, R1 and
+R2). At the fast corner the bias pair's cascode sets gm R, so the shared part of the tail
+current has 3.1 % sigma there, against 1.3 % at typical. At the crossings of transistors
+against passives the untrimmed cutoff leaves its window, because no single centring covers
+both ends of that spread. Those runs are recorded in doc/design_review.rst (finding 7).
 
-The magnitude response of the three settings at typical is shown below (schematic,
-written by tools/plot_response.py from the response bench).
+The magnitude response of the three settings at typical is shown below (schematic with
+biquad_high_q extracted, written by tools/plot_response.py from the response bench).
 
 ![Magnitude response of the three settings](doc/response.png)
 
 The last biquad, biquad_high_q, is drawn (tools/layout/biquad_high_q.py, `make layout`).
 It passes the KLayout and Magic DRC and matches its schematic in LVS, and its own
 configuration, signoff/biquad_high_q.toml, simulates the extracted block on the schematic
-control, bias, bank and reference. The figures of that run are listed below.
+control, bias, bank and reference. The figures of that run (`signoff run
+signoff/biquad_high_q.toml`, SIGNOFF PASS) are listed below.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
-| Q over design, extracted biquad_high_q | at most 1.5 | 0.914 | 0.898 | 0.930 | met |
-| Area | | 43957 um2 (250.8 by 175.3 um) | | | |
-| Extracted wiring capacitance | | 1046 fF | | | |
+| Q over design, extracted biquad_high_q | at most 1.5 | 1.020 | 1.003 | 1.034 | met |
+| Area | | 45442 um2 | | | |
+| Extracted wiring capacitance | | 1009 fF | | | |
 
 Each OTA is one row of devices under its own routing channel, with the input pair as
-common-centroid two-finger units and the NMOS loads and copies interleaved. The 24 MIM units
-of C1 and C2 share one centroid inside a ring of dummies (`make layout-plot` redraws the
-picture).
+common-centroid two-finger units and the NMOS loads and copies interleaved. The 24 MIM
+units of C1 and C2 share one centroid inside a ring of dummies (`make layout-plot` redraws
+the picture). The planted layout fault, one C1 unit joined to the output strap, is caught
+by LVS.
 
 ![Layout of biquad_high_q](doc/biquad_high_q.png)
 
@@ -100,9 +113,10 @@ because vcm charges the held capacitors through the divider alone.
 ## 3. Use
 
 The project needs the kit under $PDK_ROOT (sky130A), ngspice, Yosys, Icarus Verilog,
-Python 3 with pytest and gdstk, KLayout for the layout picture, and `signoff`, the
-project's sign-off tool, which is installed on the machine. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed is on the pending list.
+Magic and netgen, Python 3 with pytest and gdstk, KLayout and matplotlib for the pictures,
+and `signoff`, the project's sign-off tool, which is installed on the machine. Only a run
+whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is on the pending list.
 
 Run the macro's benches at the typical corner:
 
@@ -113,10 +127,11 @@ in signoff/):
 
     make ci
 
-`make review` and `make crossings` record the block runs behind the design review and the
-crossing corners in build/review and build/crossings, `make blocks` runs the block
-testbenches of the bias and the reference, and `make plot` redraws doc/response.png. None
-of them is part of CI.
+`make review` and `make crossings` record the block runs behind the design review, the
+planted faults of the review and the crossing corners in build/review and build/crossings,
+`make blocks` runs the block testbenches of the bias and the reference, and `make plot` and
+`make layout-plot` redraw doc/response.png and doc/biquad_high_q.png. None of them is part
+of CI.
 
 ## 4. Layout of the repository
 
