@@ -120,9 +120,12 @@ the block runs in build/review and build/crossings; they are not part of CI.
      - The final ac and stability benches run with the extracted biquad_high_q in place at
        all three locked corners, and the cutoff, stopband and Q rows take their figures
        from those runs (doc/design.rst, section 5).
-     - Not built: the layout does not exist yet. The row extracted_ac_stability stands in
-       signoff/pending. At the slow corner the 20 kHz cutoff has 2.2 % of margin on the
-       schematic, so a 3 % shift would fail it.
+     - Every macro bench simulates the extracted biquad_high_q. Its w0 came out 1.9 %
+       below the other stages and the cutoff 2.5 % lower, so its Ceq and Q factor were
+       taken from the stability bench with the extracted block and the cutoff recentred
+       (doc/failures.rst, 1.16). signoff run: cutoff 3178 to 23497 Hz over the locked
+       corners, stopband at least 112.9 dB, Q over design at most 1.034 (1.034 on the
+       extracted block alone in signoff/biquad_high_q.toml).
 
 3. Review of the changed plan
 -----------------------------
