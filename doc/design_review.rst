@@ -284,7 +284,8 @@ review`` (build/review).
      - The macro runs until pd_n falls at 200 us, and the bench prints the output's running
        level before it.
      - powerdown: running level 47 mV above mid-rail, hold 0.06 mV at typical, 0.46 uA at
-       fast.
+       fast. make review, tests/faults/hold_open.patch (first C1 hold switch never
+       closes): hold 50.9 mV at typical, missed.
 
 The bias finding of the changed plan (row 12) had one recorded attempt. Cascoding both pair
 devices from one gate made bias gm R flat (1.94, 1.92 and 1.97 at typical, slow and fast)

@@ -67,3 +67,6 @@ faulted kick_stability tests/faults/kick_disabled.patch stability --corner typic
 
 # a PMOS mirror drawn ten times too wide, on the passband and stability rows
 faulted mirror_shape tests/faults/mirror_width.patch ac stability --corner typical
+
+# the first C1 hold switch left open, on the power-down bench
+faulted hold_powerdown tests/faults/hold_open.patch powerdown --corner typical
