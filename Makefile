@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := ac noise thd wake supply powerdown chain stability startup
 CORNER  ?= typical
 
-.PHONY: all build control biquads layout layout-plot gmid test bench signoff ci review crossings blocks plot clean
+.PHONY: all build control biquads layout model layout-plot gmid test bench signoff ci review crossings blocks plot clean
 
 all: build
 
@@ -16,7 +16,7 @@ all: build
 # Build
 # ------------------------------------------------------------------------------
 
-build: control biquads layout
+build: control biquads layout model
 
 control: build/control/control.sp
 
@@ -34,6 +34,13 @@ layout:
 	$(PYTHON) tools/layout/biquad_high_q.py build/gds/biquad_high_q.gds
 	mkdir -p build/lvs
 	cat cells/biquad_high_q.sp > build/lvs/biquad_high_q.sp && grep -v '^cw' cells/ota.sp >> build/lvs/biquad_high_q.sp
+
+# Verilog-A OTA of the behavioural model
+model: build/model/ota_model.osdi
+
+build/model/ota_model.osdi: model/ota_model.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 gmid:
 	$(PYTHON) tools/gmid.py --out build/gmid
