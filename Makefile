@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := ac noise thd wake supply powerdown chain stability startup
 CORNER  ?= typical
 
-.PHONY: all build control biquads layout layout-plot gmid test bench signoff ci review crossings blocks plot clean
+.PHONY: all build control flow biquads layout layout-plot gmid test bench signoff ci review crossings blocks plot clean
 
 all: build
 
@@ -18,10 +18,15 @@ all: build
 
 build: control biquads layout
 
+# Control is routed by the stock flow, and its SPICE view is written from the routed netlist.
 control: build/control/control.sp
 
-build/control/control.sp: rtl/control.sv tools/control_synth.ys tools/control_spice.py tools/control_build.sh
+build/control/control.sp: rtl/control.sv $(wildcard flow/control/*) tools/control_flow.sh tools/control_spice.py tools/control_build.sh
 	bash tools/control_build.sh
+
+# Slack at the slow and fast Liberty, and routing violations, from a run of its own
+flow:
+	bash tools/flow_bench.sh
 
 # The biquads are committed; this target checks that they still match their generator.
 biquads:

@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 WRITER = ROOT / "tools" / "control_spice.py"
 CASES = Path(__file__).resolve().parent / "cases"
@@ -17,6 +19,13 @@ KIT_CELLS = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.re
 def run_writer(netlist, output, cells=CASES / "cells.spice"):
     return subprocess.run(
         [sys.executable, str(WRITER), "--cells", str(cells), str(netlist), str(output)],
+        capture_output=True, text=True)
+
+
+def run_with_port_order(reference, output):
+    return subprocess.run(
+        [sys.executable, str(WRITER), "--cells", str(CASES / "cells.spice"),
+         "--port-order", str(reference), str(CASES / "small_routed.v"), str(output)],
         capture_output=True, text=True)
 
 
@@ -78,4 +87,40 @@ def test_garbled_netlist_fails(tmp_path):
     assert result.returncode != 0
     assert "error" in result.stderr
     assert "Traceback" not in result.stderr
+    assert not output.exists()
+
+
+def test_port_order_from_synthesis(tmp_path):
+    output = tmp_path / "small.sp"
+    result = run_with_port_order(CASES / "small.v", output)
+    assert result.returncode == 0, result.stderr
+    assert card_lines(output)[0] == ".subckt small a b y y_n vdd vss"
+    assert "xu3_gate a _0_ b vss vss vdd vdd y_n sky130_fd_sc_hd__o21ai_1" in card_lines(output)
+
+
+def test_routed_port_order_kept_without_reference(tmp_path):
+    output = tmp_path / "small.sp"
+    result = run_writer(CASES / "small_routed.v", output)
+    assert result.returncode == 0, result.stderr
+    assert card_lines(output)[0] == ".subckt small y_n y b a vdd vss"
+
+
+@pytest.mark.parametrize("header", ["module small(a, b, y);", "module small(a, b, y, y_n, z);",
+                                    "module other(a, b, y, y_n);"])
+def test_port_order_mismatch_fails(tmp_path, header):
+    reference = tmp_path / "reference.v"
+    reference.write_text(header + "\nendmodule\n")
+    output = tmp_path / "small.sp"
+    result = run_with_port_order(reference, output)
+    assert result.returncode != 0
+    assert "error" in result.stderr
+    assert "Traceback" not in result.stderr
+    assert not output.exists()
+
+
+def test_missing_port_order_netlist_fails(tmp_path):
+    output = tmp_path / "small.sp"
+    result = run_with_port_order(CASES / "no_such_netlist.v", output)
+    assert result.returncode != 0
+    assert "cannot read port order netlist" in result.stderr
     assert not output.exists()

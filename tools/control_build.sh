@@ -1,38 +1,33 @@
 #!/usr/bin/env bash
 # ------------------------------------------------------------------------------
-# control_build.sh   Synthesise control and write its SPICE view
+# control_build.sh   Route control and write its SPICE view
 # ------------------------------------------------------------------------------
 
-# Testbench on the RTL and on the gate netlist, from the repository root:
-#   mkdir -p build/work/control && iverilog -g2012 -o build/work/control/rtl.vvp tb/control_tb.sv rtl/control.sv && vvp -n build/work/control/rtl.vvp
-#   mkdir -p build/work/control && iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/work/control/gl.vvp tb/control_tb.sv build/control/control.v ${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v ${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v && vvp -n build/work/control/gl.vvp
+# Testbench on the RTL and on the gate netlist: signoff sim signoff/drift_sieve.toml logic
 
 set -euo pipefail
-
 cd "$(dirname "$0")/.."
-PDK_ROOT=${PDK_ROOT:-/opt/pdk}
-CELLS=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd
-LIBERTY=$CELLS/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CELLS=${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd
+folder=build/flow
+results=$folder/orfs/results/sky130hd/control/base
+reports=$folder/orfs/reports/sky130hd/control/base
 
-# ABC hangs when TMPDIR is long or TERM is unset
-export TMPDIR=/tmp
-if [ "${TERM:-dumb}" = dumb ]; then
-    export TERM=xterm
-fi
-
-if [ ! -f "$LIBERTY" ]; then
-    echo "control_build.sh: Liberty file $LIBERTY not found" >&2
-    exit 1
-fi
-
+rm -rf build/control
 mkdir -p build/control
-ln -sf "$LIBERTY" build/control/
 
-# synthesis
-yosys -q -l build/control/control_synth.log tools/control_synth.ys
+# synthesis, placement and routing
+bash tools/control_flow.sh "$folder"
+
+# gate netlist
+# The flow's final netlist leaves out tap and fill cells, which hold no devices.
+cp "$results/6_final.v" build/control/control.v
+cp "$reports/synth_stat.txt" build/control/synth_stat.txt
 
 # SPICE view
+# OpenROAD writes the ports in alphabetical order, while the macro instantiates
+# control by position, so the order is taken from the synthesis netlist.
 python3 tools/control_spice.py --cells "$CELLS/spice/sky130_fd_sc_hd.spice" \
+    --port-order "$results/1_2_yosys.v" --source "the routed rtl/control.sv" \
     build/control/control.v build/control/control.sp
 
 echo "control_build.sh: wrote build/control/control.v and build/control/control.sp"

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# control_spice.py   Write a Yosys gate netlist as SPICE
+# control_spice.py   Write a gate netlist as SPICE
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -107,13 +107,18 @@ class Parser:
         return names
 
 
-def parse_module(text):
-    parser = Parser(tokenize(text))
+def parse_header(parser):
     parser.take("module")
     module = {"name": parser.name(), "cells": []}
     parser.take("(")
     module["ports"] = parser.name_list(")")
     parser.take(";")
+    return module
+
+
+def parse_module(text):
+    parser = Parser(tokenize(text))
+    module = parse_header(parser)
     directions = {}
 
     while True:
@@ -162,6 +167,19 @@ def parse_instance(parser):
     parser.take(")")
     parser.take(";")
     return {"cell": cell, "instance": instance, "connections": connections}
+
+
+# Port order
+
+def reorder_ports(module, text, path):
+    reference = parse_header(Parser(tokenize(text)))
+    if reference["name"] != module["name"]:
+        raise NetlistError(f"port order netlist {path} holds module {reference['name']}, "
+                           f"not {module['name']}")
+    if sorted(reference["ports"]) != sorted(module["ports"]):
+        raise NetlistError(f"ports of {module['name']} in {path} differ from the netlist: "
+                           f"{' '.join(reference['ports'])} against {' '.join(module['ports'])}")
+    module["ports"] = list(reference["ports"])
 
 
 # SPICE output
@@ -214,16 +232,21 @@ def write_spice(module, cell_pins, output_name, source):
 
 def main(argv=None):
     arguments = argparse.ArgumentParser(prog="control_spice.py")
-    arguments.add_argument("netlist", help="Yosys structural Verilog")
+    arguments.add_argument("netlist", help="structural Verilog of kit cells")
     arguments.add_argument("output", help="SPICE file to write")
     arguments.add_argument("--cells", default=default_cell_file(),
                            help="kit SPICE file that defines the cells")
+    arguments.add_argument("--port-order", metavar="NETLIST",
+                           help="Verilog whose module header gives the subcircuit port order")
     arguments.add_argument("--source", default="rtl/control.sv",
                            help="RTL named in the generated header")
     options = arguments.parse_args(argv)
 
     try:
         module = parse_module(read_text(options.netlist, "netlist"))
+        if options.port_order:
+            reorder_ports(module, read_text(options.port_order, "port order netlist"),
+                          options.port_order)
         cell_pins = read_cell_pins(options.cells)
         text = write_spice(module, cell_pins, os.path.basename(options.output),
                            options.source)
