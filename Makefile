@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := ac noise thd wake supply powerdown chain stability startup
 CORNER  ?= typical
 
-.PHONY: all build control flow biquads layout model layout-plot gmid test bench signoff ci review crossings blocks plot clean
+.PHONY: all build control flow biquads layout model layout-plot gmid test bench signoff ci review crossings blocks model-records plot clean
 
 all: build
 
@@ -75,6 +75,10 @@ review: build
 
 crossings: build
 	bash tools/crossings.sh
+
+# Stopband, THD against amplitude and spectrum on the model at every corner, into build/records
+model-records: build
+	$(PYTHON) tools/model_records.py
 
 # Block testbenches of bias and cmref, at tt, from their own run folder
 blocks:

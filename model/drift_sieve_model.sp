@@ -11,11 +11,11 @@
 
 .subckt biquad_model in out ref
 + c1=10p c2=10p cx=0 cin=0
-+ itail=10n copy=0.5 n=1.3 gout=0 tau=0 cinp=0 cinn=0 cout=0
++ itail=10n copy=0.5 n=1.3 knee=1 width=0.05 top=1 bottom=1 rounding=0.05 gout=0 tau=0 cinp=0 cinn=0 cout=0
 
 * integrator and follower
-n1   in   out  c1   ref  ota_va  itail={itail} copy={copy} n={n} gout={gout} tau={tau} cinp={cinp} cinn={cinn} cout={cout}
-n2   c1   out  out  ref  ota_va  itail={itail} copy={copy} n={n} gout={gout} tau={tau} cinp={cinp} cinn={cinn} cout={cout}
+n1   in   out  c1   ref  ota_va  itail={itail} copy={copy} n={n} knee={knee} width={width} top={top} bottom={bottom} rounding={rounding} gout={gout} tau={tau} cinp={cinp} cinn={cinn} cout={cout}
+n2   c1   out  out  ref  ota_va  itail={itail} copy={copy} n={n} knee={knee} width={width} top={top} bottom={bottom} rounding={rounding} gout={gout} tau={tau} cinp={cinp} cinn={cinn} cout={cout}
 
 * node capacitance
 cc1  c1   ref  {c1}
@@ -28,13 +28,13 @@ ccin in   ref  {cin}
 * The three stages share one OTA setting. The node values come as .params of
 * the corner: c1_low, c2_low, cx_low, cin_low, and the same for mid and high.
 .subckt drift_sieve_model in out ref
-+ itail=10n copy=0.5 n=1.3 gout=0 tau=0 cinp=0 cinn=0 cout=0
++ itail=10n copy=0.5 n=1.3 knee=1 width=0.05 top=1 bottom=1 rounding=0.05 gout=0 tau=0 cinp=0 cinn=0 cout=0
 
 xlow   in      stage1  ref  biquad_model  c1={c1_low}  c2={c2_low}  cx={cx_low}  cin={cin_low}
-+ itail={itail} copy={copy} n={n} gout={gout} tau={tau} cinp={cinp} cinn={cinn} cout={cout}
++ itail={itail} copy={copy} n={n} knee={knee} width={width} top={top} bottom={bottom} rounding={rounding} gout={gout} tau={tau} cinp={cinp} cinn={cinn} cout={cout}
 xmid   stage1  stage2  ref  biquad_model  c1={c1_mid}  c2={c2_mid}  cx={cx_mid}  cin={cin_mid}
-+ itail={itail} copy={copy} n={n} gout={gout} tau={tau} cinp={cinp} cinn={cinn} cout={cout}
++ itail={itail} copy={copy} n={n} knee={knee} width={width} top={top} bottom={bottom} rounding={rounding} gout={gout} tau={tau} cinp={cinp} cinn={cinn} cout={cout}
 xhigh  stage2  out     ref  biquad_model  c1={c1_high} c2={c2_high} cx={cx_high} cin={cin_high}
-+ itail={itail} copy={copy} n={n} gout={gout} tau={tau} cinp={cinp} cinn={cinn} cout={cout}
++ itail={itail} copy={copy} n={n} knee={knee} width={width} top={top} bottom={bottom} rounding={rounding} gout={gout} tau={tau} cinp={cinp} cinn={cinn} cout={cout}
 
 .ends drift_sieve_model

@@ -19,6 +19,12 @@ SETTINGS = [("4k", 0, 0), ("10k", 0, 1), ("20k", 1, 0)]
 STAGES = [("low", "biquad_low_q"), ("mid", "biquad_mid_q"), ("high", "biquad_high_q")]
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 DIFFERENTIAL_V = 0.4
+# Large-signal limits are taken in the 10 kHz setting alone and used in all three,
+# to keep the bench short. Input levels are fractions of vdd / 2 over mid-rail,
+# output levels volts from the rail, the last of which is the reference.
+LARGE_SETTING = "10k"
+LEVELS = [0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2]
+EDGES_V = [0.01, 0.02, 0.03, 0.05, 0.08, 0.3]
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n"
 
 # Equal-C stage of the cascade, the frequency at which the excess phase is taken
@@ -107,7 +113,26 @@ def error_pct(model, transistors):
 # AC rows: frequency, then real and imaginary parts of y21 (output current over
 # differential input), y22 (output admittance), y11p and y11n (input admittances).
 
+OTA_KEYS = ("itail", "copy", "n", "knee", "width", "top", "bottom", "rounding", "gout", "tau", "cinp", "cinn", "cout")
 AC_NAMES = ["frequency", "y21r", "y21i", "y22r", "y22i", "ypr", "ypi", "ynr", "yni"]
+
+
+def rolloff(levels, currents, reference):
+    """Knee and width of a logistic roll-off of a current with a level.
+
+    Points between 5 % and 95 % of the reference current are fitted as
+    ln(1 / f - 1) = (level - knee) / width, where f is the current's fraction.
+    """
+    points = [(level, math.log(reference / current - 1)) for level, current in zip(levels, currents)
+              if 0.05 * reference < current < 0.95 * reference]
+    if len(points) < 2:
+        raise BenchError(f"{len(points)} levels fall on the roll-off, two at least are needed")
+    mean_x = sum(x for x, _ in points) / len(points)
+    mean_y = sum(y for _, y in points) / len(points)
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in points) / sum((x - mean_x) ** 2 for x, _ in points)
+    if slope <= 0:
+        raise BenchError("the current does not fall along the levels")
+    return mean_x - mean_y / slope, 1 / slope
 
 
 def ota_parameters(ac_rows, rising, falling, supply, temp):
@@ -270,6 +295,16 @@ voute_{name}     oute_{name} mid 0
 xe_{name}        inpe_{name} inne_{name} oute_{name} vtune_{name} vdd 0  ota
 voutf_{name}     outf_{name} mid 0
 xf_{name}        inne_{name} inpe_{name} outf_{name} vtune_{name} vdd 0  ota""")
+    lines += ["", f"* large signal, {LARGE_SETTING} setting", f"vtop top 0 {{vdd}}"]
+    for step, level in enumerate(LEVELS):
+        lines += [f"vlevel{step} level{step} mid {{vdd/2*{level}}}", f"vsupg{step} vddg{step} vdd 0",
+                  f"voutg{step} outg{step} mid 0",
+                  f"xg{step} level{step} level{step} outg{step} vtune_{LARGE_SETTING} vddg{step} 0  ota"]
+    for step, edge in enumerate(EDGES_V):
+        lines += [f"vsource{step} outh{step} top -{edge}",
+                  f"xh{step} inpe_{LARGE_SETTING} inne_{LARGE_SETTING} outh{step} vtune_{LARGE_SETTING} vdd 0  ota",
+                  f"vsink{step} outl{step} 0 {edge}",
+                  f"xl{step} inne_{LARGE_SETTING} inpe_{LARGE_SETTING} outl{step} vtune_{LARGE_SETTING} vdd 0  ota"]
     # Source currents flow from the + node through the source, so the current
     # that an OTA drives into its output is i(vouta) and the current that it
     # draws from a drive is -i(v...).
@@ -277,7 +312,14 @@ xf_{name}        inne_{name} inpe_{name} outf_{name} vtune_{name} vdd 0  ota""")
     saved = " ".join(f"i(vouta_{name}) i(vsupa_{name}) i(vy_{name}) i(vip_{name}) i(vin_{name}) "
                      f"i(voute_{name}) i(voutf_{name})"
                      for name, _, _ in SETTINGS)
+    saved += " " + " ".join(f"i(vsupg{step})" for step in range(len(LEVELS)))
+    saved += " " + " ".join(f"i(vsource{step}) i(vsink{step})" for step in range(len(EDGES_V)))
     lines += ["", ".control", "set wr_vecnames", "set wr_singlescale", f"save v(diff) {saved}", "op"]
+    for step in range(len(LEVELS)):
+        lines += [f"let level = -i(vsupg{step})", f'echo "level_{step} = $&level"']
+    for step in range(len(EDGES_V)):
+        lines += [f"let source = i(vsource{step})", f'echo "source_{step} = $&source"',
+                  f"let sink = -i(vsink{step})", f'echo "sink_{step} = $&sink"']
     for code, (name, _, _) in enumerate(SETTINGS):
         lines += [f"let supply = -i(vsupa_{name})", f'echo "supply_{code} = $&supply"',
                   f"let rising = i(voute_{name})", f'echo "rising_{code} = $&rising"',
@@ -335,29 +377,33 @@ save v(out)"""]
     return "\n".join(lines)
 
 
-def parameter_lines(temp, capacitances, otas):
-    lines = ["* Model parameters of one corner, written by tools/model_bench.py", f".temp {temp}"]
+def parameter_lines(temp, vdd, capacitances, otas):
+    lines = ["* Model parameters of one corner, written by tools/model_bench.py", f".temp {temp}", f".param vdd={vdd}"]
     for stage, values in capacitances.items():
         lines.append(".param " + " ".join(f"{key}_{stage}={values[key]:.6e}" for key in ("c1", "c2", "cx", "cin")))
     for name, values in otas.items():
         lines.append(".param " + " ".join(f"{key}_{name}={values[key]:.6e}"
-                                          for key in ("itail", "copy", "n", "gout", "tau", "cinp", "cinn", "cout")))
+                                          for key in OTA_KEYS))
     return "\n".join(lines) + "\n"
 
 
-def model_deck(parameters, vdd, frequencies="dec 100 100 1meg"):
+def model_deck(parameters, frequencies="dec 100 100 1meg"):
+    """The cascade of every setting from the input through 10 kOhm into the 2 pF load."""
     lines = [f".include {parameters}", f".include {ROOT / 'model' / 'drift_sieve_model.sp'}",
-             f"vref ref 0 {vdd / 2}"]
+             "vref ref 0 {vdd/2}"]
     for name, _, _ in SETTINGS:
-        keys = " ".join(f"{key}={{{key}_{name}}}" for key in ("itail", "copy", "n", "gout", "tau", "cinp", "cinn", "cout"))
-        lines += [f"vsrc_{name} src_{name} 0 dc {vdd / 2} ac 1", f"rsrc_{name} src_{name} in_{name} 10k",
-                  f"xmodel_{name} in_{name} out_{name} ref drift_sieve_model {keys}",
+        lines += [f"vsrc_{name} src_{name} 0 dc {{vdd/2}} ac 1", f"rsrc_{name} src_{name} in_{name} 10k",
+                  f"xmodel_{name} in_{name} out_{name} ref drift_sieve_model {ota_keys(name)}",
                   f"cload_{name} out_{name} 0 2p"]
     lines += [".control", "set wr_vecnames", "set wr_singlescale", f"ac {frequencies}"]
     for name, _, _ in SETTINGS:
         lines += [f"let gain_{name} = vdb(out_{name})", f"wrdata model_{name} gain_{name}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def ota_keys(name):
+    return " ".join(f"{key}={{{key}_{name}}}" for key in OTA_KEYS)
 
 
 # ------------------------------------------------------------------------------
@@ -376,14 +422,27 @@ def ngspice(folder, name, text):
     return log
 
 
-def extract(folder, header, netlist, temp):
+def extract(folder, header, netlist, temp, vdd):
     """Model parameters of every setting, and the biquads' node capacitances."""
     ota_log = ngspice(folder, "ota", ota_deck(header, netlist))
     otas = {}
     for code, (name, _, _) in enumerate(SETTINGS):
         ac_rows = read_table(folder / f"ac_{code}", AC_NAMES)
+        supply = printed(ota_log, f"supply_{code}")
         otas[name] = ota_parameters(ac_rows, printed(ota_log, f"rising_{code}"), printed(ota_log, f"falling_{code}"),
-                                    printed(ota_log, f"supply_{code}"), temp)
+                                    supply, temp)
+
+    # large signal, one setting
+    large = otas[LARGE_SETTING]
+    supplies = [printed(ota_log, f"level_{step}") for step in range(len(LEVELS))]
+    knee, width = rolloff([vdd / 2 * level for level in LEVELS], supplies, large["itail"] * (1 + large["copy"]))
+    sources = [printed(ota_log, f"source_{step}") for step in range(len(EDGES_V))]
+    sinks = [printed(ota_log, f"sink_{step}") for step in range(len(EDGES_V))]
+    levels = [vdd / 2 - edge for edge in EDGES_V]
+    top, top_edge = rolloff(levels[:-1], sources[:-1], sources[-1])
+    bottom, bottom_edge = rolloff(levels[:-1], sinks[:-1], sinks[-1])
+    for values in otas.values():
+        values.update(knee=knee, width=width, top=top, bottom=bottom, rounding=(top_edge + bottom_edge) / 2)
 
     # Low and mid are schematics in cells/, high is the extracted netlist.
     texts = {
@@ -413,10 +472,10 @@ def main():
             raise BenchError(f"{osdi} is missing; run make model")
         (folder / ".spiceinit").write_text(SPICEINIT + f"osdi {osdi}\n")
 
-        capacitances, otas = extract(folder, header, netlist, temp)
-        (folder / "model_parameters.inc").write_text(parameter_lines(temp, capacitances, otas))
+        capacitances, otas = extract(folder, header, netlist, temp, vdd)
+        (folder / "model_parameters.inc").write_text(parameter_lines(temp, vdd, capacitances, otas))
         ngspice(folder, "macro", macro_deck(header, netlist))
-        ngspice(folder, "cascade", model_deck("model_parameters.inc", vdd))
+        ngspice(folder, "cascade", model_deck("model_parameters.inc"))
 
         for name, _, _ in SETTINGS:
             rows = read_table(folder / f"transistors_{name}", ["frequency", "gain"])
