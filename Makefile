@@ -87,10 +87,13 @@ blocks:
 layout-plot: layout
 	klayout -zz -r tools/layout/plot_layout.py -rd gds=build/gds/biquad_high_q.gds -rd png=doc/biquad_high_q.png
 
-# doc/response.png, written by tools/plot_response.py
+# Datasheet curves in doc/, written by tools/plot_datasheet.py. The THD plot
+# reads build/records/thd_<corner>.txt, so PLOTS="response noise wake" leaves it out.
+PLOTS ?= thd response noise wake
+
 plot: build
 	$(PYTHON) -c 'import matplotlib' 2> /dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	$(PYTHON) tools/plot_response.py
+	$(PYTHON) tools/plot_datasheet.py $(PLOTS)
 
 clean:
 	rm -rf build
