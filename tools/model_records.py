@@ -35,10 +35,8 @@ def stopband(frequencies, gains_db):
     points = list(zip(frequencies, gains_db))
     for frequency in STOPBAND_HZ:
         values[f"atten_{frequency / 1e3:g}k_db"] = reference - model_bench.interpolate_log(points, frequency)
-    above = [gain for frequency, gain in points if frequency >= STOPBAND_HZ[0]]
-    if not above:
-        raise BenchError("the sweep ends below 160 kHz")
-    values["least_above_160k_db"] = reference - max(above)
+    above = [gain for frequency, gain in points if frequency > STOPBAND_HZ[0]]
+    values["least_above_160k_db"] = min([values["atten_160k_db"]] + [reference - gain for gain in above])
     return values
 
 
