@@ -19,9 +19,12 @@ A res_high_po divider with a unity buffer gives the mid-rail reference vcm. In p
 every capacitor node is held at vcm through a transmission gate and only the divider draws
 current.
 
-The control logic is SystemVerilog synthesised to sky130_fd_sc_hd cells. Its SPICE view is
-written from the gate netlist by tools/control_spice.py, so the simulated and the
-synthesised logic are one design.
+The control logic is SystemVerilog mapped to sky130_fd_sc_hd cells and placed and routed
+by the stock OpenROAD flow. Its SPICE view is written from the flow's final netlist by
+tools/control_spice.py, so the simulated and the routed logic are one design. A Verilog-A
+model of the OTA, with the biquads and the cascade built from it, takes its parameters
+from block benches at each corner and carries the records that are too long for the
+transistors.
 
 2. Blocks
 ---------
@@ -137,6 +140,34 @@ centroid. The top plates are joined by a cross of via3 under a narrow met4 strap
 Magic counts met4 over capm as capacitance to the bottom plate, which the top plate
 shields in silicon. Every port is labelled on met3, and vss on met1 over a p-tap.
 
+3.6 Behavioural model
+~~~~~~~~~~~~~~~~~~~~~
+
+model/ota_model.va is the OTA as a weak-inversion pair, I = copy itail tanh(vd / (2 n UT)),
+through one pole for the mirror's excess phase, with its output conductance and pin
+capacitances. The tail current rolls off as the inputs near vdd and the output copies as
+the output nears a rail, both as logistic curves whose knee and width are fitted from
+operating points of the OTA. model/drift_sieve_model.sp builds each biquad from two of
+them and C1 and C2, which are the node totals of the biquad's netlist at the corner (MIM
+units and wiring, the extracted netlist for biquad_high_q).
+
+tools/model_bench.py is the model bench. It simulates the OTA with the control, bias,
+bank and reference of each setting, measures the kit's MIM units at the corner, writes the
+model's parameters, and runs the model's .ac and the transistors' .ac of the macro. It
+prints the cutoff error of each setting. The large-signal knees are taken in the 10 kHz
+setting and used in all three, which keeps the bench under a minute a corner.
+
+3.7 Control logic flow
+~~~~~~~~~~~~~~~~~~~~~~
+
+tools/control_flow.sh runs the stock OpenROAD flow on rtl/control.sv with the settings in
+flow/control/. The project's own mapping (flow/control/synth.tcl) is the flow's synthesis
+step, so each output keeps its own buffer and no mux or xor cell is used, because pd_n
+does not force those while a setting pin is unknown. Port buffers are off, since the
+outputs are already buffered and more cells would only add power-down leakage. The flow
+repairs at the slow and fast Liberty with a 5 % derate, and tools/flow_bench.sh times the
+routed block at each of them alone and counts the routing violations.
+
 4. Budgets at typical
 ---------------------
 
@@ -178,3 +209,11 @@ input fbi then reaches the stage output through 1 TOhm against 1 F, which holds 
 integrator, so each follower loop starts at 0 degrees and its margin needs no phase wrap.
 The step comes 1.2 ms after a wake from power-down, so a filter that never starts, or a
 pole pair in the right half-plane, leaves a residue.
+
+The model bench compares the model's cutoff with the transistors' in the same corner and
+run, so a model that drifts from the circuit fails it. It was run once on a model whose
+tanh had lost its factor 2, and read 112 % against the 3 % row. The planted fault
+tests/faults/output_copy.patch draws the OTA's output copies 1:1 in the schematic and the
+layout, which doubles every gm. CI checks that it fails the 4 kHz cutoff row, and the
+model's own cutoff moves with it (doc/datasheet.rst, section 10.4). The flow bench was run
+once with a 10 ns virtual clock and read -30.8 ns of setup slack.

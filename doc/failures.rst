@@ -188,3 +188,30 @@ Figures are from the schematic unless a line says otherwise.
    The kit's KLayout deck checks the capm rules against met2 and via2, so only Magic's
    full rules check met3 around capm. Both DRCs must pass.
 
+
+2.15 Block bench slowed by saved vectors
+   The first model bench took 1.7 minutes per setting, because its AC sweep stored every
+   node of four OTAs with their bias and bank, and each reset to change the setting
+   reloaded the kit. The bench now saves only its sources and holds one fixture per
+   setting in one deck, so one corner takes under a minute.
+
+2.16 DC sweeps of the biased OTA
+   A DC sweep of the OTA with its bias and bank took several seconds a point, because the
+   bias loop needs gmin stepping at every point. The model bench reads its large-signal
+   points from separate OTA copies held at fixed levels in one operating point.
+
+2.17 Model with a rail-free tanh
+   The first model had only the pair's tanh, so its THD record had no limit near the
+   rails. The OTA bench found the tail rolling off about 0.8 V above mid-rail at typical
+   and the output copies within 30 mV of a rail, and the model carries both roll-offs.
+
+2.18 Port order of the routed netlist
+   The flow writes the module's ports in alphabetical order, while the macro connects
+   control by position, so the routed netlist would have been wired wrongly into the
+   SPICE view. tools/control_spice.py takes the port order from the synthesis netlist and
+   fails when the two port lists differ.
+
+2.19 Stock synthesis of control
+   The flow's own synthesis drove en2 from the en0 net through a buf_4 and hold from an
+   inverter that also fed internal logic. The project's mapping script runs as the flow's
+   synthesis step, so every output keeps its own buffer and no mux or xor cell is used.

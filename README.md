@@ -43,8 +43,8 @@ typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high resistors and capacitors)
 | Output noise 20 Hz to 20 kHz, 20 kHz setting | at most 150 uVrms | 118.8 | 119.0 | 119.7 | met |
 | THD, 100 mVpp at 1 kHz, 10 kHz setting | at most -40 dBc | -58.7 | -55.6 | -60.1 | met |
 | THD, stretch | at most -50 dBc | -58.7 | -55.6 | -60.1 | met |
-| Wake-up, 4 kHz setting | at most 1000 us | 522 | 675 | 441 | met |
-| Wake-up, 10 kHz setting | at most 1000 us | 217 | 290 | 173 | met |
+| Wake-up, 4 kHz setting | at most 1000 us | 522 | 674 | 441 | met |
+| Wake-up, 10 kHz setting | at most 1000 us | 217 | 290 | 171 | met |
 | Wake-up, 20 kHz setting | at most 1000 us | 116 | 163 | 81 | met |
 | Supply current, 20 kHz setting | at most 20 uA, typical | 3.54 uA | | | met |
 | Power-down current, divider included | at most 1 uA, fast | | | 0.457 uA | met |
@@ -57,19 +57,30 @@ typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high resistors and capacitors)
 | Step residue after six cutoff periods (project row) | at most 5 % | 1.59 % | 2.09 % | 1.47 % | met |
 | Bias start-up | at most 200 us | 59.3 | 71.3 | 59.8 | met |
 | Control bench failures, reset unknowns | 0 | 0, 0 | | | met (Icarus) |
-| Model cutoff error, three settings | at most 3 % | | | | not built |
-| Control flow slack and routing | no negative slack, 0 violations | | | | not built |
+| Model cutoff error, 4 kHz setting (Verilog-A against transistors) | at most 3 % | 0.072 % | 0.037 % | 0.076 % | met |
+| Model cutoff error, 10 kHz setting | at most 3 % | 0.062 % | 0.020 % | 0.077 % | met |
+| Model cutoff error, 20 kHz setting | at most 3 % | 0.055 % | 0.013 % | 0.072 % | met |
+| Control setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | | 58.64 ns | 59.46 ns | met (flow) |
+| Control hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | | 0.366 ns | 0.135 ns | met (flow) |
+| Control routing DRC violations | 0 | 0 | | | met (flow) |
 
-The rows that are not built or not met stand in signoff/pending with their reasons, and
-CI prints that list after every run. The mismatch rows at the slow and fast corners and the
+The model rows compare the Verilog-A model (model/ota_model.va, parameters from the model
+bench at the same corner) with the transistors. The flow rows come from the stock OpenROAD
+flow on the control logic, timed at the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
+1.95 V) Liberty one at a time. The full datasheet, with every figure's source and the model
+records, is doc/datasheet.rst.
+
+The rows that are not met stand in signoff/pending with their reasons, and CI prints that
+list after every run. The mismatch rows at the slow and fast corners and the
 passband row are missed after three recorded attempts each (doc/design_review.rst, R1 and
 R2). At the fast corner the bias pair's cascode sets gm R, so the shared part of the tail
 current has 3.1 % sigma there, against 1.3 % at typical. At the crossings of transistors
 against passives the untrimmed cutoff leaves its window, because no single centring covers
 both ends of that spread. Those runs are recorded in doc/design_review.rst (finding 7).
 
-The magnitude response of the three settings at typical is shown below (schematic with
-biquad_high_q extracted, written by tools/plot_response.py from the response bench).
+The magnitude response of the three settings at the three corners is shown below
+(schematic with biquad_high_q extracted, written by tools/plot_datasheet.py from the
+response bench).
 
 ![Magnitude response of the three settings](doc/response.png)
 
@@ -112,9 +123,10 @@ because vcm charges the held capacitors through the divider alone.
 
 ## 3. Use
 
-The project needs the kit under $PDK_ROOT (sky130A), ngspice, Yosys, Icarus Verilog,
-Magic and netgen, Python 3 with pytest and gdstk, KLayout and matplotlib for the pictures,
-and `signoff`, the project's sign-off tool, which is installed on the machine. Only a run
+The project needs the kit under $PDK_ROOT (sky130A), ngspice, OpenVAF, Yosys, OpenROAD
+with its flow scripts under $FLOW_HOME (default /opt/orfs/flow), Icarus Verilog, Magic
+and netgen, Python 3 with pytest and gdstk, KLayout and matplotlib for the pictures, and
+`signoff`, the project's sign-off tool, which is installed on the machine. Only a run
 whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list.
 
@@ -129,9 +141,11 @@ in signoff/):
 
 `make review` and `make crossings` record the block runs behind the design review, the
 planted faults of the review and the crossing corners in build/review and build/crossings,
-`make blocks` runs the block testbenches of the bias and the reference, and `make plot` and
-`make layout-plot` redraw doc/response.png and doc/biquad_high_q.png. None of them is part
-of CI.
+`make blocks` runs the block testbenches of the bias and the reference, and `make
+model-records` writes the model's stopband, THD and spectrum records into build/records.
+`make plot` redraws the datasheet's curves in doc/ (it needs the model records) and `make
+layout-plot` redraws doc/biquad_high_q.png. `make flow` runs the control logic's flow with
+its timing on its own. None of them is part of CI.
 
 ## 4. Layout of the repository
 
@@ -139,8 +153,10 @@ of CI.
 |---|---|
 | cells/ | One SPICE subcircuit a block; the biquads are written by tools/biquads.py |
 | rtl/, tb/ | Control logic and its self-checking Icarus bench |
+| flow/ | Stock OpenROAD flow settings and constraints of the control logic |
+| model/ | Verilog-A OTA model and the behavioural cascade |
 | benches/ | ngspice decks of the whole macro, one per bench of signoff/drift_sieve.toml |
 | tools/ | Sizing tables, generators, the layout of biquad_high_q, the control build, review and crossing scripts |
 | signoff/ | Configuration, the copy of the locked limits, the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | Design, design review, design failures |
+| doc/ | Datasheet, design, design review, design failures, curves |
