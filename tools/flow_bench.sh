@@ -19,7 +19,7 @@ logs=$folder/orfs/logs/sky130hd/control/base
 bash tools/control_flow.sh "$folder"
 
 # Slack, one corner at a time
-# Each session reads only its own corner's Liberty, the one the flow used.
+# OpenSTA loads one corner's Liberty at a time, the file the flow repaired against.
 unset MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES
 for corner in slow fast; do
     variable=$(echo "$corner" | tr a-z A-Z)_LIB_FILES

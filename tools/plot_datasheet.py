@@ -144,34 +144,34 @@ def save(figure, out, name):
     print(f"wrote {shown(out / name)}")
 
 
-def plot_response(out):
-    runs = simulate("response", CORNERS)
-    figure, axes = new_figure(f"Drift-Sieve magnitude response, {TRANSISTORS}",
-                              f"tools/plot_datasheet.py, bench response, {corner_names(CORNERS)}")
+def plot_settings(out, bench, stem, title, ylabel, limits, logarithmic):
+    """Every setting at every corner from the files stem_<code>.txt of one bench."""
+    runs = simulate(bench, CORNERS)
+    figure, axes = new_figure(f"Drift-Sieve {title}, {TRANSISTORS}",
+                              f"tools/plot_datasheet.py, bench {bench}, {corner_names(CORNERS)}")
+    draw = axes.loglog if logarithmic else axes.semilogx
     for corner in CORNERS:
         for code, colour in enumerate(COLOURS):
-            frequencies, gains = read_wrdata(runs / corner / f"response_{code}.txt")
-            axes.semilogx(frequencies, gains, color=colour, linestyle=STYLES[corner], linewidth=1)
-    axes.set_xlim(100, 1e6)
-    axes.set_ylim(-160, 10)
+            frequencies, values = read_wrdata(runs / corner / f"{stem}_{code}.txt")
+            draw(frequencies, values, color=colour, linestyle=STYLES[corner], linewidth=1)
+    axes.set_xlim(*limits[:2])
+    if len(limits) == 4:
+        axes.set_ylim(*limits[2:])
     axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("Gain (dB)")
+    axes.set_ylabel(ylabel)
     setting_corner_legend(axes, CORNERS)
+    return figure
+
+
+def plot_response(out):
+    figure = plot_settings(out, "response", "response", "magnitude response", "Gain (dB)",
+                           (100, 1e6, -160, 10), logarithmic=False)
     save(figure, out, "response.png")
 
 
 def plot_noise(out):
-    runs = simulate("noise_density", CORNERS)
-    figure, axes = new_figure(f"Drift-Sieve output noise density, {TRANSISTORS}",
-                              f"tools/plot_datasheet.py, bench noise_density, {corner_names(CORNERS)}")
-    for corner in CORNERS:
-        for code, colour in enumerate(COLOURS):
-            frequencies, densities = read_wrdata(runs / corner / f"noise_density_{code}.txt")
-            axes.loglog(frequencies, densities, color=colour, linestyle=STYLES[corner], linewidth=1)
-    axes.set_xlim(20, 20e3)
-    axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("Noise (nV/\u221aHz)")
-    setting_corner_legend(axes, CORNERS)
+    figure = plot_settings(out, "noise_density", "noise_density", "output noise density",
+                           "Noise (nV/\u221aHz)", (20, 20e3), logarithmic=True)
     save(figure, out, "noise.png")
 
 
