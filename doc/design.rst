@@ -217,3 +217,9 @@ tests/faults/output_copy.patch draws the OTA's output copies 1:1 in the schemati
 layout, which doubles every gm. CI checks that it fails the 4 kHz cutoff row, and the
 model's own cutoff moves with it (doc/datasheet.rst, section 10.4). The flow bench was run
 once with a 10 ns virtual clock and read -30.8 ns of setup slack.
+
+The two benches behind the datasheet's curves were each run once on a broken copy.
+wake_trace, with the start-up kick disabled (tests/faults/kick_disabled.patch), ended 0.1 mV
+above mid-rail in every setting against the 50 mV input. noise_density, with the OTA's PMOS
+output device deleted so that the schematic stages stick at a rail, read 159, 194 and
+225 uVrms in the three settings against 127, 132 and 119 uVrms.

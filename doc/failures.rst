@@ -215,3 +215,8 @@ Figures are from the schematic unless a line says otherwise.
    The flow's own synthesis drove en2 from the en0 net through a buf_4 and hold from an
    inverter that also fed internal logic. The project's mapping script runs as the flow's
    synthesis step, so every output keeps its own buffer and no mux or xor cell is used.
+
+2.20 Stopband record started past 160 kHz
+   The model record's least attenuation above 160 kHz took only the sweep points above
+   160 kHz, so it read 2 dB more than the attenuation at 160 kHz itself. Its test on a
+   Butterworth response found it, and the least now includes the value at 160 kHz.

@@ -20,49 +20,51 @@ cap_mim_m3_1 and res_high_po. The circuit is described in doc/design.rst.
 Every figure below comes from the run `signoff run signoff/drift_sieve.toml`, which CI
 makes on every landing. biquad_high_q is simulated as its extracted layout (capacitance
 only) in every bench of the macro, and every other block as its schematic (transistor
-netlists with junction areas and estimated wire loads), so each figure is "schematic with
-biquad_high_q extracted". The follower loop gains of the phase-margin row are the one
+netlists with junction areas and estimated wire loads). The source column says "S+E" for
+these figures, schematic with biquad_high_q extracted. The model rows compare the
+Verilog-A model with S+E in the same run, the flow rows come from the routed control logic
+in the same run, and the logic bench runs in Icarus. The follower loop gains of the phase-margin row are the one
 exception: they are taken on schematic probe copies of the biquads, because the drawn block
 exposes no node inside its follower loop (doc/design.rst, section 5). The corners are
 typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high resistors and capacitors) and fast
 (ff, 1.98 V, 70 C, low resistors and capacitors). Mismatch rows are 16 fixed-seed samples.
 
-| Row | Limit | Typical | Slow | Fast | Status |
-|---|---|---|---|---|---|
-| Cutoff, 4 kHz setting | 3 to 5 kHz | 4.053 kHz | 3.178 kHz | 4.685 kHz | met |
-| Cutoff, 10 kHz setting | 7.5 to 12.5 kHz | 10.198 kHz | 8.000 kHz | 11.784 kHz | met |
-| Cutoff, 20 kHz setting | 15 to 25 kHz | 20.31 kHz | 15.94 kHz | 23.50 kHz | met |
-| Cutoff, code 11 | 15 to 25 kHz | 20.31 kHz | 15.94 kHz | 23.50 kHz | met |
-| Cutoff, 20 kHz, 16 samples at typical | 15 to 25 kHz | 19.69 to 20.80 kHz | | | met |
-| Cutoff, 4 kHz, mean and 3 sigma at slow and fast (project row) | 3 to 5 kHz | | 2.982 kHz low end | 5.100 kHz high end | missed, pending |
-| Cutoff, 10 kHz, mean and 3 sigma (project row) | 7.5 to 12.5 kHz | | 7.596 kHz low end | 12.769 kHz high end | missed, pending |
-| Cutoff, 20 kHz, mean and 3 sigma (project row) | 15 to 25 kHz | | 15.12 kHz low end | 25.48 kHz high end | missed, pending |
-| 20 kHz to 4 kHz ratio (stretch) | 4.9 to 5.1 | 5.013 | 5.017 | 5.016 | met |
-| Passband against Butterworth, 0.1 to 1.5 fc (project row) | at most 0.5 dB | 0.31 dB | 0.55 dB | 0.58 dB | missed, pending |
-| Attenuation at 160 kHz, 20 kHz setting | at least 60 dB | 121.8 dB | 127.1 dB | 112.9 dB | met |
-| Output noise 20 Hz to 20 kHz, 20 kHz setting | at most 150 uVrms | 118.8 | 119.0 | 119.7 | met |
-| THD, 100 mVpp at 1 kHz, 10 kHz setting | at most -40 dBc | -58.7 | -55.6 | -60.1 | met |
-| THD, stretch | at most -50 dBc | -58.7 | -55.6 | -60.1 | met |
-| Wake-up, 4 kHz setting | at most 1000 us | 522 | 674 | 441 | met |
-| Wake-up, 10 kHz setting | at most 1000 us | 217 | 290 | 171 | met |
-| Wake-up, 20 kHz setting | at most 1000 us | 116 | 163 | 81 | met |
-| Supply current, 20 kHz setting | at most 20 uA, typical | 3.54 uA | | | met |
-| Power-down current, divider included | at most 1 uA, fast | | | 0.457 uA | met |
-| Held capacitor offset in power-down | at most 10 mV | 0.064 mV | 0.056 mV | 0.078 mV | met |
-| 1 kHz gain after wake-up, 20 kHz setting | -0.5 to 0.5 dB, typical | -0.129 dB | | | met |
-| 1 kHz over 50 kHz output, equal tones | at least 30 dB | 47.9 dB | 60.6 dB | 40.5 dB | met |
-| Phase margin, followers and buffer | at least 60 deg | 87.1 | 87.7 | 87.5 | met |
-| Biquad Q over design | at most 1.5 | 1.021 | 1.003 | 1.034 | met |
-| Biquad Q over design, 16 samples at typical | at most 1.5 | 1.012 to 1.051 | | | met |
-| Step residue after six cutoff periods (project row) | at most 5 % | 1.59 % | 2.09 % | 1.47 % | met |
-| Bias start-up | at most 200 us | 59.3 | 71.3 | 59.8 | met |
-| Control bench failures, reset unknowns | 0 | 0, 0 | | | met (Icarus) |
-| Model cutoff error, 4 kHz setting (Verilog-A against transistors) | at most 3 % | 0.072 % | 0.037 % | 0.076 % | met |
-| Model cutoff error, 10 kHz setting | at most 3 % | 0.062 % | 0.020 % | 0.077 % | met |
-| Model cutoff error, 20 kHz setting | at most 3 % | 0.055 % | 0.013 % | 0.072 % | met |
-| Control setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | | 58.64 ns | 59.46 ns | met (flow) |
-| Control hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | | 0.366 ns | 0.135 ns | met (flow) |
-| Control routing DRC violations | 0 | 0 | | | met (flow) |
+| Row | Limit | Typical | Slow | Fast | Source | Status |
+|---|---|---|---|---|---|---|
+| Cutoff, 4 kHz setting | 3 to 5 kHz | 4.053 kHz | 3.178 kHz | 4.685 kHz | S+E | met |
+| Cutoff, 10 kHz setting | 7.5 to 12.5 kHz | 10.198 kHz | 8.000 kHz | 11.784 kHz | S+E | met |
+| Cutoff, 20 kHz setting | 15 to 25 kHz | 20.31 kHz | 15.94 kHz | 23.50 kHz | S+E | met |
+| Cutoff, code 11 | 15 to 25 kHz | 20.31 kHz | 15.94 kHz | 23.50 kHz | S+E | met |
+| Cutoff, 20 kHz, 16 samples at typical | 15 to 25 kHz | 19.69 to 20.80 kHz | | | S+E | met |
+| Cutoff, 4 kHz, mean and 3 sigma at slow and fast (project row) | 3 to 5 kHz | | 2.982 kHz low end | 5.100 kHz high end | S+E | missed, pending |
+| Cutoff, 10 kHz, mean and 3 sigma (project row) | 7.5 to 12.5 kHz | | 7.596 kHz low end | 12.769 kHz high end | S+E | missed, pending |
+| Cutoff, 20 kHz, mean and 3 sigma (project row) | 15 to 25 kHz | | 15.12 kHz low end | 25.48 kHz high end | S+E | missed, pending |
+| 20 kHz to 4 kHz ratio (stretch) | 4.9 to 5.1 | 5.013 | 5.017 | 5.016 | S+E | met |
+| Passband against Butterworth, 0.1 to 1.5 fc (project row) | at most 0.5 dB | 0.31 dB | 0.55 dB | 0.58 dB | S+E | missed, pending |
+| Attenuation at 160 kHz, 20 kHz setting | at least 60 dB | 121.8 dB | 127.1 dB | 112.9 dB | S+E | met |
+| Output noise 20 Hz to 20 kHz, 20 kHz setting | at most 150 uVrms | 118.8 | 119.0 | 119.7 | S+E | met |
+| THD, 100 mVpp at 1 kHz, 10 kHz setting | at most -40 dBc | -58.7 | -55.6 | -60.1 | S+E | met |
+| THD, stretch | at most -50 dBc | -58.7 | -55.6 | -60.1 | S+E | met |
+| Wake-up, 4 kHz setting | at most 1000 us | 522 | 674 | 441 | S+E | met |
+| Wake-up, 10 kHz setting | at most 1000 us | 217 | 290 | 171 | S+E | met |
+| Wake-up, 20 kHz setting | at most 1000 us | 116 | 163 | 81 | S+E | met |
+| Supply current, 20 kHz setting | at most 20 uA, typical | 3.54 uA | | | S+E | met |
+| Power-down current, divider included | at most 1 uA, fast | | | 0.457 uA | S+E | met |
+| Held capacitor offset in power-down | at most 10 mV | 0.064 mV | 0.056 mV | 0.078 mV | S+E | met |
+| 1 kHz gain after wake-up, 20 kHz setting | -0.5 to 0.5 dB, typical | -0.129 dB | | | S+E | met |
+| 1 kHz over 50 kHz output, equal tones | at least 30 dB | 47.9 dB | 60.6 dB | 40.5 dB | S+E | met |
+| Phase margin, followers and buffer | at least 60 deg | 87.1 | 87.7 | 87.5 | S+E | met |
+| Biquad Q over design | at most 1.5 | 1.021 | 1.003 | 1.034 | S+E | met |
+| Biquad Q over design, 16 samples at typical | at most 1.5 | 1.012 to 1.051 | | | S+E | met |
+| Step residue after six cutoff periods (project row) | at most 5 % | 1.59 % | 2.09 % | 1.47 % | S+E | met |
+| Bias start-up | at most 200 us | 59.3 | 71.3 | 59.8 | S+E | met |
+| Control bench failures, reset unknowns | 0 | 0, 0 | | | RTL and gates, Icarus | met (Icarus) |
+| Model cutoff error, 4 kHz setting (Verilog-A against transistors) | at most 3 % | 0.072 % | 0.037 % | 0.076 % | model against S+E | met |
+| Model cutoff error, 10 kHz setting | at most 3 % | 0.062 % | 0.020 % | 0.077 % | model against S+E | met |
+| Model cutoff error, 20 kHz setting | at most 3 % | 0.055 % | 0.013 % | 0.072 % | model against S+E | met |
+| Control setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | | 58.64 ns | 59.46 ns | routed logic | met (flow) |
+| Control hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | | 0.366 ns | 0.135 ns | routed logic | met (flow) |
+| Control routing DRC violations | 0 | 0 | | | routed logic | met (flow) |
 
 The model rows compare the Verilog-A model (model/ota_model.va, parameters from the model
 bench at the same corner) with the transistors. The flow rows come from the stock OpenROAD
@@ -90,8 +92,8 @@ configuration, signoff/biquad_high_q.toml, simulates the extracted block on the 
 control, bias, bank and reference. The figures of that run (`signoff run
 signoff/biquad_high_q.toml`, SIGNOFF PASS) are listed below.
 
-| Row | Limit | Typical | Slow | Fast | Status |
-|---|---|---|---|---|---|
+| Row | Limit | Typical | Slow | Fast | Source | Status |
+|---|---|---|---|---|---|---|
 | Q over design, extracted biquad_high_q | at most 1.5 | 1.020 | 1.003 | 1.034 | met |
 | Area | | 45442 um2 | | | |
 | Extracted wiring capacitance | | 1009 fF | | | |
