@@ -2,7 +2,6 @@
 # test_model_bench.py   Model bench arithmetic on known answers
 # ------------------------------------------------------------------------------
 
-import cmath
 import math
 import pathlib
 import sys

@@ -295,7 +295,7 @@ voute_{name}     oute_{name} mid 0
 xe_{name}        inpe_{name} inne_{name} oute_{name} vtune_{name} vdd 0  ota
 voutf_{name}     outf_{name} mid 0
 xf_{name}        inne_{name} inpe_{name} outf_{name} vtune_{name} vdd 0  ota""")
-    lines += ["", f"* large signal, {LARGE_SETTING} setting", f"vtop top 0 {{vdd}}"]
+    lines += ["", f"* large signal, {LARGE_SETTING} setting", "vtop top 0 {vdd}"]
     for step, level in enumerate(LEVELS):
         lines += [f"vlevel{step} level{step} mid {{vdd/2*{level}}}", f"vsupg{step} vddg{step} vdd 0",
                   f"voutg{step} outg{step} mid 0",
