@@ -17,51 +17,59 @@ xr7      r6    r7    vss   sky130_fd_pr__res_high_po    w=0.35 l={rseg}
 xr8      r7    s2    vss   sky130_fd_pr__res_high_po    w=0.35 l={rseg}
 
 * pair
-xm1_1    gp    gp    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58               $ 4 x 20/4, long for matching and still in weak inversion
-xm1_2    gp    gp    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm1_3    gp    gp    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm1_4    gp    gp    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2_1    d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58               $ K = 8, well on its own source
-xm2_2    d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2_3    d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2_4    d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2_5    d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2_6    d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2_7    d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2_8    d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2_9    d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2_10   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2_11   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2_12   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2_13   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2_14   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2_15   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2_16   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2_17   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2_18   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2_19   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2_20   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2_21   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2_22   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2_23   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2_24   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2_25   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2_26   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2_27   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2_28   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2_29   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2_30   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2_31   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2_32   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* L is 6 rather than 8, because 8 raised the core current by 7 % and stretched the
+* start-up at ss 0 C to 190 us.
+xm1_1    gp    gp    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58               $ 4 x 20/6, VSG over 5 UT at ff 70 C and still in weak inversion
+xm1_2    gp    gp    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm1_3    gp    gp    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm1_4    gp    gp    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_1    d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58               $ K = 8, well on its own source
+xm2_2    d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_3    d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_4    d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_5    d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_6    d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_7    d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_8    d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_9    d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_10   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_11   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_12   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_13   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_14   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_15   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_16   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_17   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_18   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_19   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_20   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_21   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_22   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_23   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_24   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_25   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_26   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_27   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_28   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_29   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_30   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_31   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2_32   d2    gp    s2    s2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * pair cascode
-* The lvt pair has strong DIBL, so xm2 must see the drain voltage of xm1, which
-* is its own VSG. Two lvt diodes at the cascode's density put the cascode gate
-* two VSG below vdd, and hold xm2 within about 40 mV of xm1's VSD at every corner.
-xpc2     d2c   vg    d2    d2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58               $ 3.7 nA/um at the core current
-xvg1     ga    ga    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                $ 3.7 nA/um at a fifth of the core current, as xpc2
-xvg2     vg    vg    ga    ga    sky130_fd_pr__pfet_01v8_lvt  w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                $ well on its own source, no body effect
-xvgn     vg    gn    vss   vss   sky130_fd_pr__nfet_01v8      w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ one unit of the core mirror, a fifth of the core current
+* The lvt pair has strong DIBL, so xm2 is held at the VSD of the diode xm1. xvg1 runs
+* at K times the pair density and xvg2 at the cascode density, so vg sits VSG1 + IR
+* + VSGc below vdd and xm2 sees VSG1 at every corner.
+* The reference carries the whole core current, because on a fifth of it the large
+* gates on vg settled too slowly after a supply ramp at ss 0 C.
+xpc2     d2c   vg    d2    d2    sky130_fd_pr__pfet_01v8_lvt  w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58               $ equal to xvg2
+xvg1     ga    ga    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=13 l=8 ad=3.77 as=3.77 pd=26.58 ps=26.58             $ 104 um2, K times the density of xm1
+xvg2     vg    vg    ga    ga    sky130_fd_pr__pfet_01v8_lvt  w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58               $ 100 um2, well on its own source
+xvgn_1   vg    gn    vss   vss   sky130_fd_pr__nfet_01v8      w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ equal to xn3, the whole core current
+xvgn_2   vg    gn    vss   vss   sky130_fd_pr__nfet_01v8      w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvgn_3   vg    gn    vss   vss   sky130_fd_pr__nfet_01v8      w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvgn_4   vg    gn    vss   vss   sky130_fd_pr__nfet_01v8      w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvgn_5   vg    gn    vss   vss   sky130_fd_pr__nfet_01v8      w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 
 * leakage switch

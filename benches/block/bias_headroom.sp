@@ -1,0 +1,43 @@
+* Drift-Sieve bias pair headroom bench
+* ------------------------------------------------------------------------------
+* bias_headroom.sp   Source-drain voltage of both bias pair devices
+* ------------------------------------------------------------------------------
+.include ../macro.inc
+
+* supply and pins, 20 kHz setting
+vdd     vdd    0   {vdd}
+vsel1   sel1   0   {vdd}
+vsel0   sel0   0   0
+vpd     pd_n   0   {vdd}
+
+xcontrol sel1 sel0 pd_n en3 en2 en1 en0 hold run vdd 0  control
+xbias    vbn run vdd 0                                   bias
+xbank    vbn vcm en3 en2 en1 en0 vtune vdd 0             bank
+xcmref   vcm vbn hold run vdd 0                          cmref
+
+* absolute temperature as a node
+* The behavioural source reads the simulation temperature, which the .control
+* block cannot see.
+btemp   kelvin 0   v = temper + 273.15
+rtemp   kelvin 0   1meg
+
+.control
+op
+let ut = 8.617e-5 * v(kelvin)
+
+* diode side, then resistor side
+let vsd_diode = v(vdd) - v(xbias.gp)
+let vsd_resistor = v(xbias.s2) - v(xbias.d2)
+let vsd_diode_mv = 1000 * vsd_diode
+let vsd_resistor_mv = 1000 * vsd_resistor
+
+let pair_vsd_ut = vsd_diode / ut
+if vsd_resistor lt vsd_diode
+  let pair_vsd_ut = vsd_resistor / ut
+end
+
+echo "vsd_diode_mv = $&vsd_diode_mv"
+echo "vsd_resistor_mv = $&vsd_resistor_mv"
+echo "pair_vsd_ut = $&pair_vsd_ut"
+.endc
+.end
