@@ -1,65 +1,70 @@
 * ------------------------------------------------------------------------------
-* ota.sp   Symmetrical OTA, weak-inversion PMOS pair, 1:1/2 mirrors
+* ota.sp   Single-ended OTA, weak-inversion PMOS pair, 1:1/2 copy
 * ------------------------------------------------------------------------------
-* Sizes from the tables of tools/gmid.py (build/gmid). The lvt pair's gm/ID keeps
-* rising down to 0.1 nA/um, so the 2-unit and 10-unit settings differ in gm/ID by
-* 12 % with 4 fingers a side and by 5 % with 12. The pair therefore has 12 fingers
-* a side and B = 1/2, which halves the tail current for the same gm.
+* The output copy takes the right drain current alone, and a PMOS copy of the
+* tail on vtune sources its mean, so no PMOS mirror sits in the signal path. The
+* mirror devices run in moderate inversion at 10 units (IC about 1.5), and every
+* one of them has at least 40 um2 of gate. Sizing in doc/design.rst, section 3.1.
 
 .subckt ota inp inn out vtune vdd vss
 
-
 * tail
-xtail1  tail   vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail2  tail   vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail3  tail   vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail4  tail   vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail1  tail   vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ two 3/16 units, VSG near 1.1 V keeps the master pair in saturation
+xtail2  tail   vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * input pair, wells at the tail
-xinn1   left   inn    tail  tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58  $ lvt leaves 0.4 V of tail headroom at ss, 0 C, 1.62 V
-xinn2   left   inn    tail  tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58  $ 12 fingers, about 0.5 nA/um at 10 units
-xinn3   left   inn    tail  tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
-xinn4   left   inn    tail  tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
-xinn5   left   inn    tail  tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
-xinn6   left   inn    tail  tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
-xinn7   left   inn    tail  tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
-xinn8   left   inn    tail  tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
-xinn9   left   inn    tail  tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
-xinn10  left   inn    tail  tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
-xinn11  left   inn    tail  tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
-xinn12  left   inn    tail  tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
-xinp1   right  inp    tail  tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
-xinp2   right  inp    tail  tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
-xinp3   right  inp    tail  tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
-xinp4   right  inp    tail  tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
-xinp5   right  inp    tail  tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
-xinp6   right  inp    tail  tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
-xinp7   right  inp    tail  tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
-xinp8   right  inp    tail  tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
-xinp9   right  inp    tail  tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
-xinp10  right  inp    tail  tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
-xinp11  right  inp    tail  tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
-xinp12  right  inp    tail  tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
+xinn1   left   inn    tail   tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ lvt leaves 0.4 V of tail headroom at ss, 0 C, 1.62 V
+xinn2   left   inn    tail   tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 12 fingers, about 3.4 nA/um at 10 units
+xinn3   left   inn    tail   tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xinn4   left   inn    tail   tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xinn5   left   inn    tail   tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xinn6   left   inn    tail   tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xinn7   left   inn    tail   tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xinn8   left   inn    tail   tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xinn9   left   inn    tail   tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xinn10  left   inn    tail   tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xinn11  left   inn    tail   tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xinn12  left   inn    tail   tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xinp1   right  inp    tail   tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xinp2   right  inp    tail   tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xinp3   right  inp    tail   tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xinp4   right  inp    tail   tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xinp5   right  inp    tail   tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xinp6   right  inp    tail   tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xinp7   right  inp    tail   tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xinp8   right  inp    tail   tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xinp9   right  inp    tail   tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xinp10  right  inp    tail   tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xinp11  right  inp    tail   tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xinp12  right  inp    tail   tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
+* cascode bias
+* An eighth of the tail runs through a half-unit load and an lvt diode at the
+* cascode's current density, so the copy's VDS equals the load's at every corner.
+xpb1    pb1    vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ four tail units in series
+xpb2    pb2    vtune  pb1    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpb3    pb3    vtune  pb2    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpb4    vcb    vtune  pb3    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcd     vcb    vcb    nb     vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half the cascode
+xnb     nb     nb     vss    vss   sky130_fd_pr__nfet_01v8      w=1.25 l=16 ad=0.3625 as=0.3625 pd=3.08 ps=3.08  $ half a load unit
 
-* NMOS loads, 2 units each
-xdl1    left   left   vss    vss   sky130_fd_pr__nfet_01v8      w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdl2    left   left   vss    vss   sky130_fd_pr__nfet_01v8      w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdr1    right  right  vss    vss   sky130_fd_pr__nfet_01v8      w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdr2    right  right  vss    vss   sky130_fd_pr__nfet_01v8      w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* NMOS loads, two 2.5/16 units each
+xdl1    left   left   vss    vss   sky130_fd_pr__nfet_01v8      w=2.5 l=16 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ left side only balances the pair
+xdl2    left   left   vss    vss   sky130_fd_pr__nfet_01v8      w=2.5 l=16 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xdr1    right  right  vss    vss   sky130_fd_pr__nfet_01v8      w=2.5 l=16 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ 80 um2, IC about 1.5 at 10 units
+xdr2    right  right  vss    vss   sky130_fd_pr__nfet_01v8      w=2.5 l=16 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-* 1/2 copies
-xml     mirror left   vss    vss   sky130_fd_pr__nfet_01v8      w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmr     out    right  vss    vss   sky130_fd_pr__nfet_01v8      w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 1/2 copy
+xmr     cas    right  vss    vss   sky130_fd_pr__nfet_01v8      w=2.5 l=16 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ one unit, 40 um2
+xcc     out    vcb    cas     vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half the cascode diode, at its current density
 
-* PMOS output mirror
-xpm     mirror mirror vdd    vdd   sky130_fd_pr__pfet_01v8      w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpo     out    mirror vdd    vdd   sky130_fd_pr__pfet_01v8      w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* output source, a quarter of the tail
+xpo1    out    vtune  po     vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ two tail units in series
+xpo2    po     vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * estimated wire loads
 cwtail  tail   vss  10f
 cwleft  left   vss   5f
 cwright right  vss   5f
-cwmir   mirror vss   5f
 
 .ends ota

@@ -33,9 +33,9 @@ DRAWN = {"biquad_high_q"}
 # set per stage so that the three stages share one w0 within 1 %.
 # name, Q, measured over drawn Q, C1 units, C2 units, Ceq in F, load on C2 in F
 BIQUADS = [
-    ("biquad_low_q",  0.5176, 1.0284, 25, 6,  11.918e-12, 0.0),
-    ("biquad_mid_q",  0.7071, 1.0418, 18, 8,  11.967e-12, 0.0),
-    ("biquad_high_q", 1.9319, 1.0811, 6,  18, 11.867e-12, 2e-12),
+    ("biquad_low_q",  0.5176, 1.0128, 31, 8,  19.86e-12, 0.0),
+    ("biquad_mid_q",  0.7071, 1.0208, 17, 8,  19.94e-12, 0.0),
+    ("biquad_high_q", 1.9319, 1.0359, 7,  23, 20.00e-12, 2e-12),
 ]
 
 
