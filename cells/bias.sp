@@ -6,7 +6,7 @@
 
 * core resistor
 * Trim the cutoff centring here. rseg alone sets R (eight segments, 1.28 MOhm at 159.8).
-.param rseg=161.8
+.param rseg=162.3
 xr1      vdd   r1    vss   sky130_fd_pr__res_high_po    w=0.35 l={rseg}
 xr2      r1    r2    vss   sky130_fd_pr__res_high_po    w=0.35 l={rseg}
 xr3      r2    r3    vss   sky130_fd_pr__res_high_po    w=0.35 l={rseg}
