@@ -1,27 +1,21 @@
 * ------------------------------------------------------------------------------
 * bank.sp   Binary unit-sink bank and vtune master
 * ------------------------------------------------------------------------------
-* Each unit has twice the W/L of the bias diode and carries 2 I_u (60 nA at
-* typical). The master is four OTA tails, so its own mismatch is averaged over four, over a
-* four-finger lvt pair with its gate at vcm. That pair runs at 24 times the OTA
+* Each unit has 5.6 times the W/L of the bias diode and carries 5.6 I_u (about
+* 165 nA at typical). The master is two OTA tails, so its own mismatch is averaged over two, over a
+* two-finger lvt pair with its gate at vcm. That pair runs at twelve times the OTA
 * pair's density, so it has about 0.1 V more VSD than an OTA pair would, and its
 * tails about 0.1 V less than the OTA tails, which their L of 16 um tolerates.
 
 .subckt bank vbn vcm en3 en2 en1 en0 vtune vdd vss
 
 * vtune master
-xmt1    top    vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ four OTA tails, 384 um2
+xmt1    top    vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ two OTA tails, 192 um2
 xmt2    top    vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmt3    top    vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmt4    top    vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmt5    top    vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmt6    top    vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmt7    top    vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmt8    top    vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmr1    vtune  vcm    top    top   sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ four fingers at 24 times the OTA pair's density
+xmr1    vtune  vcm    top    top   sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ two fingers, so the pair sits about 0.1 V higher than in the OTAs
 xmr2    vtune  vcm    top    top   sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmr3    vtune  vcm    top    top   sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmr4    vtune  vcm    top    top   sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * idle pull-up
 * en1 or en2 is high in every setting, so vtune goes to vdd only with the bank idle.
@@ -35,42 +29,42 @@ xsw2    vtune  en2    drain2 vss  sky130_fd_pr__nfet_01v8      w=2  l=0.5 ad=0.5
 xsw3    vtune  en3    drain3 vss  sky130_fd_pr__nfet_01v8      w=4  l=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ eight units
 
 * unit sinks, 1 2 4 8
-* The 4 and 8 groups are 4.7 % and 8.4 % wider than their count, because the
+* The 4 and 8 groups are 6.4 % and 14.8 % wider than their count, because the
 * OTA pair's gm/ID falls with its current density. The settings then stand at
 * 2.5 and 5 times the 4 kHz cutoff at every corner.
 * Each unit is a composite pair on vbn: an 8/20 device at the bottom and an 8/2
 * top device that holds it near 3 UT, so the unit current does
 * not follow vtune as vdd moves.
-xu0ab   mid0   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=52.8  l=20  ad=15.312 as=15.312 pd=106.18 ps=106.18  $ 8/20, twice the W/L of the 8/40 bias diode
-xu0at   drain0 vbn    mid0  vss   sky130_fd_pr__nfet_01v8      w=52.8  l=2   ad=15.312 as=15.312 pd=106.18 ps=106.18  $ W/L ten times the bottom
-xu1ab   mid1   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=52.8  l=20  ad=15.312 as=15.312 pd=106.18 ps=106.18
-xu1bb   mid1   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=52.8  l=20  ad=15.312 as=15.312 pd=106.18 ps=106.18
-xu1at   drain1 vbn    mid1  vss   sky130_fd_pr__nfet_01v8      w=52.8  l=2   ad=15.312 as=15.312 pd=106.18 ps=106.18
-xu1bt   drain1 vbn    mid1  vss   sky130_fd_pr__nfet_01v8      w=52.8  l=2   ad=15.312 as=15.312 pd=106.18 ps=106.18
-xu2ab   mid2   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=55.92 l=20 ad=16.2168 as=16.2168 pd=112.42 ps=112.42
-xu2bb   mid2   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=55.92 l=20 ad=16.2168 as=16.2168 pd=112.42 ps=112.42
-xu2cb   mid2   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=55.92 l=20 ad=16.2168 as=16.2168 pd=112.42 ps=112.42
-xu2db   mid2   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=55.92 l=20 ad=16.2168 as=16.2168 pd=112.42 ps=112.42
-xu2at   drain2 vbn    mid2  vss   sky130_fd_pr__nfet_01v8      w=55.92 l=2  ad=16.2168 as=16.2168 pd=112.42 ps=112.42
-xu2bt   drain2 vbn    mid2  vss   sky130_fd_pr__nfet_01v8      w=55.92 l=2  ad=16.2168 as=16.2168 pd=112.42 ps=112.42
-xu2ct   drain2 vbn    mid2  vss   sky130_fd_pr__nfet_01v8      w=55.92 l=2  ad=16.2168 as=16.2168 pd=112.42 ps=112.42
-xu2dt   drain2 vbn    mid2  vss   sky130_fd_pr__nfet_01v8      w=55.92 l=2  ad=16.2168 as=16.2168 pd=112.42 ps=112.42
-xu3ab   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=59.66 l=20 ad=17.3014 as=17.3014 pd=119.9 ps=119.9
-xu3bb   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=59.66 l=20 ad=17.3014 as=17.3014 pd=119.9 ps=119.9
-xu3cb   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=59.66 l=20 ad=17.3014 as=17.3014 pd=119.9 ps=119.9
-xu3db   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=59.66 l=20 ad=17.3014 as=17.3014 pd=119.9 ps=119.9
-xu3eb   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=59.66 l=20 ad=17.3014 as=17.3014 pd=119.9 ps=119.9
-xu3fb   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=59.66 l=20 ad=17.3014 as=17.3014 pd=119.9 ps=119.9
-xu3gb   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=59.66 l=20 ad=17.3014 as=17.3014 pd=119.9 ps=119.9
-xu3hb   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=59.66 l=20 ad=17.3014 as=17.3014 pd=119.9 ps=119.9
-xu3at   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=59.66 l=2  ad=17.3014 as=17.3014 pd=119.9 ps=119.9
-xu3bt   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=59.66 l=2  ad=17.3014 as=17.3014 pd=119.9 ps=119.9
-xu3ct   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=59.66 l=2  ad=17.3014 as=17.3014 pd=119.9 ps=119.9
-xu3dt   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=59.66 l=2  ad=17.3014 as=17.3014 pd=119.9 ps=119.9
-xu3et   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=59.66 l=2  ad=17.3014 as=17.3014 pd=119.9 ps=119.9
-xu3ft   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=59.66 l=2  ad=17.3014 as=17.3014 pd=119.9 ps=119.9
-xu3gt   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=59.66 l=2  ad=17.3014 as=17.3014 pd=119.9 ps=119.9
-xu3ht   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=59.66 l=2  ad=17.3014 as=17.3014 pd=119.9 ps=119.9
+xu0ab   mid0   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8  l=20  ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 8/20, 5.6 times the W/L of the bias diode
+xu0at   drain0 vbn    mid0  vss   sky130_fd_pr__nfet_01v8      w=8  l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58  $ W/L ten times the bottom
+xu1ab   mid1   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8  l=20  ad=2.32 as=2.32 pd=16.58 ps=16.58
+xu1bb   mid1   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8  l=20  ad=2.32 as=2.32 pd=16.58 ps=16.58
+xu1at   drain1 vbn    mid1  vss   sky130_fd_pr__nfet_01v8      w=8  l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
+xu1bt   drain1 vbn    mid1  vss   sky130_fd_pr__nfet_01v8      w=8  l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
+xu2ab   mid2   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8.51 l=20 ad=2.4679 as=2.4679 pd=17.6 ps=17.6
+xu2bb   mid2   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8.51 l=20 ad=2.4679 as=2.4679 pd=17.6 ps=17.6
+xu2cb   mid2   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8.51 l=20 ad=2.4679 as=2.4679 pd=17.6 ps=17.6
+xu2db   mid2   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8.51 l=20 ad=2.4679 as=2.4679 pd=17.6 ps=17.6
+xu2at   drain2 vbn    mid2  vss   sky130_fd_pr__nfet_01v8      w=8.51 l=2  ad=2.4679 as=2.4679 pd=17.6 ps=17.6
+xu2bt   drain2 vbn    mid2  vss   sky130_fd_pr__nfet_01v8      w=8.51 l=2  ad=2.4679 as=2.4679 pd=17.6 ps=17.6
+xu2ct   drain2 vbn    mid2  vss   sky130_fd_pr__nfet_01v8      w=8.51 l=2  ad=2.4679 as=2.4679 pd=17.6 ps=17.6
+xu2dt   drain2 vbn    mid2  vss   sky130_fd_pr__nfet_01v8      w=8.51 l=2  ad=2.4679 as=2.4679 pd=17.6 ps=17.6
+xu3ab   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=9.18 l=20 ad=2.6622 as=2.6622 pd=18.94 ps=18.94
+xu3bb   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=9.18 l=20 ad=2.6622 as=2.6622 pd=18.94 ps=18.94
+xu3cb   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=9.18 l=20 ad=2.6622 as=2.6622 pd=18.94 ps=18.94
+xu3db   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=9.18 l=20 ad=2.6622 as=2.6622 pd=18.94 ps=18.94
+xu3eb   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=9.18 l=20 ad=2.6622 as=2.6622 pd=18.94 ps=18.94
+xu3fb   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=9.18 l=20 ad=2.6622 as=2.6622 pd=18.94 ps=18.94
+xu3gb   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=9.18 l=20 ad=2.6622 as=2.6622 pd=18.94 ps=18.94
+xu3hb   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=9.18 l=20 ad=2.6622 as=2.6622 pd=18.94 ps=18.94
+xu3at   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=9.18 l=2  ad=2.6622 as=2.6622 pd=18.94 ps=18.94
+xu3bt   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=9.18 l=2  ad=2.6622 as=2.6622 pd=18.94 ps=18.94
+xu3ct   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=9.18 l=2  ad=2.6622 as=2.6622 pd=18.94 ps=18.94
+xu3dt   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=9.18 l=2  ad=2.6622 as=2.6622 pd=18.94 ps=18.94
+xu3et   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=9.18 l=2  ad=2.6622 as=2.6622 pd=18.94 ps=18.94
+xu3ft   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=9.18 l=2  ad=2.6622 as=2.6622 pd=18.94 ps=18.94
+xu3gt   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=9.18 l=2  ad=2.6622 as=2.6622 pd=18.94 ps=18.94
+xu3ht   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=9.18 l=2  ad=2.6622 as=2.6622 pd=18.94 ps=18.94
 
 * estimated wire loads
 cwtune  vtune  vss  50f  $ estimated wire load, vtune runs to all six OTAs

@@ -6,7 +6,7 @@
 
 * core resistor
 * Trim the cutoff centring here. rseg alone sets R (eight segments, 1.28 MOhm at 159.8).
-.param rseg=162.3
+.param rseg=161.8
 xr1      vdd   r1    vss   sky130_fd_pr__res_high_po    w=0.35 l={rseg}
 xr2      r1    r2    vss   sky130_fd_pr__res_high_po    w=0.35 l={rseg}
 xr3      r2    r3    vss   sky130_fd_pr__res_high_po    w=0.35 l={rseg}
@@ -114,14 +114,14 @@ xp6_6    d6    vcp   vdd   vdd   sky130_fd_pr__pfet_01v8      w=8 l=16 ad=2.32 a
 xp6_7    d6    vcp   vdd   vdd   sky130_fd_pr__pfet_01v8      w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xp6_8    d6    vcp   vdd   vdd   sky130_fd_pr__pfet_01v8      w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpc6     vbn   vcp   d6    d6    sky130_fd_pr__pfet_01v8_lvt  w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58              $ same density as xpc2
-xnd      vbn   vbn   ndb   vss   sky130_fd_pr__nfet_01v8      w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58               $ each with its xndb an 8/40 diode, the W/L of one 2/10 unit
-xnd2     vbn   vbn   ndb   vss   sky130_fd_pr__nfet_01v8      w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnd3     vbn   vbn   ndb   vss   sky130_fd_pr__nfet_01v8      w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnd4     vbn   vbn   ndb   vss   sky130_fd_pr__nfet_01v8      w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xndb1    ndb   vbn   vss   vss   sky130_fd_pr__nfet_01v8      w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58               $ series pair because the models stop at L=20
-xndb2    ndb   vbn   vss   vss   sky130_fd_pr__nfet_01v8      w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xndb3    ndb   vbn   vss   vss   sky130_fd_pr__nfet_01v8      w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xndb4    ndb   vbn   vss   vss   sky130_fd_pr__nfet_01v8      w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnd      vbn   vbn   ndb   vss   sky130_fd_pr__nfet_01v8      w=2.85 l=20 ad=0.8265 as=0.8265 pd=6.28 ps=6.28               $ each with its xndb a 2.85/40 diode, the bank units carry 5.6 times its density
+xnd2     vbn   vbn   ndb   vss   sky130_fd_pr__nfet_01v8      w=2.85 l=20 ad=0.8265 as=0.8265 pd=6.28 ps=6.28
+xnd3     vbn   vbn   ndb   vss   sky130_fd_pr__nfet_01v8      w=2.85 l=20 ad=0.8265 as=0.8265 pd=6.28 ps=6.28
+xnd4     vbn   vbn   ndb   vss   sky130_fd_pr__nfet_01v8      w=2.85 l=20 ad=0.8265 as=0.8265 pd=6.28 ps=6.28
+xndb1    ndb   vbn   vss   vss   sky130_fd_pr__nfet_01v8      w=2.85 l=20 ad=0.8265 as=0.8265 pd=6.28 ps=6.28               $ series pair because the models stop at L=20
+xndb2    ndb   vbn   vss   vss   sky130_fd_pr__nfet_01v8      w=2.85 l=20 ad=0.8265 as=0.8265 pd=6.28 ps=6.28
+xndb3    ndb   vbn   vss   vss   sky130_fd_pr__nfet_01v8      w=2.85 l=20 ad=0.8265 as=0.8265 pd=6.28 ps=6.28
+xndb4    ndb   vbn   vss   vss   sky130_fd_pr__nfet_01v8      w=2.85 l=20 ad=0.8265 as=0.8265 pd=6.28 ps=6.28
 
 * cascode bias
 * Width 0.5 rather than 0.42 because that ss bin returns NaN with the source above vss.

@@ -64,27 +64,58 @@ sel1 sel0  Cutoff  Units  Enables en3 en2 en1 en0
 3.1 OTA
 ~~~~~~~
 
-The input pair is pfet_01v8_lvt, 12 fingers of 10/0.5 a side. With pfet_01v8 (|VT| near
-1 V) the tail has about 10 mV of headroom at ss, 0 C and 1.62 V with the input at mid-rail.
-The lvt pair's gm/ID keeps rising down to 0.1 nA/um, so no practical size reaches an
-inversion coefficient of 0.01, and the pair's gm rises only 4.75 times from 2 to 10
-units. The bank corrects this (section 3.2). Short 0.5 um fingers keep the gate-to-well
-capacitance small. That capacitance couples the tail's jump at wake-up into every
-capacitor node, and with 1 um fingers it added up to 100 mV and stretched the 4 kHz
-wake-up past 1 ms at the slow corner.
+The OTA is single-ended. The input pair is pfet_01v8_lvt, 12 fingers of 10/0.5 a side,
+in weak inversion. Each pair drain runs into an NMOS diode load of two nfet_01v8 units of
+2.5/16. One more unit copies the right load (B = 1/2) through an lvt cascode into the
+output, and a PMOS source of a quarter of the tail (two tail units in series, gate on
+vtune) supplies the copy's mean current. The left load only balances the pair. With a
+differential input v each pair side carries gm_d v / 2, so the OTA's gm is
+B gm_d / 2 = gm_d / 4 = (gm/ID)_pair I_tail / 8. No PMOS mirror is in the signal path, so
+the OTA has one mirror pole (the right load node) and its PMOS devices add no gm mismatch.
+The cascode gate comes from a branch of an eighth of the tail through a half-unit load and
+an lvt diode at the cascode's density, so the copy holds the load's VDS at every corner and
+the DC gain rises from about 200 to about 3900 (2 units, typical). The tail is two
+pfet_01v8 of 3/16.
 
-The tail is four pfet_01v8 of 1/16. At about IC 10 its current error is near 0.6 % for
-its 64 um2, and its L of 16 um keeps its current within about 0.2 % of the vtune master's,
-although the master's pair sits in triode at the fast corner (1.5 to 65 mV of VSD).
+The lvt pair has about 0.4 V of tail headroom at ss, 0 C and 1.62 V with the input at
+mid-rail. Its gm/ID keeps rising down to 0.1 nA/um, so the pair's gm rises less than the
+current from 2 to 10 units, and the bank corrects this (section 3.2). Short 0.5 um fingers
+keep the gate-to-well capacitance small, because it couples the tail's jump at wake-up into
+every capacitor node.
 
-The NMOS loads and the B = 1/2 copies are single nfet_01v8 of 4/4, and the PMOS output
-mirror is pfet_01v8 of 4/8. Both stay in weak or moderate inversion, so their gm, like
-the pair's, follows the tail current, and the mirror poles keep a nearly constant ratio to
-w0 in every setting (37 to 41 at typical, 37 to 43 over the locked corners, ota_phase). In
-strong inversion (1/12 devices) the poles sat at 43 to 57 w0, but the loads' gm then grew
-more slowly than the pair's output conductance, and the OTA's gm ratio between the 20 kHz
-and 4 kHz settings fell from 4.75 to 4.61. The small mirrors raise the output noise to about 119 uVrms, most of it the
-copies' flicker noise (ota_noise).
+The mirror devices follow from two limits that pull against each other. A current copy
+has a mismatch of (gm/ID) A_VT / sqrt(WL), with A_VT = 3.36 mV um for nfet_01v8 and
+5.86 mV um for pfet_01v8 in the kit's mismatch model. The right-node pole sits at
+gm_load / C_node, so its ratio to w0 = gm / Ceq is
+
+    p / w0 = 4 (gm/ID)_load / (gm/ID)_pair x Ceq / C_node
+
+Every mirror device has at least 40 um2 of gate, so C_node is about 0.45 pF (the two load
+units, the copy and the pair drains). With (gm/ID)_load / (gm/ID)_pair of 0.67 at 10 units
+the pole reaches 100 w0 only for Ceq of 17 pF or more, and Ceq is therefore 20 pF. The
+mirror units are sized for IC of about 1.5 at 10 units (gm/ID 15.7 at typical), where the
+pole is about 115 w0 and the copy error is near 0.8 %. At 2 units they reach gm/ID 21.
+
+The per-OTA gm mismatch is the root sum of the loads (80 um2, 0.375 mV), the copy (40 um2,
+0.53 mV) and the tail against the vtune master (96 um2 of pfet, 0.60 mV) times their gm/ID.
+The table below gives the arithmetic at typical with gm/ID from the operating point.
+
+=========================  ==========  ==========
+Term                       10 units    2 units
+=========================  ==========  ==========
+Loads, gm/ID 15.7 / 21.3   0.59 %      0.80 %
+Copy                       0.83 %      1.13 %
+Tail, gm/ID 7.4 / 13.3     0.44 %      0.80 %
+One OTA                    1.11 %      1.60 %
+Cutoff, six OTAs           about 0.55 %  about 0.78 %
+=========================  ==========  ==========
+
+The old OTA, with 4/4 copies in weak inversion and a PMOS mirror in one path, had about
+2 % a copy. Raising Ceq from 12 to 20 pF costs current in proportion: the tail carries
+0.82 uA at 10 units, and the OTA with its output source and cascode branch 1.13 uA. The
+whole macro draws 9.8 uA at typical in the 20 kHz setting (supply bench), within the 12 uA
+the margin allows, and the noise falls with 1 / sqrt(Ceq). The MIM capacitance rises from
+82 to 136 pF.
 
 3.2 Bias and bank
 ~~~~~~~~~~~~~~~~~
