@@ -3,6 +3,7 @@
 # biquad_high_q.py   Drawn biquad_high_q, two OTAs and MIM array
 # ------------------------------------------------------------------------------
 
+import itertools
 import pathlib
 import sys
 
@@ -15,12 +16,18 @@ from biquads import arrays  # noqa: E402
 # Device groups (W and L in um)
 # ------------------------------------------------------------------------------
 
-TAIL_W,   TAIL_L,   TAIL_COUNT   = 1.0,  16.0, 4
-PAIR_W,   PAIR_L,   PAIR_FINGERS = 10.0, 0.5,  12
-LOAD_W,   LOAD_L,   LOAD_COUNT   = 4.0,  4.0,  2
-COPY_W,   COPY_L,   COPY_COUNT   = 4.0,  4.0,  1
-MIRROR_W, MIRROR_L               = 4.0,  8.0
-SWITCH_W, SWITCH_L               = 1.0,  0.5
+TAIL_W,    TAIL_L,    TAIL_COUNT   = 3.0,  16.0, 2
+PAIR_W,    PAIR_L,    PAIR_FINGERS = 10.0, 0.5,  12
+LOAD_W,    LOAD_L,    LOAD_COUNT   = 2.5,  16.0, 2
+COPY_W,    COPY_L,    COPY_COUNT   = 2.5,  16.0, 1
+CASCODE_W, CASCODE_L               = 1.0,  2.0
+BIAS_W,    BIAS_L                  = 1.25, 16.0
+BIAS_STACK, SOURCE_STACK           = 4,    2
+SWITCH_W,  SWITCH_L                = 1.0,  0.5
+
+# Unit order in each of the two pair strips, A on inn and B on inp. The second
+# strip swaps the sides, so both share one centroid and have two units by a dummy.
+PAIR_ORDER = "ABBABA"
 
 CELL = "biquad_high_q"
 C1_UNITS, C2_UNITS, MIM_SIDE = arrays(CELL)
@@ -54,8 +61,9 @@ NW_MARGIN   = 0.5
 
 MIM_ENCL    = 0.14
 COL_GAP     = 2.0
-ROW_GAP     = 4.0
+ROW_GAP     = 5.0
 STRAP       = 1.0
+SHIELD      = 0.8
 MIM_SPACE   = 0.6
 VIA3_PITCH  = 2.0
 BAR         = 1.5
@@ -85,6 +93,7 @@ def label(layer, text, x, y):
 # ------------------------------------------------------------------------------
 # One diffusion with gates across it; regions[i] and gates[i] are net names.
 # Every region and gate gets a met1 pin at its x, running up to the channel.
+# A region named None is the inner node of a stack and gets no contact.
 
 def strip(x, top_y, width, length, regions, gates):
     pitch = REGION + length
@@ -99,6 +108,8 @@ def strip(x, top_y, width, length, regions, gates):
     vias = max(1, int((span + 0.19) // 0.5))
     via_first = y0 + width / 2 - (vias - 1) * 0.25
     for index, net in enumerate(regions):
+        if net is None:
+            continue
         cx = x + index * pitch + REGION / 2
         for cut in range(cuts):
             square(LICON, cx, first + CUT / 2 + cut * 2 * CUT, CUT)
@@ -124,15 +135,24 @@ def device(w, l, drain, gate, source):
     return (w, l, [drain, source], [gate])
 
 
-def pair_strip(inn, inp):
-    # ABBA of two-finger units sharing their drain, so both sides see the same gradient
-    units = PAIR_FINGERS // 2
-    order = [("left", inn), ("right", inp), ("right", inp), ("left", inn)] * units
-    regions, gates = ["tail"], []
-    for drain, gate in order[:2 * units]:
-        regions += [drain, "tail"]
-        gates += [gate, gate]
-    return (PAIR_W, PAIR_L, regions, gates)
+def stack(w, l, drain, gate, source, count):
+    return (w, l, [source] + [None] * (count - 1) + [drain], [gate] * count)
+
+
+def pair_strips(inn, inp):
+    assert 2 * len(PAIR_ORDER) == PAIR_FINGERS
+    strips = []
+    for order in (PAIR_ORDER, PAIR_ORDER.translate(str.maketrans("AB", "BA"))):
+        # an off dummy at each end, gate on the tail
+        regions, gates = ["tail", "tail"], ["tail"]
+        for letter in order:
+            drain, gate = ("left", inn) if letter == "A" else ("right", inp)
+            regions += [drain, "tail"]
+            gates += [gate, gate]
+        regions.append("tail")
+        gates.append("tail")
+        strips.append((PAIR_W, PAIR_L, regions, gates))
+    return strips
 
 
 # ------------------------------------------------------------------------------
@@ -197,30 +217,42 @@ def row(y0, x0, groups, tracks):
 
 
 def ota_groups(inp, inn, out):
-    nmos = ["dl", "dr"] * (LOAD_COUNT // 2) + ["ml", "mr"] * COPY_COUNT + ["dr", "dl"] * (LOAD_COUNT // 2)
-    loads = {
-        "dl": device(LOAD_W, LOAD_L, "left", "left", "vss"),
-        "dr": device(LOAD_W, LOAD_L, "right", "right", "vss"),
-        "ml": device(COPY_W, COPY_L, "mirror", "left", "vss"),
-        "mr": device(COPY_W, COPY_L, out, "right", "vss"),
+    # One row of left, right, copy, right, left puts the copy and both load
+    # pairs on one centroid. Off dummies close both ends.
+    units = {
+        "dummy": device(LOAD_W, LOAD_L, "vss", "vss", "vss"),
+        "left":  device(LOAD_W, LOAD_L, "left", "left", "vss"),
+        "right": device(LOAD_W, LOAD_L, "right", "right", "vss"),
+        "copy":  device(COPY_W, COPY_L, "cas", "right", "vss"),
     }
-    half = [device(TAIL_W, TAIL_L, "tail", "vtune", "vdd")] * (TAIL_COUNT // 2)
-    pmos = half + [device(MIRROR_W, MIRROR_L, "mirror", "mirror", "vdd"),
-                   device(MIRROR_W, MIRROR_L, out, "mirror", "vdd")] + half
+    half = ["left", "right"] * (LOAD_COUNT // 2)
+    order = ["dummy"] + half + ["copy"] * COPY_COUNT + half[::-1] + ["dummy"]
+    nmos = [units[name] for name in order] + [device(BIAS_W, BIAS_L, "nb", "nb", "vss")]
+    cascodes = [device(CASCODE_W, CASCODE_L, out, "vcb", "cas"),
+                device(CASCODE_W, CASCODE_L, "vcb", "vcb", "nb")]
+    tail = (TAIL_W, TAIL_L, ["tail", "vdd"] * (TAIL_COUNT // 2) + ["tail"], ["vtune"] * TAIL_COUNT)
+    pmos = [stack(TAIL_W, TAIL_L, "vcb", "vtune", "vdd", BIAS_STACK), tail,
+            stack(TAIL_W, TAIL_L, out, "vtune", "vdd", SOURCE_STACK)]
     return [
-        ("n", "vss", [loads[name] for name in nmos], False),
-        ("p", "tail", [pair_strip(inn, inp)], True),
+        ("n", "vss", nmos, False),
+        ("n", "vss", cascodes, True),
+        ("p", "tail", pair_strips(inn, inp), True),
         ("p", "vdd", pmos, False),
     ]
 
 
+LOCAL = ["tail", "left", "right", "cas", "vcb", "nb"]
+
+
 def rename(groups, suffix):
-    local = {"tail", "left", "right", "mirror"}
+    def local_name(net):
+        return net + suffix if net in LOCAL else net
+
     named = []
     for kind, body, devices, lvt in groups:
-        devices = [(w, l, [n + suffix if n in local else n for n in regions],
-                    [n + suffix if n in local else n for n in gates]) for w, l, regions, gates in devices]
-        named.append((kind, body + suffix if body in local else body, devices, lvt))
+        devices = [(w, l, [local_name(n) for n in regions], [local_name(n) for n in gates])
+                   for w, l, regions, gates in devices]
+        named.append((kind, local_name(body), devices, lvt))
     return named
 
 
@@ -228,12 +260,15 @@ def rename(groups, suffix):
 # OTA1 (integrator) and OTA2 (follower, hold switches)
 # ------------------------------------------------------------------------------
 
-LINKS = ["c1", "vss", "vdd", "vtune", "in", "vcm", "hold", "run"]
+# The switches sit first in the second row, so hold and run stay short and
+# reach no c1 track. The vdd track keeps them off vcm, and the vss track
+# keeps c1 off out in both channels.
+LINKS = ["c1", "vss", "vcm", "vdd", "vtune", "in", "hold", "run"]
 link_x = {net: 0.5 + index * LINK_PITCH for index, net in enumerate(LINKS)}
 ROW_X = len(LINKS) * LINK_PITCH + 2.0
 
 ota1 = rename(ota_groups("in", "out", "c1"), "1")
-tracks1 = ["tail1", "left1", "right1", "mirror1", "vss", "vdd", "vtune", "in", "out", "c1"]
+tracks1 = [n + "1" for n in LOCAL] + ["in", "vtune", "out", "vss", "c1", "vdd"]
 track1, span1, row1_end, corners1 = row(0.0, ROW_X, ota1, tracks1)
 
 switches = [
@@ -242,18 +277,19 @@ switches = [
     ("p", "vdd", [device(SWITCH_W, SWITCH_L, "c1", "run", "vcm"),
                   device(SWITCH_W, SWITCH_L, "out", "run", "vcm")], True),
 ]
-ota2 = rename(ota_groups("c1", "out", "out"), "2") + switches
-tracks2 = ["tail2", "left2", "right2", "mirror2", "vss", "vdd", "vtune", "vcm", "hold", "run", "c1", "out"]
+ota2 = switches + rename(ota_groups("c1", "out", "out"), "2")
+tracks2 = ["hold", "run", "vdd", "vcm"] + [n + "2" for n in LOCAL] + ["vtune", "c1", "vss", "out"]
 track2, span2, row2_end, _ = row(row1_end, ROW_X, ota2, tracks2)
 
 # ------------------------------------------------------------------------------
 # MIM array
 # ------------------------------------------------------------------------------
-# Active units sit in three rows inside a ring of dummies. C1 is spread over
-# point-symmetric pairs of positions so that C1 and C2 share one centroid.
+# Active units sit in three rows inside a ring of dummies. The grid has an odd
+# count both ways, so C1 can take the centre unit and point-symmetric pairs. The
+# spare positions become dummies chosen with a zero first moment about the
+# centre, which leaves C2 on the same centroid as C1.
 
-ROWS = 3
-COLS = -(-(C1_UNITS + C2_UNITS) // ROWS)
+ROWS, COLS = 3, 11
 col_pitch = MIM_SIDE + COL_GAP
 row_pitch = MIM_SIDE + ROW_GAP
 array_x = link_x["c1"] + 3.0
@@ -269,6 +305,7 @@ def unit_origin(column, line):
 
 
 positions = [(r, c) for r in range(ROWS) for c in range(COLS)]
+centre = ((ROWS - 1) // 2, (COLS - 1) // 2)
 pairs = []
 for r, c in positions:
     mate = (ROWS - 1 - r, COLS - 1 - c)
@@ -280,10 +317,18 @@ c1_set = set()
 for index in range(C1_UNITS // 2):
     c1_set.update(pairs[int(index * step + step / 2)])
 if C1_UNITS % 2:
-    centre = ((ROWS - 1) / 2, (COLS - 1) / 2)
-    free = [p for p in positions if p not in c1_set]
-    c1_set.add(min(free, key=lambda p: (abs(p[0] - centre[0]) + abs(p[1] - centre[1]), p)))
-c2_list = [p for p in positions if p not in c1_set][:C2_UNITS]
+    c1_set.add(centre)
+
+
+def distance(p):
+    return (abs(p[0] - centre[0]) + abs(p[1] - centre[1]), p)
+
+
+free = sorted((p for p in positions if p not in c1_set), key=distance)
+spare_count = len(free) - C2_UNITS
+spare = next(set(group) for group in itertools.combinations(free, spare_count)
+             if sum(p[0] - centre[0] for p in group) == 0 and sum(p[1] - centre[1] for p in group) == 0)
+c2_list = [p for p in free if p not in spare]
 
 count = int((MIM_SIDE - 1.0) // VIA3_PITCH) + 1
 offset = (MIM_SIDE - (count - 1) * VIA3_PITCH) / 2
@@ -342,6 +387,17 @@ for line, reach in c1_reach.items():
 for line, reach in out_reach.items():
     y = unit_origin(0, line)[1] - MIM_SPACE - STRAP
     rect(MET4, reach, y, out_bar + BAR / 2, y + STRAP)
+
+# vss shields between the C1 and C2 straps, on the bottom plate bars
+shield_left = unit_origin(0, 0)[0] + MIM_SIDE + COL_GAP / 2
+shield_right = unit_origin(grid_cols - 2, 0)[0] + MIM_SIDE + COL_GAP / 2
+for line in range(1, ROWS):
+    y = unit_origin(0, line + 1)[1] - ROW_GAP / 2
+    rect(MET4, shield_left - 0.4, y - SHIELD / 2, shield_right + 0.4, y + SHIELD / 2)
+    for x in (shield_left, shield_right):
+        for k in (-1, 1):
+            square(VIA3, x + k * 0.2, y, 0.2)
+
 bar_top = unit_origin(0, grid_rows - 1)[1] - MIM_SPACE
 for bar in (c1_bar, out_bar):
     rect(MET4, bar - BAR / 2, array_y, bar + BAR / 2, bar_top)
