@@ -23,16 +23,21 @@ xbias    vbn run vdd 0                                   bias
 xbank    vbn vcm en3 en2 en1 en0 vtune vdd 0             bank
 xcmref   vcm vbn hold run vdd 0                          cmref
 
+* copy of vcm for the held output
+* The output must not return its current into vcm itself, because the
+* operating point then has a second solution with vcm near vdd and the tails off.
+ecopy   copy   0    vcm  0  1
+
 * device under test
 vin     inp    vcm  dc 0 ac 1
-vout    held   vcm  dc 0
+vout    held   copy dc 0
 xota    inp vcm held vtune vdd 0  ota
 
 .control
 op
 let core_a = 32 * @m.xbias.xm2_1.msky130_fd_pr__pfet_01v8_lvt[id]
 let r_ohm = (v(vdd) - v(xbias.s2)) / core_a
-let tail_na = 4e9 * @m.xota.xtail1.msky130_fd_pr__pfet_01v8[id]
+let tail_na = 2e9 * @m.xota.xtail1.msky130_fd_pr__pfet_01v8[id]
 let core_na = core_a * 1e9
 let bias_gm_r = 4 * @m.xbias.xm1_1.msky130_fd_pr__pfet_01v8_lvt[gm] * r_ohm
 let pair_gm_r = 12 * @m.xota.xinp1.msky130_fd_pr__pfet_01v8_lvt[gm] * r_ohm

@@ -2,7 +2,7 @@
 * ------------------------------------------------------------------------------
 * ota_noise.sp   Noise shares of one OTA follower, 20 kHz setting
 * ------------------------------------------------------------------------------
-* One OTA closed as a follower into 12 pF (Ceq), on the macro's own bias.
+* One OTA closed as a follower into 20 pF (Ceq), on the macro's own bias.
 * Each group's share is its part of the output noise power, 20 Hz to 20 kHz.
 .include macro.inc
 
@@ -23,7 +23,7 @@ xcmref   vcm vbn hold run vdd 0                          cmref
 * follower under test
 vin     inp    0    dc {vdd/2} ac 1
 xota    inp out out vtune vdd 0  ota
-xload   out 0  sky130_fd_pr__cap_mim_m3_1  w=77.3 l=77.3
+xload   out 0  sky130_fd_pr__cap_mim_m3_1  w=99.8 l=99.8
 
 .control
 noise v(out) vin dec 40 20 20k 1
@@ -47,23 +47,30 @@ end
 let loads_pct = 100 * power / onoise_total^2
 print loads_pct
 
-* 1/2 copies
-let power = 0
-foreach device xml xmr
-  let power = power + onoise_total.m.xota.{$device}.msky130_fd_pr__nfet_01v8^2
-end
-let copies_pct = 100 * power / onoise_total^2
-print copies_pct
+* 1/2 copy and its cascode
+let power = onoise_total.m.xota.xmr.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xota.xcc.msky130_fd_pr__nfet_01v8_lvt^2
+let copy_pct = 100 * power / onoise_total^2
+print copy_pct
 
-* PMOS mirror and tail
+* output source
 let power = 0
-foreach device xpm xpo
+foreach device xpo1 xpo2
   let power = power + onoise_total.m.xota.{$device}.msky130_fd_pr__pfet_01v8^2
 end
-let mirror_pct = 100 * power / onoise_total^2
-print mirror_pct
+let source_pct = 100 * power / onoise_total^2
+print source_pct
+
+* cascode bias branch
+let power = onoise_total.m.xota.xcd.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xota.xnb.msky130_fd_pr__nfet_01v8^2
+foreach device xpb1 xpb2 xpb3 xpb4
+  let power = power + onoise_total.m.xota.{$device}.msky130_fd_pr__pfet_01v8^2
+end
+let cascode_bias_pct = 100 * power / onoise_total^2
+print cascode_bias_pct
+
+* tail
 let power = 0
-foreach device xtail1 xtail2 xtail3 xtail4
+foreach device xtail1 xtail2
   let power = power + onoise_total.m.xota.{$device}.msky130_fd_pr__pfet_01v8^2
 end
 let tail_pct = 100 * power / onoise_total^2

@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------------------
 * Two OTAs on the macro's own bias, bank and reference, outputs held at vcm.
 * The output current flows out of vout1, so -i(vout1) is +gm. Its phase lag
-* at w0 = gm / 12 pF gives the effective mirror pole in units of w0 as
+* at w0 = gm / 20 pF (Ceq) gives the effective mirror pole in units of w0 as
 * pole_ratio = 1 / tan(lag). gm_pct is the gm of one OTA over
 * the other, so over mismatch samples its spread is sqrt(2) times one OTA's own.
 * Each loop prints the 4 kHz setting first and the 20 kHz setting second.
@@ -26,12 +26,17 @@ xbias    vbn run vdd 0                                   bias
 xbank    vbn vcm en3 en2 en1 en0 vtune vdd 0             bank
 xcmref   vcm vbn hold run vdd 0                          cmref
 
+* copy of vcm for the held outputs
+* The outputs must not return their current into vcm itself, because the
+* operating point then has a second solution with vcm near vdd and the tails off.
+ecopy   copy   0    vcm  0  1
+
 * devices under test, driven on opposite inputs
 vin1    inp1   vcm  dc 0 ac 1
-vout1   vcm    held1  dc 0
+vout1   copy   held1  dc 0
 xota1   inp1 vcm held1 vtune vdd 0  ota
 vin2    inn2   vcm  dc 0 ac -1
-vout2   vcm    held2  dc 0
+vout2   copy   held2  dc 0
 xota2   vcm inn2 held2 vtune vdd 0  ota
 
 .control
@@ -46,11 +51,24 @@ foreach code 0 2
 
   * operating point
   op
-  let tail_na = 4e9 * @m.xota1.xtail1.msky130_fd_pr__pfet_01v8[id]
+  let tail_na = 2e9 * @m.xota1.xtail1.msky130_fd_pr__pfet_01v8[id]
   let copy_na = 1e9 * @m.xota1.xmr.msky130_fd_pr__nfet_01v8[id]
   let diode_na = 2e9 * @m.xota1.xdr1.msky130_fd_pr__nfet_01v8[id]
   let pair_gm_us = 12e6 * @m.xota1.xinp1.msky130_fd_pr__pfet_01v8_lvt[gm]
-  let gain = (0.5 * pair_gm_us * 1e-6) / (@m.xota1.xmr.msky130_fd_pr__nfet_01v8[gds] + @m.xota1.xpo.msky130_fd_pr__pfet_01v8[gds])
+
+  * output resistance of the cascoded copy and of the stacked source
+  let r_copy = 1 / @m.xota1.xmr.msky130_fd_pr__nfet_01v8[gds]
+  let r_cascode = 1 / @m.xota1.xcc.msky130_fd_pr__nfet_01v8_lvt[gds]
+  let gm_cascode = @m.xota1.xcc.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xota1.xcc.msky130_fd_pr__nfet_01v8_lvt[gmbs]
+  let r_lower = r_copy + r_cascode + gm_cascode * r_copy * r_cascode
+  let r_outer = 1 / @m.xota1.xpo2.msky130_fd_pr__pfet_01v8[gds]
+  let r_inner = 1 / @m.xota1.xpo1.msky130_fd_pr__pfet_01v8[gds]
+  let gm_inner = @m.xota1.xpo1.msky130_fd_pr__pfet_01v8[gm] + @m.xota1.xpo1.msky130_fd_pr__pfet_01v8[gmbs]
+  let r_upper = r_outer + r_inner + gm_inner * r_outer * r_inner
+  let r_out = r_lower * r_upper / (r_lower + r_upper)
+
+  * The copy takes half of one side, so the OTA gm is a quarter of the side's.
+  let gain = 0.25 * pair_gm_us * 1e-6 * r_out
   print tail_na copy_na diode_na pair_gm_us gain
 
   * gm and its lag at w0
@@ -60,7 +78,7 @@ foreach code 0 2
   let lag1 = -cph(-i(vout1)) * 180 / pi
   meas ac gm_a find gm1 at=100
   meas ac gm_b find gm2 at=100
-  let w0_hz = gm_a / (2 * pi * 12p)
+  let w0_hz = gm_a / (2 * pi * 20p)
   set w0 = "$&w0_hz"
   meas ac lag_deg find lag1 at=$w0
   let pole_ratio = 1 / tan(lag_deg * pi / 180)

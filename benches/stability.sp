@@ -1,8 +1,8 @@
 * Drift-Sieve stability bench
 * ------------------------------------------------------------------------------
-* stability.sp   Follower loop gains, biquad Q and step decay, every setting
+* stability.sp   Follower loop gains and biquad Q, every setting
 * ------------------------------------------------------------------------------
-* Q and the step are taken on the macro itself, with biquad_high_q as whatever
+* Q is taken on the macro itself, with biquad_high_q as whatever
 * the configuration supplies (its extracted layout). The drawn block exposes no
 * node inside its follower loop, so the loop gains are taken on a second macro
 * built from the schematic probe copies of the biquads. There a zero-volt source
@@ -17,7 +17,7 @@
 
 .param sel1=0 sel0=0
 .param drive=1 inject1=0 inject2=0 inject3=0 inject4=0
-.param held=0 step=0 asleep=0
+.param held=0
 
 * Gear integration, because with a bias that never starts the held nodes float
 * and the trapezoidal rule stalls on them.
@@ -25,19 +25,19 @@
 
 * supply and pins
 vdd     vdd    0   {vdd}
-vsrc    src    0   pwl(0 {vdd/2} 1.2m {vdd/2} 1.20001m {vdd/2 + step}) ac {drive}
+vsrc    src    0   dc {vdd/2} ac {drive}
 rsrc    src    in  10k
 rsrcq   src    inq 10k
 vsel1   sel1d  0   {vdd*sel1}
 rsel1   sel1d  sel1  1k
 vsel0   sel0d  0   {vdd*sel0}
 rsel0   sel0d  sel0  1k
-vpd     pdd    0   pwl(0 {asleep ? 0 : vdd} 10u {asleep ? 0 : vdd} 10.01u {vdd})
+vpd     pdd    0   {vdd}
 rpd     pdd    pd_n  1k
 cload   out3   0   2p
 cloadq  outq   0   2p
 
-* macro for Q and the step
+* macro for Q
 xdut     vdd 0 inq outq sel1 sel0 pd_n  drift_sieve
 
 * macro with opened loops
@@ -65,7 +65,7 @@ cfbi3    fbi3 0     {held ? 1 : 1e-18}
 save v(in) v(out1) v(out2) v(out3) v(fb1) v(fb2) v(fb3) v(vcm) v(fb4) v(inq) v(xdut.stage1) v(xdut.stage2) v(outq)
 let pm_deg = 180
 let q_ratio = 0
-let settle_pct = 0
+let q_min = 1e9
 
 foreach code 0 1 2
   if $code eq 0
@@ -87,7 +87,6 @@ foreach code 0 1 2
   * biquad Q: the gain where the phase passes -90 degrees
   alterparam drive=1
   alterparam held=0
-  alterparam step=0
   alterparam inject1=0
   alterparam inject2=0
   alterparam inject3=0
@@ -103,12 +102,14 @@ foreach code 0 1 2
     meas ac f90_$code$stage when phase=-1.5707963
     meas ac q_$code$stage find size at=f90_$code$stage
   end
-  let ratio = q_{$code}1 / 0.518
-  let q_ratio = (ratio gt q_ratio) * ratio + (ratio le q_ratio) * q_ratio
-  let ratio = q_{$code}2 / 0.707
-  let q_ratio = (ratio gt q_ratio) * ratio + (ratio le q_ratio) * q_ratio
-  let ratio = q_{$code}3 / 1.932
-  let q_ratio = (ratio gt q_ratio) * ratio + (ratio le q_ratio) * q_ratio
+  let ratios = vector(3)
+  let ratios[0] = q_{$code}1 / 0.518
+  let ratios[1] = q_{$code}2 / 0.707
+  let ratios[2] = q_{$code}3 / 1.932
+  let highest = vecmax(ratios)
+  let lowest = vecmin(ratios)
+  let q_ratio = (highest gt q_ratio) * highest + (highest le q_ratio) * q_ratio
+  let q_min = (lowest lt q_min) * lowest + (lowest ge q_min) * q_min
 
   * follower loop gains, integrator held
   foreach stage 1 2 3
@@ -134,47 +135,18 @@ foreach code 0 1 2
     let pm_deg = (margin lt pm_deg) * margin + (margin ge pm_deg) * pm_deg
   end
 
-  * step of 20 mV at 1.2 ms after a wake from power-down at 10 us: what is left
-  * of it after six cutoff periods. Each stage is judged against its own level
-  * before the step plus the step, so a pole pair in the right half-plane, or a
-  * filter that never started, leaves a growing or steady residue.
-  alterparam drive=0
-  alterparam held=0
-  alterparam step=0.02
-  alterparam asleep=1
-  alterparam inject1=0
-  alterparam inject2=0
-  alterparam inject3=0
-  alterparam inject4=0
-  reset
-  let late = 1.2m + 6 * $period
-  let final = 1.2m + 8 * $period
-  set late = "$&late"
-  set final = "$&final"
-  tran 1u $final 0 1u
-  let level1 = v(xdut.stage1)
-  let level2 = v(xdut.stage2)
-  let level3 = v(outq)
-  foreach stage 1 2 3
-    meas tran before_$stage avg level$stage from=1.1m to=1.2m
-    let residue = abs(level$stage - before_$stage - 0.02)
-    meas tran worst_$stage max residue from=$late to=$final
-    let percent = worst_$stage / 0.02 * 100
-    let settle_pct = (percent gt settle_pct) * percent + (percent le settle_pct) * settle_pct
-  end
-  set settle = "$&settle_pct"
+  * carried across plots
   set margin_so_far = "$&pm_deg"
   set q_so_far = "$&q_ratio"
-  let settle_pct = $settle
+  set q_min_so_far = "$&q_min"
   let pm_deg = $margin_so_far
   let q_ratio = $q_so_far
-  alterparam asleep=0
+  let q_min = $q_min_so_far
 end
 
 * common-mode buffer with its run-mode load
 alterparam drive=0
 alterparam held=0
-alterparam step=0
 alterparam inject1=0
 alterparam inject2=0
 alterparam inject3=0
@@ -193,9 +165,9 @@ end
 let pm_deg = $margin_so_far
 let pm_deg = (margin lt pm_deg) * margin + (margin ge pm_deg) * pm_deg
 let q_ratio = $q_so_far
-let settle_pct = $settle
+let q_min = $q_min_so_far
 print q_ratio
+print q_min
 print pm_deg
-print settle_pct
 .endc
 .end

@@ -63,7 +63,7 @@ def test_thd_header_and_rows(tmp_path, text):
 # THD plot
 
 def test_thd_plot(tmp_path):
-    pytest.importorskip("matplotlib")
+    import matplotlib  # noqa: F401
     for corner in plot_datasheet.CORNERS:
         shutil.copy(CASES / "thd_amplitude.txt", tmp_path / f"thd_{corner}.txt")
     plot_datasheet.main(["thd", "--records", str(tmp_path), "--out", str(tmp_path)])

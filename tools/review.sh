@@ -35,6 +35,9 @@ record late_wake late_wake --corner slow
 # devices on vcm in run mode
 record vcm_load vcm_load --corner typical --schematic
 
+# coupling onto the output, 160 kHz stopband, every corner
+record coupling coupling --corner typical,slow,fast
+
 # OTA excess phase at w0 and the OTA's own gm spread
 record ota_phase ota_phase --corner typical,slow,fast
 record ota_phase_mismatch ota_phase --corner typical --samples 16
@@ -60,13 +63,16 @@ faulted() {
 # the re-arm fault on the wake bench at the slow corner
 faulted rearm_wake tests/faults/startup_no_rearm.patch wake --corner slow
 
-# the disabled kick on the wake, start-up and stability benches at every corner
+# the disabled kick on the wake, start-up and step benches at every corner
 faulted kick_wake tests/faults/kick_disabled.patch wake --corner typical,slow,fast
 faulted kick_startup tests/faults/kick_disabled.patch startup --corner typical,slow,fast
-faulted kick_stability tests/faults/kick_disabled.patch stability --corner typical,slow,fast
+faulted kick_step tests/faults/kick_disabled.patch step --corner typical,slow,fast
 
-# a PMOS mirror drawn ten times too wide, on the passband and stability rows
+# the right-side NMOS mirror drawn ten times too wide, on the passband and stability rows
 faulted mirror_shape tests/faults/mirror_width.patch ac stability --corner typical
+
+# biquad_mid_q with its OTA inputs swapped, on the step bench at every corner
+faulted rhp_step tests/faults/rhp_biquad.patch step --corner typical,slow,fast
 
 # the first C1 hold switch left open, on the power-down bench
 faulted hold_powerdown tests/faults/hold_open.patch powerdown --corner typical
