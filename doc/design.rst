@@ -120,24 +120,41 @@ the margin allows, and the noise falls with 1 / sqrt(Ceq). The MIM capacitance r
 3.2 Bias and bank
 ~~~~~~~~~~~~~~~~~
 
-The beta multiplier has K = 8 (M1 four fingers of 20/4, M2 32 fingers) and R = eight
-res_high_po segments of 0.35 um width, about 1.28 MOhm; the segment length rseg is the
-one centring knob. The lvt pair has strong DIBL, so M2 must see the same drain voltage as
-the diode M1. A cascode whose gate sits two lvt VSG below vdd holds M2 within about 40 mV
-of M1's VSD. Every copy that all six OTAs share is sized for matching: the pair for area,
-the NMOS mirrors (4/20) and the PMOS mirror (8/16) for low gm/ID. The vbn diode is four
-composites of the W/L of one 2/10 unit and carries 4 I_u, which keeps vbn quick to settle
-despite its gate load. The start-up kicks the NMOS mirror through a MIM-held node that is
-pulled to vss whenever run is low, so every wake starts the bias afresh.
+The beta multiplier has K = 8 (M1 four fingers of lvt 20/6, M2 32 fingers) and R = eight
+res_high_po segments of 0.35 um width, about 1.3 MOhm; the segment length rseg is the one
+centring knob. The lvt pair has strong DIBL, so M2 must see the drain voltage of the diode
+M1. Its cascode takes its gate from two lvt diodes of about 100 um2 stacked from vdd, the
+first at K times the pair density and the second at the cascode's, so the gate sits
+VSG1 + IR + VSGc below vdd and M2's VSD follows M1's within 15 to 35 mV at every corner.
+The 6 um pair length lifts the diode's VSG to 5.7 UT at ff and 70 C, so both pair devices
+stay at least 5 UT into saturation at every locked and crossing corner
+(bias_headroom prints the smaller of the two in UT). The cascode reference carries the whole
+core current, because with a fifth of it the larger gates on its node settled too slowly
+after a supply ramp.
+
+Every copy that all six OTAs share is one draw of mismatch, so it is sized for matching.
+The pair's VT mismatch moves the current by sigma(VT) / (n UT ln K), 0.53 mV over 80 mV at
+0 C or 0.83 %, the largest term. The core mirror (4/20 units), the output copy, the PMOS
+mirror (8/16) and the vbn diode add about 0.25 to 0.47 % each. The start-up kicks the
+NMOS mirror through a MIM-held node that is pulled to vss whenever run is low, so every
+wake starts the bias afresh.
 
 The bank's unit sinks are composite pairs on vbn (an 8/20 bottom under an 8/2 top), so the
-bank current does not follow vtune as vdd moves. Each unit carries 2 I_u. The groups of 4
-and 8 units are 4.7 % and 8.4 % wider than their count, because the pair's gm/ID falls with
-its current density. The 10 kHz and 20 kHz cutoffs then stand at 2.51 and 5.01 times the
-4 kHz cutoff at every locked corner. The vtune master is two OTA tails over two OTA pairs
-(48 fingers of 10/0.5) with their gates at vcm, so each master tail sees the drain voltage
-of an OTA tail, and its own mismatch is averaged over two. Two series PMOS gated by en1 and
-en2 release vtune to vdd when the bank is idle.
+bank current does not follow vtune as vdd moves. Each unit has 5.6 times the W/L of the
+vbn diode, whose four composites are 2.85/40, and carries about 165 nA at typical. The
+units keep their 160 um2 each, because the vbn node must settle within the start-up row
+with the whole bank on it, and the diode is narrowed instead. The groups of 4 and 8 units
+are 6.4 % and 14.8 % wider than their count, because the pair's gm/ID falls with its
+current density. The 10 kHz and 20 kHz cutoffs then stand at 2.51 and 5.06 times the
+4 kHz cutoff at every locked corner.
+
+The vtune master is four OTA tails (eight 3/16 units, 384 um2) over a four-finger lvt pair
+with its gates at vcm. That pair runs at 24 times the OTA pair's density, so it sits about
+0.1 V higher than an OTA pair and keeps at least 136 mV of VSD at ff, 70 C in the 4 kHz
+setting, where a replica of the OTA pair would be in triode. The master tails then see
+about 0.1 V less VSD than the OTA tails, which their L of 16 um turns into at most 0.4 %
+of current (slow, 20 kHz setting). Two series PMOS gated by en1 and en2 release vtune to
+vdd when the bank is idle.
 
 3.3 Reference
 ~~~~~~~~~~~~~
@@ -151,13 +168,12 @@ the mirror gate is pulled to vdd and the divider alone drives vcm.
 ~~~~~~~~~~~
 
 C1 and C2 are arrays of one equal MIM unit of at least 20 um square, written by
-tools/biquads.py. The unit side is solved from Ceq, so the counts set Q to within about
-1 %. The drawn Q of each biquad sits below the Butterworth Q by the factor that the
-stability bench measured at typical in the 10 kHz setting (1.028, 1.042 and 1.081), which
-the OTA mirror poles and the input-pair gate capacitance on each node add, and Ceq is set
-per stage so that the three stages share one w0 within 1 %. For biquad_high_q both were
-taken with its extracted layout in the chain. The 2 pF load is part of C2 of
-biquad_high_q.
+tools/biquads.py. Ceq is 20 pF, so the MIM units are 24.8 to 27.4 um square. The unit side
+is solved from Ceq, so the counts set Q to within about 1 %. The drawn Q of each biquad
+sits below the Butterworth Q by the factor that the stability bench measured at typical in
+the 10 kHz setting (1.013, 1.021 and 1.036), which the OTA's mirror pole adds and its
+finite gain takes back, and Ceq is set per stage so that the three stages share one w0
+within 1 %. The 2 pF load is part of C2 of biquad_high_q.
 
 3.5 Layout of biquad_high_q
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
