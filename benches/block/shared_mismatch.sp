@@ -23,70 +23,38 @@ xota    vcm vcm held vtune vdd 0  ota
 * Their drains follow the reference OTA's tail, so each copy sees its own VSD while
 * the mean of 16 takes their own mismatch down by 4.
 etail   tails  0  xota.tail 0  1
-xl1_1   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl1_2   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl1_3   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl1_4   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl2_1   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl2_2   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl2_3   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl2_4   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl3_1   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl3_2   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl3_3   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl3_4   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl4_1   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl4_2   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl4_3   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl4_4   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl5_1   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl5_2   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl5_3   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl5_4   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl6_1   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl6_2   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl6_3   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl6_4   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl7_1   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl7_2   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl7_3   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl7_4   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl8_1   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl8_2   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl8_3   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl8_4   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl9_1   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl9_2   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl9_3   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl9_4   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl10_1  tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl10_2  tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl10_3  tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl10_4  tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl11_1  tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl11_2  tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl11_3  tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl11_4  tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl12_1  tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl12_2  tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl12_3  tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl12_4  tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl13_1  tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl13_2  tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl13_3  tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl13_4  tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl14_1  tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl14_2  tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl14_3  tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl14_4  tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl15_1  tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl15_2  tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl15_3  tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl15_4  tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl16_1  tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl16_2  tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl16_3  tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl16_4  tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl1_1   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xl1_2   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xl2_1   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xl2_2   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xl3_1   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xl3_2   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xl4_1   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xl4_2   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xl5_1   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xl5_2   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xl6_1   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xl6_2   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xl7_1   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xl7_2   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xl8_1   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xl8_2   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xl9_1   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xl9_2   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xl10_1   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xl10_2   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xl11_1   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xl11_2   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xl12_1   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xl12_2   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xl13_1   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xl13_2   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xl14_1   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xl14_2   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xl15_1   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xl15_2   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xl16_1   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xl16_2   tails  vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 .control
 
