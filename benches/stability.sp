@@ -127,11 +127,11 @@ foreach code 0 1 2
     let loop_phase = cph(loop) * 180 / pi
     meas ac fc_$code$stage when loop_db=0 fall=1
     meas ac ph_$code$stage find loop_phase at=fc_$code$stage
+    * Below about 100 Hz the held loop is not an integrator, so the unwrap can
+    * start a turn high. The crossing is folded into (-360, 0] degrees.
     let crossing = ph_{$code}$stage
+    let crossing = crossing - 360 * (crossing gt 0)
     let margin = 180 + crossing
-    if crossing gt 0
-      let margin = 0
-    end
     let pm_deg = (margin lt pm_deg) * margin + (margin ge pm_deg) * pm_deg
   end
 
@@ -158,10 +158,8 @@ let loop_db = db(loop)
 let loop_phase = cph(loop) * 180 / pi
 meas ac fc_buffer when loop_db=0 fall=1
 meas ac ph_buffer find loop_phase at=fc_buffer
-let margin = 180 + ph_buffer
-if ph_buffer gt 0
-  let margin = 0
-end
+let crossing = ph_buffer - 360 * (ph_buffer gt 0)
+let margin = 180 + crossing
 let pm_deg = $margin_so_far
 let pm_deg = (margin lt pm_deg) * margin + (margin ge pm_deg) * pm_deg
 let q_ratio = $q_so_far

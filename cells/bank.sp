@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 * Each unit has 5.6 times the W/L of the bias diode and carries 5.6 I_u (about
 * 165 nA at typical). The master is two OTA tails, so its own mismatch is averaged over two, over a
-* two-finger lvt pair with its gate at vcm. That pair runs at twelve times the OTA
+* two-finger lvt pair with its gate at vcm. That pair runs at 24 times the OTA
 * pair's density, so it has about 0.1 V more VSD than an OTA pair would, and its
 * tails about 0.1 V less than the OTA tails, which their L of 16 um tolerates.
 

@@ -9,7 +9,7 @@ three biquads in rising Q (0.518, 0.707, 1.932). Each biquad is two equal OTAs: 
 compares the stage input with the stage output and drives C1, and OTA2 follows the C1
 node into C2 at the stage output, so that w0 = gm / sqrt(C1 C2) and Q = sqrt(C2 / C1).
 All six OTAs share one tail gate voltage (vtune), so the cutoff follows gm / Ceq with
-Ceq = 12 pF in every biquad.
+Ceq = 20 pF in every biquad.
 
 The tuning current comes from a PMOS beta multiplier on res_high_po and a binary bank of
 1, 2, 4 and 8 unit sinks (2, 5 and 10 units for the three settings) into a vtune master.
@@ -35,7 +35,7 @@ these files in every bench.
 =================  ============================================  ========================================
 Block              Function                                      Ports
 =================  ============================================  ========================================
-ota                Symmetrical OTA, 1:1/2 output mirrors         inp inn out vtune vdd vss
+ota                Single-ended OTA, cascoded 1:1/2 copy         inp inn out vtune vdd vss
 biquad_low_q,      Two OTAs, MIM unit arrays, hold switches      in out vtune vcm hold run vdd vss
 biquad_mid_q,
 biquad_high_q
@@ -90,11 +90,26 @@ gm_load / C_node, so its ratio to w0 = gm / Ceq is
 
     p / w0 = 4 (gm/ID)_load / (gm/ID)_pair x Ceq / C_node
 
-Every mirror device has at least 40 um2 of gate, so C_node is about 0.45 pF (the two load
-units, the copy and the pair drains). With (gm/ID)_load / (gm/ID)_pair of 0.67 at 10 units
-the pole reaches 100 w0 only for Ceq of 17 pF or more, and Ceq is therefore 20 pF. The
-mirror units are sized for IC of about 1.5 at 10 units (gm/ID 15.7 at typical), where the
-pole is about 115 w0 and the copy error is near 0.8 %. At 2 units they reach gm/ID 21.
+Every mirror device has at least 40 um2 of gate. With (gm/ID)_load / (gm/ID)_pair of 0.67
+at 10 units and Ceq = 20 pF the right node pole sits at 115 w0 at typical (its impedance,
+driven by a test current in a block run with an ideal tail current). The OTA's phase lag
+at w0, which also holds the pair's drain overlap and the tail node, corresponds to one pole
+at 82 to 83 w0 at 10 units and 109 to 114 w0 at 2 units at the three corners (ota_phase).
+The node capacitance is about 0.67 pF from the operating point (0.208 pF of cgg a unit), so
+an effective pole of 100 w0 at 10 units would need Ceq of about 24 to 26 pF and more supply
+than the 12 uA allowed. The mirror units are sized for IC of about 1.5 at 10 units (gm/ID
+15.7 at typical), where the copy error is near 0.8 %. At 2 units they reach gm/ID 21.
+
+The OTA departs from the symmetrical OTA of the plan. A symmetrical OTA passes the left
+current through a PMOS mirror at the copy's current, and with 40 um2 devices that mirror's
+node sits at about Ceq (gm/ID)_mirror / (gm/ID)_pair / C_mirror, near 35 w0 at Ceq = 20
+pF, while its PMOS devices add the kit's larger A_VT to the gm mismatch. The single-ended
+OTA keeps the same tanh transfer (the right drain current is a shifted tanh), the same
+slew of I_tail / 4 each way and the same linear range. The price is a systematic offset,
+because the output source and the copy are different devices at different VSD: 3 to 4 mV
+an OTA in the 20 kHz setting and about -0.9 mV in the 4 kHz setting, so the macro's DC
+output moves by about 14 mV between the settings. No row of the specification covers DC
+offset, and wake-up is judged against the settled output.
 
 The per-OTA gm mismatch is the root sum of the loads (80 um2, 0.375 mV), the copy (40 um2,
 0.53 mV) and the tail against the vtune master (96 um2 of pfet, 0.60 mV) times their gm/ID.
@@ -113,7 +128,7 @@ Cutoff, six OTAs           about 0.55 %  about 0.78 %
 The old OTA, with 4/4 copies in weak inversion and a PMOS mirror in one path, had about
 2 % a copy. Raising Ceq from 12 to 20 pF costs current in proportion: the tail carries
 0.82 uA at 10 units, and the OTA with its output source and cascode branch 1.13 uA. The
-whole macro draws 9.8 uA at typical in the 20 kHz setting (supply bench), within the 12 uA
+whole macro draws 10.1 uA at typical in the 20 kHz setting (supply bench), within the 12 uA
 the margin allows, and the noise falls with 1 / sqrt(Ceq). The MIM capacitance rises from
 82 to 136 pF.
 
@@ -133,8 +148,8 @@ core current, because with a fifth of it the larger gates on its node settled to
 after a supply ramp.
 
 Every copy that all six OTAs share is one draw of mismatch, so it is sized for matching.
-The pair's VT mismatch moves the current by sigma(VT) / (n UT ln K), 0.53 mV over 80 mV at
-0 C or 0.83 %, the largest term. The core mirror (4/20 units), the output copy, the PMOS
+The pair's VT mismatch moves the current by sigma(VT) / (I R), 0.53 mV over the 88 mV
+across R at 0 C or 0.60 %, the largest term. The core mirror (4/20 units), the output copy, the PMOS
 mirror (8/16) and the vbn diode add about 0.25 to 0.47 % each. The start-up kicks the
 NMOS mirror through a MIM-held node that is pulled to vss whenever run is low, so every
 wake starts the bias afresh.
@@ -148,12 +163,13 @@ are 6.4 % and 14.8 % wider than their count, because the pair's gm/ID falls with
 current density. The 10 kHz and 20 kHz cutoffs then stand at 2.51 and 5.06 times the
 4 kHz cutoff at every locked corner.
 
-The vtune master is four OTA tails (eight 3/16 units, 384 um2) over a four-finger lvt pair
+The vtune master is two OTA tails (four 3/16 units, 192 um2) over a two-finger lvt pair
 with its gates at vcm. That pair runs at 24 times the OTA pair's density, so it sits about
-0.1 V higher than an OTA pair and keeps at least 136 mV of VSD at ff, 70 C in the 4 kHz
-setting, where a replica of the OTA pair would be in triode. The master tails then see
-about 0.1 V less VSD than the OTA tails, which their L of 16 um turns into at most 0.4 %
-of current (slow, 20 kHz setting). Two series PMOS gated by en1 and en2 release vtune to
+0.1 V higher than an OTA pair and keeps at least 5.8 UT of VSD (173 mV) at ff, 70 C in the
+4 kHz setting, against a Vdsat of 56 mV, where a replica of the OTA pair would be in
+triode. The master tails then see about 0.1 V less VSD than the OTA tails, which their L of
+16 um turns into at most 0.5 % of current at the locked corners (slow, 20 kHz setting) and
+0.8 % at ss with low passives. Two series PMOS gated by en1 and en2 release vtune to
 vdd when the bank is idle.
 
 3.3 Reference
@@ -224,11 +240,11 @@ the 20 kHz setting (ota_gm at 1.62 and 1.98 V, supply and powerdown at 1.8 V).
 =======================================  ==============================
 Item                                     Value
 =======================================  ==============================
-Bias core current, each branch           71 nA
-OTA tail current, 10 units               244 to 247 nA
-OTA gm                                   1.47 to 1.55 uS
-gm R (OTA gm times the bias resistor)    1.89 to 1.98 from 1.62 V to 1.98 V
-Supply current, whole macro              3.54 uA
+Bias core current, each branch           73 nA
+OTA tail current, 10 units               885 to 895 nA
+OTA gm                                   2.38 to 2.46 uS
+gm R (OTA gm times the bias resistor)    3.08 to 3.19 from 1.62 V to 1.98 V
+Supply current, whole macro              10.12 uA
 Power-down current                       0.37 uA
 =======================================  ==============================
 
@@ -248,19 +264,32 @@ running operating point, which must lie within 20 mV of the input pin. The start
 compare vbn with its level at the running operating point. The power-down bench enters
 power-down from a running state.
 
-The stability bench takes Q and a 20 mV step on the macro itself, with the extracted
-biquad_high_q. The drawn block exposes no node inside its follower loop, so the loop gains
-are taken on a second macro built from the schematic probe copies of the biquads
+The stability bench takes Q on the macro itself, with the extracted biquad_high_q, and
+prints both the largest and the smallest stage Q over design, so a rising and a collapsed
+Q each fail a row. The drawn block exposes no node inside its follower loop, so the loop
+gains are taken on a second macro built from the schematic probe copies of the biquads
 (benches/probes.inc, written by tools/biquads.py), whose loops open at fb and fbi. OTA1's
 input fbi then reaches the stage output through 1 TOhm against 1 F, which holds the
-integrator, so each follower loop starts at 0 degrees and its margin needs no phase wrap.
-The step comes 1.2 ms after a wake from power-down, so a filter that never starts, or a
-pole pair in the right half-plane, leaves a residue.
+integrator, so each follower loop starts near 0 degrees. Below about 100 Hz the held loop
+is not an integrator, and at ss with low passives the unwrap started a turn high, so the
+phase at crossover is folded into (-360, 0] degrees before the margin is taken.
+
+The step bench (benches/step.sp) wakes the macro from power-down and applies a 20 mV
+input step 1.2 ms later. Each stage is judged against its own level before the step plus
+the step, six cutoff periods on, so a filter that never starts, or a pole pair in the
+right half-plane, leaves a residue. The planted fault tests/faults/rhp_biquad.patch wires
+both OTAs of biquad_mid_q with their inputs swapped, which turns its damping negative while
+its DC gain stays +1, and CI checks that it fails step_decay (100, 302 and 3608 % at
+typical, slow and fast on the schematic, against 0.2 to 0.4 % clean).
+
+The coupling bench (benches/coupling.sp) builds the macro from its blocks and adds 5 fF from
+the input and from the outputs of biquad_low_q and biquad_mid_q to the output, the budget
+that the drawn top level must keep. A copy with a dead bias reads 0.02 dB there.
 
 The model bench compares the model's cutoff with the transistors' in the same corner and
 run, so a model that drifts from the circuit fails it. It was run once on a model whose
 tanh had lost its factor 2, and read 112 % against the 3 % row. The planted fault
-tests/faults/output_copy.patch draws the OTA's output copies 1:1 in the schematic and the
+tests/faults/output_copy.patch draws the OTA's output copy 1:1 in the schematic and the
 layout, which doubles every gm. CI checks that it fails the 4 kHz cutoff row, and the
 model's own cutoff moves with it (doc/datasheet.rst, section 10.4). The flow bench was run
 once with a 10 ns virtual clock and read -30.8 ns of setup slack.

@@ -349,3 +349,109 @@ against the built design.
      - B = 1/2 holds: each side's load is two 4/4 devices and its copy one. The table is
        renewed from one run.
      - ota_gm and supply at typical (doc/design.rst, section 4).
+
+6. Review of the second and third landings
+------------------------------------------
+
+The landed macro was run on a clean clone at its three corners, with 16 mismatch samples of
+another seed, operating points of the bias, a coupling capacitor from input to output and
+held-out decks. Each finding is kept below with its fix and the test or run that covers it.
+Figures are from the schematic with biquad_high_q extracted in place (signoff run
+signoff/drift_sieve.toml) unless a line names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its result
+   * - S1
+     - The bias pair sat on a cliff at fast: the resistor-side device had 43 mV of VSD
+       (1.46 UT), K carried a factor of about 0.77 there, and the shared tail current had
+       3.1 % of sigma at fast against 1.3 % at typical.
+     - serious
+     - Pair of lvt 20/6, so the diode's VSG is 5.7 UT at ff and 70 C, and a cascode
+       reference of two lvt diodes of about 100 um2 at the pair's and the cascode's
+       densities (doc/design.rst, section 3.2; doc/failures.rst, 1.20).
+     - Row bias_headroom (pair_vsd_ut at least 4): 12.7, 19.6 and 5.6 at typical, slow and
+       fast; 5.1 to 20.2 at the eight crossings (bias_headroom, signoff sim
+       tools/crossings.toml). shared_mismatch, 16 samples, 20 kHz setting, with the OTA and
+       bank of that landing: 1.27, 1.37, 3.17 % before, 1.02, 1.11, 0.89 % after at typical,
+       slow and fast. Broken copy, the old bias at fast: pair_vsd_ut 1.46.
+   * - S2
+     - The OTA's 1/2 copies were 4/4 (16 um2) in weak inversion, about 2 % of gm sigma an
+       OTA, and single samples left the window at fast.
+     - serious
+     - Single-ended OTA with every mirror device at 40 um2 or more in moderate inversion and
+       one mirror pole, Ceq 20 pF for that pole at 100 w0 or more, a cascoded copy, a vtune
+       master of four tails (doc/design.rst, section 3.1, with the Pelgrom and pole
+       arithmetic). Supply 10.1 uA at typical in the 20 kHz setting.
+     - Rows cutoff_*_mismatch_corners, now gating with no out_of_reach: mean less 3 sigma at slow 3106, 7861 and 15818 Hz, mean plus 3 sigma at fast 4811, 12006 and 24192 Hz, against 2982 Hz and 5100, 12769 and 25476 Hz before.
+       Cutoff sigma over 16 samples: 1.16, 0.87 and 0.88 % at typical, 1.28, 0.96 and 0.97 % at slow, 1.01, 0.77 and 0.77 % at fast in the 4, 10 and 20 kHz settings, against 1.6 to 3.0 % before. The target of 1 % is met in the 10 and
+       20 kHz settings at every corner and missed in the 4 kHz setting (1.16, 1.28 and
+       1.01 %), where the shared draws run at their highest gm/ID.
+       ota_phase (make review): effective mirror pole 112 w0 at 2 units and 83 w0 at 10
+       units at typical.
+   * - S3
+     - The passband shape missed at slow and fast (0.55 and 0.58 dB) and reached 1.56 dB
+       over mismatch.
+     - serious
+     - As S2, with the drawn Q and the per-stage Ceq taken from the stability bench with the
+       extracted block, and biquad_high_q's w0 set 1 % under the other two stages as the
+       best compromise between slow (stage Q low) and fast (stage Q high).
+     - Row shape (0.5 dB, no out_of_reach): 0.21, 0.24 and 0.45 dB at typical, slow and fast. New row shape_mismatch (every sample
+       at slow and fast within 1.0 dB): worst sample 0.89 dB at slow and 0.55 dB at fast, against 1.56 dB before. New row q_min (at least 0.9): 0.982 to 0.992.
+   * - S4
+     - The stopband depends on coupling at the top level, which is not drawn: 5 fF from
+       input to output leaves 72.5 dB.
+     - serious
+     - A coupling budget of 5 fF from the input and from the outputs of biquad_low_q and
+       biquad_mid_q to the output, stated in the datasheet and README; the figures of the
+       stopband row are for the schematic top level with the extracted biquad_high_q.
+     - Row coupling_160k (at least 60 dB, benches/coupling.sp, all three capacitors):
+       77.4, 78.4 and 76.7 dB at typical, slow and fast. make review records it at the three corners; with 20 fF each, 65.3 dB at
+       typical.
+   * - S5
+     - The datasheet said the settings hold from 0 to 70 C without trimming, which the
+       crossings do not show.
+     - serious
+     - The datasheet and README state the untrimmed range at the crossings and the
+       passives' span, and that the tuned mode is the remedy.
+     - make crossings: CROSSINGS.
+   * - S6
+     - The input pair was one ABBA row with no dummies, the copies sat off the loads'
+       centroid, and run and hold coupled about 14 fF into C1 and vcm.
+     - minor
+     - biquad_high_q redrawn: each side's six two-finger units over two strips (ABBABA,
+       BAABAB) with an off dummy at both ends, the copy between the right loads and the left
+       loads around them, hold switches first in their row with their lines off c1, vss
+       straps between the C1 and C2 top-plate straps, 7:23 MIM units on one centroid in a
+       ring of dummies.
+     - signoff run signoff/biquad_high_q.toml: SIGNOFF PASS, q_high 0.998 to 1.012.
+       Extracted coupling into c1 0.20 fF from hold and 0.31 fF from run, into vcm 0.35 and
+       0.59 fF; c1 to out 11 fF. The planted layout fault is caught by LVS.
+   * - S7
+     - The vtune master was near triode at fast; the Q row caught only a rising Q;
+       vcm_load probed a node the extracted block lacks; a test skipped without matplotlib;
+       no planted biquad with right-half-plane poles; out_of_reach entries that signoff reads
+       as record files.
+     - minor
+     - Master pair of four fingers that sits 0.1 V above an OTA pair; q_min row; vcm_load
+       built from the blocks with the schematic probe copy; the test fails without
+       matplotlib and .ci/run installs it; tests/faults/rhp_biquad.patch; every out_of_reach
+       removed; review note R6 and failure 1.3 renewed.
+     - Row master_headroom (master pair VSD at least 4 UT in every setting): 18.4, 31.5 and
+       5.9 at typical, slow and fast, VSD 152 mV against a Vdsat of 56 mV at ff, 70 C in
+       the 4 kHz setting (operating point, schematic); the old bank at fast reads 1.06.
+       Fault rhp_biquad.patch caught by step_decay in CI: settle_pct 100, 302 and 3608 %
+       at typical, slow and fast (schematic, against 0.2 to 1.4 % clean).
+
+Three changes were tried for S2 and S3 and not kept. A symmetrical OTA with 1/8 copies of
+four series units had node poles at 150 to 220 w0 but an effective pole of 40 w0 (failure
+1.21). A vtune master of stacked tail units moved the cutoffs by 15 to 27 % (failure 1.23).
+A bias chain at two to four times its area (pair 4 x 40/12, stacked mirrors and vbn diode)
+was simulated in a scratch tree on a bank that had not yet been fixed for its start-up, and
+its 16-sample shared sigma did not fall measurably there, so it is not in the design.

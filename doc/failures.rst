@@ -21,8 +21,10 @@ Figures are from the schematic unless a line says otherwise.
    gm R moved from -9 % at slow to +14 % at fast against the plan's 1 %. The lvt bias pair
    has strong DIBL, and M2 sat at 0.66 V of VSD against 0.23 V for the diode M1, which moved
    I R by up to 10 % with the corner. A run with M2's drain forced to M1's VSD gave gm R
-   within 0.7 %. The cascode of M2 now takes its gate from two lvt diodes at its own
-   density, and gm R stays within -4.3 % over the corners.
+   within 0.7 %. The cascode of M2 first took its gate from two small lvt diodes, which left
+   M2 with 43 mV of VSD at fast (failure 1.20). It now takes its gate from two lvt diodes of
+   about 100 um2 at the pair's and the cascode's densities, and M2's VSD follows M1's within
+   15 to 35 mV at every corner.
 
 1.4 Bank current followed the supply
    The unit sinks' drains sit at vtune, which moves with vdd while the bias diode does not,
@@ -118,6 +120,58 @@ Figures are from the schematic unless a line says otherwise.
 1.19 Floating dummy top plates
    met4 over capm does not contact the top plate without via3 inside capm, and the first
    LVS run found 26 floating dummies. Every dummy has its via3 cross.
+
+1.20 Bias pair on a cliff at fast
+   With a 20/4 pair the diode's VSG at ff and 70 C was 132 mV and M2's VSD 43 mV (1.46 UT),
+   so K carried a factor of about 0.77 there and the shared tail current had 3.1 % of
+   sigma at fast against 1.3 % at typical. The pair is 20/6, which lifts the diode's VSG to
+   5.7 UT, and the cascode reference is two lvt diodes of about 100 um2. The smaller of the
+   two pair VSDs is now at least 5.1 UT at every locked and crossing corner, and the
+   shared sigma at fast fell to 0.89 %. gm R then rises 12 % at fast against typical, which
+   the recentring of failure 1.25 takes up.
+
+1.21 Series-stacked copies slow the OTA
+   A first symmetrical OTA with B = 1/8 drew each 1/8 copy as four 2.3/8.8 units in series
+   to keep the unit matching. Its node poles sat at 150 to 220 w0, but the effective pole
+   from its phase at w0 was 40 w0, because the stack's internal nodes form a distributed RC
+   with the copy's own gate capacitance. The OTA became single-ended with one 40 um2 copy
+   unit, whose effective pole is 83 to 112 w0 (ota_phase).
+
+1.22 Cascode diodes in the pair drains left no headroom
+   The copy's cascode was first biased from lvt diodes between the pair drains and the NMOS
+   loads. With their body effect the diodes had 0.58 V of VGS, which left the pair 7 mV of
+   VSD at typical and put the follower's output 428 mV off at 10 units. The cascode gate now
+   comes from a branch of its own (an eighth of the tail through a half-unit load and an lvt
+   diode), and the pair keeps about 0.2 V of VSD at slow.
+
+1.23 Half-tail master out of ratio
+   A vtune master of half a tail, as two stacks of two tail units over six pair fingers,
+   delivered 1.0, 1.31 and 1.74 times the OTA tail's half in the three settings, because its
+   pair sat in triode (37 mV at 2 units) and the stacks do not behave as single long
+   devices. Four stacks of two 6/16 units moved every cutoff by 15 to 27 % for the same
+   reason. The master is single 3/16 units like the OTA tails, four tails of them, over a
+   four-finger pair that runs 0.1 V higher than an OTA pair, and it holds the OTA tail within
+   0.4 % at every corner and setting.
+
+1.24 Bank gate load stalled the start-up
+   With Ceq at 20 pF the bank must deliver about 3.3 times the current. Widening every
+   bank unit 3.3 and then 6.6 times put about 140 pF on vbn, which the 4 I_u of the vbn diode
+   could not charge in time: the start-up row read 390 us at typical and slow, and 270 us
+   with the 3.3 times units, against 200 us, and the 4 kHz wake-up reached 982 us at slow.
+   The units keep their 8/20 bottom devices and the vbn diode is narrowed to 2.85/40 instead,
+   so each unit carries 5.6 times the diode's density, and the start-up row reads 66 to 121
+   us.
+
+1.25 Recentring after the bias and OTA changes
+   The new OTA narrowed the cutoff's corner spread from 1.47 to 1.38, and the bias fix of
+   failure 1.20 widened it again to about 1.45 in the 4 kHz setting. rseg, the vbn diode
+   width and the bank's 4 and 8 groups (6.4 % and 14.8 % over their count) were set so that
+   the slow and fast corners stand about 7 % inside the window in every setting.
+
+1.26 Extracted wiring of the redrawn biquad_high_q
+   The redrawn block has 1.5 pF of wiring, and its w0 came out 2.2 % below the other two
+   stages, which took the shape row at fast to 0.49 dB. Its Ceq is 19.56 pF in
+   tools/biquads.py, and the shape row reads 0.16 to 0.39 dB with the extracted block.
 
 2. Benches and tools
 --------------------
@@ -220,3 +274,23 @@ Figures are from the schematic unless a line says otherwise.
    The model record's least attenuation above 160 kHz took only the sweep points above
    160 kHz, so it read 2 dB more than the attenuation at 160 kHz itself. Its test on a
    Butterworth response found it, and the least now includes the value at 160 kHz.
+
+
+2.21 16-sample sigma moves when devices are added
+   The fixed seeds are drawn in device order, so adding the master's devices reshuffled
+   every sample. The 4 kHz cutoff's sigma at slow read 1.32 % before and 1.72 % after a
+   change that halves one term, and a 3 sigma row moved from 0.8 % inside the window to
+   0.2 % outside. Each sigma in the datasheet is therefore a 16-sample figure with about
+   18 % of uncertainty, and the design is judged by its Pelgrom arithmetic as well.
+
+2.22 A parameter named ln
+   An exploration deck used .param ln for a load length. ngspice reads ln as its natural
+   logarithm, and every instance that used it failed to parse. Parameters are named in
+   whole words.
+
+2.23 Schematic runs ignored a patched OTA
+   build/lvs/biquad_high_q.sp carries its own copy of the OTA, which ngspice reads before
+   cells/ota.sp, so with --schematic a patch to cells/ota.sp was silently ignored until
+   make layout had rebuilt that file. The faulted runs of make review simulate the extracted
+   block, whose OTAs a patch leaves as drawn, and the planted fault of CI that patches the OTA
+   (output_copy.patch) has make layout as its build.

@@ -1,10 +1,14 @@
 # Drift-Sieve
 
 Drift-Sieve is a sixth-order Gm-C anti-aliasing low-pass hard macro on SKY130 for the
-audio ADC of a sensor chip's microphone and vibration channel. Three cutoff settings of
-4, 10 and 20 kHz hold from 0 to 70 C and from 1.62 to 1.98 V, and the macro wakes from
-power-down in a bounded time. It is transistor-level IP built with the kit's 1.8 V MOS,
-cap_mim_m3_1 and res_high_po. The circuit is described in doc/design.rst.
+audio ADC of a sensor chip's microphone and vibration channel. It has three cutoff settings
+of 4, 10 and 20 kHz, meets every row of its specification at the locked corners (0 C at
+1.62 V on slow silicon, 70 C at 1.98 V on fast silicon) and over mismatch, and wakes from
+power-down in a bounded time. The cutoff is untrimmed and follows R Cmim. At the crossings
+of transistors against passives it spans 0.68 to 1.38 of each setting, because the kit's
+passives alone span 1.74 to 1 against the window's 1.67 to 1, so those crossings are
+outside the untrimmed specification. It is transistor-level IP built with the kit's 1.8 V
+MOS, cap_mim_m3_1 and res_high_po. The circuit is described in doc/design.rst.
 
 ```
  in ─(10 kΩ)─► biquad_low_q ─► biquad_mid_q ─► biquad_high_q ─► out (2 pF)
@@ -31,37 +35,43 @@ typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high resistors and capacitors)
 
 | Row | Limit | Typical | Slow | Fast | Source | Status |
 |---|---|---|---|---|---|---|
-| Cutoff, 4 kHz setting | 3 to 5 kHz | 4.053 kHz | 3.178 kHz | 4.685 kHz | S+E | met |
-| Cutoff, 10 kHz setting | 7.5 to 12.5 kHz | 10.198 kHz | 8.000 kHz | 11.784 kHz | S+E | met |
-| Cutoff, 20 kHz setting | 15 to 25 kHz | 20.31 kHz | 15.94 kHz | 23.50 kHz | S+E | met |
-| Cutoff, code 11 | 15 to 25 kHz | 20.31 kHz | 15.94 kHz | 23.50 kHz | S+E | met |
-| Cutoff, 20 kHz, 16 samples at typical | 15 to 25 kHz | 19.69 to 20.80 kHz | | | S+E | met |
-| Cutoff, 4 kHz, mean and 3 sigma at slow and fast (project row) | 3 to 5 kHz | | 2.982 kHz low end | 5.100 kHz high end | S+E | missed, pending |
-| Cutoff, 10 kHz, mean and 3 sigma (project row) | 7.5 to 12.5 kHz | | 7.596 kHz low end | 12.769 kHz high end | S+E | missed, pending |
-| Cutoff, 20 kHz, mean and 3 sigma (project row) | 15 to 25 kHz | | 15.12 kHz low end | 25.48 kHz high end | S+E | missed, pending |
-| 20 kHz to 4 kHz ratio (stretch) | 4.9 to 5.1 | 5.013 | 5.017 | 5.016 | S+E | met |
-| Passband against Butterworth, 0.1 to 1.5 fc (project row) | at most 0.5 dB | 0.31 dB | 0.55 dB | 0.58 dB | S+E | missed, pending |
-| Attenuation at 160 kHz, 20 kHz setting | at least 60 dB | 121.8 dB | 127.1 dB | 112.9 dB | S+E | met |
-| Output noise 20 Hz to 20 kHz, 20 kHz setting | at most 150 uVrms | 118.8 | 119.0 | 119.7 | S+E | met |
-| THD, 100 mVpp at 1 kHz, 10 kHz setting | at most -40 dBc | -58.7 | -55.6 | -60.1 | S+E | met |
-| THD, stretch | at most -50 dBc | -58.7 | -55.6 | -60.1 | S+E | met |
-| Wake-up, 4 kHz setting | at most 1000 us | 522 | 674 | 441 | S+E | met |
-| Wake-up, 10 kHz setting | at most 1000 us | 217 | 290 | 171 | S+E | met |
-| Wake-up, 20 kHz setting | at most 1000 us | 116 | 163 | 81 | S+E | met |
-| Supply current, 20 kHz setting | at most 20 uA, typical | 3.54 uA | | | S+E | met |
+| Cutoff, 4 kHz setting | 3 to 5 kHz | 3.823 kHz | 3.208 kHz | 4.641 kHz | S+E | met |
+| Cutoff, 10 kHz setting | 7.5 to 12.5 kHz | 9.598 kHz | 8.039 kHz | 11.667 kHz | S+E | met |
+| Cutoff, 20 kHz setting | 15 to 25 kHz | 19.32 kHz | 16.19 kHz | 23.52 kHz | S+E | met |
+| Cutoff, code 11 | 15 to 25 kHz | 19.32 kHz | 16.19 kHz | 23.52 kHz | S+E | met |
+| Cutoff, 20 kHz, 16 samples at typical | 15 to 25 kHz | 19.25 to 19.80 kHz | | | S+E | met |
+| Cutoff, 4 kHz, mean and 3 sigma at slow and fast (project row) | 3 to 5 kHz | | 3.106 kHz low end | 4.811 kHz high end | S+E | met |
+| Cutoff, 10 kHz, mean and 3 sigma (project row) | 7.5 to 12.5 kHz | | 7.861 kHz low end | 12.006 kHz high end | S+E | met |
+| Cutoff, 20 kHz, mean and 3 sigma (project row) | 15 to 25 kHz | | 15.82 kHz low end | 24.19 kHz high end | S+E | met |
+| Cutoff sigma, 16 samples, 4 / 10 / 20 kHz (record) | target 1 % | 1.16 / 0.87 / 0.88 % | 1.28 / 0.96 / 0.97 % | 1.01 / 0.77 / 0.77 % | S+E | 4 kHz over target |
+| 20 kHz to 4 kHz ratio (stretch) | 4.9 to 5.1 | 5.054 | 5.048 | 5.069 | S+E | met |
+| Passband against Butterworth, 0.1 to 1.5 fc (project row) | at most 0.5 dB | 0.21 dB | 0.24 dB | 0.45 dB | S+E | met |
+| Passband, every one of 16 samples (project row) | at most 1.0 dB | | 0.89 dB worst | 0.55 dB worst | S+E | met |
+| Attenuation at 160 kHz, 20 kHz setting | at least 60 dB | 118.2 dB | 125.7 dB | 106.3 dB | S+E | met |
+| Attenuation at 160 kHz with the 5 fF coupling budget (project row) | at least 60 dB | 77.4 dB | 78.4 dB | 76.7 dB | S+E | met |
+| Output noise 20 Hz to 20 kHz, 20 kHz setting | at most 150 uVrms | 85.0 | 83.1 | 81.6 | S+E | met |
+| THD, 100 mVpp at 1 kHz, 10 kHz setting | at most -40 dBc | -57.8 | -55.6 | -59.1 | S+E | met |
+| THD, stretch | at most -50 dBc | -57.8 | -55.6 | -59.1 | S+E | met |
+| Wake-up, 4 kHz setting | at most 1000 us | 563 | 695 | 447 | S+E | met |
+| Wake-up, 10 kHz setting | at most 1000 us | 243 | 318 | 180 | S+E | met |
+| Wake-up, 20 kHz setting | at most 1000 us | 132 | 188 | 105 | S+E | met |
+| Supply current, 20 kHz setting | at most 20 uA, typical | 10.12 uA | | | S+E | met |
 | Power-down current, divider included | at most 1 uA, fast | | | 0.457 uA | S+E | met |
-| Held capacitor offset in power-down | at most 10 mV | 0.064 mV | 0.056 mV | 0.078 mV | S+E | met |
-| 1 kHz gain after wake-up, 20 kHz setting | -0.5 to 0.5 dB, typical | -0.129 dB | | | S+E | met |
-| 1 kHz over 50 kHz output, equal tones | at least 30 dB | 47.9 dB | 60.6 dB | 40.5 dB | S+E | met |
-| Phase margin, followers and buffer | at least 60 deg | 87.1 | 87.7 | 87.5 | S+E | met |
-| Biquad Q over design | at most 1.5 | 1.021 | 1.003 | 1.034 | S+E | met |
-| Biquad Q over design, 16 samples at typical | at most 1.5 | 1.012 to 1.051 | | | S+E | met |
-| Step residue after six cutoff periods (project row) | at most 5 % | 1.59 % | 2.09 % | 1.47 % | S+E | met |
-| Bias start-up | at most 200 us | 59.3 | 71.3 | 59.8 | S+E | met |
+| Held capacitor offset in power-down | at most 10 mV | 0.109 mV | 0.599 mV | 0.193 mV | S+E | met |
+| 1 kHz gain after wake-up, 20 kHz setting | -0.5 to 0.5 dB, typical | 0.013 dB | | | S+E | met |
+| 1 kHz over 50 kHz output, equal tones | at least 30 dB | 50.3 dB | 59.6 dB | 40.1 dB | S+E | met |
+| Phase margin, followers and buffer | at least 60 deg | 83.5 | 84.5 | 82.3 | S+E | met |
+| Biquad Q over design, largest | at most 1.5 | 1.011 | 1.009 | 1.015 | S+E | met |
+| Biquad Q over design, smallest (project row) | at least 0.9 | 0.988 | 0.982 | 0.992 | S+E | met |
+| Biquad Q over design, 16 samples at typical | at most 1.5 | 1.004 to 1.026 | | | S+E | met |
+| Step residue after six cutoff periods (project row) | at most 5 % | 0.20 % | 0.42 % | 0.19 % | S+E | met |
+| Bias start-up | at most 200 us | 80.7 | 120.6 | 65.6 | S+E | met |
+| Bias pair VSD, smaller of the two (project row) | at least 4 UT | 12.7 | 19.6 | 5.6 | S+E | met |
+| vtune master pair VSD, every setting (project row) | at least 4 UT | 18.4 | 31.5 | 5.9 | S+E | met |
 | Control bench failures, reset unknowns | 0 | 0, 0 | | | RTL and gates, Icarus | met (Icarus) |
-| Model cutoff error, 4 kHz setting (Verilog-A against transistors) | at most 3 % | 0.072 % | 0.037 % | 0.076 % | model against S+E | met |
-| Model cutoff error, 10 kHz setting | at most 3 % | 0.062 % | 0.020 % | 0.077 % | model against S+E | met |
-| Model cutoff error, 20 kHz setting | at most 3 % | 0.055 % | 0.013 % | 0.072 % | model against S+E | met |
+| Model cutoff error, 4 kHz setting (Verilog-A against transistors) | at most 3 % | 0.034 % | 0.040 % | 0.044 % | model against S+E | met |
+| Model cutoff error, 10 kHz setting | at most 3 % | 0.073 % | 0.087 % | 0.071 % | model against S+E | met |
+| Model cutoff error, 20 kHz setting | at most 3 % | 0.050 % | 0.089 % | 0.038 % | model against S+E | met |
 | Control setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | | 58.64 ns | 59.46 ns | routed logic | met (flow) |
 | Control hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | | 0.366 ns | 0.135 ns | routed logic | met (flow) |
 | Control routing DRC violations | 0 | 0 | | | routed logic | met (flow) |
@@ -72,13 +82,18 @@ flow on the control logic, timed at the kit's slow (ss, 100 C, 1.60 V) and fast 
 1.95 V) Liberty one at a time. The full datasheet, with every figure's source and the model
 records, is doc/datasheet.rst.
 
-The rows that are not met stand in signoff/pending with their reasons, and CI prints that
-list after every run. The mismatch rows at the slow and fast corners and the
-passband row are missed after three recorded attempts each (doc/design_review.rst, R1 and
-R2). At the fast corner the bias pair's cascode sets gm R, so the shared part of the tail
-current has 3.1 % sigma there, against 1.3 % at typical. At the crossings of transistors
-against passives the untrimmed cutoff leaves its window, because no single centring covers
-both ends of that spread. Those runs are recorded in doc/design_review.rst (finding 7).
+Every row is met, and signoff/pending holds only the crossings, which CI prints after
+every run. The cutoff sigma is a record against the design's target of 1 %, met in the 10
+and 20 kHz settings and not in the 4 kHz setting, where the shared bias draws run at
+their highest gm/ID. Each 16-sample sigma carries about 18 % of uncertainty
+(doc/failures.rst, 2.21).
+
+The stopband figures are for the schematic top level with the extracted biquad_high_q.
+The top level is not drawn, and its stopband depends on the coupling there. The drawn top
+level must keep less than 5 fF from the input and from the outputs of biquad_low_q and
+biquad_mid_q to the output. With 5 fF from each of the three at once the attenuation at
+160 kHz is at least 76.7 dB (the coupling row), and with 20 fF each it is 65.3 dB at
+typical (benches/coupling.sp, schematic, recorded by make review).
 
 The magnitude response of the three settings at the three corners is shown below
 (schematic with biquad_high_q extracted, written by tools/plot_datasheet.py from the
@@ -92,17 +107,19 @@ configuration, signoff/biquad_high_q.toml, simulates the extracted block on the 
 control, bias, bank and reference. The figures of that run (`signoff run
 signoff/biquad_high_q.toml`, SIGNOFF PASS) are listed below.
 
-| Row | Limit | Typical | Slow | Fast | Source | Status |
-|---|---|---|---|---|---|---|
-| Q over design, extracted biquad_high_q | at most 1.5 | 1.020 | 1.003 | 1.034 | met |
-| Area | | 45442 um2 | | | |
-| Extracted wiring capacitance | | 1009 fF | | | |
+| Row | Limit | Typical | Slow | Fast | Status |
+|---|---|---|---|---|---|
+| Q over design, extracted biquad_high_q | at most 1.5 | 1.005 | 0.998 | 1.012 | met |
+| Area | | 79503 um2 | | | |
 
-Each OTA is one row of devices under its own routing channel, with the input pair as
-common-centroid two-finger units and the NMOS loads and copies interleaved. The 24 MIM
-units of C1 and C2 share one centroid inside a ring of dummies (`make layout-plot` redraws
-the picture). The planted layout fault, one C1 unit joined to the output strap, is caught
-by LVS.
+Each OTA is one row of devices under its own routing channel. Each side of the input pair
+is six two-finger units over two strips (ABBABA and BAABAB) with an off dummy at both ends,
+so both sides share one centroid and the same edges. The copy sits between the right loads
+and the left loads around them. The hold switches stand first in their row, so the hold and
+run lines stay off c1 (0.2 to 0.6 fF of extracted coupling into c1 and vcm), and vss straps
+run between the C1 and C2 top-plate straps. The 30 MIM units of C1 and C2 share one centroid
+inside a ring of dummies (`make layout-plot` redraws the picture). The planted layout fault,
+one C1 unit joined to the output strap, is caught by LVS.
 
 ![Layout of biquad_high_q](doc/biquad_high_q.png)
 
