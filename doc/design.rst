@@ -195,13 +195,20 @@ within 1 %. The 2 pF load is part of C2 of biquad_high_q.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 biquad_high_q is drawn by tools/layout/biquad_high_q.py with gdstk. Each OTA is one row of
-devices under its own met2 channel. The input pair is placed ABBA in two-finger units that
-share their drain, in an lvtn well tied to the tail, and the NMOS loads and copies are
-interleaved. The MIM units sit in three rows inside a ring of dummy units with both plates
-on vss, and the C1 units are placed as point-symmetric pairs so that C1 and C2 share one
-centroid. The top plates are joined by a cross of via3 under a narrow met4 strap, because
-Magic counts met4 over capm as capacitance to the bottom plate, which the top plate
-shields in silicon. Every port is labelled on met3, and vss on met1 over a p-tap.
+devices under its own met2 channel. Each side of the input pair is six two-finger units
+that share their drain, over two strips ordered ABBABA and BAABAB, with an off dummy at
+both ends of each strip, so both sides share one centroid and each has two units beside a
+dummy. The pair sits in an lvtn well tied to the tail. The NMOS row runs dummy, xdl, xdr,
+xmr, xdr, xdl, dummy, so the copy stands at the centroid of its loads. The hold switches
+stand first in the second row, so the hold and run lines are a few um long and never run
+beside c1 or the MIM array, and vss tracks separate c1 from out in both rows. The 30 MIM
+units sit in a 3 by 11 grid inside a ring of dummy units with both plates on vss. C1 takes
+the centre unit and three point-symmetric pairs, and three spare positions are dummies that
+balance about the centre, so C1 and C2 share one centroid. A vss met4 strap runs between
+the C1 and C2 top-plate straps in every gap. The top plates are joined by a cross of via3
+under a narrow met4 strap, because Magic counts met4 over capm as capacitance to the bottom
+plate, which the top plate shields in silicon. Every port is labelled on met3, and vss on
+met1 over a p-tap.
 
 3.6 Behavioural model
 ~~~~~~~~~~~~~~~~~~~~~

@@ -236,7 +236,8 @@ review`` (build/review).
      - The level comes from a run of its own that starts at the running operating point
        and must lie within 20 mV of the input pin.
      - make review, tests/faults/kick_disabled.patch: wake misses all three rows at typical,
-       slow and fast (2500 us each). Unfaulted: 522, 217 and 116 us at typical.
+       slow and fast (2500 us each). Unfaulted with the present design: 563, 243 and 132 us
+       at typical.
    * - R4
      - The start-up ramp case passed a dead bias.
      - serious
@@ -258,10 +259,9 @@ review`` (build/review).
    * - R6
      - The vtune master pair sat in triode at fast.
      - minor
-     - None: the master pair is still in triode at fast, and the master tail's L = 16 keeps
-       its copy to the OTA tails within about 0.2 %. doc/design.rst says so.
-     - One operating point at fast: master pair VSD 1.5, 14.5 and 65 mV in the three
-       settings.
+     - Fixed later (S7): the master pair is two fingers at 24 times the OTA pair's density.
+     - Row master_headroom: at least 5.9 UT at every corner and setting. Before, one
+       operating point at fast read 1.5, 14.5 and 65 mV in the three settings.
    * - R7
      - The logic bench printed each figure twice, once per netlist.
      - minor
@@ -380,7 +380,10 @@ signoff/drift_sieve.toml) unless a line names another run.
        fast; 5.1 to 20.2 at the eight crossings (bias_headroom, signoff sim
        tools/crossings.toml). shared_mismatch, 16 samples, 20 kHz setting, with the OTA and
        bank of that landing: 1.27, 1.37, 3.17 % before, 1.02, 1.11, 0.89 % after at typical,
-       slow and fast. Broken copy, the old bias at fast: pair_vsd_ut 1.46.
+       slow and fast. With the final OTA and bank (schematic): 0.99, 1.09 and 0.86 % in the
+       20 kHz setting and 1.11, 1.22 and 0.97 % in the 4 kHz setting, so the target of
+       0.7 % at fast is not met and stands in signoff/pending. Broken copy, the old bias at
+       fast: pair_vsd_ut 1.46.
    * - S2
      - The OTA's 1/2 copies were 4/4 (16 um2) in weak inversion, about 2 % of gm sigma an
        OTA, and single samples left the window at fast.
@@ -420,7 +423,11 @@ signoff/drift_sieve.toml) unless a line names another run.
      - serious
      - The datasheet and README state the untrimmed range at the crossings and the
        passives' span, and that the tuned mode is the remedy.
-     - make crossings: CROSSINGS.
+     - make crossings (schematic with biquad_high_q extracted): the untrimmed
+       cutoff spans 0.68 to 1.38 of each setting, 13893 to 27505 Hz in the 20 kHz setting.
+       It is met at ss, 0 C, 1.98 V, at ff, 70 C, 1.62 V, at tt, 0 C with high passives and
+       at tt, 70 C with low passives, and missed at the other four. Listed in
+       signoff/pending.
    * - S6
      - The input pair was one ABBA row with no dummies, the copies sat off the loads'
        centroid, and run and hold coupled about 14 fF into C1 and vcm.
@@ -455,3 +462,98 @@ four series units had node poles at 150 to 220 w0 but an effective pole of 40 w0
 A bias chain at two to four times its area (pair 4 x 40/12, stacked mirrors and vbn diode)
 was simulated in a scratch tree on a bank that had not yet been fixed for its start-up, and
 its 16-sample shared sigma did not fall measurably there, so it is not in the design.
+
+7. Review of the third changed plan
+-----------------------------------
+
+The single-ended OTA, the larger Ceq, the bias pair and the bank of section 6 were reviewed
+against the specification and the plan alone, with ngspice runs at the locked and crossing
+corners and arithmetic. Each finding is kept below with its fix or the reason for none.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and its result
+   * - 21
+     - The untrimmed cutoff misses the 25 % window at the crossings of transistors against
+       passives (4 kHz setting 5551 Hz at ss, 0 C with low passives and 2710 Hz at ff, 70 C
+       with high passives), a spread of 2.05 to 1 against 1.67.
+     - serious
+     - None untrimmed, because the passives alone span 1.74 to 1. The crossings stand in
+       signoff/pending, and the tuned mode against the ADC clock is the remedy.
+     - make crossings, as S5.
+   * - 22
+     - The plan described the vtune master as four tails over four fingers while the
+       netlist has two tails (192 um2) over two fingers, and the netlist said twelve times
+       the density for 24.
+     - moderate
+     - The plan and the comment follow the netlist (two tails, 24 times).
+     - Row master_headroom; shared_mismatch at typical (make review).
+   * - 23
+     - Sections 1, 2 and 4 of doc/design.rst still gave Ceq = 12 pF, the symmetrical OTA
+       and the old budgets.
+     - moderate
+     - Renewed from ota_gm and supply at typical.
+     - ota_gm at 1.62 and 1.98 V: tail 885 to 895 nA, gm 2.38 to 2.46 uS, gm R 3.08 to
+       3.19; supply 10.12 uA.
+   * - 24
+     - The OTA departs from the specification's symmetrical OTA, and its output source and
+       copy leave a systematic offset of 3 to 4 mV an OTA in the 20 kHz setting, so the DC
+       output moves about 14 mV between the settings.
+     - moderate
+     - Kept and stated in doc/design.rst, section 3.1: with 40 um2 devices a symmetrical
+       OTA's PMOS mirror at the copy current puts a pole near 35 w0 at Ceq = 20 pF and adds
+       the PMOS A_VT to the gm mismatch. No row covers DC offset, and wake-up is judged
+       against the settled output. A cascoded output source would cut the offset and was
+       not built.
+     - Operating point of the macro at the three corners (review run).
+   * - 25
+     - The node-pole arithmetic took 0.45 pF, while the operating point gives about 0.67 pF,
+       and the OTA's phase at w0 corresponds to 82 to 83 w0 at 10 units, not 100.
+     - minor
+     - Not met: an effective pole of 100 w0 at 10 units needs Ceq of about 24 to 26 pF and
+       more than the 12 uA of supply allowed. The arithmetic is corrected and the figure
+       stands in signoff/pending. No row fails on it.
+     - ota_phase at the three corners: 82.2 to 83.0 w0 at 10 units, 109 to 114 w0 at
+       2 units. Phase margin 82 to 84 degrees, Q over design 0.982 to 1.015.
+   * - 26
+     - The cascode bias diode is the cascode's size at half its current, so the copy sits
+       about 25 mV under the load's VDS, not at it.
+     - minor
+     - Kept for the 25 mV of output swing it leaves, and the comments say so. The copy
+       error is about 0.1 %.
+     - Operating point at slow, 20 kHz setting: copy VDS 0.632 V against 0.656 V.
+   * - 27
+     - The stability bench read 0 degrees at ss, 0 C with low passives, because the held
+       loop's unwrap started a turn high (+268.8 degrees for -91.2).
+     - minor
+     - The crossover phase is folded into (-360, 0] degrees.
+     - stability at that crossing: 82.5 degrees, q_min 0.997.
+   * - 28
+     - The 20 kHz to 4 kHz ratio (stretch) misses at the hot crossings with high passives
+       (5.141 and 5.147).
+     - minor
+     - None: a stretch row at a crossing. Listed with the crossings.
+     - make crossings.
+   * - 29
+     - The bias pair term was overstated: 0.53 mV over 88 mV is 0.60 %, not 0.83 %.
+     - minor
+     - Corrected in doc/design.rst, section 3.2.
+     - ota_gm at slow: R 1.409 MOhm, core current 62.7 nA.
+   * - 30
+     - The master tails' error against the OTA tails reaches 0.80 % at ss with low
+       passives, where their VSD is 69 mV above Vdsat.
+     - minor
+     - Stated in doc/design.rst, section 3.2; the crossings are listed.
+     - Operating point at slow and at ss with low passives.
+
+Held-out checks that passed: wake-up at most 709 us at the crossings, bias start-up at most
+168 us (ss, 1.98 V, 0 C), noise 62 to 98 uVrms at the crossings, THD -51.8 dBc at ff, 70 C,
+1.62 V, the OTA tail's 0.456 V of VSD at slow against a Vdsat of 0.21 V, and an output
+swing of the cascoded copy of about -100 / +300 mV around vcm at 1.62 V and 0 C, which
+leaves -46.5 dBc at 400 mVpp at ss with low passives.

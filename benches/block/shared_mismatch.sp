@@ -16,7 +16,10 @@ xbank    vbn vcm en3 en2 en1 en0 vtune vdd 0             bank
 xcmref   vcm vbn hold run vdd 0                          cmref
 
 * reference OTA for the tail voltage
-vout    held   vcm  dc 0
+* Its output is held by a copy of vcm, because current returned into vcm itself
+* lets the operating point settle in a false state of the buffer.
+ecopy   copy   0    vcm  0  1
+vout    copy   held dc 0
 xota    vcm vcm held vtune vdd 0  ota
 
 * 16 OTA tails

@@ -82,10 +82,11 @@ flow on the control logic, timed at the kit's slow (ss, 100 C, 1.60 V) and fast 
 1.95 V) Liberty one at a time. The full datasheet, with every figure's source and the model
 records, is doc/datasheet.rst.
 
-Every row is met, and signoff/pending holds only the crossings, which CI prints after
-every run. The cutoff sigma is a record against the design's target of 1 %, met in the 10
-and 20 kHz settings and not in the 4 kHz setting, where the shared bias draws run at
-their highest gm/ID. Each 16-sample sigma carries about 18 % of uncertainty
+Every row is met. signoff/pending, which CI prints after every run, holds the crossings and
+three figures that miss the design's own targets: the cutoff sigma in the 4 kHz setting
+(1.16, 1.28 and 1.01 % against 1 %, met in the 10 and 20 kHz settings), the shared part
+of the tail current at fast (0.86 % against 0.7 %) and the OTA's effective mirror pole at
+10 units (83 w0 against 100). Each 16-sample sigma carries about 18 % of uncertainty
 (doc/failures.rst, 2.21).
 
 The stopband figures are for the schematic top level with the extracted biquad_high_q.
