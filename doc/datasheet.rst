@@ -6,16 +6,21 @@ Drift-Sieve datasheet
 
 Drift-Sieve is a sixth-order Butterworth Gm-C anti-aliasing low-pass hard macro on
 SKY130 for the audio ADC of a sensor chip. Three cutoff settings of 4, 10 and 20 kHz are
-selected by a static code, and the macro holds them from 0 to 70 C and from 1.62 to
-1.98 V without trimming. In power-down every integrating capacitor is held at mid-rail,
-so the filter wakes into its running state in a bounded time. The macro is built with the
-kit's 1.8 V MOS devices, cap_mim_m3_1 capacitors and res_high_po resistors, and its
-control logic is sky130_fd_sc_hd cells placed and routed by the stock OpenROAD flow.
+selected by a static code. The cutoff is untrimmed and follows 1 / (R C) of the kit's
+resistor and MIM capacitor. It holds its window at the locked corners from 0 to 70 C and
+from 1.62 to 1.98 V (section 4). Where the transistor and passive corners cross, the
+untrimmed cutoff spans 0.68 to 1.38 of each setting and leaves its window at four of the
+eight crossings (section 6), because the passives alone span 1.70 to 1 against the
+window's 1.67 to 1. A tuned mode that trims the cutoff against the ADC clock is later
+work. In power-down every integrating capacitor is held at mid-rail, so the filter wakes
+into its running state in a bounded time. The macro is built with the kit's 1.8 V MOS
+devices, cap_mim_m3_1 capacitors and res_high_po resistors, and its control logic is
+sky130_fd_sc_hd cells placed and routed by the stock OpenROAD flow.
 
-The filter is three biquads in rising Q. Each biquad is two equal weak-inversion OTAs, an
-integrator into C1 and a follower into C2, and all six OTAs share one tail gate voltage
-(vtune). A beta multiplier sets the unit current and a binary bank scales it to 2, 5 or
-10 units, so the cutoff tracks 1 / (R C) of the kit's resistor and MIM capacitor.
+The filter is three biquads in rising Q with Ceq = 20 pF each. Each biquad is two equal
+single-ended weak-inversion OTAs, an integrator into C1 and a follower into C2, and all
+six OTAs share one tail gate voltage (vtune). A beta multiplier sets the unit current and
+a binary bank scales it to 2, 5 or 10 units, so the cutoff tracks 1 / (R C).
 
 ::
 
@@ -59,43 +64,48 @@ No pin may be driven beyond the supply rails.
 
 The macro is specified under the conditions below.
 
-====================================  ==============  ==============================
-Condition                             Value           Note
-====================================  ==============  ==============================
+====================================  ================  ==============================
+Condition                             Value             Note
+====================================  ================  ==============================
 Supply vdd                            1.62 to 1.98 V
 Junction temperature                  0 to 70 C
-Input common mode                     vdd / 2         driven through 10 kΩ
-Output load                           2 pF            static
-sel1, sel0, pd_n                      0 or vdd        driven through 1 kΩ or less
-Power-down after the supply settles   at least 0.6 ms before pd_n rises
-====================================  ==============  ==============================
+Input common mode                     vdd / 2           driven through 10 kΩ
+Output load                           2 pF              static
+sel1, sel0, pd_n                      0 or vdd          driven through 1 kΩ or less
+Power-down after the supply settles   at least 0.6 ms   before pd_n rises
+====================================  ================  ==============================
 
 The setting and power-down pins must be driven to a rail at all times. Left at mid-rail,
 the input gates of the control logic draw about 28 µA at the fast corner, which is 60
-times the power-down budget. vcm charges the held capacitors (about 85 pF) through the
+times the power-down budget. vcm charges the held capacitors (136 pF of MIM) through the
 divider alone in power-down, so the macro must stay in power-down for 0.6 ms after the
-supply has settled before it is woken.
+supply has settled before it is woken. Woken 0.6 ms after the supply ramp at slow in the
+4 kHz setting (late_wake, ``make review``, S+E), vcm starts at 0.766 V against its settled
+0.863 V and the output is within 2 mV of its running level after 824 µs, inside the
+1000 µs of the wake-up row.
 
 4. Electrical characteristics
 -----------------------------
 
-The table below holds every row of the specification over the locked corners, with its
-minimum, typical and maximum. The corners are typical (tt, 1.8 V, 27 C), slow (ss,
-1.62 V, 0 C, high resistors and capacitors) and fast (ff, 1.98 V, 70 C, low resistors and
-capacitors). The source column gives where a figure comes from:
+The table below holds every row of the specification at the locked corners, with its
+minimum, typical and maximum. The rows over mismatch are given in section 5. The corners
+are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high resistors and capacitors) and
+fast (ff, 1.98 V, 70 C, low resistors and capacitors). The source column gives where a
+figure comes from:
 
 - S+E: transistor netlists of every block, with junction areas and estimated wire loads,
-  and biquad_high_q as its extracted layout (capacitance only). The run is ``signoff run
-  signoff/drift_sieve.toml`` (CI).
+  and biquad_high_q as its extracted layout (capacitance only). The top level is a
+  schematic. The run is ``signoff run signoff/drift_sieve.toml`` (CI, SIGNOFF PASS).
 - E: biquad_high_q extracted, on the schematic control, bias, bank and reference, from
-  ``signoff run signoff/biquad_high_q.toml`` (CI).
+  ``signoff run signoff/biquad_high_q.toml`` (CI, SIGNOFF PASS).
 - M: the Verilog-A model with its parameters from the model bench at the same corner,
-  from ``make model-records``.
+  from the model bench of ``signoff run signoff/drift_sieve.toml`` and again from
+  ``make model-records``, which gave the same figures.
 - F: the routed control logic, from the flow bench of ``signoff run
   signoff/drift_sieve.toml`` (CI).
 
 Min and max are the lowest and highest of the three corners, and typical is the typical
-corner. Figures are from the runs of 2026-12-24 on the commit that carries this datasheet.
+corner. Every row is met. Figures are from the runs of 2026-12-24.
 
 .. list-table::
    :header-rows: 1
@@ -110,92 +120,99 @@ corner. Figures are from the runs of 2026-12-24 on the commit that carries this 
      - Unit
    * - Cutoff, 4 kHz setting
      - 3000 to 5000
-     - 3178
-     - 4053
-     - 4685
+     - 3208
+     - 3823
+     - 4641
      - S+E
      - Hz
    * - Cutoff, 10 kHz setting
      - 7500 to 12500
-     - 8000
-     - 10198
-     - 11784
+     - 8039
+     - 9598
+     - 11667
      - S+E
      - Hz
    * - Cutoff, 20 kHz setting
      - 15000 to 25000
-     - 15942
-     - 20315
-     - 23497
+     - 16194
+     - 19324
+     - 23522
      - S+E
      - Hz
    * - Cutoff, code 11
      - 15000 to 25000
-     - 15942
-     - 20315
-     - 23497
+     - 16194
+     - 19324
+     - 23522
      - S+E
      - Hz
    * - 20 kHz to 4 kHz cutoff ratio (stretch)
      - 4.9 to 5.1
-     - 5.013
-     - 5.013
-     - 5.017
+     - 5.048
+     - 5.054
+     - 5.069
      - S+E
      -
-   * - Passband against Butterworth, 0.1 to 1.5 fc (project row, missed)
+   * - Passband against Butterworth, 0.1 to 1.5 fc (project row)
      - at most 0.5
-     - 0.31
-     - 0.31
-     - 0.58
+     - 0.21
+     - 0.21
+     - 0.45
      - S+E
      - dB
    * - Attenuation at 160 kHz, 20 kHz setting
      - at least 60
-     - 112.9
-     - 121.8
-     - 127.1
+     - 106.3
+     - 118.2
+     - 125.7
+     - S+E
+     - dB
+   * - Attenuation at 160 kHz with 5 fF from in, biquad_low_q and biquad_mid_q onto out (project row)
+     - at least 60
+     - 76.7
+     - 77.4
+     - 78.4
      - S+E
      - dB
    * - Output noise, 20 Hz to 20 kHz, 20 kHz setting (.noise)
      - at most 150
-     - 118.8
-     - 118.8
-     - 119.7
+     - 81.6
+     - 85.0
+     - 85.0
      - S+E
      - µVrms
    * - THD, 100 mVpp at 1 kHz, 10 kHz setting
      - at most -40 (stretch -50)
-     - -60.1
-     - -58.7
+     - -59.1
+     - -57.8
      - -55.6
      - S+E
      - dBc
    * - Wake-up to within 2 mV of the running level, 4 kHz setting
      - at most 1000
-     - 441
-     - 522
-     - 674
+     - 447
+     - 563
+     - 695
      - S+E
      - µs
    * - Wake-up, 10 kHz setting
      - at most 1000
-     - 171
-     - 217
-     - 290
+     - 180
+     - 243
+     - 318
      - S+E
      - µs
    * - Wake-up, 20 kHz setting
      - at most 1000
-     - 81
-     - 116
-     - 163
+     - 105
+     - 132
+     - 188
      - S+E
      - µs
    * - Supply current, 20 kHz setting (typical only)
      - at most 20
      -
-     - 3.54
+     - 10.12
      -
      - S+E
      - µA
@@ -208,79 +225,100 @@ corner. Figures are from the runs of 2026-12-24 on the commit that carries this 
      - µA
    * - Held capacitor offset from mid-rail in power-down
      - at most 10
-     - 0.056
-     - 0.064
-     - 0.078
+     - 0.109
+     - 0.109
+     - 0.599
      - S+E
      - mV
    * - 1 kHz gain after wake-up, 20 kHz setting (typical only)
      - -0.5 to 0.5
      -
-     - -0.129
+     - 0.013
      -
      - S+E
      - dB
    * - 1 kHz over 50 kHz output, equal tones
      - at least 30
-     - 40.5
-     - 47.9
-     - 60.6
+     - 40.1
+     - 50.3
+     - 59.6
      - S+E
      - dB
    * - Phase margin, followers and reference buffer
      - at least 60
-     - 87.1
-     - 87.1
-     - 87.7
+     - 82.3
+     - 83.5
+     - 84.5
      - S+E
      - deg
-   * - Biquad Q over design
+   * - Largest biquad Q over design
      - at most 1.5
-     - 1.003
-     - 1.021
-     - 1.034
+     - 1.009
+     - 1.011
+     - 1.015
+     - S+E
+     -
+   * - Smallest biquad Q over design (project row)
+     - at least 0.9
+     - 0.982
+     - 0.988
+     - 0.992
      - S+E
      -
    * - Biquad Q over design, extracted biquad_high_q alone
      - at most 1.5
-     - 1.003
-     - 1.020
-     - 1.034
+     - 0.998
+     - 1.005
+     - 1.012
      - E
      -
    * - Step residue after six cutoff periods (project row)
      - at most 5
-     - 1.47
-     - 1.59
-     - 2.09
+     - 0.19
+     - 0.20
+     - 0.42
      - S+E
      - %
    * - Bias start-up
      - at most 200
-     - 59.3
-     - 59.3
-     - 71.3
+     - 65.6
+     - 80.7
+     - 120.6
      - S+E
      - µs
+   * - Bias pair VSD, smaller device, 20 kHz setting (project row)
+     - at least 4
+     - 5.64
+     - 12.67
+     - 19.57
+     - S+E
+     - UT
+   * - vtune master pair VSD, every setting (project row)
+     - at least 4
+     - 5.87
+     - 18.40
+     - 31.47
+     - S+E
+     - UT
    * - Model cutoff error, 4 kHz setting
      - at most 3
-     - 0.037
-     - 0.072
-     - 0.076
+     - 0.034
+     - 0.034
+     - 0.044
      - S+E, M
      - %
    * - Model cutoff error, 10 kHz setting
      - at most 3
-     - 0.020
-     - 0.062
-     - 0.077
+     - 0.071
+     - 0.073
+     - 0.087
      - S+E, M
      - %
    * - Model cutoff error, 20 kHz setting
      - at most 3
-     - 0.013
-     - 0.055
-     - 0.072
+     - 0.038
+     - 0.050
+     - 0.089
      - S+E, M
      - %
    * - Control testbench failures, reset unknowns (Icarus)
@@ -317,6 +355,20 @@ The flow times the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty
 sky130_fd_sc_hd, one at a time. These are the kit's timing corners nearest to the locked
 ones, and they are wider than them.
 
+The stopband rows are for the schematic top level with the extracted biquad_high_q. The
+top level is not drawn yet, and its drawn layout must keep less than 5 fF from the input
+and from the outputs of biquad_low_q and biquad_mid_q to the output. The coupling row
+places 5 fF from all three at once. With 20 fF from each, the 160 kHz attenuation falls
+to 65.3 dB at typical (coupling bench, run once, S+E). The coupling row is from
+``signoff run signoff/drift_sieve.toml`` and was recorded again by ``make review`` with
+the same figures.
+
+No row covers the DC offset. The OTA's output source and copy are different devices at
+different VSD, which gives 3 to 4 mV of offset an OTA in the 20 kHz setting and about
+-0.9 mV in the 4 kHz setting, so the DC output moves by about 14 mV between the settings
+(doc/design.rst, section 3.1). The wake_trace bench at typical (S+E) settles 52.9, 42.9
+and 40.1 mV above mid-rail in the 4, 10 and 20 kHz settings for an input 50 mV above it.
+
 5. Mismatch
 -----------
 
@@ -327,53 +379,104 @@ the samples at each corner, and the lowest and highest sample.
 =======  =======  ========  ========  =======  =================
 Corner   Setting  Mean      Sigma     Sigma    Samples
 =======  =======  ========  ========  =======  =================
-typical  4 kHz    4062  Hz  77  Hz    1.89 %   3926 to 4185 Hz
-typical  10 kHz   10197 Hz  153 Hz    1.50 %   9898 to 10418 Hz
-typical  20 kHz   20325 Hz  316 Hz    1.55 %   19688 to 20795 Hz
-slow     4 kHz    3186  Hz  68  Hz    2.13 %   3063 to 3297 Hz
-slow     10 kHz   7999  Hz  135 Hz    1.68 %   7736 to 8198 Hz
-slow     20 kHz   15950 Hz  277 Hz    1.73 %   15391 to 16358 Hz
-fast     4 kHz    4675  Hz  141 Hz    3.03 %   4499 to 5097 Hz
-fast     10 kHz   11742 Hz  343 Hz    2.92 %   11252 to 12707 Hz
-fast     20 kHz   23422 Hz  685 Hz    2.92 %   22424 to 25349 Hz
+typical  4 kHz    3848  Hz  44.7 Hz   1.16 %   3772 to 3917 Hz
+typical  10 kHz   9658  Hz  84.4 Hz   0.87 %   9558 to 9836 Hz
+typical  20 kHz   19435 Hz  171 Hz    0.88 %   19252 to 19803 Hz
+slow     4 kHz    3230  Hz  41.4 Hz   1.28 %   3160 to 3291 Hz
+slow     10 kHz   8093  Hz  77.5 Hz   0.96 %   7998 to 8252 Hz
+slow     20 kHz   16290 Hz  157 Hz    0.97 %   16125 to 16626 Hz
+fast     4 kHz    4669  Hz  47.3 Hz   1.01 %   4589 to 4743 Hz
+fast     10 kHz   11735 Hz  90.3 Hz   0.77 %   11623 to 11929 Hz
+fast     20 kHz   23645 Hz  183 Hz    0.77 %   23457 to 24048 Hz
 =======  =======  ========  ========  =======  =================
 
-Over the same samples at typical, the worst biquad Q over its design value has a mean of
-1.030 and a sigma of 0.012 (1.012 to 1.051), and every sample meets its row. The 20 kHz
-cutoff at typical meets its window in every sample.
+The mismatch rows are listed below. The mean less 3 sigma is taken at slow and the mean
+plus 3 sigma at fast, where the margin to each end of the window is smallest.
 
-The rows of mean and 3 sigma at slow and fast are missed after three recorded attempts
-each (doc/design_review.rst, R1, and signoff/drift_sieve.toml, out_of_reach). Their best
-figures are 2982 Hz (mean less 3 sigma, 4 kHz setting, slow) and 5100, 12769 and
-25476 Hz (mean plus 3 sigma, fast). The OTAs' own 4/4 and 4/8 mirrors give about 2 % of
-gm sigma each (ota_phase, 16 samples), and at fast the bias pair's cascode sets gm R, so
-the shared part of the tail current has 3.1 % sigma there, against 1.3 % at typical.
+==============================================  ================  =================
+Row                                             Limit             Figure
+==============================================  ================  =================
+Cutoff, 4 kHz setting, mean and 3 sigma         3000 to 5000 Hz   3106 to 4811 Hz
+Cutoff, 10 kHz setting, mean and 3 sigma        7500 to 12500 Hz  7861 to 12006 Hz
+Cutoff, 20 kHz setting, mean and 3 sigma        15 to 25 kHz      15818 to 24192 Hz
+Cutoff, 20 kHz setting, samples at typical      15 to 25 kHz      19252 to 19803 Hz
+Passband shape, samples at slow and fast        at most 1.0 dB    0.11 to 0.89 dB
+Largest biquad Q over design, typical samples   at most 1.5       1.004 to 1.026
+==============================================  ================  =================
+
+The first three rows and the passband shape row are project rows.
+
+Every mismatch row is met. The cutoff sigma target of 1 % is met in the 10 and 20 kHz
+settings at every locked corner and missed in the 4 kHz setting (1.16, 1.28 and 1.01 % at
+typical, slow and fast). The 4 kHz setting runs the OTA mirrors at 2 units, where their
+gm/ID is higher than at 10 units (21 against 15.7 at typical), so the same current
+mismatch gives more gm mismatch (doc/design.rst, section 3.1). A sigma taken from 16
+samples carries about 18 % of uncertainty of its own (one standard error), which is about
+0.2 % of cutoff at these figures.
+
+The passband shape under mismatch is given below beside the nominal figure. The row
+judges the samples at slow and fast. The typical samples are shown for reference.
+
+=======  =========  =========================
+Corner   Nominal    Worst of 16 samples
+=======  =========  =========================
+typical  0.21 dB    0.63 dB
+slow     0.24 dB    0.89 dB
+fast     0.45 dB    0.55 dB
+=======  =========  =========================
+
+Over the same samples at typical, the largest biquad Q over its design value has a mean of
+1.013 and a sigma of 0.005.
 
 6. Crossing corners
 -------------------
 
-The corners that cross the locked ones are run once outside CI (``make crossings``,
-schematic with biquad_high_q extracted). The table below gives the 20 kHz cutoff, whose
-window is 15 to 25 kHz. The 4 and 10 kHz settings miss at the same crossings.
+The corners that cross the locked ones are run once outside CI (``make crossings``, S+E,
+benches ac, ota_gm, startup and stability). The table below gives the untrimmed cutoff of
+each setting, whose window is 0.75 to 1.25 of the setting.
 
-=================================  =========  ========
-Crossing                           Cutoff     Result
-=================================  =========  ========
-ss, 0 C, 1.98 V                    16829 Hz   met
-ff, 70 C, 1.62 V                   21513 Hz   met
-tt, high passives, 0 C             16035 Hz   met
-ss, low passives, 0 C, 1.62 V      27812 Hz   missed
-tt, low passives, 0 C              27938 Hz   missed
-tt, low passives, 70 C             26168 Hz   missed
-ff, high passives, 70 C, 1.98 V    12957 Hz   missed
-tt, high passives, 70 C            14998 Hz   missed
-=================================  =========  ========
+===============================  ========  =========  =========  ========
+Crossing                         4 kHz     10 kHz     20 kHz     Cutoff
+===============================  ========  =========  =========  ========
+ss, 0 C, 1.98 V                  3287 Hz   8271 Hz    16708 Hz   met
+ff, 70 C, 1.62 V                 4484 Hz   11186 Hz   22328 Hz   met
+tt, high passives, 0 C           3091 Hz   7735 Hz    15532 Hz   met
+tt, low passives, 70 C           4837 Hz   12167 Hz   24551 Hz   met
+ss, low passives, 0 C, 1.62 V    5523 Hz   13731 Hz   27505 Hz   missed
+tt, low passives, 0 C            5323 Hz   13213 Hz   26318 Hz   missed
+ff, high passives, 70 C, 1.98 V  2702 Hz   6842 Hz    13893 Hz   missed
+tt, high passives, 70 C          2818 Hz   7139 Hz    14506 Hz   missed
+===============================  ========  =========  =========  ========
 
-Transistors against passives move the untrimmed cutoff beyond its window, because the
-resistor and MIM corners alone span about 0.82 to 1.26 of nominal and the centring cannot
-cover both ends. The master-slave tuning loop that trims the cutoff against the ADC clock
-is the remedy and is later work. Start-up, phase margin, Q and the step residue are met
-at every crossing, and the passband row at two of them.
+The untrimmed cutoff spans 0.68 to 1.38 of each setting over the crossings, 13893 to
+27505 Hz in the 20 kHz setting. The passives alone span 1.70 to 1: with the transistors
+at tt and 27 C, the 20 kHz setting runs from 15.22 kHz with high passives to 25.86 kHz
+with low passives (ac on the schematic, ``signoff sim tools/crossings.toml ac`` at
+27 C). The window is 1.67 to 1, so no untrimmed design whose time constant is
+R Cmim can hold every crossing, and the centring on the locked corners leaves four of them
+outside. The tuned mode, a trim of the cutoff against the ADC clock, is the remedy and is
+later work.
+
+The other rows of these benches at the crossings are given below.
+
+==========================================  ===============================================
+Row                                         Crossings
+==========================================  ===============================================
+20 kHz to 4 kHz ratio, 4.9 to 5.1           4.944 to 5.147, missed at ff, high passives,
+                                            70 C, 1.98 V (5.14) and tt, high passives,
+                                            70 C (5.15)
+Passband against Butterworth, at most 0.5   0.22 to 0.53 dB, missed at ss, low passives
+                                            (0.53 dB)
+Attenuation at 160 kHz, at least 60 dB      96.1 to 141.8 dB, met
+Bias start-up, at most 200 µs               66 to 170 µs, met
+Phase margin, at least 60 deg               met, 82.5 deg at ss, low passives
+Biquad Q over design, 0.9 to 1.5            0.978 to 1.022, met
+==========================================  ===============================================
+
+The phase margin at ss with low passives is from a second run of the stability bench at
+that crossing alone, after the bench was changed to fold the crossover phase. The first
+run read 0 deg there, because the unwrap started a turn high. The wake, noise, THD,
+step and coupling benches were not run at the crossings.
 
 7. Power-down and wake-up
 -------------------------
@@ -383,9 +486,9 @@ at vcm through transmission gates, and only the divider draws current (0.457 µA
 When pd_n rises, the bias restarts through its re-arming kick and the filter wakes from
 the held state. With the input 50 mV above mid-rail, the wake-up time runs from pd_n
 rising to the last time the output is more than 2 mV from its running level, which a run
-of its own takes from the running operating point. The curves
-below are from ``make plot`` (tools/plot_datasheet.py, bench wake_trace, typical,
-schematic with biquad_high_q extracted).
+of its own takes from the running operating point. The curves below are from ``make
+plot`` (tools/plot_datasheet.py, bench wake_trace, typical, S+E). Each setting settles to
+its own DC level, which differs between the settings by the OTA offset (section 4).
 
 .. image:: wake.png
 
@@ -396,31 +499,38 @@ The curves below are written by tools/plot_datasheet.py (``make plot``) from the
 response, noise_density and wake_trace benches at the locked corners, and from the model
 records. Each names its source in its title.
 
-The response of the three settings at the three corners (schematic with biquad_high_q
-extracted). Above about 100 kHz the stopband flattens at -120 to -140 dB, where the
-signal reaches the output past the filter through the device capacitances.
+The response of the three settings at the three corners (S+E). The stopband flattens
+between about -125 and -145 dB above a notch at 45 to 250 kHz, where the signal reaches
+the output past the filter through the device capacitances. At 1 MHz the gain is -124.8
+to -142.7 dB over the settings and corners.
 
 .. image:: response.png
 
-The output noise density of each setting at the three corners (.noise, schematic with
-biquad_high_q extracted). Flicker noise dominates below 100 Hz. Over 20 Hz to 20 kHz the
-4 and 10 kHz settings integrate 127 and 132 µVrms at typical and 145 and 149 µVrms at
-fast, against 119 µVrms in the 20 kHz setting that the noise row judges.
+The output noise density of each setting at the three corners (.noise, S+E). Flicker
+noise dominates the lower part of the band, and the density peaks near the cutoff. Over
+20 Hz to 20 kHz the 4 and 10 kHz settings integrate 101.5 and 98.9 µVrms at typical,
+91.6 and 89.6 µVrms at slow and 115.6 and 112.0 µVrms at fast, against 85.0, 83.1 and
+81.6 µVrms in the 20 kHz setting that the noise row judges.
 
 .. image:: noise.png
 
-THD against input amplitude in the 10 kHz setting at 1 kHz (behavioural model, section 10).
+THD against input amplitude in the 10 kHz setting at 1 kHz (M, section 10.3).
 
 .. image:: thd_amplitude.png
 
 9. Layout
 ---------
 
-biquad_high_q is drawn by tools/layout/biquad_high_q.py. Its two OTAs are rows of devices
-with common-centroid input pairs, and the 24 MIM units of C1 and C2 share one centroid
-inside a ring of dummies. It is 255.7 by 177.7 µm (45442 µm²) and carries 1009 fF of
-extracted wiring capacitance. It passes the KLayout and Magic DRC and matches its
-schematic in LVS (``signoff run signoff/biquad_high_q.toml``, SIGNOFF PASS).
+biquad_high_q is drawn by tools/layout/biquad_high_q.py. Each side of an OTA's input pair
+is six two-finger units over two strips (ABBABA and BAABAB) with an off dummy at both
+ends, and the output copy stands between the right loads with the left loads around them.
+The hold switches stand first in their row, so their lines stay off c1 and couple 0.2 to
+0.6 fF into c1 and vcm in extraction. The 30 MIM units (7 of C1, 23 of C2) share one
+centroid inside a ring of dummies, with vss straps between the C1 and C2 top-plate
+straps. The block is 386.2 by 205.9 µm (79503 µm²) and carries 1501 fF of extracted
+wiring capacitance, of which 11.0 fF is from c1 to out. It passes the KLayout and Magic
+DRC and matches its schematic in LVS, 114 devices and 8 ports (``signoff run
+signoff/biquad_high_q.toml``, SIGNOFF PASS).
 
 .. image:: biquad_high_q.png
 
@@ -437,35 +547,39 @@ phase. The tail current rolls off as the inputs approach vdd, and the output cop
 output approaches a rail. The OTA also has its output conductance and pin capacitances.
 The biquads carry C1 and C2 as the node totals of their netlists at the corner: MIM units
 and estimated wiring for biquad_low_q and biquad_mid_q, and the extracted netlist for
-biquad_high_q, including its 30 fF from C1 to the output.
+biquad_high_q, including its 11.0 fF from C1 to the output.
 
 The model bench (tools/model_bench.py, CI) simulates the OTA with the control, bias, bank
 and reference in each setting at the corner and takes gm, the output conductance, the
-tail current, the copy ratio, n, the phase at w0 and the pin capacitances from it. The
+large-signal current, n, the phase at w0 and the pin capacitances from it. The
 large-signal roll-offs are taken in the 10 kHz setting and used in all three. The bench
 then runs the model's .ac and the transistors' .ac of the macro at the same corner. The
-parameters found at typical are listed below.
+parameters found at typical are listed below, with the phase lag at w0 = gm / Ceq and the
+single pole it corresponds to.
 
-=========  ========  ======  =====  ==============  ========  ============
-Setting    itail     copy    n      gm              gout      Phase at w0
-=========  ========  ======  =====  ==============  ========  ============
-4 kHz      46.2 nA   0.525   1.53   0.307 µS        1.53 nS   -1.38 deg
-10 kHz     119.7 nA  0.519   1.56   0.768 µS        3.74 nS   -1.50 deg
-20 kHz     245.8 nA  0.515   1.60   1.525 µS        7.13 nS   -1.60 deg
-=========  ========  ======  =====  ==============  ========  ============
+=========  ========  ======  =====  ========  ========  =========  ===========
+Setting    itail     copy    n      gm        gout      Lag at w0  Pole
+=========  ========  ======  =====  ========  ========  =========  ===========
+4 kHz      180.8 nA  0.220   1.59   0.483 µS  0.123 nS  0.51 deg   112 w0
+10 kHz     466.6 nA  0.224   1.67   1.208 µS  0.236 nS  0.59 deg   97 w0
+20 kHz     987.5 nA  0.225   1.77   2.423 µS  0.415 nS  0.69 deg   83 w0
+=========  ========  ======  =====  ========  ========  =========  ===========
+
+At slow and fast the pole stands at 109 and 114 w0 in the 4 kHz setting and at 83 w0 in
+the 20 kHz setting, in line with the ota_phase bench (section 12).
 
 10.2 Agreement
 ~~~~~~~~~~~~~~
 
-The model's cutoff is within 0.08 % of the transistors' in every setting at every locked
-corner (table of section 4). The table below gives both cutoffs.
+The model's cutoff is within 0.09 % of the transistors' in every setting at every locked
+corner (table of section 4). The table below gives both cutoffs from the model bench.
 
 =========  ======================  ======================  ======================
 Setting    Typical (S+E / M)       Slow (S+E / M)          Fast (S+E / M)
 =========  ======================  ======================  ======================
-4 kHz      4052.5 / 4049.6 Hz      3177.8 / 3176.7 Hz      4684.6 / 4681.0 Hz
-10 kHz     10197 / 10191 Hz        7999.1 / 7997.5 Hz      11784 / 11775 Hz
-20 kHz     20314 / 20303 Hz        15942 / 15940 Hz        23496 / 23479 Hz
+4 kHz      3823.0 / 3821.7 Hz      3207.4 / 3206.2 Hz      4640.5 / 4638.5 Hz
+10 kHz     9597.2 / 9590.1 Hz      8038.5 / 8031.5 Hz      11666 / 11658 Hz
+20 kHz     19322 / 19313 Hz        16193 / 16179 Hz        23522 / 23513 Hz
 =========  ======================  ======================  ======================
 
 10.3 Records on the model
@@ -479,64 +593,83 @@ below as attenuation from the 100 Hz gain.
 =======  =======  =========  ==========  ==========  ========  =====================
 Corner   Setting  Cutoff     At 160 kHz  At 500 kHz  At 1 MHz  Least above 160 kHz
 =======  =======  =========  ==========  ==========  ========  =====================
-typical  4 kHz    4045 Hz    208.0 dB    319.4 dB    371.1 dB  208.0 dB
-typical  10 kHz   10177 Hz   146.6 dB    228.8 dB    298.0 dB  146.6 dB
-typical  20 kHz   20278 Hz   107.9 dB    176.6 dB    231.8 dB  107.9 dB
-slow     4 kHz    3176 Hz    224.1 dB    336.4 dB    387.3 dB  224.1 dB
-slow     10 kHz   7994 Hz    159.9 dB    245.8 dB    318.6 dB  159.9 dB
-slow     20 kHz   15934 Hz   120.4 dB    191.2 dB    248.8 dB  120.4 dB
-fast     4 kHz    4674 Hz    199.3 dB    308.9 dB    361.9 dB  199.3 dB
-fast     10 kHz   11758 Hz   139.1 dB    220.0 dB    288.2 dB  139.1 dB
-fast     20 kHz   23445 Hz   100.6 dB    168.7 dB    223.1 dB  100.6 dB
+typical  4 kHz    3821 Hz    197.5 dB    276.6 dB    341.6 dB  197.5 dB
+typical  10 kHz   9588 Hz    146.9 dB    212.3 dB    262.2 dB  146.9 dB
+typical  20 kHz   19297 Hz   110.0 dB    171.6 dB    214.1 dB  110.0 dB
+slow     4 kHz    3203 Hz    207.0 dB    288.2 dB    354.7 dB  207.0 dB
+slow     10 kHz   8026 Hz    156.1 dB    222.3 dB    273.5 dB  156.1 dB
+slow     20 kHz   16156 Hz   119.1 dB    181.0 dB    224.1 dB  119.1 dB
+fast     4 kHz    4634 Hz    187.0 dB    263.9 dB    327.0 dB  187.0 dB
+fast     10 kHz   11647 Hz   136.8 dB    201.3 dB    249.9 dB  136.8 dB
+fast     20 kHz   23481 Hz   100.0 dB    161.3 dB    203.0 dB  100.0 dB
 =======  =======  =========  ==========  ==========  ========  =====================
 
 The model's stopband falls without a notch in every case, so its least attenuation from
 160 kHz to 1 MHz is the one at 160 kHz. The model has no path past the filter, so its
-stopband keeps falling where the transistors' flattens at -120 to -140 dB (section 8). At 160 kHz in the 20 kHz setting
-the model gives 107.9 dB at typical and 100.6 dB at fast, against 121.8 and 112.9 dB on
-the transistors, so the model is the more pessimistic there.
+stopband keeps falling where the transistors' flattens (section 8). At 160 kHz in the
+20 kHz setting the model gives 110.0, 119.1 and 100.0 dB at typical, slow and fast,
+against 118.2, 125.7 and 106.3 dB on the transistors (S+E), so the model is 6 to 8 dB
+more pessimistic there.
 
 THD against input amplitude at 1 kHz in the 10 kHz setting, with harmonics 2 to 5 taken
-as in the thd bench, reaches -40 dBc at 501 mVpp at typical, 334 mVpp at slow and
-691 mVpp at fast. At 100 mVpp the model gives -69.1, -62.0 and -73.3 dBc, against -58.7,
--55.6 and -60.1 dBc on the transistors. The model carries the pair's tanh and the tail
-and output roll-offs but no nonlinearity of the mirrors and output conductance, so its
-THD at small amplitudes is about 10 dB low. With the 20 kHz setting's 119 µVrms of noise
-(S+E) and the -40 dBc amplitude of the model (177 mVrms at typical, 118 mVrms at slow),
-the dynamic range is about 63 dB at typical and 60 dB at slow.
+as in the thd bench, reaches -40 dBc at 521 mVpp at typical, 128 mVpp at slow and
+759 mVpp at fast. At 100 mVpp the model gives -68.0, -41.8 and -74.1 dBc, against -57.8,
+-55.6 and -59.1 dBc on the transistors (S+E). The model carries the pair's tanh and the
+tail and output roll-offs but no nonlinearity of the mirrors and output conductance, so
+its THD at small amplitudes is 10 dB low at typical and 15 dB low at fast. At slow it is
+14 dB high. The tail roll-off fitted at slow is far wider than at the other corners
+(0.44 V against 0.15 V at typical and 0.09 V at fast), and the model's THD at slow does
+not describe the circuit. With the 20 kHz setting's 85.0 µVrms of noise (S+E) and the
+-40 dBc amplitude of the model at typical (184 mVrms), the dynamic range is about 67 dB
+at typical. No dynamic range is given at slow, where only the transistors' 100 mVpp point
+(-55.6 dBc) is trusted, which alone gives about 53 dB.
 
-The output spectrum of the 100 mVpp, 1 kHz case at typical (model) is given below. The
-fundamental is 49.20 mV.
+The output spectrum of the 100 mVpp, 1 kHz case at typical (M) is given below. The
+fundamental is 49.96 mV.
 
-========  ======
+========  ==========
 Harmonic  Level
-========  ======
-2         -96.5 dBc
-3         -69.6 dBc
+========  ==========
+2         -72.7 dBc
+3         -70.4 dBc
 4         -84.4 dBc
-5         -80.7 dBc
-6         -77.4 dBc
-7         -74.6 dBc
-8         -72.4 dBc
-9         -70.3 dBc
-========  ======
+5         -80.9 dBc
+6         -77.5 dBc
+7         -74.8 dBc
+8         -72.5 dBc
+9         -70.5 dBc
+========  ==========
 
-The model's numerical floor in this transient, with the tanh made linear, is a harmonic
-of about 6 µV, so harmonics 6 to 9 at about -70 to -77 dBc are at that floor and not the
-circuit's.
+Harmonics 4 to 9 rise steadily with their order, which points to the numerical floor of
+the transient rather than the circuit. The run with the tanh made linear that would
+measure this floor was not repeated for this model.
 
 10.4 A circuit fault that moves the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-tests/faults/output_copy.patch draws the OTA's NMOS output copies with two fingers each,
-so the copy is 1:1 for 1:2, in the schematic and in the drawn biquad_high_q. It doubles
-every OTA gm, and CI's [[fault]] entry checks that the cutoff_4k row fails at every
-corner. At the slow corner, where the cutoff is lowest, it was run once with the model
-bench (``signoff sim signoff/drift_sieve.toml ac model --corner slow`` on a patched
-copy). The transistors' 4 kHz cutoff moved from 3178 to 6569 Hz and the model's own cutoff
-from 3177 to 6554 Hz (+106 %), so the model follows the fault and still agrees within
-0.22 %. The model bench itself fails on a broken model: with the tanh's argument missing
-its factor 2 (gm doubled in the model alone) it reads 111.6, 112.1 and 112.6 % at typical.
+tests/faults/output_copy.patch draws the OTA's output copy as two units, so the copy is
+1:1 for 1:2, in the schematic and in the drawn biquad_high_q. It doubles every OTA's gm
+at balance, and CI's [[fault]] entry checks that it fails the cutoff_4k row. At the slow
+corner, where the cutoff is lowest, it was run once with the model bench (``signoff sim
+signoff/drift_sieve.toml ac model --corner slow --samples 0`` on a patched copy, after
+``make layout``, S+E and M). The table below gives the cutoffs against the clean model
+bench at slow.
+
+=========  ==================  ==================  ===========
+Setting    S+E, clean / fault  M, clean / fault    Model error
+=========  ==================  ==================  ===========
+4 kHz      3207 / 5132 Hz      3206 / 6576 Hz      28.1 %
+10 kHz     8039 / 12646 Hz     8032 / 16533 Hz     30.7 %
+20 kHz     16193 / 25561 Hz    16179 / 33436 Hz    30.8 %
+=========  ==================  ==================  ===========
+
+The fault moves the transistors' cutoff by 57 to 60 % and the model's by 105 to 107 %.
+The model bench found the model's gm doubled (0.455 to 0.908 µS at slow in the 4 kHz
+setting), but in the macro the patched copy sinks twice the output source's current at
+balance, so each OTA settles with its pair off balance and gains less than twice its gm.
+The model has no term for that offset. The fault fails the cutoff rows of every setting,
+the shape row (1.72 dB) and the three model rows at slow, so the model bench flags a
+circuit change that the model does not follow.
 
 11. Control logic
 -----------------
@@ -557,13 +690,29 @@ reference.
 12. Known limits
 ----------------
 
-- The untrimmed cutoff leaves its window at the crossings of transistors against
-  passives (section 6). The master-slave tuning loop addresses it.
-- The mean and 3 sigma of the cutoff at slow and fast miss the window (section 5), and
-  the passband against Butterworth misses 0.5 dB at slow and fast (0.55 and 0.58 dB).
-  Both are project rows, missed after three recorded attempts each.
-- At fast the bias pair's cascode sets gm R, which raises the shared sigma to 3.1 %.
-- The model's THD at small amplitudes is about 10 dB lower than the transistors', and its
-  stopband has no feedthrough floor (section 10.3).
+- The untrimmed cutoff leaves its window at four of the eight crossings of transistors
+  against passives, where it spans 0.68 to 1.38 of each setting (section 6). The passives
+  alone span 1.70 to 1 against the window's 1.67 to 1. The tuned mode, a trim against the
+  ADC clock, is the remedy. At the crossings the passband misses 0.5 dB at ss with low
+  passives (0.53 dB) and the 20 kHz to 4 kHz ratio misses 5.1 at the two hot crossings
+  with high passives (5.14 and 5.15).
+- The cutoff sigma in the 4 kHz setting is 1.01 to 1.28 % over the locked corners,
+  above the 1 % target, while the 3 sigma rows are met (section 5).
+- The OTA's phase lag at w0 corresponds to one pole at 82 to 83 w0 in the 20 kHz setting
+  (10 units) and 109 to 114 w0 in the 4 kHz setting (2 units) over the three corners
+  (ota_phase, ``make review``, OTA on the schematic bias and bank). The right-node pole
+  alone is about 115 w0 at typical. 100 w0 at 10 units is not reached, because it would
+  need a Ceq of about 24 to 26 pF and more than the 12 µA of supply that the margin
+  allows.
+- The DC output moves by about 14 mV between the 4 and 20 kHz settings through the OTA's
+  systematic offset, and no row covers it (section 4).
+- The top level is not drawn. The stopband rows are for the schematic top level with the
+  extracted biquad_high_q, and the drawn top level must keep less than 5 fF from the input
+  and from the outputs of biquad_low_q and biquad_mid_q to the output (section 4).
+- The model's THD at 100 mVpp is 10 dB below the transistors' at typical and 15 dB below
+  at fast, and 14 dB above at slow, where its fitted tail roll-off is too wide. Its
+  stopband has no feedthrough floor and is 6 to 8 dB more pessimistic at 160 kHz in the
+  20 kHz setting. It carries no systematic offset, so it does not follow the output copy
+  fault (section 10.4).
 - The follower loop gains of the phase-margin row are taken on schematic probe copies of
   the biquads, because the drawn block exposes no node inside its follower loop.

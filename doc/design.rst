@@ -297,8 +297,10 @@ The model bench compares the model's cutoff with the transistors' in the same co
 run, so a model that drifts from the circuit fails it. It was run once on a model whose
 tanh had lost its factor 2, and read 112 % against the 3 % row. The planted fault
 tests/faults/output_copy.patch draws the OTA's output copy 1:1 in the schematic and the
-layout, which doubles every gm. CI checks that it fails the 4 kHz cutoff row, and the
-model's own cutoff moves with it (doc/datasheet.rst, section 10.4). The flow bench was run
+layout, which doubles the copy ratio. CI checks that it fails the 4 kHz cutoff row. The
+model's own cutoff moves with it, by +105 % against the transistors' +60 % at slow,
+because the patched OTA settles with its pair off balance and the model has no offset, so
+the model rows fail too (doc/datasheet.rst, section 10.4). The flow bench was run
 once with a 10 ns virtual clock and read -30.8 ns of setup slack.
 
 The two benches behind the datasheet's curves were each run once on a broken copy.

@@ -147,7 +147,8 @@ finding is checked below against the built design.
      - At ff and 70 C the bias diode M1 has only about 70 mV of VSG, and the cascode's
        tolerance of 40 mV on M2's VSD spans from no operating point to +5.6 % of gm R.
      - serious
-     - Still open and listed (bias_core_fast in signoff/pending): cascode M1 and M2 from
+     - Fixed later (S1): the pair is 20/6 for more VSG, and its cascode reference is two
+       lvt diodes of about 100 um2. At this landing: cascode M1 and M2 from
        one gate, or size the pair for more VSG. The built bias has a non-zero operating
        point and starts at every locked and crossing corner.
      - ota_gm (make review): bias gm R 1.829 at fast and 1.98 V against 1.943 at typical,
@@ -292,7 +293,8 @@ devices from one gate made bias gm R flat (1.94, 1.92 and 1.97 at typical, slow 
 and cut the shared sigma at fast from 3.1 % to 0.9 %. The 4 kHz cutoff at fast then rose
 to 5277 Hz, outside the window, because the old 9 % drop of gm R at fast had been taking up
 part of the passive spread, and the locked corners then span the whole window. The attempt
-was not kept, and the row bias_core_fast stays in signoff/pending.
+was not kept. The bias was later fixed by a longer pair and a larger cascode reference
+(S1), and the centring was redone for the wider spread that followed.
 
 5. Review of the second changed plan
 ------------------------------------
@@ -484,7 +486,7 @@ corners and arithmetic. Each finding is kept below with its fix or the reason fo
        passives (4 kHz setting 5551 Hz at ss, 0 C with low passives and 2710 Hz at ff, 70 C
        with high passives), a spread of 2.05 to 1 against 1.67.
      - serious
-     - None untrimmed, because the passives alone span 1.74 to 1. The crossings stand in
+     - None untrimmed, because the passives alone span 1.70 to 1. The crossings stand in
        signoff/pending, and the tuned mode against the ADC clock is the remedy.
      - make crossings, as S5.
    * - 22

@@ -294,3 +294,11 @@ Figures are from the schematic unless a line says otherwise.
    make layout had rebuilt that file. The faulted runs of make review simulate the extracted
    block, whose OTAs a patch leaves as drawn, and the planted fault of CI that patches the OTA
    (output_copy.patch) has make layout as its build.
+
+2.24 Block benches settled in a false state
+   ota_phase and shared_mismatch held their reference OTA's output at vcm itself, so the
+   OTA returned its output current into the buffer's node. Under the signoff start-up
+   settings the operating point then settled with vcm near the rail in some runs: ota_phase
+   read vcm 1.79 V and an 11 nA tail, and shared_mismatch spread its 16 samples at typical
+   from 686 to 2632 nA in the 4 kHz setting. The outputs are held by a copy of vcm, and the
+   16 samples lie within 2534 to 2632 nA.

@@ -6,7 +6,7 @@ of 4, 10 and 20 kHz, meets every row of its specification at the locked corners 
 1.62 V on slow silicon, 70 C at 1.98 V on fast silicon) and over mismatch, and wakes from
 power-down in a bounded time. The cutoff is untrimmed and follows R Cmim. At the crossings
 of transistors against passives it spans 0.68 to 1.38 of each setting, because the kit's
-passives alone span 1.74 to 1 against the window's 1.67 to 1, so those crossings are
+passives alone span 1.70 to 1 against the window's 1.67 to 1, so those crossings are
 outside the untrimmed specification. It is transistor-level IP built with the kit's 1.8 V
 MOS, cap_mim_m3_1 and res_high_po. The circuit is described in doc/design.rst.
 
