@@ -7,8 +7,9 @@ Drift-Sieve datasheet
 Drift-Sieve is a sixth-order Butterworth Gm-C anti-aliasing low-pass hard macro on
 SKY130 for the audio ADC of a sensor chip. Three cutoff settings of 4, 10 and 20 kHz are
 selected by a static code. The cutoff is untrimmed and follows 1 / (R C) of the kit's
-resistor and MIM capacitor. It holds its window at the locked corners from 0 to 70 C and
-from 1.62 to 1.98 V (section 4). Where the transistor and passive corners cross, the
+resistor and MIM capacitor. It holds its window at the three locked corners (slow silicon
+at 0 C and 1.62 V, typical at 27 C and 1.8 V, fast silicon at 70 C and 1.98 V, section 4)
+and over mismatch there (section 5). Where the transistor and passive corners cross, the
 untrimmed cutoff spans 0.68 to 1.38 of each setting and leaves its window at four of the
 eight crossings (section 6), because the passives alone span 1.70 to 1 against the
 window's 1.67 to 1. A tuned mode that trims the cutoff against the ADC clock is later
