@@ -409,6 +409,8 @@ signoff/drift_sieve.toml) unless a line names another run.
        best compromise between slow (stage Q low) and fast (stage Q high).
      - Row shape (0.5 dB, no out_of_reach): 0.21, 0.24 and 0.45 dB at typical, slow and fast. New row shape_mismatch (every sample
        at slow and fast within 1.0 dB): worst sample 0.89 dB at slow and 0.55 dB at fast, against 1.56 dB before. New row q_min (at least 0.9): 0.982 to 0.992.
+       make review, tests/faults/mirror_width.patch (right loads and copy at 25/16): shape
+       1.17 dB, missed; q_ratio 1.14, met.
    * - S4
      - The stopband depends on coupling at the top level, which is not drawn: 5 fF from
        input to output leaves 72.5 dB.
