@@ -61,7 +61,10 @@ let source_pct = 100 * power / onoise_total^2
 print source_pct
 
 * cascode bias branch
-let power = onoise_total.m.xota.xcd.msky130_fd_pr__nfet_01v8_lvt^2 + onoise_total.m.xota.xnb.msky130_fd_pr__nfet_01v8^2
+let power = onoise_total.m.xota.xcd.msky130_fd_pr__nfet_01v8_lvt^2
+foreach device xnb1 xnb2
+  let power = power + onoise_total.m.xota.{$device}.msky130_fd_pr__nfet_01v8^2
+end
 foreach device xpb1 xpb2 xpb3 xpb4
   let power = power + onoise_total.m.xota.{$device}.msky130_fd_pr__pfet_01v8^2
 end

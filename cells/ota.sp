@@ -39,14 +39,15 @@ xinp11  right  inp    tail   tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.
 xinp12  right  inp    tail   tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * cascode bias
-* An eighth of the tail runs through a half-unit load and an lvt diode of the
+* An eighth of the tail runs through two series load units and an lvt diode of the
 * cascode's size, so the copy's VDS follows the load's, about 25 mV under it.
 xpb1    pb1    vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ four tail units in series
 xpb2    pb2    vtune  pb1    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xpb3    pb3    vtune  pb2    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xpb4    vcb    vtune  pb3    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcd     vcb    vcb    nb     vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ the cascode's size, so the copy sits about 25 mV under the load's VDS
-xnb     nb     nb     vss    vss   sky130_fd_pr__nfet_01v8      w=1.25 l=16 ad=0.3625 as=0.3625 pd=3.08 ps=3.08  $ half a load unit
+xnb1    nb     nb     nbs    vss   sky130_fd_pr__nfet_01v8      w=2.5 l=16 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ two load units in series: half a unit's W/L at 80 um2
+xnb2    nbs    nb     vss    vss   sky130_fd_pr__nfet_01v8      w=2.5 l=16 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * NMOS loads, two 2.5/16 units each
 xdl1    left   left   vss    vss   sky130_fd_pr__nfet_01v8      w=2.5 l=16 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ left side only balances the pair

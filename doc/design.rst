@@ -72,10 +72,11 @@ vtune) supplies the copy's mean current. The left load only balances the pair. W
 differential input v each pair side carries gm_d v / 2, so the OTA's gm is
 B gm_d / 2 = gm_d / 4 = (gm/ID)_pair I_tail / 8. No PMOS mirror is in the signal path, so
 the OTA has one mirror pole (the right load node) and its PMOS devices add no gm mismatch.
-The cascode gate comes from a branch of an eighth of the tail through a half-unit load and
-an lvt diode at the cascode's density, so the copy holds the load's VDS at every corner and
-the DC gain rises from about 200 to about 3900 (2 units, typical). The tail is two
-pfet_01v8 of 3/16.
+The cascode gate comes from a branch of an eighth of the tail through two load units in
+series (the W/L of half a unit, 80 um2 of gate) and an lvt diode at the cascode's density,
+so the copy holds the load's VDS at every corner and the DC gain rises from about 200 to
+4200 to 6300 over the settings (ota_phase, typical, schematic). The tail is two pfet_01v8
+of 3/16.
 
 The lvt pair has about 0.4 V of tail headroom at ss, 0 C and 1.62 V with the input at
 mid-rail. Its gm/ID keeps rising down to 0.1 nA/um, so the pair's gm rises less than the

@@ -393,7 +393,10 @@ signoff/drift_sieve.toml) unless a line names another run.
      - Single-ended OTA with every mirror device at 40 um2 or more in moderate inversion and
        one mirror pole, Ceq 20 pF for that pole at 100 w0 or more, a cascoded copy, a vtune
        master of four tails (doc/design.rst, section 3.1, with the Pelgrom and pole
-       arithmetic). Supply 10.1 uA at typical in the 20 kHz setting.
+       arithmetic). Supply 10.1 uA at typical in the 20 kHz setting. The cascode branch's
+       NMOS diode, first half a load unit (20 um2), is two load units in series (80 um2)
+       with the same W/L; the cutoffs at typical (make bench, schematic) and q_high at the
+       three corners (extracted block) moved by less than 0.1 %.
      - Rows cutoff_*_mismatch_corners, now gating with no out_of_reach: mean less 3 sigma at slow 3106, 7861 and 15818 Hz, mean plus 3 sigma at fast 4811, 12006 and 24192 Hz, against 2982 Hz and 5100, 12769 and 25476 Hz before.
        Cutoff sigma over 16 samples: 1.16, 0.87 and 0.88 % at typical, 1.28, 0.96 and 0.97 % at slow, 1.01, 0.77 and 0.77 % at fast in the 4, 10 and 20 kHz settings, against 1.6 to 3.0 % before. The target of 1 % is met in the 10 and
        20 kHz settings at every corner and missed in the 4 kHz setting (1.16, 1.28 and

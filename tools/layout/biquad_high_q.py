@@ -21,7 +21,7 @@ PAIR_W,    PAIR_L,    PAIR_FINGERS = 10.0, 0.5,  12
 LOAD_W,    LOAD_L,    LOAD_COUNT   = 2.5,  16.0, 2
 COPY_W,    COPY_L,    COPY_COUNT   = 2.5,  16.0, 1
 CASCODE_W, CASCODE_L               = 1.0,  2.0
-BIAS_W,    BIAS_L                  = 1.25, 16.0
+BIAS_W,    BIAS_L,    BIAS_COUNT   = 2.5,  16.0, 2
 BIAS_STACK, SOURCE_STACK           = 4,    2
 SWITCH_W,  SWITCH_L                = 1.0,  0.5
 
@@ -227,7 +227,7 @@ def ota_groups(inp, inn, out):
     }
     half = ["left", "right"] * (LOAD_COUNT // 2)
     order = ["dummy"] + half + ["copy"] * COPY_COUNT + half[::-1] + ["dummy"]
-    nmos = [units[name] for name in order] + [device(BIAS_W, BIAS_L, "nb", "nb", "vss")]
+    nmos = [units[name] for name in order] + [stack(BIAS_W, BIAS_L, "nb", "nb", "vss", BIAS_COUNT)]
     cascodes = [device(CASCODE_W, CASCODE_L, out, "vcb", "cas"),
                 device(CASCODE_W, CASCODE_L, "vcb", "vcb", "nb")]
     tail = (TAIL_W, TAIL_L, ["tail", "vdd"] * (TAIL_COUNT // 2) + ["tail"], ["vtune"] * TAIL_COUNT)
