@@ -4,15 +4,17 @@
 * ------------------------------------------------------------------------------
 .include macro.inc
 
-.param sel1=0 sel0=0
+* The settings are changed by alter on the select sources, so the netlist is
+* parsed once and every setting runs on the same mismatch draw.
+.csparam supply={vdd}
 
 * supply and pins
 vdd     vdd    0   {vdd}
 vsrc    src    0   dc {vdd/2} ac 1
 rsrc    src    in  10k
-vsel1   sel1d  0   {vdd*sel1}
+vsel1   sel1d  0   dc 0
 rsel1   sel1d  sel1  1k
-vsel0   sel0d  0   {vdd*sel0}
+vsel0   sel0d  0   dc 0
 rsel0   sel0d  sel0  1k
 vpd     pdd    0   {vdd}
 rpd     pdd    pd_n  1k
@@ -25,9 +27,6 @@ set wr_singlescale
 save v(out)
 
 * code 00, 4 kHz
-alterparam sel1=0
-alterparam sel0=0
-reset
 ac dec 100 100 1meg
 meas ac g0_4k find vdb(out) at=100
 let gain = vdb(out) - g0_4k
@@ -41,9 +40,7 @@ set shape_4k = "$&shape_4k"
 set f3db_4k = "$&f3db_4k_hz"
 
 * code 01, 10 kHz
-alterparam sel1=0
-alterparam sel0=1
-reset
+alter vsel0 dc = supply
 ac dec 100 100 1meg
 meas ac g0_10k find vdb(out) at=100
 let gain = vdb(out) - g0_10k
@@ -56,9 +53,8 @@ meas ac shape_10k max error from=$&low to=$&high
 set shape_10k = "$&shape_10k"
 
 * code 10, 20 kHz
-alterparam sel1=1
-alterparam sel0=0
-reset
+alter vsel1 dc = supply
+alter vsel0 dc = 0
 ac dec 100 100 1meg
 meas ac g0_20k find vdb(out) at=100
 let gain = vdb(out) - g0_20k
@@ -75,9 +71,7 @@ let atten_160k_db = g0_20k - g160k
 print atten_160k_db
 
 * code 11, 20 kHz
-alterparam sel1=1
-alterparam sel0=1
-reset
+alter vsel0 dc = supply
 ac dec 100 100 1meg
 meas ac g0_code3 find vdb(out) at=100
 let gain = vdb(out) - g0_code3

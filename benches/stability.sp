@@ -15,9 +15,12 @@
 .include macro.inc
 .include probes.inc
 
-.param sel1=0 sel0=0
-.param drive=1 inject1=0 inject2=0 inject3=0 inject4=0
-.param held=0
+* Settings, drive, injection and the held integrators are changed by alter,
+* so the netlist is parsed once and every run sees the same mismatch draw.
+* Under the kit's mismatch switch the run takes Q alone: no row judges the
+* loop gains over mismatch, and they would triple the run.
+.csparam supply={vdd}
+.csparam mismatch_on={MC_MM_SWITCH}
 
 * Gear integration, because with a bias that never starts the held nodes float
 * and the trapezoidal rule stalls on them.
@@ -25,12 +28,12 @@
 
 * supply and pins
 vdd     vdd    0   {vdd}
-vsrc    src    0   dc {vdd/2} ac {drive}
+vsrc    src    0   dc {vdd/2} ac 1
 rsrc    src    in  10k
 rsrcq   src    inq 10k
-vsel1   sel1d  0   {vdd*sel1}
+vsel1   sel1d  0   dc 0
 rsel1   sel1d  sel1  1k
-vsel0   sel0d  0   {vdd*sel0}
+vsel0   sel0d  0   dc 0
 rsel0   sel0d  sel0  1k
 vpd     pdd    0   {vdd}
 rpd     pdd    pd_n  1k
@@ -48,18 +51,18 @@ xcmref   vcm fb4 vbn hold run vdd 0                      cmref_core
 xlow     in   out1 fb1 fbi1 vtune vcm hold run vdd 0     biquad_low_q_probe
 xmid     out1 out2 fb2 fbi2 vtune vcm hold run vdd 0     biquad_mid_q_probe
 xhigh    out2 out3 fb3 fbi3 vtune vcm hold run vdd 0     biquad_high_q_probe
-vinj1    fb1  out1  dc 0 ac {inject1}
-vinj2    fb2  out2  dc 0 ac {inject2}
-vinj3    fb3  out3  dc 0 ac {inject3}
-vinj4    fb4  vcm   dc 0 ac {inject4}
+vinj1    fb1  out1  dc 0 ac 0
+vinj2    fb2  out2  dc 0 ac 0
+vinj3    fb3  out3  dc 0 ac 0
+vinj4    fb4  vcm   dc 0 ac 0
 
-* integrator feedback, closed or held
-rfbi1    out1 fbi1  {held ? 1e12 : 1e-3}
-rfbi2    out2 fbi2  {held ? 1e12 : 1e-3}
-rfbi3    out3 fbi3  {held ? 1e12 : 1e-3}
-cfbi1    fbi1 0     {held ? 1 : 1e-18}
-cfbi2    fbi2 0     {held ? 1 : 1e-18}
-cfbi3    fbi3 0     {held ? 1 : 1e-18}
+* integrator feedback, closed; held by alter while a loop gain is taken
+rfbi1    out1 fbi1  1e-3
+rfbi2    out2 fbi2  1e-3
+rfbi3    out3 fbi3  1e-3
+cfbi1    fbi1 0     1e-18
+cfbi2    fbi2 0     1e-18
+cfbi3    fbi3 0     1e-18
 
 .control
 save v(in) v(out1) v(out2) v(out3) v(fb1) v(fb2) v(fb3) v(vcm) v(fb4) v(inq) v(xdut.stage1) v(xdut.stage2) v(outq)
@@ -69,29 +72,27 @@ let q_min = 1e9
 
 foreach code 0 1 2
   if $code eq 0
-    alterparam sel1=0
-    alterparam sel0=0
-    set period = 250u
+    alter vsel1 dc = 0
+    alter vsel0 dc = 0
   end
   if $code eq 1
-    alterparam sel1=0
-    alterparam sel0=1
-    set period = 100u
+    alter vsel1 dc = 0
+    alter vsel0 dc = supply
   end
   if $code eq 2
-    alterparam sel1=1
-    alterparam sel0=0
-    set period = 50u
+    alter vsel1 dc = supply
+    alter vsel0 dc = 0
   end
 
   * biquad Q: the gain where the phase passes -90 degrees
-  alterparam drive=1
-  alterparam held=0
-  alterparam inject1=0
-  alterparam inject2=0
-  alterparam inject3=0
-  alterparam inject4=0
-  reset
+  alter @vsrc[acmag] = 1
+  foreach k 1 2 3 4
+    alter @vinj{$k}[acmag] = 0
+  end
+  foreach k 1 2 3
+    alter rfbi$k = 1e-3
+    alter cfbi$k = 1e-18
+  end
   ac dec 40 100 1meg
   let stage1 = v(xdut.stage1) / v(inq)
   let stage2 = v(xdut.stage2) / v(xdut.stage1)
@@ -112,27 +113,30 @@ foreach code 0 1 2
   let q_min = (lowest lt q_min) * lowest + (lowest ge q_min) * q_min
 
   * follower loop gains, integrator held
-  foreach stage 1 2 3
-    alterparam drive=0
-    alterparam held=1
-    alterparam inject1=0
-    alterparam inject2=0
-    alterparam inject3=0
-    alterparam inject4=0
-    alterparam inject$stage=1
-    reset
-    ac dec 40 100 10meg
-    let loop = -v(out$stage) / v(fb$stage)
-    let loop_db = db(loop)
-    let loop_phase = cph(loop) * 180 / pi
-    meas ac fc_$code$stage when loop_db=0 fall=1
-    meas ac ph_$code$stage find loop_phase at=fc_$code$stage
-    * Below about 100 Hz the held loop is not an integrator, so the unwrap can
-    * start a turn high. The crossing is folded into (-360, 0] degrees.
-    let crossing = ph_{$code}$stage
-    let crossing = crossing - 360 * (crossing gt 0)
-    let margin = 180 + crossing
-    let pm_deg = (margin lt pm_deg) * margin + (margin ge pm_deg) * pm_deg
+  if mismatch_on eq 0
+    alter @vsrc[acmag] = 0
+    foreach k 1 2 3
+      alter rfbi$k = 1e12
+      alter cfbi$k = 1
+    end
+    foreach stage 1 2 3
+      foreach k 1 2 3 4
+        alter @vinj{$k}[acmag] = 0
+      end
+      alter @vinj{$stage}[acmag] = 1
+      ac dec 40 100 10meg
+      let loop = -v(out$stage) / v(fb$stage)
+      let loop_db = db(loop)
+      let loop_phase = cph(loop) * 180 / pi
+      meas ac fc_$code$stage when loop_db=0 fall=1
+      meas ac ph_$code$stage find loop_phase at=fc_$code$stage
+      * Below about 100 Hz the held loop is not an integrator, so the unwrap can
+      * start a turn high. The crossing is folded into (-360, 0] degrees.
+      let crossing = ph_{$code}$stage
+      let crossing = crossing - 360 * (crossing gt 0)
+      let margin = 180 + crossing
+      let pm_deg = (margin lt pm_deg) * margin + (margin ge pm_deg) * pm_deg
+    end
   end
 
   * carried across plots
@@ -145,27 +149,34 @@ foreach code 0 1 2
 end
 
 * common-mode buffer with its run-mode load
-alterparam drive=0
-alterparam held=0
-alterparam inject1=0
-alterparam inject2=0
-alterparam inject3=0
-alterparam inject4=1
-reset
-ac dec 40 100 100meg
-let loop = -v(vcm) / v(fb4)
-let loop_db = db(loop)
-let loop_phase = cph(loop) * 180 / pi
-meas ac fc_buffer when loop_db=0 fall=1
-meas ac ph_buffer find loop_phase at=fc_buffer
-let crossing = ph_buffer - 360 * (ph_buffer gt 0)
-let margin = 180 + crossing
-let pm_deg = $margin_so_far
-let pm_deg = (margin lt pm_deg) * margin + (margin ge pm_deg) * pm_deg
-let q_ratio = $q_so_far
-let q_min = $q_min_so_far
+if mismatch_on eq 0
+  alter @vsrc[acmag] = 0
+  foreach k 1 2 3
+    alter rfbi$k = 1e-3
+    alter cfbi$k = 1e-18
+  end
+  foreach k 1 2 3
+    alter @vinj{$k}[acmag] = 0
+  end
+  alter @vinj4[acmag] = 1
+  ac dec 40 100 100meg
+  let loop = -v(vcm) / v(fb4)
+  let loop_db = db(loop)
+  let loop_phase = cph(loop) * 180 / pi
+  meas ac fc_buffer when loop_db=0 fall=1
+  meas ac ph_buffer find loop_phase at=fc_buffer
+  let crossing = ph_buffer - 360 * (ph_buffer gt 0)
+  let margin = 180 + crossing
+  let pm_deg = $margin_so_far
+  let pm_deg = (margin lt pm_deg) * margin + (margin ge pm_deg) * pm_deg
+  let q_ratio = $q_so_far
+  let q_min = $q_min_so_far
+end
+
 print q_ratio
 print q_min
-print pm_deg
+if mismatch_on eq 0
+  print pm_deg
+end
 .endc
 .end

@@ -716,4 +716,5 @@ reference.
   20 kHz setting. It carries no systematic offset, so it does not follow the output copy
   fault (section 10.4).
 - The follower loop gains of the phase-margin row are taken on schematic probe copies of
-  the biquads, because the drawn block exposes no node inside its follower loop.
+  the biquads, because the drawn block exposes no node inside its follower loop. The
+  phase margin is taken at the three corners only, not over mismatch.

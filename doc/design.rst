@@ -280,7 +280,12 @@ gains are taken on a second macro built from the schematic probe copies of the b
 input fbi then reaches the stage output through 1 TOhm against 1 F, which holds the
 integrator, so each follower loop starts near 0 degrees. Below about 100 Hz the held loop
 is not an integrator, and at ss with low passives the unwrap started a turn high, so the
-phase at crossover is folded into (-360, 0] degrees before the margin is taken.
+phase at crossover is folded into (-360, 0] degrees before the margin is taken. The
+settings, the drive, the injection and the held integrators are switched by alter, so the
+netlist is parsed once a run and every setting of a mismatch sample sees the same draw.
+Under the kit's mismatch switch the bench takes Q alone, because no row judges the loop
+gains over mismatch and they would take three quarters of the run: the phase margin is
+judged at the three corners only.
 
 The step bench (benches/step.sp) wakes the macro from power-down and applies a 20 mV
 input step 1.2 ms later. Each stage is judged against its own level before the step plus

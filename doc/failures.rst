@@ -302,3 +302,13 @@ Figures are from the schematic unless a line says otherwise.
    read vcm 1.79 V and an 11 nA tail, and shared_mismatch spread its 16 samples at typical
    from 686 to 2632 nA in the 4 kHz setting. The outputs are held by a copy of vcm, and the
    16 samples lie within 2534 to 2632 nA.
+
+2.25 CI over its time budget
+   A clean clone ran .ci/run in about 29 minutes on 8 cores, over the 25 allowed. Every
+   alterparam needs a reset, and each reset parses the kit's models again: about 8 s in the
+   ac bench and 12 s in the stability bench, whose two macros and probe copies also take 8
+   to 10 s an operating point. The stability bench ran 15 of them in 220 to 300 s, 19
+   times. The benches now switch settings, drive and injection by alter on the sources and
+   elements, which needs no reset, and under the kit's mismatch switch the stability bench
+   takes Q alone. The figures at typical agree with the old ones to five digits; an ac run
+   takes 26 s for 40 and a stability sample 60 s for 280.
