@@ -106,7 +106,7 @@ figure comes from:
   signoff/drift_sieve.toml`` (CI).
 
 Min and max are the lowest and highest of the three corners, and typical is the typical
-corner. Every row is met. Figures are from the runs of 2026-12-24.
+corner. Every row is met. Figures are from the runs of 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -121,43 +121,43 @@ corner. Every row is met. Figures are from the runs of 2026-12-24.
      - Unit
    * - Cutoff, 4 kHz setting
      - 3000 to 5000
-     - 3208
-     - 3823
-     - 4641
+     - 3206
+     - 3822
+     - 4640
      - S+E
      - Hz
    * - Cutoff, 10 kHz setting
      - 7500 to 12500
-     - 8039
-     - 9598
-     - 11667
+     - 8037
+     - 9596
+     - 11666
      - S+E
      - Hz
    * - Cutoff, 20 kHz setting
      - 15000 to 25000
-     - 16194
-     - 19324
+     - 16191
+     - 19322
      - 23522
      - S+E
      - Hz
    * - Cutoff, code 11
      - 15000 to 25000
-     - 16194
-     - 19324
+     - 16191
+     - 19322
      - 23522
      - S+E
      - Hz
    * - 20 kHz to 4 kHz cutoff ratio (stretch)
      - 4.9 to 5.1
-     - 5.048
-     - 5.054
-     - 5.069
+     - 5.050
+     - 5.056
+     - 5.070
      - S+E
      -
    * - Passband against Butterworth, 0.1 to 1.5 fc (project row)
      - at most 0.5
-     - 0.21
-     - 0.21
+     - 0.22
+     - 0.22
      - 0.45
      - S+E
      - dB
@@ -170,7 +170,7 @@ corner. Every row is met. Figures are from the runs of 2026-12-24.
      - dB
    * - Attenuation at 160 kHz with 5 fF from in, biquad_low_q and biquad_mid_q onto out (project row)
      - at least 60
-     - 76.7
+     - 76.6
      - 77.4
      - 78.4
      - S+E
@@ -192,22 +192,22 @@ corner. Every row is met. Figures are from the runs of 2026-12-24.
    * - Wake-up to within 2 mV of the running level, 4 kHz setting
      - at most 1000
      - 447
-     - 563
-     - 695
+     - 564
+     - 696
      - S+E
      - µs
    * - Wake-up, 10 kHz setting
      - at most 1000
-     - 180
+     - 182
      - 243
-     - 318
+     - 319
      - S+E
      - µs
    * - Wake-up, 20 kHz setting
      - at most 1000
      - 105
      - 132
-     - 188
+     - 186
      - S+E
      - µs
    * - Supply current, 20 kHz setting (typical only)
@@ -226,9 +226,9 @@ corner. Every row is met. Figures are from the runs of 2026-12-24.
      - µA
    * - Held capacitor offset from mid-rail in power-down
      - at most 10
-     - 0.109
-     - 0.109
-     - 0.599
+     - 0.110
+     - 0.110
+     - 0.600
      - S+E
      - mV
    * - 1 kHz gain after wake-up, 20 kHz setting (typical only)
@@ -261,30 +261,30 @@ corner. Every row is met. Figures are from the runs of 2026-12-24.
      -
    * - Smallest biquad Q over design (project row)
      - at least 0.9
-     - 0.982
+     - 0.983
      - 0.988
-     - 0.992
+     - 0.993
      - S+E
      -
    * - Biquad Q over design, extracted biquad_high_q alone
      - at most 1.5
      - 0.998
-     - 1.005
-     - 1.012
+     - 1.006
+     - 1.013
      - E
      -
    * - Step residue after six cutoff periods (project row)
      - at most 5
      - 0.19
-     - 0.20
+     - 0.21
      - 0.42
      - S+E
      - %
    * - Bias start-up
      - at most 200
      - 65.6
-     - 80.7
-     - 120.6
+     - 80.8
+     - 117.8
      - S+E
      - µs
    * - Bias pair VSD, smaller device, 20 kHz setting (project row)
@@ -303,23 +303,23 @@ corner. Every row is met. Figures are from the runs of 2026-12-24.
      - UT
    * - Model cutoff error, 4 kHz setting
      - at most 3
-     - 0.034
-     - 0.034
-     - 0.044
+     - 0.049
+     - 0.049
+     - 0.061
      - S+E, M
      - %
    * - Model cutoff error, 10 kHz setting
      - at most 3
-     - 0.071
-     - 0.073
-     - 0.087
+     - 0.092
+     - 0.092
+     - 0.106
      - S+E, M
      - %
    * - Model cutoff error, 20 kHz setting
      - at most 3
-     - 0.038
-     - 0.050
-     - 0.089
+     - 0.060
+     - 0.071
+     - 0.110
      - S+E, M
      - %
    * - Control testbench failures, reset unknowns (Icarus)
@@ -367,67 +367,75 @@ the same figures.
 No row covers the DC offset. The OTA's output source and copy are different devices at
 different VSD, which gives 3 to 4 mV of offset an OTA in the 20 kHz setting and about
 -0.9 mV in the 4 kHz setting, so the DC output moves by about 14 mV between the settings
-(doc/design.rst, section 3.1). The wake_trace bench at typical (S+E) settles 52.9, 42.9
-and 40.1 mV above mid-rail in the 4, 10 and 20 kHz settings for an input 50 mV above it.
+(doc/design.rst, section 3.1). The wake_trace bench at typical (S+E) settles 53.0, 43.0
+and 40.2 mV above mid-rail in the 4, 10 and 20 kHz settings for an input 50 mV above it.
 
 5. Mismatch
 -----------
 
-Mismatch rows use 16 fixed-seed samples of the kit's device mismatch (S+E, ``signoff run
-signoff/drift_sieve.toml``). The table below gives the mean and sigma of the cutoff over
-the samples at each corner, and the lowest and highest sample.
+The mismatch rows of CI use 16 fixed-seed samples of the kit's device mismatch (S+E,
+``signoff run signoff/drift_sieve.toml``). Because a sigma from 16 samples carries about
+18 % of uncertainty of its own, the cutoff spread is also recorded over 48 samples, the
+same 16 and 32 more (``signoff sim signoff/drift_sieve.toml ac --corner
+typical,slow,fast --samples 48``, S+E, run of 2026-12-25, not part of CI). The table
+below gives the mean and sigma of the cutoff over the 48 samples at each corner, the
+lowest and highest sample, and the sigma of the 16 samples that CI judges.
 
-=======  =======  ========  ========  =======  =================
-Corner   Setting  Mean      Sigma     Sigma    Samples
-=======  =======  ========  ========  =======  =================
-typical  4 kHz    3848  Hz  44.7 Hz   1.16 %   3772 to 3917 Hz
-typical  10 kHz   9658  Hz  84.4 Hz   0.87 %   9558 to 9836 Hz
-typical  20 kHz   19435 Hz  171 Hz    0.88 %   19252 to 19803 Hz
-slow     4 kHz    3230  Hz  41.4 Hz   1.28 %   3160 to 3291 Hz
-slow     10 kHz   8093  Hz  77.5 Hz   0.96 %   7998 to 8252 Hz
-slow     20 kHz   16290 Hz  157 Hz    0.97 %   16125 to 16626 Hz
-fast     4 kHz    4669  Hz  47.3 Hz   1.01 %   4589 to 4743 Hz
-fast     10 kHz   11735 Hz  90.3 Hz   0.77 %   11623 to 11929 Hz
-fast     20 kHz   23645 Hz  183 Hz    0.77 %   23457 to 24048 Hz
-=======  =======  ========  ========  =======  =================
+=======  =======  ========  ========  =======  =================  ============
+Corner   Setting  Mean      Sigma     Sigma    48 samples         Sigma, CI 16
+=======  =======  ========  ========  =======  =================  ============
+typical  4 kHz    3829  Hz  64.1 Hz   1.67 %   3674 to 3942 Hz    1.55 %
+typical  10 kHz   9615  Hz  140 Hz    1.46 %   9268 to 9889 Hz    1.21 %
+typical  20 kHz   19357 Hz  236 Hz    1.22 %   18791 to 19800 Hz  1.06 %
+slow     4 kHz    3212  Hz  59.3 Hz   1.85 %   3071 to 3317 Hz    1.73 %
+slow     10 kHz   8054  Hz  129 Hz    1.61 %   7737 to 8311 Hz    1.35 %
+slow     20 kHz   16217 Hz  218 Hz    1.34 %   15696 to 16639 Hz  1.18 %
+fast     4 kHz    4648  Hz  67.6 Hz   1.45 %   4484 to 4770 Hz    1.32 %
+fast     10 kHz   11688 Hz  149 Hz    1.27 %   11318 to 11978 Hz  1.04 %
+fast     20 kHz   23558 Hz  250 Hz    1.06 %   22961 to 24033 Hz  0.91 %
+=======  =======  ========  ========  =======  =================  ============
 
-The mismatch rows are listed below. The mean less 3 sigma is taken at slow and the mean
-plus 3 sigma at fast, where the margin to each end of the window is smallest.
+The mismatch rows are listed below, from the 16 samples of CI. The mean less 3 sigma is
+taken at slow and the mean plus 3 sigma at fast, where the margin to each end of the
+window is smallest.
 
 ==============================================  ================  =================
 Row                                             Limit             Figure
 ==============================================  ================  =================
-Cutoff, 4 kHz setting, mean and 3 sigma         3000 to 5000 Hz   3106 to 4811 Hz
-Cutoff, 10 kHz setting, mean and 3 sigma        7500 to 12500 Hz  7861 to 12006 Hz
-Cutoff, 20 kHz setting, mean and 3 sigma        15 to 25 kHz      15818 to 24192 Hz
-Cutoff, 20 kHz setting, samples at typical      15 to 25 kHz      19252 to 19803 Hz
-Passband shape, samples at slow and fast        at most 1.0 dB    0.11 to 0.89 dB
-Largest biquad Q over design, typical samples   at most 1.5       1.004 to 1.026
+Cutoff, 4 kHz setting, mean and 3 sigma         3000 to 5000 Hz   3054 to 4844 Hz
+Cutoff, 10 kHz setting, mean and 3 sigma        7500 to 12500 Hz  7753 to 12086 Hz
+Cutoff, 20 kHz setting, mean and 3 sigma        15 to 25 kHz      15695 to 24272 Hz
+Cutoff, 20 kHz setting, samples at typical      15 to 25 kHz      19148 to 19800 Hz
+Passband shape, samples at slow and fast        at most 1.0 dB    0.11 to 0.91 dB
+Largest biquad Q over design, typical samples   at most 1.5       1.002 to 1.032
 ==============================================  ================  =================
 
-The first three rows and the passband shape row are project rows.
+The first three rows and the passband shape row are project rows. Over the 48 samples the
+3 sigma ends are 3034 to 4851 Hz, 7666 to 12134 Hz and 15564 to 24309 Hz, also inside the
+windows.
 
-Every mismatch row is met. The cutoff sigma target of 1 % is met in the 10 and 20 kHz
-settings at every locked corner and missed in the 4 kHz setting (1.16, 1.28 and 1.01 % at
-typical, slow and fast). The 4 kHz setting runs the OTA mirrors at 2 units, where their
-gm/ID is higher than at 10 units (21 against 15.7 at typical), so the same current
-mismatch gives more gm mismatch (doc/design.rst, section 3.1). A sigma taken from 16
-samples carries about 18 % of uncertainty of its own (one standard error), which is about
-0.2 % of cutoff at these figures.
+Every mismatch row is met. The design's own target of 1 % of cutoff sigma is missed at
+every locked corner: 1.06 to 1.85 % over 48 samples, highest in the 4 kHz setting at slow.
+About 1.0 to 1.2 % of it is the draw that all six OTAs share (bias pair, vbn diode, bank
+units and vtune master; shared_mismatch, doc/design_review.rst, S1), and the rest is the
+OTAs' own mirrors and the stage Q errors that their gm mismatch causes. The 4 kHz setting
+runs the OTA mirrors at 2 units, where their gm/ID is higher than at 10 units (21 against
+15.7 at typical), so the same current mismatch gives more gm mismatch (doc/design.rst,
+section 3.1). The target stands in signoff/pending.
 
 The passband shape under mismatch is given below beside the nominal figure. The row
 judges the samples at slow and fast. The typical samples are shown for reference.
 
-=======  =========  =========================
-Corner   Nominal    Worst of 16 samples
-=======  =========  =========================
-typical  0.21 dB    0.63 dB
-slow     0.24 dB    0.89 dB
-fast     0.45 dB    0.55 dB
-=======  =========  =========================
+=======  =========  ===================  ===================
+Corner   Nominal    Worst of CI's 16     Worst of 48
+=======  =========  ===================  ===================
+typical  0.22 dB    0.63 dB              0.63 dB
+slow     0.23 dB    0.91 dB              0.91 dB
+fast     0.45 dB    0.57 dB              0.67 dB
+=======  =========  ===================  ===================
 
-Over the same samples at typical, the largest biquad Q over its design value has a mean of
-1.013 and a sigma of 0.005.
+Over CI's 16 samples at typical, the largest biquad Q over its design value has a mean of
+1.013 and a sigma of 0.007.
 
 6. Crossing corners
 -------------------
@@ -439,18 +447,18 @@ each setting, whose window is 0.75 to 1.25 of the setting.
 ===============================  ========  =========  =========  ========
 Crossing                         4 kHz     10 kHz     20 kHz     Cutoff
 ===============================  ========  =========  =========  ========
-ss, 0 C, 1.98 V                  3287 Hz   8271 Hz    16708 Hz   met
-ff, 70 C, 1.62 V                 4484 Hz   11186 Hz   22328 Hz   met
-tt, high passives, 0 C           3091 Hz   7735 Hz    15532 Hz   met
-tt, low passives, 70 C           4837 Hz   12167 Hz   24551 Hz   met
-ss, low passives, 0 C, 1.62 V    5523 Hz   13731 Hz   27505 Hz   missed
-tt, low passives, 0 C            5323 Hz   13213 Hz   26318 Hz   missed
-ff, high passives, 70 C, 1.98 V  2702 Hz   6842 Hz    13893 Hz   missed
-tt, high passives, 70 C          2818 Hz   7139 Hz    14506 Hz   missed
+ss, 0 C, 1.98 V                  3285 Hz   8269 Hz    16706 Hz   met
+ff, 70 C, 1.62 V                 4483 Hz   11185 Hz   22327 Hz   met
+tt, high passives, 0 C           3090 Hz   7733 Hz    15531 Hz   met
+tt, low passives, 70 C           4835 Hz   12165 Hz   24550 Hz   met
+ss, low passives, 0 C, 1.62 V    5521 Hz   13728 Hz   27502 Hz   missed
+tt, low passives, 0 C            5321 Hz   13211 Hz   26316 Hz   missed
+ff, high passives, 70 C, 1.98 V  2701 Hz   6841 Hz    13892 Hz   missed
+tt, high passives, 70 C          2817 Hz   7137 Hz    14505 Hz   missed
 ===============================  ========  =========  =========  ========
 
-The untrimmed cutoff spans 0.68 to 1.38 of each setting over the crossings, 13893 to
-27505 Hz in the 20 kHz setting. The passives alone span 1.70 to 1: with the transistors
+The untrimmed cutoff spans 0.68 to 1.38 of each setting over the crossings, 13892 to
+27502 Hz in the 20 kHz setting (``make crossings``, run of 2026-12-25). The passives alone span 1.70 to 1: with the transistors
 at tt and 27 C, the 20 kHz setting runs from 15.22 kHz with high passives to 25.86 kHz
 with low passives (ac on the schematic, ``signoff sim tools/crossings.toml ac`` at
 27 C). The window is 1.67 to 1, so no untrimmed design whose time constant is
@@ -463,21 +471,25 @@ The other rows of these benches at the crossings are given below.
 ==========================================  ===============================================
 Row                                         Crossings
 ==========================================  ===============================================
-20 kHz to 4 kHz ratio, 4.9 to 5.1           4.944 to 5.147, missed at ff, high passives,
+20 kHz to 4 kHz ratio, 4.9 to 5.1           4.946 to 5.149, missed at ff, high passives,
                                             70 C, 1.98 V (5.14) and tt, high passives,
                                             70 C (5.15)
-Passband against Butterworth, at most 0.5   0.22 to 0.53 dB, missed at ss, low passives
-                                            (0.53 dB)
+Passband against Butterworth, at most 0.5   0.22 to 0.54 dB, missed at ss, low passives
+                                            (0.54 dB) and tt, low passives, 0 C
+                                            (0.502 dB)
 Attenuation at 160 kHz, at least 60 dB      96.1 to 141.8 dB, met
-Bias start-up, at most 200 µs               66 to 170 µs, met
-Phase margin, at least 60 deg               met, 82.5 deg at ss, low passives
-Biquad Q over design, 0.9 to 1.5            0.978 to 1.022, met
+Bias start-up, at most 200 µs               65 to 170 µs, met
+Phase margin, at least 60 deg               82.2 to 84.5 deg, met
+Biquad Q over design, 0.9 to 1.5            0.978 to 1.023, met
+Bias pair VSD, at least 4 UT                5.1 to 20.2 UT, met
+vtune master pair VSD, at least 4 UT        4.6 to 33.0 UT, met
 ==========================================  ===============================================
 
-The phase margin at ss with low passives is from a second run of the stability bench at
-that crossing alone, after the bench was changed to fold the crossover phase. The first
-run read 0 deg there, because the unwrap started a turn high. The wake, noise, THD,
-step and coupling benches were not run at the crossings.
+The two VSD rows are from the bias_headroom bench at the same corners (``signoff sim
+tools/crossings.toml bias_headroom``). An earlier run of the stability bench read 0 deg of
+phase margin at ss with low passives, because the unwrap started a turn high; the bench
+now folds the crossover phase. The wake, noise, THD, step and coupling benches were not
+run at the crossings.
 
 7. Power-down and wake-up
 -------------------------
@@ -502,15 +514,15 @@ records. Each names its source in its title.
 
 The response of the three settings at the three corners (S+E). The stopband flattens
 between about -125 and -145 dB above a notch at 45 to 250 kHz, where the signal reaches
-the output past the filter through the device capacitances. At 1 MHz the gain is -124.8
-to -142.7 dB over the settings and corners.
+the output past the filter through the device capacitances. At 1 MHz the gain is -124.9
+to -142.4 dB over the settings and corners.
 
 .. image:: response.png
 
 The output noise density of each setting at the three corners (.noise, S+E). Flicker
 noise dominates the lower part of the band, and the density peaks near the cutoff. Over
 20 Hz to 20 kHz the 4 and 10 kHz settings integrate 101.5 and 98.9 µVrms at typical,
-91.6 and 89.6 µVrms at slow and 115.6 and 112.0 µVrms at fast, against 85.0, 83.1 and
+91.7 and 89.7 µVrms at slow and 115.6 and 112.0 µVrms at fast, against 85.0, 83.1 and
 81.6 µVrms in the 20 kHz setting that the noise row judges.
 
 .. image:: noise.png
@@ -563,7 +575,7 @@ Setting    itail     copy    n      gm        gout      Lag at w0  Pole
 =========  ========  ======  =====  ========  ========  =========  ===========
 4 kHz      180.8 nA  0.220   1.59   0.483 µS  0.123 nS  0.51 deg   112 w0
 10 kHz     466.6 nA  0.224   1.67   1.208 µS  0.236 nS  0.59 deg   97 w0
-20 kHz     987.5 nA  0.225   1.77   2.423 µS  0.415 nS  0.69 deg   83 w0
+20 kHz     987.5 nA  0.225   1.77   2.423 µS  0.414 nS  0.69 deg   83 w0
 =========  ========  ======  =====  ========  ========  =========  ===========
 
 At slow and fast the pole stands at 109 and 114 w0 in the 4 kHz setting and at 83 w0 in
@@ -572,49 +584,49 @@ the 20 kHz setting, in line with the ota_phase bench (section 12).
 10.2 Agreement
 ~~~~~~~~~~~~~~
 
-The model's cutoff is within 0.09 % of the transistors' in every setting at every locked
+The model's cutoff is within 0.11 % of the transistors' in every setting at every locked
 corner (table of section 4). The table below gives both cutoffs from the model bench.
 
 =========  ======================  ======================  ======================
 Setting    Typical (S+E / M)       Slow (S+E / M)          Fast (S+E / M)
 =========  ======================  ======================  ======================
-4 kHz      3823.0 / 3821.7 Hz      3207.4 / 3206.2 Hz      4640.5 / 4638.5 Hz
-10 kHz     9597.2 / 9590.1 Hz      8038.5 / 8031.5 Hz      11666 / 11658 Hz
-20 kHz     19322 / 19313 Hz        16193 / 16179 Hz        23522 / 23513 Hz
+4 kHz      3821.6 / 3819.8 Hz      3205.8 / 3204.1 Hz      4639.2 / 4636.4 Hz
+10 kHz     9595.5 / 9586.7 Hz      8036.3 / 8027.8 Hz      11665 / 11654 Hz
+20 kHz     19321 / 19307 Hz        16191 / 16173 Hz        23522 / 23507 Hz
 =========  ======================  ======================  ======================
 
 10.3 Records on the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The records below come from ``make model-records`` (tools/model_records.py, run of
-2026-12-24), which runs the model bench at each locked corner and then the model alone.
+2026-12-25), which runs the model bench at each locked corner and then the model alone.
 They are not part of CI. The stopband of every setting from 100 Hz to 1 MHz is given
 below as attenuation from the 100 Hz gain.
 
 =======  =======  =========  ==========  ==========  ========  =====================
 Corner   Setting  Cutoff     At 160 kHz  At 500 kHz  At 1 MHz  Least above 160 kHz
 =======  =======  =========  ==========  ==========  ========  =====================
-typical  4 kHz    3821 Hz    197.5 dB    276.6 dB    341.6 dB  197.5 dB
-typical  10 kHz   9588 Hz    146.9 dB    212.3 dB    262.2 dB  146.9 dB
-typical  20 kHz   19297 Hz   110.0 dB    171.6 dB    214.1 dB  110.0 dB
-slow     4 kHz    3203 Hz    207.0 dB    288.2 dB    354.7 dB  207.0 dB
-slow     10 kHz   8026 Hz    156.1 dB    222.3 dB    273.5 dB  156.1 dB
-slow     20 kHz   16156 Hz   119.1 dB    181.0 dB    224.1 dB  119.1 dB
-fast     4 kHz    4634 Hz    187.0 dB    263.9 dB    327.0 dB  187.0 dB
-fast     10 kHz   11647 Hz   136.8 dB    201.3 dB    249.9 dB  136.8 dB
-fast     20 kHz   23481 Hz   100.0 dB    161.3 dB    203.0 dB  100.0 dB
+typical  4 kHz    3819 Hz    197.5 dB    276.6 dB    341.6 dB  197.5 dB
+typical  10 kHz   9585 Hz    146.9 dB    212.3 dB    262.2 dB  146.9 dB
+typical  20 kHz   19291 Hz   110.0 dB    171.6 dB    214.1 dB  110.0 dB
+slow     4 kHz    3201 Hz    207.1 dB    288.2 dB    354.8 dB  207.1 dB
+slow     10 kHz   8022 Hz    156.1 dB    222.3 dB    273.5 dB  156.1 dB
+slow     20 kHz   16151 Hz   119.2 dB    181.0 dB    224.2 dB  119.2 dB
+fast     4 kHz    4632 Hz    187.0 dB    263.9 dB    327.0 dB  187.0 dB
+fast     10 kHz   11643 Hz   136.8 dB    201.3 dB    249.9 dB  136.8 dB
+fast     20 kHz   23476 Hz   100.0 dB    161.3 dB    203.0 dB  100.0 dB
 =======  =======  =========  ==========  ==========  ========  =====================
 
 The model's stopband falls without a notch in every case, so its least attenuation from
 160 kHz to 1 MHz is the one at 160 kHz. The model has no path past the filter, so its
 stopband keeps falling where the transistors' flattens (section 8). At 160 kHz in the
-20 kHz setting the model gives 110.0, 119.1 and 100.0 dB at typical, slow and fast,
+20 kHz setting the model gives 110.0, 119.2 and 100.0 dB at typical, slow and fast,
 against 118.2, 125.7 and 106.3 dB on the transistors (S+E), so the model is 6 to 8 dB
 more pessimistic there.
 
 THD against input amplitude at 1 kHz in the 10 kHz setting, with harmonics 2 to 5 taken
 as in the thd bench, reaches -40 dBc at 521 mVpp at typical, 128 mVpp at slow and
-759 mVpp at fast. At 100 mVpp the model gives -68.0, -41.8 and -74.1 dBc, against -57.8,
+759 mVpp at fast. At 100 mVpp the model gives -68.1, -41.8 and -74.1 dBc, against -57.8,
 -55.6 and -59.1 dBc on the transistors (S+E). The model carries the pair's tanh and the
 tail and output roll-offs but no nonlinearity of the mirrors and output conductance, so
 its THD at small amplitudes is 10 dB low at typical and 15 dB low at fast. At slow it is
@@ -631,14 +643,14 @@ fundamental is 49.96 mV.
 ========  ==========
 Harmonic  Level
 ========  ==========
-2         -72.7 dBc
+2         -72.8 dBc
 3         -70.4 dBc
 4         -84.4 dBc
-5         -80.9 dBc
+5         -80.8 dBc
 6         -77.5 dBc
 7         -74.8 dBc
 8         -72.5 dBc
-9         -70.5 dBc
+9         -70.4 dBc
 ========  ==========
 
 Harmonics 4 to 9 rise steadily with their order, which points to the numerical floor of
@@ -653,8 +665,8 @@ tests/faults/output_copy.patch draws the OTA's output copy as two units, so the 
 at balance, and CI's [[fault]] entry checks that it fails the cutoff_4k row. At the slow
 corner, where the cutoff is lowest, it was run once with the model bench (``signoff sim
 signoff/drift_sieve.toml ac model --corner slow --samples 0`` on a patched copy, after
-``make layout``, S+E and M). The table below gives the cutoffs against the clean model
-bench at slow.
+``make layout``, S+E and M, before the OTA's cascode-bias diode was split into two
+units). The table below gives the cutoffs against the clean model bench at slow.
 
 =========  ==================  ==================  ===========
 Setting    S+E, clean / fault  M, clean / fault    Model error
@@ -695,9 +707,9 @@ reference.
   against passives, where it spans 0.68 to 1.38 of each setting (section 6). The passives
   alone span 1.70 to 1 against the window's 1.67 to 1. The tuned mode, a trim against the
   ADC clock, is the remedy. At the crossings the passband misses 0.5 dB at ss with low
-  passives (0.53 dB) and the 20 kHz to 4 kHz ratio misses 5.1 at the two hot crossings
-  with high passives (5.14 and 5.15).
-- The cutoff sigma in the 4 kHz setting is 1.01 to 1.28 % over the locked corners,
+  passives (0.54 dB) and at tt, 0 C with low passives (0.502 dB), and the 20 kHz to 4 kHz
+  ratio misses 5.1 at the two hot crossings with high passives (5.14 and 5.15).
+- The cutoff sigma is 1.06 to 1.85 % over the locked corners and settings (48 samples),
   above the 1 % target, while the 3 sigma rows are met (section 5).
 - The OTA's phase lag at w0 corresponds to one pole at 82 to 83 w0 in the 20 kHz setting
   (10 units) and 109 to 114 w0 in the 4 kHz setting (2 units) over the three corners

@@ -126,6 +126,14 @@ One OTA                    1.11 %      1.60 %
 Cutoff, six OTAs           about 0.55 %  about 0.78 %
 =========================  ==========  ==========
 
+The last line treats the six OTAs as six equal, independent shifts of w0. The cutoff
+measured over 48 samples (doc/datasheet.rst, section 5) has 1.22 and 1.67 % of sigma at
+typical in the 20 and 4 kHz settings. With the shared draw's 1.0 and 1.13 % (shared_mismatch,
+doc/design_review.rst, S1)
+taken out, the OTAs' own part is about 0.7 % at 10 units and 1.2 % at 2 units, above the
+table, because the gm mismatch of a stage's two OTAs also moves its Q, and the Q of
+biquad_high_q moves the cutoff of the cascade.
+
 The old OTA, with 4/4 copies in weak inversion and a PMOS mirror in one path, had about
 2 % a copy. Raising Ceq from 12 to 20 pF costs current in proportion: the tail carries
 0.82 uA at 10 units, and the OTA with its output source and cascode branch 1.13 uA. The

@@ -382,8 +382,8 @@ signoff/drift_sieve.toml) unless a line names another run.
        fast; 5.1 to 20.2 at the eight crossings (bias_headroom, signoff sim
        tools/crossings.toml). shared_mismatch, 16 samples, 20 kHz setting, with the OTA and
        bank of that landing: 1.27, 1.37, 3.17 % before, 1.02, 1.11, 0.89 % after at typical,
-       slow and fast. With the final OTA and bank (schematic): 0.99, 1.09 and 0.86 % in the
-       20 kHz setting and 1.11, 1.22 and 0.97 % in the 4 kHz setting, so the target of
+       slow and fast. With the final OTA and bank (schematic): 1.00, 1.10 and 0.87 % in the
+       20 kHz setting and 1.13, 1.24 and 0.98 % in the 4 kHz setting, so the target of
        0.7 % at fast is not met and stands in signoff/pending. Broken copy, the old bias at
        fast: pair_vsd_ut 1.46.
    * - S2
@@ -397,10 +397,21 @@ signoff/drift_sieve.toml) unless a line names another run.
        NMOS diode, first half a load unit (20 um2), is two load units in series (80 um2)
        with the same W/L; the cutoffs at typical (make bench, schematic) and q_high at the
        three corners (extracted block) moved by less than 0.1 %.
-     - Rows cutoff_*_mismatch_corners, now gating with no out_of_reach: mean less 3 sigma at slow 3106, 7861 and 15818 Hz, mean plus 3 sigma at fast 4811, 12006 and 24192 Hz, against 2982 Hz and 5100, 12769 and 25476 Hz before.
-       Cutoff sigma over 16 samples: 1.16, 0.87 and 0.88 % at typical, 1.28, 0.96 and 0.97 % at slow, 1.01, 0.77 and 0.77 % at fast in the 4, 10 and 20 kHz settings, against 1.6 to 3.0 % before. The target of 1 % is met in the 10 and
-       20 kHz settings at every corner and missed in the 4 kHz setting (1.16, 1.28 and
-       1.01 %), where the shared draws run at their highest gm/ID.
+     - Rows cutoff_*_mismatch_corners, now gating with no out_of_reach: mean less 3 sigma
+       at slow 3054, 7753 and 15695 Hz, mean plus 3 sigma at fast 4844, 12086 and 24272 Hz
+       (CI, 16 samples), against 2982 Hz and 5100, 12769 and 25476 Hz before. Cutoff sigma
+       over 48 samples (signoff sim ac --samples 48, schematic with the extracted block):
+       1.67, 1.46 and 1.22 % at typical, 1.85, 1.61 and 1.34 % at slow, 1.45, 1.27 and
+       1.06 % at fast in the 4, 10 and 20 kHz settings, against 1.6 to 3.0 % over 16
+       samples before; over the 48 samples the 3 sigma ends are 3034 to 4851, 7666 to
+       12134 and 15564 to 24309 Hz, inside the windows. The 1 % target is missed at every
+       corner and stands in signoff/pending. An earlier draw of 16 samples, before the
+       cascode-bias diode was split and the draws reshuffled (doc/failures.rst, 2.21),
+       read 0.77 to 1.28 %; the three 16-sample groups of this draw read 1.55 to 1.75 %
+       (4 kHz, typical), so that figure was a low draw. With the shared draw at about 1.0
+       to 1.2 % (S1), the OTAs' own part is about 1.0 to 1.3 % at 2 units and 0.6 to 0.7 %
+       at 10 units, more than the Pelgrom table of doc/design.rst gives, because the stage
+       Q errors that gm mismatch causes also move the cutoff.
        ota_phase (make review): effective mirror pole 112 w0 at 2 units and 83 w0 at 10
        units at typical.
    * - S3
@@ -410,8 +421,10 @@ signoff/drift_sieve.toml) unless a line names another run.
      - As S2, with the drawn Q and the per-stage Ceq taken from the stability bench with the
        extracted block, and biquad_high_q's w0 set 1 % under the other two stages as the
        best compromise between slow (stage Q low) and fast (stage Q high).
-     - Row shape (0.5 dB, no out_of_reach): 0.21, 0.24 and 0.45 dB at typical, slow and fast. New row shape_mismatch (every sample
-       at slow and fast within 1.0 dB): worst sample 0.89 dB at slow and 0.55 dB at fast, against 1.56 dB before. New row q_min (at least 0.9): 0.982 to 0.992.
+     - Row shape (0.5 dB, no out_of_reach): 0.22, 0.23 and 0.45 dB at typical, slow and
+       fast. New row shape_mismatch (every sample at slow and fast within 1.0 dB): worst
+       sample 0.91 dB at slow and 0.57 dB at fast (CI, 16 samples), 0.91 and 0.67 dB over
+       48 samples, against 1.56 dB before. New row q_min (at least 0.9): 0.983 to 0.993.
        make review, tests/faults/mirror_width.patch (right loads and copy at 25/16): shape
        1.17 dB, missed; q_ratio 1.14, met.
    * - S4
@@ -431,7 +444,7 @@ signoff/drift_sieve.toml) unless a line names another run.
      - The datasheet and README state the untrimmed range at the crossings and the
        passives' span, and that the tuned mode is the remedy.
      - make crossings (schematic with biquad_high_q extracted): the untrimmed
-       cutoff spans 0.68 to 1.38 of each setting, 13893 to 27505 Hz in the 20 kHz setting.
+       cutoff spans 0.68 to 1.38 of each setting, 13892 to 27502 Hz in the 20 kHz setting.
        It is met at ss, 0 C, 1.98 V, at ff, 70 C, 1.62 V, at tt, 0 C with high passives and
        at tt, 70 C with low passives, and missed at the other four. Listed in
        signoff/pending.

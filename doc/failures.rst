@@ -281,7 +281,11 @@ Figures are from the schematic unless a line says otherwise.
    every sample. The 4 kHz cutoff's sigma at slow read 1.32 % before and 1.72 % after a
    change that halves one term, and a 3 sigma row moved from 0.8 % inside the window to
    0.2 % outside. Each sigma in the datasheet is therefore a 16-sample figure with about
-   18 % of uncertainty, and the design is judged by its Pelgrom arithmetic as well.
+   18 % of uncertainty, and the design is judged by its Pelgrom arithmetic as well. When
+   the OTA's cascode-bias diode was split into two units, the same seeds read 1.06 to
+   1.73 % of cutoff sigma where they had read 0.77 to 1.28 %, and 48 samples read 1.06 to
+   1.85 %: the earlier draw was low, and the datasheet had called the 1 % target met in
+   two settings on it. The sigma is now recorded over 48 samples beside the 16 of CI.
 
 2.22 A parameter named ln
    An exploration deck used .param ln for a load length. ngspice reads ln as its natural

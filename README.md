@@ -35,43 +35,44 @@ typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high resistors and capacitors)
 
 | Row | Limit | Typical | Slow | Fast | Source | Status |
 |---|---|---|---|---|---|---|
-| Cutoff, 4 kHz setting | 3 to 5 kHz | 3.823 kHz | 3.208 kHz | 4.641 kHz | S+E | met |
-| Cutoff, 10 kHz setting | 7.5 to 12.5 kHz | 9.598 kHz | 8.039 kHz | 11.667 kHz | S+E | met |
+| Cutoff, 4 kHz setting | 3 to 5 kHz | 3.822 kHz | 3.206 kHz | 4.640 kHz | S+E | met |
+| Cutoff, 10 kHz setting | 7.5 to 12.5 kHz | 9.596 kHz | 8.037 kHz | 11.666 kHz | S+E | met |
 | Cutoff, 20 kHz setting | 15 to 25 kHz | 19.32 kHz | 16.19 kHz | 23.52 kHz | S+E | met |
 | Cutoff, code 11 | 15 to 25 kHz | 19.32 kHz | 16.19 kHz | 23.52 kHz | S+E | met |
-| Cutoff, 20 kHz, 16 samples at typical | 15 to 25 kHz | 19.25 to 19.80 kHz | | | S+E | met |
-| Cutoff, 4 kHz, mean and 3 sigma at slow and fast (project row) | 3 to 5 kHz | | 3.106 kHz low end | 4.811 kHz high end | S+E | met |
-| Cutoff, 10 kHz, mean and 3 sigma (project row) | 7.5 to 12.5 kHz | | 7.861 kHz low end | 12.006 kHz high end | S+E | met |
-| Cutoff, 20 kHz, mean and 3 sigma (project row) | 15 to 25 kHz | | 15.82 kHz low end | 24.19 kHz high end | S+E | met |
-| Cutoff sigma, 16 samples, 4 / 10 / 20 kHz (record) | target 1 % | 1.16 / 0.87 / 0.88 % | 1.28 / 0.96 / 0.97 % | 1.01 / 0.77 / 0.77 % | S+E | 4 kHz over target |
-| 20 kHz to 4 kHz ratio (stretch) | 4.9 to 5.1 | 5.054 | 5.048 | 5.069 | S+E | met |
-| Passband against Butterworth, 0.1 to 1.5 fc (project row) | at most 0.5 dB | 0.21 dB | 0.24 dB | 0.45 dB | S+E | met |
-| Passband, every one of 16 samples (project row) | at most 1.0 dB | | 0.89 dB worst | 0.55 dB worst | S+E | met |
+| Cutoff, 20 kHz, 16 samples at typical | 15 to 25 kHz | 19.15 to 19.80 kHz | | | S+E | met |
+| Cutoff, 4 kHz, mean and 3 sigma at slow and fast (project row) | 3 to 5 kHz | | 3.054 kHz low end | 4.844 kHz high end | S+E | met |
+| Cutoff, 10 kHz, mean and 3 sigma (project row) | 7.5 to 12.5 kHz | | 7.753 kHz low end | 12.086 kHz high end | S+E | met |
+| Cutoff, 20 kHz, mean and 3 sigma (project row) | 15 to 25 kHz | | 15.70 kHz low end | 24.27 kHz high end | S+E | met |
+| Cutoff sigma, 16 samples, 4 / 10 / 20 kHz (record) | target 1 % | 1.55 / 1.21 / 1.06 % | 1.73 / 1.35 / 1.18 % | 1.32 / 1.04 / 0.91 % | S+E | over target |
+| Cutoff sigma, 48 samples, 4 / 10 / 20 kHz (record outside CI) | target 1 % | 1.67 / 1.46 / 1.22 % | 1.85 / 1.61 / 1.34 % | 1.45 / 1.27 / 1.06 % | S+E | over target |
+| 20 kHz to 4 kHz ratio (stretch) | 4.9 to 5.1 | 5.056 | 5.050 | 5.070 | S+E | met |
+| Passband against Butterworth, 0.1 to 1.5 fc (project row) | at most 0.5 dB | 0.22 dB | 0.23 dB | 0.45 dB | S+E | met |
+| Passband, every one of 16 samples (project row) | at most 1.0 dB | | 0.91 dB worst | 0.57 dB worst | S+E | met |
 | Attenuation at 160 kHz, 20 kHz setting | at least 60 dB | 118.2 dB | 125.7 dB | 106.3 dB | S+E | met |
-| Attenuation at 160 kHz with the 5 fF coupling budget (project row) | at least 60 dB | 77.4 dB | 78.4 dB | 76.7 dB | S+E | met |
+| Attenuation at 160 kHz with the 5 fF coupling budget (project row) | at least 60 dB | 77.4 dB | 78.4 dB | 76.6 dB | S+E | met |
 | Output noise 20 Hz to 20 kHz, 20 kHz setting | at most 150 uVrms | 85.0 | 83.1 | 81.6 | S+E | met |
 | THD, 100 mVpp at 1 kHz, 10 kHz setting | at most -40 dBc | -57.8 | -55.6 | -59.1 | S+E | met |
 | THD, stretch | at most -50 dBc | -57.8 | -55.6 | -59.1 | S+E | met |
-| Wake-up, 4 kHz setting | at most 1000 us | 563 | 695 | 447 | S+E | met |
-| Wake-up, 10 kHz setting | at most 1000 us | 243 | 318 | 180 | S+E | met |
-| Wake-up, 20 kHz setting | at most 1000 us | 132 | 188 | 105 | S+E | met |
+| Wake-up, 4 kHz setting | at most 1000 us | 564 | 696 | 447 | S+E | met |
+| Wake-up, 10 kHz setting | at most 1000 us | 243 | 319 | 182 | S+E | met |
+| Wake-up, 20 kHz setting | at most 1000 us | 132 | 186 | 105 | S+E | met |
 | Supply current, 20 kHz setting | at most 20 uA, typical | 10.12 uA | | | S+E | met |
 | Power-down current, divider included | at most 1 uA, fast | | | 0.457 uA | S+E | met |
-| Held capacitor offset in power-down | at most 10 mV | 0.109 mV | 0.599 mV | 0.193 mV | S+E | met |
+| Held capacitor offset in power-down | at most 10 mV | 0.110 mV | 0.600 mV | 0.196 mV | S+E | met |
 | 1 kHz gain after wake-up, 20 kHz setting | -0.5 to 0.5 dB, typical | 0.013 dB | | | S+E | met |
 | 1 kHz over 50 kHz output, equal tones | at least 30 dB | 50.3 dB | 59.6 dB | 40.1 dB | S+E | met |
 | Phase margin, followers and buffer | at least 60 deg | 83.5 | 84.5 | 82.3 | S+E | met |
 | Biquad Q over design, largest | at most 1.5 | 1.011 | 1.009 | 1.015 | S+E | met |
-| Biquad Q over design, smallest (project row) | at least 0.9 | 0.988 | 0.982 | 0.992 | S+E | met |
-| Biquad Q over design, 16 samples at typical | at most 1.5 | 1.004 to 1.026 | | | S+E | met |
-| Step residue after six cutoff periods (project row) | at most 5 % | 0.20 % | 0.42 % | 0.19 % | S+E | met |
-| Bias start-up | at most 200 us | 80.7 | 120.6 | 65.6 | S+E | met |
+| Biquad Q over design, smallest (project row) | at least 0.9 | 0.988 | 0.983 | 0.993 | S+E | met |
+| Biquad Q over design, 16 samples at typical | at most 1.5 | 1.002 to 1.032 | | | S+E | met |
+| Step residue after six cutoff periods (project row) | at most 5 % | 0.21 % | 0.42 % | 0.19 % | S+E | met |
+| Bias start-up | at most 200 us | 80.8 | 117.8 | 65.6 | S+E | met |
 | Bias pair VSD, smaller of the two (project row) | at least 4 UT | 12.7 | 19.6 | 5.6 | S+E | met |
 | vtune master pair VSD, every setting (project row) | at least 4 UT | 18.4 | 31.5 | 5.9 | S+E | met |
 | Control bench failures, reset unknowns | 0 | 0, 0 | | | RTL and gates, Icarus | met (Icarus) |
-| Model cutoff error, 4 kHz setting (Verilog-A against transistors) | at most 3 % | 0.034 % | 0.040 % | 0.044 % | model against S+E | met |
-| Model cutoff error, 10 kHz setting | at most 3 % | 0.073 % | 0.087 % | 0.071 % | model against S+E | met |
-| Model cutoff error, 20 kHz setting | at most 3 % | 0.050 % | 0.089 % | 0.038 % | model against S+E | met |
+| Model cutoff error, 4 kHz setting (Verilog-A against transistors) | at most 3 % | 0.049 % | 0.053 % | 0.061 % | model against S+E | met |
+| Model cutoff error, 10 kHz setting | at most 3 % | 0.092 % | 0.106 % | 0.092 % | model against S+E | met |
+| Model cutoff error, 20 kHz setting | at most 3 % | 0.071 % | 0.110 % | 0.060 % | model against S+E | met |
 | Control setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | | 58.64 ns | 59.46 ns | routed logic | met (flow) |
 | Control hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | | 0.366 ns | 0.135 ns | routed logic | met (flow) |
 | Control routing DRC violations | 0 | 0 | | | routed logic | met (flow) |
@@ -83,17 +84,18 @@ flow on the control logic, timed at the kit's slow (ss, 100 C, 1.60 V) and fast 
 records, is doc/datasheet.rst.
 
 Every row is met. signoff/pending, which CI prints after every run, holds the crossings and
-three figures that miss the design's own targets: the cutoff sigma in the 4 kHz setting
-(1.16, 1.28 and 1.01 % against 1 %, met in the 10 and 20 kHz settings), the shared part
-of the tail current at fast (0.86 % against 0.7 %) and the OTA's effective mirror pole at
-10 units (83 w0 against 100). Each 16-sample sigma carries about 18 % of uncertainty
-(doc/failures.rst, 2.21).
+three figures that miss the design's own targets: the cutoff sigma (1.06 to 1.85 % over
+48 samples at the locked corners against 1 %, highest in the 4 kHz setting at slow), the
+shared part of the tail current at fast (0.87 % against 0.7 %) and the OTA's effective
+mirror pole at 10 units (83 w0 against 100). Each 16-sample sigma carries about 18 % of
+uncertainty (doc/failures.rst, 2.21), so the sigma is recorded over 48 samples outside CI
+(doc/datasheet.rst, section 5).
 
 The stopband figures are for the schematic top level with the extracted biquad_high_q.
 The top level is not drawn, and its stopband depends on the coupling there. The drawn top
 level must keep less than 5 fF from the input and from the outputs of biquad_low_q and
 biquad_mid_q to the output. With 5 fF from each of the three at once the attenuation at
-160 kHz is at least 76.7 dB (the coupling row), and with 20 fF each it is 65.3 dB at
+160 kHz is at least 76.6 dB (the coupling row), and with 20 fF each it is 65.3 dB at
 typical (benches/coupling.sp, schematic, recorded by make review).
 
 The magnitude response of the three settings at the three corners is shown below
@@ -110,7 +112,7 @@ signoff/biquad_high_q.toml`, SIGNOFF PASS) are listed below.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
-| Q over design, extracted biquad_high_q | at most 1.5 | 1.005 | 0.998 | 1.012 | met |
+| Q over design, extracted biquad_high_q | at most 1.5 | 1.006 | 0.998 | 1.013 | met |
 | Area | | 79503 um2 | | | |
 
 Each OTA is one row of devices under its own routing channel. Each side of the input pair
