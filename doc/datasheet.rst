@@ -82,7 +82,7 @@ times the power-down budget. vcm charges the held capacitors (136 pF of MIM) thr
 divider alone in power-down, so the macro must stay in power-down for 0.6 ms after the
 supply has settled before it is woken. Woken 0.6 ms after the supply ramp at slow in the
 4 kHz setting (late_wake, ``make review``, S+E), vcm starts at 0.766 V against its settled
-0.863 V and the output is within 2 mV of its running level after 824 µs, inside the
+0.863 V and the output is within 2 mV of its running level after 823 µs, inside the
 1000 µs of the wake-up row.
 
 4. Electrical characteristics
@@ -360,7 +360,7 @@ The stopband rows are for the schematic top level with the extracted biquad_high
 top level is not drawn yet, and its drawn layout must keep less than 5 fF from the input
 and from the outputs of biquad_low_q and biquad_mid_q to the output. The coupling row
 places 5 fF from all three at once. With 20 fF from each, the 160 kHz attenuation falls
-to 65.3 dB at typical (coupling bench, run once, S+E). The coupling row is from
+to 65.4 dB at typical (coupling bench with 20 fF, run once on a copy, S+E). The coupling row is from
 ``signoff run signoff/drift_sieve.toml`` and was recorded again by ``make review`` with
 the same figures.
 

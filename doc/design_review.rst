@@ -237,7 +237,7 @@ review`` (build/review).
      - The level comes from a run of its own that starts at the running operating point
        and must lie within 20 mV of the input pin.
      - make review, tests/faults/kick_disabled.patch: wake misses all three rows at typical,
-       slow and fast (2500 us each). Unfaulted with the present design: 563, 243 and 132 us
+       slow and fast (2500 us each). Unfaulted with the present design: 564, 243 and 132 us
        at typical.
    * - R4
      - The start-up ramp case passed a dead bias.
@@ -286,7 +286,7 @@ review`` (build/review).
        level before it.
      - powerdown: running level 47 mV above mid-rail, hold 0.06 mV at typical, 0.46 uA at
        fast. make review, tests/faults/hold_open.patch (first C1 hold switch never
-       closes): hold 50.9 mV at typical, missed.
+       closes): hold 46.0 mV at typical, missed.
 
 The bias finding of the changed plan (row 12) had one recorded attempt. Cascoding both pair
 devices from one gate made bias gm R flat (1.94, 1.92 and 1.97 at typical, slow and fast)
@@ -435,8 +435,8 @@ signoff/drift_sieve.toml) unless a line names another run.
        biquad_mid_q to the output, stated in the datasheet and README; the figures of the
        stopband row are for the schematic top level with the extracted biquad_high_q.
      - Row coupling_160k (at least 60 dB, benches/coupling.sp, all three capacitors):
-       77.4, 78.4 and 76.7 dB at typical, slow and fast. make review records it at the three corners; with 20 fF each, 65.3 dB at
-       typical.
+       77.4, 78.4 and 76.6 dB at typical, slow and fast. make review records it at the
+       three corners; with 20 fF each (run once on a copy), 65.4 dB at typical.
    * - S5
      - The datasheet said the settings hold from 0 to 70 C without trimming, which the
        crossings do not show.
@@ -473,8 +473,9 @@ signoff/drift_sieve.toml) unless a line names another run.
      - Row master_headroom (master pair VSD at least 4 UT in every setting): 18.4, 31.5 and
        5.9 at typical, slow and fast, VSD 152 mV against a Vdsat of 56 mV at ff, 70 C in
        the 4 kHz setting (operating point, schematic); the old bank at fast reads 1.06.
-       Fault rhp_biquad.patch caught by step_decay in CI: settle_pct 100, 302 and 3608 %
-       at typical, slow and fast (schematic, against 0.2 to 1.4 % clean).
+       Fault rhp_biquad.patch caught by step_decay in CI; make review reads settle_pct
+       100, 100 and 3286 % at typical, slow and fast (schematic, against 0.2 to 0.4 %
+       clean).
 
 Three changes were tried for S2 and S3 and not kept. A symmetrical OTA with 1/8 copies of
 four series units had node poles at 150 to 220 w0 but an effective pole of 40 w0 (failure

@@ -95,8 +95,9 @@ The stopband figures are for the schematic top level with the extracted biquad_h
 The top level is not drawn, and its stopband depends on the coupling there. The drawn top
 level must keep less than 5 fF from the input and from the outputs of biquad_low_q and
 biquad_mid_q to the output. With 5 fF from each of the three at once the attenuation at
-160 kHz is at least 76.6 dB (the coupling row), and with 20 fF each it is 65.3 dB at
-typical (benches/coupling.sp, schematic, recorded by make review).
+160 kHz is at least 76.6 dB (the coupling row), and with 20 fF each it is 65.4 dB at
+typical (benches/coupling.sp with its capacitors at 20 fF, run once on a copy, schematic;
+make review records the 5 fF case at the three corners).
 
 The magnitude response of the three settings at the three corners is shown below
 (schematic with biquad_high_q extracted, written by tools/plot_datasheet.py from the
