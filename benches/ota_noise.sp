@@ -86,5 +86,9 @@ foreach device xinp1 xinp2 xinp3 xinp4 xinp5 xinp6 xinp7 xinp8 xinp9 xinp10 xinp
 end
 let pair_flicker_pct = 100 * power / onoise_total^2
 print pair_flicker_pct
+
+* share that the groups above explain, near 100 unless a device is missing
+let ota_pct = pair_pct + loads_pct + copy_pct + source_pct + cascode_bias_pct + tail_pct
+print ota_pct
 .endc
 .end

@@ -322,3 +322,15 @@ wake_trace, with the start-up kick disabled (tests/faults/kick_disabled.patch), 
 above mid-rail in every setting against the 50 mV input. noise_density, with the OTA's PMOS
 output device deleted so that the schematic stages stick at a rail, read 159, 194 and
 225 uVrms in the three settings against 127, 132 and 119 uVrms.
+
+The benches changed with the cascode-bias split and the reset-free switching were run on
+broken copies as well (signoff sim on a patched copy, schematic with the extracted
+biquad_high_q, typical unless named). The ac bench fails the 4 kHz cutoff row under
+tests/faults/output_copy.patch in CI and the shape row under tests/faults/mirror_width.patch
+in make review. The stability bench, with 20 pF on the right load node of every schematic
+OTA, read a phase margin of 58.8 deg, q_ratio 1.81 and 1.78 to 1.79 over two mismatch
+samples, against 83.5 deg and 1.011, so phase_margin, q_ratio and q_ratio_mismatch fail;
+5 pF moved them to 79.4 deg and 1.19 and failed none. bias_headroom, with the vtune
+master pair twelve times wider, read master_vsd_ut 2.32 at fast against 5.87. ota_noise
+prints ota_pct, the share of the output noise that its groups explain: 99.99 % clean and
+15.8 % with 10 MOhm in series with the copy's gate, a device it does not list.

@@ -316,3 +316,10 @@ Figures are from the schematic unless a line says otherwise.
    elements, which needs no reset, and under the kit's mismatch switch the stability bench
    takes Q alone. The figures at typical agree with the old ones to five digits; an ac run
    takes 26 s for 40 and a stability sample 60 s for 280.
+
+2.26 A loop variable read as a list index
+   The stability bench first set its injection as alter @vinj$stage[acmag]. ngspice reads
+   $stage[acmag] as an element of the list variable stage, so no injection was set, the
+   loop gains divided by zero and the margins were missing from the log. The names are now
+   written @vinj{$stage}[acmag], and the bench gave the figures of the old one to five
+   digits before it was kept.

@@ -5,6 +5,7 @@
 .include ../macro.inc
 
 * supply and pins, 20 kHz setting first
+.csparam supply={vdd}
 vdd     vdd    0   {vdd}
 vsel1   sel1   0   {vdd}
 vsel0   sel0   0   0
@@ -42,22 +43,16 @@ echo "pair_vsd_ut = $&pair_vsd_ut"
 
 * vtune master pair, smallest VSD over the three settings
 * Each op has a plot of its own, so the running smallest is carried as a variable.
-let supply = v(vdd)
-set supply = "$&supply"
 let master_vsd_ut = (v(xbank.top) - v(vtune)) / ut
 set smallest = "$&master_vsd_ut"
 alter vsel1 dc = 0
-alter vsel0 dc = 0
-op
-let master = (v(xbank.top) - v(vtune)) / (8.617e-5 * v(kelvin))
-if master lt $smallest
-  set smallest = "$&master"
-end
-alter vsel0 dc = $supply
-op
-let master = (v(xbank.top) - v(vtune)) / (8.617e-5 * v(kelvin))
-if master lt $smallest
-  set smallest = "$&master"
+foreach sel0 0 1
+  alter vsel0 dc = $sel0 * supply
+  op
+  let master = (v(xbank.top) - v(vtune)) / (8.617e-5 * v(kelvin))
+  if master lt $smallest
+    set smallest = "$&master"
+  end
 end
 echo "master_vsd_ut = $smallest"
 .endc

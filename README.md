@@ -21,7 +21,7 @@ MOS, cap_mim_m3_1 and res_high_po. The circuit is described in doc/design.rst.
 
 ## 1. Results
 
-Every figure below comes from the run `signoff run signoff/drift_sieve.toml`, which CI
+Every figure below but one comes from the run `signoff run signoff/drift_sieve.toml`, which CI
 makes on every landing. biquad_high_q is simulated as its extracted layout (capacitance
 only) in every bench of the macro, and every other block as its schematic (transistor
 netlists with junction areas and estimated wire loads). The source column says "S+E" for
@@ -32,6 +32,8 @@ exception: they are taken on schematic probe copies of the biquads, because the 
 exposes no node inside its follower loop (doc/design.rst, section 5). The corners are
 typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high resistors and capacitors) and fast
 (ff, 1.98 V, 70 C, low resistors and capacitors). Mismatch rows are 16 fixed-seed samples.
+The one row from another run is the cutoff sigma over 48 samples, a record outside CI
+(`signoff sim signoff/drift_sieve.toml ac --corner typical,slow,fast --samples 48`, S+E).
 
 | Row | Limit | Typical | Slow | Fast | Source | Status |
 |---|---|---|---|---|---|---|
