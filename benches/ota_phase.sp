@@ -52,24 +52,22 @@ foreach code 0 2
   * operating point
   op
   let tail_na = 2e9 * @m.xota1.xtail1.msky130_fd_pr__pfet_01v8[id]
-  let copy_na = 1e9 * @m.xota1.xmr.msky130_fd_pr__nfet_01v8[id]
+  let copy_na = 1e9 * @m.xota1.xcr1.msky130_fd_pr__nfet_01v8[id]
+  let flip_na = 1e9 * @m.xota1.xcl1.msky130_fd_pr__nfet_01v8[id]
   let diode_na = 2e9 * @m.xota1.xdr1.msky130_fd_pr__nfet_01v8[id]
   let pair_gm_us = 12e6 * @m.xota1.xinp1.msky130_fd_pr__pfet_01v8_lvt[gm]
 
-  * output resistance of the cascoded copy and of the stacked source
-  let r_copy = 1 / @m.xota1.xmr.msky130_fd_pr__nfet_01v8[gds]
-  let r_cascode = 1 / @m.xota1.xcc.msky130_fd_pr__nfet_01v8_lvt[gds]
-  let gm_cascode = @m.xota1.xcc.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xota1.xcc.msky130_fd_pr__nfet_01v8_lvt[gmbs]
-  let r_lower = r_copy + r_cascode + gm_cascode * r_copy * r_cascode
-  let r_outer = 1 / @m.xota1.xpo2.msky130_fd_pr__pfet_01v8[gds]
-  let r_inner = 1 / @m.xota1.xpo1.msky130_fd_pr__pfet_01v8[gds]
-  let gm_inner = @m.xota1.xpo1.msky130_fd_pr__pfet_01v8[gm] + @m.xota1.xpo1.msky130_fd_pr__pfet_01v8[gmbs]
-  let r_upper = r_outer + r_inner + gm_inner * r_outer * r_inner
+  * output resistance of the stacked copy and of the mirror output
+  let r_bottom = 1 / @m.xota1.xcr2.msky130_fd_pr__nfet_01v8[gds]
+  let r_top = 1 / @m.xota1.xcr1.msky130_fd_pr__nfet_01v8[gds]
+  let gm_top = @m.xota1.xcr1.msky130_fd_pr__nfet_01v8[gm] + @m.xota1.xcr1.msky130_fd_pr__nfet_01v8[gmbs]
+  let r_lower = r_bottom + r_top + gm_top * r_bottom * r_top
+  let r_upper = 2 / (@m.xota1.xmo1.msky130_fd_pr__pfet_01v8[gds] + @m.xota1.xmo2.msky130_fd_pr__pfet_01v8[gds])
   let r_out = r_lower * r_upper / (r_lower + r_upper)
 
-  * The copy takes half of one side, so the OTA gm is a quarter of the side's.
+  * Each copy takes a quarter of its side, so the OTA gm is a quarter of the pair's.
   let gain = 0.25 * pair_gm_us * 1e-6 * r_out
-  print tail_na copy_na diode_na pair_gm_us gain
+  print tail_na copy_na flip_na diode_na pair_gm_us gain
 
   * gm and its lag at w0
   ac dec 20 100 10meg

@@ -1,10 +1,10 @@
 * ------------------------------------------------------------------------------
-* ota.sp   Single-ended OTA, weak-inversion PMOS pair, 1:1/2 copy
+* ota.sp   Symmetrical OTA, weak-inversion PMOS pair, 1:1/4 copies
 * ------------------------------------------------------------------------------
-* The output copy takes the right drain current alone, and a PMOS copy of the
-* tail on vtune sources its mean, so no PMOS mirror sits in the signal path. The
-* mirror devices run in moderate inversion at 10 units (IC about 1.5), and every
-* one of them has at least 40 um2 of gate. Sizing in doc/design.rst, section 3.1.
+* Both drain currents are copied 1:1/4, and the left copy is flipped to the
+* output by a PMOS mirror, so whatever moves both drains cancels at the output.
+* Neither copy is cascoded, because the flipped copy has no room for one at slow.
+* Sizing in doc/design.rst, section 3.1.
 
 .subckt ota inp inn out vtune vdd vss
 
@@ -38,34 +38,28 @@ xinp10  right  inp    tail   tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.
 xinp11  right  inp    tail   tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xinp12  right  inp    tail   tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* cascode bias
-* An eighth of the tail runs through two series load units and an lvt diode of the
-* cascode's size, so the copy's VDS follows the load's, about 25 mV under it.
-xpb1    pb1    vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ four tail units in series
-xpb2    pb2    vtune  pb1    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpb3    pb3    vtune  pb2    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpb4    vcb    vtune  pb3    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xcd     vcb    vcb    nb     vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ the cascode's size, so the copy sits about 25 mV under the load's VDS
-xnb1    nb     nb     nbs    vss   sky130_fd_pr__nfet_01v8      w=2.5 l=16 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ two load units in series: half a unit's W/L at 80 um2
-xnb2    nbs    nb     vss    vss   sky130_fd_pr__nfet_01v8      w=2.5 l=16 ad=0.725 as=0.725 pd=5.58 ps=5.58
-
 * NMOS loads, two 2.5/16 units each
-xdl1    left   left   vss    vss   sky130_fd_pr__nfet_01v8      w=2.5 l=16 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ left side only balances the pair
+xdl1    left   left   vss    vss   sky130_fd_pr__nfet_01v8      w=2.5 l=16 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ 80 um2, IC about 1.5 at 10 units
 xdl2    left   left   vss    vss   sky130_fd_pr__nfet_01v8      w=2.5 l=16 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xdr1    right  right  vss    vss   sky130_fd_pr__nfet_01v8      w=2.5 l=16 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ 80 um2, IC about 1.5 at 10 units
+xdr1    right  right  vss    vss   sky130_fd_pr__nfet_01v8      w=2.5 l=16 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xdr2    right  right  vss    vss   sky130_fd_pr__nfet_01v8      w=2.5 l=16 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-* 1/2 copy
-xmr     cas    right  vss    vss   sky130_fd_pr__nfet_01v8      w=2.5 l=16 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ one unit, 40 um2
-xcc     out    vcb    cas     vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ the cascode diode's size at twice its current
+* 1/4 copies, two load units in series each
+xcl1    flip   left   cl     vss   sky130_fd_pr__nfet_01v8      w=2.5 l=16 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ 80 um2, the loads' density at a quarter of their W/L
+xcl2    cl     left   vss    vss   sky130_fd_pr__nfet_01v8      w=2.5 l=16 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcr1    out    right  cr     vss   sky130_fd_pr__nfet_01v8      w=2.5 l=16 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xcr2    cr     right  vss    vss   sky130_fd_pr__nfet_01v8      w=2.5 l=16 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-* output source, a quarter of the tail
-xpo1    out    vtune  po     vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ two tail units in series
-xpo2    po     vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* PMOS mirror, two 5/4 fingers a side
+xmd1    flip   flip   vdd    vdd   sky130_fd_pr__pfet_01v8      w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 40 um2 a side, short and wide for its pole
+xmd2    flip   flip   vdd    vdd   sky130_fd_pr__pfet_01v8      w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmo1    out    flip   vdd    vdd   sky130_fd_pr__pfet_01v8      w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmo2    out    flip   vdd    vdd   sky130_fd_pr__pfet_01v8      w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * estimated wire loads
 cwtail  tail   vss  10f
 cwleft  left   vss   5f
 cwright right  vss   5f
+cwflip  flip   vss   5f
 
 .ends ota
