@@ -144,7 +144,7 @@ xcbn     vbn   runb  vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.5 ad=0.
 * start-up
 * Only regular-vt devices may pull kick up, because an lvt pull-up leaks enough at
 * ff 70 C to hold the start-up off during a slow supply ramp.
-xsen     su    runb  vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ regular vt, opens the kick path in power-down
+xsen     su    runb  vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ regular vt, closes the kick path in power-down, runb high
 xsgn     gn    kick  su    vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ long, limits each kick to about 2 uA
 xscn     vcn   kick  su    vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ the cascode gates need a kick as well
 xsup     kick  vcp   vdd   vdd   sky130_fd_pr__pfet_01v8      w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58                $ weak copy of xp5, ends the kick a few us after the core runs
