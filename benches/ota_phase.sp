@@ -54,14 +54,12 @@ foreach code 0 2
   let tail_na = 2e9 * @m.xota1.xtail1.msky130_fd_pr__pfet_01v8[id]
   let copy_na = 1e9 * @m.xota1.xcr1.msky130_fd_pr__nfet_01v8[id]
   let flip_na = 1e9 * @m.xota1.xcl1.msky130_fd_pr__nfet_01v8[id]
-  let diode_na = 2e9 * @m.xota1.xdr1.msky130_fd_pr__nfet_01v8[id]
+  let diode_na = 4e9 * @m.xota1.xdr1.msky130_fd_pr__nfet_01v8[id]
   let pair_gm_us = 12e6 * @m.xota1.xinp1.msky130_fd_pr__pfet_01v8_lvt[gm]
 
   * output resistance of the stacked copy and of the mirror output
-  let r_bottom = 1 / @m.xota1.xcr2.msky130_fd_pr__nfet_01v8[gds]
   let r_top = 1 / @m.xota1.xcr1.msky130_fd_pr__nfet_01v8[gds]
-  let gm_top = @m.xota1.xcr1.msky130_fd_pr__nfet_01v8[gm] + @m.xota1.xcr1.msky130_fd_pr__nfet_01v8[gmbs]
-  let r_lower = r_bottom + r_top + gm_top * r_bottom * r_top
+  let r_lower = r_top
   let r_upper = 2 / (@m.xota1.xmo1.msky130_fd_pr__pfet_01v8[gds] + @m.xota1.xmo2.msky130_fd_pr__pfet_01v8[gds])
   let r_out = r_lower * r_upper / (r_lower + r_upper)
 

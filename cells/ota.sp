@@ -38,17 +38,19 @@ xinp10  right  inp    tail   tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.
 xinp11  right  inp    tail   tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xinp12  right  inp    tail   tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* NMOS loads, two 2.5/16 units each
-xdl1    left   left   vss    vss   sky130_fd_pr__nfet_01v8      w=2.5 l=16 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ 80 um2, IC about 1.5 at 10 units
-xdl2    left   left   vss    vss   sky130_fd_pr__nfet_01v8      w=2.5 l=16 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xdr1    right  right  vss    vss   sky130_fd_pr__nfet_01v8      w=2.5 l=16 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xdr2    right  right  vss    vss   sky130_fd_pr__nfet_01v8      w=2.5 l=16 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* NMOS loads, four 2.5/16 units each
+xdl1    left   left   vss    vss   sky130_fd_pr__nfet_01v8      w=1.25 l=16 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xdl2    left   left   vss    vss   sky130_fd_pr__nfet_01v8      w=1.25 l=16 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xdl3    left   left   vss    vss   sky130_fd_pr__nfet_01v8      w=1.25 l=16 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xdl4    left   left   vss    vss   sky130_fd_pr__nfet_01v8      w=1.25 l=16 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xdr1    right  right  vss    vss   sky130_fd_pr__nfet_01v8      w=1.25 l=16 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xdr2    right  right  vss    vss   sky130_fd_pr__nfet_01v8      w=1.25 l=16 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xdr3    right  right  vss    vss   sky130_fd_pr__nfet_01v8      w=1.25 l=16 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xdr4    right  right  vss    vss   sky130_fd_pr__nfet_01v8      w=1.25 l=16 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
-* 1/4 copies, two load units in series each
-xcl1    flip   left   cl     vss   sky130_fd_pr__nfet_01v8      w=2.5 l=16 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ 80 um2, the loads' density at a quarter of their W/L
-xcl2    cl     left   vss    vss   sky130_fd_pr__nfet_01v8      w=2.5 l=16 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xcr1    out    right  cr     vss   sky130_fd_pr__nfet_01v8      w=2.5 l=16 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xcr2    cr     right  vss    vss   sky130_fd_pr__nfet_01v8      w=2.5 l=16 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* 1/4 copies, one load unit each
+xcl1    flip   left   vss    vss   sky130_fd_pr__nfet_01v8      w=1.25 l=16 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xcr1    out    right  vss    vss   sky130_fd_pr__nfet_01v8      w=1.25 l=16 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
 * PMOS mirror, two 5/4 fingers a side
 xmd1    flip   flip   vdd    vdd   sky130_fd_pr__pfet_01v8      w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 40 um2 a side, short and wide for its pole
