@@ -203,21 +203,45 @@ within 1 %. The 2 pF load is part of C2 of biquad_high_q.
 3.5 Layout of biquad_high_q
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-biquad_high_q is drawn by tools/layout/biquad_high_q.py with gdstk. Each OTA is one row of
-devices under its own met2 channel. Each side of the input pair is six two-finger units
-that share their drain, over two strips ordered ABBABA and BAABAB, with an off dummy at
-both ends of each strip, so both sides share one centroid and each has two units beside a
-dummy. The pair sits in an lvtn well tied to the tail. The NMOS row runs dummy, xdl, xdr,
-xmr, xdr, xdl, dummy, so the copy stands at the centroid of its loads. The hold switches
-stand first in the second row, so the hold and run lines are a few um long and never run
-beside c1 or the MIM array, and vss tracks separate c1 from out in both rows. The 30 MIM
-units sit in a 3 by 11 grid inside a ring of dummy units with both plates on vss. C1 takes
-the centre unit and three point-symmetric pairs, and three spare positions are dummies that
-balance about the centre, so C1 and C2 share one centroid. A vss met4 strap runs between
-the C1 and C2 top-plate straps in every gap. The top plates are joined by a cross of via3
-under a narrow met4 strap, because Magic counts met4 over capm as capacitance to the bottom
-plate, which the top plate shields in silicon. Every port is labelled on met3, and vss on
-met1 over a p-tap.
+biquad_high_q is drawn by tools/layout/biquad_high_q.py with gdstk. The OTA is one
+function of the script and is placed twice, each time as one row of devices under its own
+met2 channel, and its own nets (tail, left, right, flip) take the OTA's number. Each side of
+the input pair is six two-finger units that share their drain, over two strips ordered
+ABBABA and BAABAB, with an off dummy at both ends of each strip, so both sides share one
+centroid and each has two units beside a dummy. The pair sits in an lvtn well tied to the
+tail. The tail is one strip of two 3/16 fingers.
+
+The eight loads and the two copies are 1.25/16 units in one NMOS row, ordered L R L R C D
+L R L R between two off dummies, where L and R are the left and right loads, C is the left
+copy xcl1 and D the right copy xcr1. The right half of the row is the left half mirrored
+with the sides swapped, and each copy stands exactly at the centroid of its own four loads,
+so a linear gradient leaves both copy ratios at 1/4. The PMOS mirror is one strip of four
+5/4 fingers ordered D O O D (D the diode xmd, O the output xmo), which share their sources
+and drains, with an off dummy of the same size at each end.
+
+The hold switches stand first in the second row, so the hold and run lines are a few um
+long and never run beside c1 or the MIM array, and vss tracks separate c1 from out in both
+rows. The 28 MIM units (7 of C1, 21 of C2) sit in a 3 by 11 grid inside a ring of dummy
+units with both plates on vss. C1 takes the centre unit and three point-symmetric pairs,
+and the five spare positions are dummies chosen with a zero first moment about the centre,
+so C1 and C2 share one centroid. A vss met4 strap runs between the C1 and C2 top-plate
+straps in every gap. The top plates are joined by a cross of via3 under a narrow met4
+strap, because Magic counts met4 over capm as capacitance to the bottom plate, which the
+top plate shields in silicon. Every port is labelled on met3, and vss on met1 over a p-tap.
+
+The block's bounding box is 400.6 by 208.6 um (83575 um2). It passes the KLayout and
+Magic DRC and matches its schematic in LVS, and the planted fault that joins one C1 unit
+to the out strap is caught by LVS. The extracted block (capacitance only) gives the Q below
+over its design value of 1.932, the worst of the three settings at each corner
+(``signoff run signoff/biquad_high_q.toml``).
+
+=========  ==============
+Corner     Q over design
+=========  ==============
+Typical    0.973
+Slow       0.963
+Fast       0.987
+=========  ==============
 
 3.6 Behavioural model
 ~~~~~~~~~~~~~~~~~~~~~

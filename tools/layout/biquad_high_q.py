@@ -16,18 +16,23 @@ from biquads import arrays  # noqa: E402
 # Device groups (W and L in um)
 # ------------------------------------------------------------------------------
 
-TAIL_W,    TAIL_L,    TAIL_COUNT   = 3.0,  16.0, 2
-PAIR_W,    PAIR_L,    PAIR_FINGERS = 10.0, 0.5,  12
-LOAD_W,    LOAD_L,    LOAD_COUNT   = 2.5,  16.0, 2
-COPY_W,    COPY_L,    COPY_COUNT   = 2.5,  16.0, 1
-CASCODE_W, CASCODE_L               = 1.0,  2.0
-BIAS_W,    BIAS_L,    BIAS_COUNT   = 2.5,  16.0, 2
-BIAS_STACK, SOURCE_STACK           = 4,    2
-SWITCH_W,  SWITCH_L                = 1.0,  0.5
+TAIL_W,   TAIL_L,   TAIL_COUNT   = 3.0,  16.0, 2
+PAIR_W,   PAIR_L,   PAIR_FINGERS = 10.0, 0.5,  12
+LOAD_W,   LOAD_L                 = 1.25, 16.0
+MIRROR_W, MIRROR_L               = 5.0,  4.0
+SWITCH_W, SWITCH_L               = 1.0,  0.5
 
 # Unit order in each of the two pair strips, A on inn and B on inp. The second
 # strip swaps the sides, so both share one centroid and have two units by a dummy.
 PAIR_ORDER = "ABBABA"
+
+# NMOS row between its dummies: L and R are the left and right loads, C copies
+# L and D copies R. The right half is the left half mirrored with the sides
+# swapped, and each copy stands exactly at the centroid of its own four loads.
+LOAD_ORDER = "LRLRCDLRLR"
+
+# PMOS mirror fingers in one strip, D the flip diode and O the output
+MIRROR_ORDER = "DOOD"
 
 CELL = "biquad_high_q"
 C1_UNITS, C2_UNITS, MIM_SIDE = arrays(CELL)
@@ -93,7 +98,6 @@ def label(layer, text, x, y):
 # ------------------------------------------------------------------------------
 # One diffusion with gates across it; regions[i] and gates[i] are net names.
 # Every region and gate gets a met1 pin at its x, running up to the channel.
-# A region named None is the inner node of a stack and gets no contact.
 
 def strip(x, top_y, width, length, regions, gates):
     pitch = REGION + length
@@ -108,8 +112,6 @@ def strip(x, top_y, width, length, regions, gates):
     vias = max(1, int((span + 0.19) // 0.5))
     via_first = y0 + width / 2 - (vias - 1) * 0.25
     for index, net in enumerate(regions):
-        if net is None:
-            continue
         cx = x + index * pitch + REGION / 2
         for cut in range(cuts):
             square(LICON, cx, first + CUT / 2 + cut * 2 * CUT, CUT)
@@ -135,10 +137,6 @@ def device(w, l, drain, gate, source):
     return (w, l, [drain, source], [gate])
 
 
-def stack(w, l, drain, gate, source, count):
-    return (w, l, [source] + [None] * (count - 1) + [drain], [gate] * count)
-
-
 def pair_strips(inn, inp):
     assert 2 * len(PAIR_ORDER) == PAIR_FINGERS
     strips = []
@@ -153,6 +151,15 @@ def pair_strips(inn, inp):
         gates.append("tail")
         strips.append((PAIR_W, PAIR_L, regions, gates))
     return strips
+
+
+def mirror_strip(out):
+    # the fingers alternate in direction, so neighbours share a source or a drain
+    drains = {"D": "flip", "O": out}
+    regions = [drains[MIRROR_ORDER[0]]]
+    for index, letter in enumerate(MIRROR_ORDER):
+        regions.append("vdd" if index % 2 == 0 else drains[letter])
+    return (MIRROR_W, MIRROR_L, regions, ["flip"] * len(MIRROR_ORDER))
 
 
 # ------------------------------------------------------------------------------
@@ -216,44 +223,42 @@ def row(y0, x0, groups, tracks):
     return track_y, spans, end_y, corners
 
 
-def ota_groups(inp, inn, out):
-    # One row of left, right, copy, right, left puts the copy and both load
-    # pairs on one centroid. Off dummies close both ends.
+# ------------------------------------------------------------------------------
+# OTA
+# ------------------------------------------------------------------------------
+# tail, left, right and flip are the OTA's own nets and take its number.
+
+LOCAL = ["tail", "left", "right", "flip"]
+
+
+def ota(y0, number, inp, inn, out, tracks, lead=()):
+    """Draws one OTA row after the lead groups, with its channel above."""
+    def net(name):
+        return f"{name}{number}" if name in LOCAL else name
+
     units = {
-        "dummy": device(LOAD_W, LOAD_L, "vss", "vss", "vss"),
-        "left":  device(LOAD_W, LOAD_L, "left", "left", "vss"),
-        "right": device(LOAD_W, LOAD_L, "right", "right", "vss"),
-        "copy":  device(COPY_W, COPY_L, "cas", "right", "vss"),
+        "L": device(LOAD_W, LOAD_L, "left", "left", "vss"),
+        "R": device(LOAD_W, LOAD_L, "right", "right", "vss"),
+        "C": device(LOAD_W, LOAD_L, "flip", "left", "vss"),
+        "D": device(LOAD_W, LOAD_L, out, "right", "vss"),
     }
-    half = ["left", "right"] * (LOAD_COUNT // 2)
-    order = ["dummy"] + half + ["copy"] * COPY_COUNT + half[::-1] + ["dummy"]
-    nmos = [units[name] for name in order] + [stack(BIAS_W, BIAS_L, "nb", "nb", "vss", BIAS_COUNT)]
-    cascodes = [device(CASCODE_W, CASCODE_L, out, "vcb", "cas"),
-                device(CASCODE_W, CASCODE_L, "vcb", "vcb", "nb")]
+    dummy = device(LOAD_W, LOAD_L, "vss", "vss", "vss")
+    loads = [dummy] + [units[letter] for letter in LOAD_ORDER] + [dummy]
     tail = (TAIL_W, TAIL_L, ["tail", "vdd"] * (TAIL_COUNT // 2) + ["tail"], ["vtune"] * TAIL_COUNT)
-    pmos = [stack(TAIL_W, TAIL_L, "vcb", "vtune", "vdd", BIAS_STACK), tail,
-            stack(TAIL_W, TAIL_L, out, "vtune", "vdd", SOURCE_STACK)]
-    return [
-        ("n", "vss", nmos, False),
-        ("n", "vss", cascodes, True),
+    off = device(MIRROR_W, MIRROR_L, "vdd", "vdd", "vdd")
+    groups = [
+        ("n", "vss", loads, False),
         ("p", "tail", pair_strips(inn, inp), True),
-        ("p", "vdd", pmos, False),
+        ("p", "vdd", [tail], False),
+        ("p", "vdd", [off, mirror_strip(out), off], False),
     ]
 
-
-LOCAL = ["tail", "left", "right", "cas", "vcb", "nb"]
-
-
-def rename(groups, suffix):
-    def local_name(net):
-        return net + suffix if net in LOCAL else net
-
-    named = []
+    named = list(lead)
     for kind, body, devices, lvt in groups:
-        devices = [(w, l, [local_name(n) for n in regions], [local_name(n) for n in gates])
+        devices = [(w, l, [net(n) for n in regions], [net(n) for n in gates])
                    for w, l, regions, gates in devices]
-        named.append((kind, local_name(body), devices, lvt))
-    return named
+        named.append((kind, net(body), devices, lvt))
+    return row(y0, ROW_X, named, [net(n) for n in tracks])
 
 
 # ------------------------------------------------------------------------------
@@ -267,9 +272,8 @@ LINKS = ["c1", "vss", "vcm", "vdd", "vtune", "in", "hold", "run"]
 link_x = {net: 0.5 + index * LINK_PITCH for index, net in enumerate(LINKS)}
 ROW_X = len(LINKS) * LINK_PITCH + 2.0
 
-ota1 = rename(ota_groups("in", "out", "c1"), "1")
-tracks1 = [n + "1" for n in LOCAL] + ["in", "vtune", "out", "vss", "c1", "vdd"]
-track1, span1, row1_end, corners1 = row(0.0, ROW_X, ota1, tracks1)
+track1, span1, row1_end, corners1 = ota(0.0, 1, "in", "out", "c1",
+                                        LOCAL + ["in", "vtune", "out", "vss", "c1", "vdd"])
 
 switches = [
     ("n", "vss", [device(SWITCH_W, SWITCH_L, "c1", "hold", "vcm"),
@@ -277,9 +281,9 @@ switches = [
     ("p", "vdd", [device(SWITCH_W, SWITCH_L, "c1", "run", "vcm"),
                   device(SWITCH_W, SWITCH_L, "out", "run", "vcm")], True),
 ]
-ota2 = switches + rename(ota_groups("c1", "out", "out"), "2")
-tracks2 = ["hold", "run", "vdd", "vcm"] + [n + "2" for n in LOCAL] + ["vtune", "c1", "vss", "out"]
-track2, span2, row2_end, _ = row(row1_end, ROW_X, ota2, tracks2)
+track2, span2, row2_end, _ = ota(row1_end, 2, "c1", "out", "out",
+                                 ["hold", "run", "vdd", "vcm"] + LOCAL + ["vtune", "c1", "vss", "out"],
+                                 switches)
 
 # ------------------------------------------------------------------------------
 # MIM array
