@@ -65,7 +65,13 @@ foreach code 0 2
 
   * Each copy takes a quarter of its side, so the OTA gm is a quarter of the pair's.
   let gain = 0.25 * pair_gm_us * 1e-6 * r_out
-  print tail_na copy_na flip_na diode_na pair_gm_us gain
+  let vsg_mirror = v(vdd) - v(xota1.flip)
+  let vgs_load = v(xota1.right)
+  let vsd_tail = v(vdd) - v(xota1.tail)
+  let gmid_load = @m.xota1.xdr1.msky130_fd_pr__nfet_01v8[gm] / @m.xota1.xdr1.msky130_fd_pr__nfet_01v8[id]
+  let gmid_mirror = @m.xota1.xmd1.msky130_fd_pr__pfet_01v8[gm] / @m.xota1.xmd1.msky130_fd_pr__pfet_01v8[id]
+  let gmid_pair = @m.xota1.xinp1.msky130_fd_pr__pfet_01v8_lvt[gm] / @m.xota1.xinp1.msky130_fd_pr__pfet_01v8_lvt[id]
+  print tail_na copy_na flip_na diode_na pair_gm_us gain vsg_mirror vsd_tail vgs_load gmid_load gmid_mirror gmid_pair
 
   * gm and its lag at w0
   ac dec 20 100 10meg

@@ -38,9 +38,9 @@ xinp10  right  inp    tail   tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.
 xinp11  right  inp    tail   tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xinp12  right  inp    tail   tail  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* NMOS loads, four 2.5/16 units each
-xdl1    left   left   vss    vss   sky130_fd_pr__nfet_01v8      w=1.25 l=16 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xdl2    left   left   vss    vss   sky130_fd_pr__nfet_01v8      w=1.25 l=16 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+* NMOS loads, four 1.25/16 units each
+xdl1    left   left   vss    vss   sky130_fd_pr__nfet_01v8      w=1.25 l=16 ad=0.3625 as=0.3625 pd=3.08 ps=3.08  $ 80 um2 a side, gm/ID 15 at 10 units
+xdl2    left   left   vss    vss   sky130_fd_pr__nfet_01v8      w=1.25 l=16 ad=0.3625 as=0.3625 pd=3.08 ps=3.08  $ narrow units halve the node capacitance of 2.5/16 units
 xdl3    left   left   vss    vss   sky130_fd_pr__nfet_01v8      w=1.25 l=16 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 xdl4    left   left   vss    vss   sky130_fd_pr__nfet_01v8      w=1.25 l=16 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 xdr1    right  right  vss    vss   sky130_fd_pr__nfet_01v8      w=1.25 l=16 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
@@ -49,7 +49,7 @@ xdr3    right  right  vss    vss   sky130_fd_pr__nfet_01v8      w=1.25 l=16 ad=0
 xdr4    right  right  vss    vss   sky130_fd_pr__nfet_01v8      w=1.25 l=16 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
 * 1/4 copies, one load unit each
-xcl1    flip   left   vss    vss   sky130_fd_pr__nfet_01v8      w=1.25 l=16 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xcl1    flip   left   vss    vss   sky130_fd_pr__nfet_01v8      w=1.25 l=16 ad=0.3625 as=0.3625 pd=3.08 ps=3.08  $ one load unit, so the ratio holds over the settings
 xcr1    out    right  vss    vss   sky130_fd_pr__nfet_01v8      w=1.25 l=16 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
 * PMOS mirror, two 5/4 fingers a side

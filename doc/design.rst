@@ -64,82 +64,98 @@ sel1 sel0  Cutoff  Units  Enables en3 en2 en1 en0
 3.1 OTA
 ~~~~~~~
 
-The OTA is single-ended. The input pair is pfet_01v8_lvt, 12 fingers of 10/0.5 a side,
-in weak inversion. Each pair drain runs into an NMOS diode load of two nfet_01v8 units of
-2.5/16. One more unit copies the right load (B = 1/2) through an lvt cascode into the
-output, and a PMOS source of a quarter of the tail (two tail units in series, gate on
-vtune) supplies the copy's mean current. The left load only balances the pair. With a
-differential input v each pair side carries gm_d v / 2, so the OTA's gm is
-B gm_d / 2 = gm_d / 4 = (gm/ID)_pair I_tail / 8. No PMOS mirror is in the signal path, so
-the OTA has one mirror pole (the right load node) and its PMOS devices add no gm mismatch.
-The cascode gate comes from a branch of an eighth of the tail through two load units in
-series (the W/L of half a unit, 80 um2 of gate) and an lvt diode at the cascode's density,
-so the copy holds the load's VDS at every corner and the DC gain rises from about 200 to
-4200 to 6300 over the settings (ota_phase, typical, schematic). The tail is two pfet_01v8
-of 3/16.
+The OTA is the symmetrical OTA. The input pair is pfet_01v8_lvt, 12 fingers of 10/0.5 a
+side, in weak inversion with its wells on the tail. Each pair drain runs into an NMOS diode
+load of four nfet_01v8 units of 1.25/16. One more unit beside each load copies its current
+1:1/4 (B = 1/4). The right copy sinks from the output, and the left copy drives a PMOS
+mirror of two 5/4 pfet_01v8 fingers a side, which sources the same current into the output.
+With a differential input v the output current is B (i_left - i_right) = B gm_d v, so the
+OTA's gm is gm_d / 4 = (gm/ID)_pair I_tail / 8, as before, and the tail, the bank and the
+bias are unchanged. Whatever moves both drains (the tail current with the follower's common
+mode, the supply) reaches both copies alike and cancels at the output. The tail is two
+pfet_01v8 of 3/16. The OTA draws 1.25 times its tail current, about 1.11 uA at 10 units
+at typical, and the whole macro 9.56 uA in the 20 kHz setting (supply bench, schematic).
 
-The lvt pair has about 0.4 V of tail headroom at ss, 0 C and 1.62 V with the input at
-mid-rail. Its gm/ID keeps rising down to 0.1 nA/um, so the pair's gm rises less than the
-current from 2 to 10 units, and the bank corrects this (section 3.2). Short 0.5 um fingers
-keep the gate-to-well capacitance small, because it couples the tail's jump at wake-up into
-every capacitor node.
+Neither copy is cascoded. The PMOS mirror diode needs a VSG of 0.94 to 1.03 V at slow
+(1.62 V, 0 C), which leaves its drain, and so the left copy's, at 0.59 to 0.68 V, about the
+load's own VGS of 0.58 to 0.67 V, with no room for a cascode's saturation voltage. With both
+copies plain, the two copies sit at the drain voltages of the flip node and of the output,
+both well above the load's VGS, so their errors against the loads are nearly equal and
+cancel in the output current. The output range is then set by a copy's and a mirror
+output's saturation, about 0.15 V from each rail. The DC gain falls from 4200 to 6300 with
+the old cascoded copy to 340 to 580 (ota_phase, three corners), which lowers every stage Q
+by about Q^2 / A for OTA1, at most 1.1 % in biquad_high_q, and is taken into the capacitor
+ratios with the mirror's phase.
 
-The mirror devices follow from two limits that pull against each other. A current copy
-has a mismatch of (gm/ID) A_VT / sqrt(WL), with A_VT = 3.36 mV um for nfet_01v8 and
-5.86 mV um for pfet_01v8 in the kit's mismatch model. The right-node pole sits at
-gm_load / C_node, so its ratio to w0 = gm / Ceq is
+A single-unit copy beside four load units is used, because a copy of two load units in
+series, which gives the same ratio beside two load units, carried 5.3 % over a quarter of
+its load at 2 units and 3.6 % under at 10 units (ota_phase, typical). That moved the 20 kHz
+to 4 kHz ratio from 5.06 to 4.69. A copy of one load unit carries 2.7 % and 1.3 % over its
+quarter at 2 and 10 units, and the ratio stays at 4.99 to 5.00.
 
-    p / w0 = 4 (gm/ID)_load / (gm/ID)_pair x Ceq / C_node
+The mirror devices follow from two limits that pull against each other. A current copy has
+a mismatch of (gm/ID) sigma(dVT), with A_VT = 3.36 mV um for nfet_01v8 and 5.86 mV um for
+pfet_01v8 in the kit's mismatch model, and a mirror node's pole sits at gm / C_node. The
+output current is B gm_d v (1 + (e_left + e_right) / 2) with e_left the left copy's error
+plus the PMOS mirror's and e_right the right copy's, so the OTA's gm carries half the root
+sum of the three. The table gives the arithmetic at typical with gm/ID from the operating
+point (ota_phase).
 
-Every mirror device has at least 40 um2 of gate. With (gm/ID)_load / (gm/ID)_pair of 0.67
-at 10 units and Ceq = 20 pF the right node pole sits at 115 w0 at typical (its impedance,
-driven by a test current in a block run with an ideal tail current). The OTA's phase lag
-at w0, which also holds the pair's drain overlap and the tail node, corresponds to one pole
-at 82 to 83 w0 at 10 units and 109 to 114 w0 at 2 units at the three corners (ota_phase).
-The node capacitance is about 0.67 pF from the operating point (0.208 pF of cgg a unit), so
-an effective pole of 100 w0 at 10 units would need Ceq of about 24 to 26 pF and more supply
-than the 12 uA allowed. The mirror units are sized for IC of about 1.5 at 10 units (gm/ID
-15.7 at typical), where the copy error is near 0.8 %. At 2 units they reach gm/ID 21.
+=====================================  ==========  ==========
+Term                                   10 units    2 units
+=====================================  ==========  ==========
+NMOS copy, 20 against 80 um2, 0.59 mV  0.89 %      1.25 %
+  at gm/ID 14.9 and 21.0
+PMOS mirror, 40 against 40 um2,        1.60 %      1.60 %
+  0.93 mV at gm/ID 17.3
+Mirrors, half the root sum of three    1.01 %      1.19 %
+Tail against the vtune master          0.44 %      0.80 %
+One OTA                                1.10 %      1.43 %
+Systematic offset an OTA, sigma        0.81 mV     0.95 mV
+=====================================  ==========  ==========
 
-The OTA departs from the symmetrical OTA of the plan. A symmetrical OTA passes the left
-current through a PMOS mirror at the copy's current, and with 40 um2 devices that mirror's
-node sits at about Ceq (gm/ID)_mirror / (gm/ID)_pair / C_mirror, near 35 w0 at Ceq = 20
-pF, while its PMOS devices add the kit's larger A_VT to the gm mismatch. The single-ended
-OTA keeps the same tanh transfer (the right drain current is a shifted tanh), the same
-slew of I_tail / 4 each way and the same linear range. The price is a systematic offset,
-because the output source and the copy are different devices at different VSD: 3 to 4 mV
-an OTA in the 20 kHz setting and about -0.9 mV in the 4 kHz setting, so the macro's DC
-output moves by about 14 mV between the settings. No row of the specification covers DC
-offset, and wake-up is judged against the settled output.
+The offset line is the root sum of the three copy errors over the pair's gm/ID (25 at
+typical) and leaves out the pair's own VT mismatch. The OTA-to-OTA gm spread measured over
+16 samples (ota_phase, typical) is 2.12 % for the ratio of two OTAs, 1.50 % for one, above
+the table because the pair's offset moves the operating point of each copy. The same
+measurement gives 1.45 % for the mirror of 2.5/16 units and 1.92 % for a PMOS mirror of
+2.5/4 fingers.
 
-The per-OTA gm mismatch is the root sum of the loads (80 um2, 0.375 mV), the copy (40 um2,
-0.53 mV) and the tail against the vtune master (96 um2 of pfet, 0.60 mV) times their gm/ID.
-The table below gives the arithmetic at typical with gm/ID from the operating point.
+Each mirror node adds phase lag at w0 = gm / Ceq. The NMOS load nodes carry the whole
+signal and the PMOS node half of it, so the lag is w0 / p_n + w0 / (2 p_p), with
 
-=========================  ==========  ==========
-Term                       10 units    2 units
-=========================  ==========  ==========
-Loads, gm/ID 15.7 / 21.3   0.59 %      0.80 %
-Copy                       0.83 %      1.13 %
-Tail, gm/ID 7.4 / 13.3     0.44 %      0.80 %
-One OTA                    1.11 %      1.60 %
-Cutoff, six OTAs           about 0.55 %  about 0.78 %
-=========================  ==========  ==========
+    p_n / w0 = 4 (gm/ID)_load / (gm/ID)_pair x Ceq / C_n,
+    p_p / w0 = (gm/ID)_mirror / (gm/ID)_pair x Ceq / C_p.
 
-The last line treats the six OTAs as six equal, independent shifts of w0. The cutoff
-measured over 48 samples (doc/datasheet.rst, section 5) has 1.22 and 1.67 % of sigma at
-typical in the 20 and 4 kHz settings. With the shared draw's 1.0 and 1.13 % (shared_mismatch,
-doc/design_review.rst, S1)
-taken out, the OTAs' own part is about 0.7 % at 10 units and 1.2 % at 2 units, above the
-table, because the gm mismatch of a stage's two OTAs also moves its Q, and the Q of
-biquad_high_q moves the cutoff of the cascade.
+The NMOS node holds five 20 um2 units and the PMOS node 80 um2 of pfet gate. The lag
+measured at w0 with Ceq = 20 pF corresponds to one pole at 52 w0 (typical), 51 w0 (slow)
+and 54 w0 (fast) at 10 units, and at 65, 63 and 69 w0 at 2 units (ota_phase). The 2.5/16
+units of a first cut put it at 40 to 48 w0, and the NMOS node took 60 % of the lag. The
+PMOS mirror is kept at 40 um2 a side, because a 20 um2 side raises the pole to 82 w0 but
+the gm spread by 28 %, and the 3 sigma cutoff rows at slow and fast leave no room for it.
 
-The old OTA, with 4/4 copies in weak inversion and a PMOS mirror in one path, had about
-2 % a copy. Raising Ceq from 12 to 20 pF costs current in proportion: the tail carries
-0.82 uA at 10 units, and the OTA with its output source and cascode branch 1.13 uA. The
-whole macro draws 10.1 uA at typical in the 20 kHz setting (supply bench), within the 12 uA
-the margin allows, and the noise falls with 1 / sqrt(Ceq). The MIM capacitance rises from
-82 to 136 pF.
+The lag raises each stage Q by about 2 Q phi, 7 % in biquad_high_q, and the finite gain
+takes about Q^2 / A back. Both are taken into the capacitor ratios. The drawn Q over the
+Butterworth Q (1 over the factor in tools/biquads.py) is 0.962, 1.033 and 0.922 for the
+three stages, and biquad_high_q's Ceq sits 3 % above the others. These were found by a
+minimax of the shape row over the three settings and corners on the schematic, with the
+first-order sensitivity of the response to each stage's Q and w0, because the lag scales
+with w0 / p and so with 1 / Cmim: the MIM corner alone moves the shape by 0.35 dB from high
+to low capacitance. The shape is 0.22, 0.40 and 0.33 dB at typical, slow and fast (ac,
+schematic).
+
+The symmetrical OTA removes the single-ended OTA's offset source, a PMOS source against an
+NMOS copy at another VSD. The output DC sits within -1.47 and +1.84 mV of the input over
+the three settings and corners (offset bench, schematic), against 8.8 to 11.1 mV under the
+input before. The common-mode rejection follows from the copies' match: a follower's tail
+current moves by about 2 % over a 250 mV input swing, and with copies matched to 2 % (sigma)
+that reaches the output as 0.02 % of the tail current, about 0.1 mV at the input, where the
+single-ended OTA passed a quarter of the tail's change (about 2 mV).
+
+The noise of the OTA is that of the pair, the loads and the copies referred through B. The
+copies have 20 um2 of gate each, under the 40 um2 of the plan. Their flicker noise counts
+1 / B times, and the noise bench gives 81.8, 79.4 and 79.1 uVrms in the 20 kHz setting
+(typical, slow, fast, schematic) against 85.0 before and 150 in the row.
 
 3.2 Bias and bank
 ~~~~~~~~~~~~~~~~~

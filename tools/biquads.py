@@ -33,9 +33,9 @@ DRAWN = {"biquad_high_q"}
 # set per stage so that the three stages share one w0 within 1 %.
 # name, Q, measured over drawn Q, C1 units, C2 units, Ceq in F, load on C2 in F
 BIQUADS = [
-    ("biquad_low_q",  0.5176, 1.0387, 29, 7,  19.86e-12, 0.0),
-    ("biquad_mid_q",  0.7071, 0.9647, 21, 11, 19.94e-12, 0.0),
-    ("biquad_high_q", 1.9319, 1.0844, 7,  21, 20.47e-12, 2e-12),
+    ("biquad_low_q",  0.5176, 1.0734, 31, 7,  19.86e-12, 0.0),
+    ("biquad_mid_q",  0.7071, 0.9495, 11, 6, 19.94e-12, 0.0),
+    ("biquad_high_q", 1.9319, 1.0841, 7,  21, 20.27e-12, 2e-12),
 ]
 
 
