@@ -1,6 +1,6 @@
 * Drift-Sieve bias pair headroom bench
 * ------------------------------------------------------------------------------
-* bias_headroom.sp   Source-drain voltage of both bias pair devices
+* bias_headroom.sp   Saturation headroom of the bias and master pairs
 * ------------------------------------------------------------------------------
 .include ../macro.inc
 
@@ -26,19 +26,16 @@ rtemp   kelvin 0   1meg
 op
 let ut = 8.617e-5 * v(kelvin)
 
-* diode side, then resistor side
-let vsd_diode = v(vdd) - v(xbias.gp)
-let vsd_resistor = v(xbias.s2) - v(xbias.d2)
-let vsd_diode_mv = 1000 * vsd_diode
-let vsd_resistor_mv = 1000 * vsd_resistor
+* resistor-side pair device
+* Only xm2 can leave saturation, because its drain is set by the cascode
+* reference. The diode xm1 always has its own VSG across it.
+let vsd_pair = v(xbias.s2) - v(xbias.d2)
+let vsd_pair_mv = 1000 * vsd_pair
+let vsg_diode_mv = 1000 * (v(vdd) - v(xbias.gp))
+let pair_vsd_ut = vsd_pair / ut
 
-let pair_vsd_ut = vsd_diode / ut
-if vsd_resistor lt vsd_diode
-  let pair_vsd_ut = vsd_resistor / ut
-end
-
-echo "vsd_diode_mv = $&vsd_diode_mv"
-echo "vsd_resistor_mv = $&vsd_resistor_mv"
+echo "vsg_diode_mv = $&vsg_diode_mv"
+echo "vsd_pair_mv = $&vsd_pair_mv"
 echo "pair_vsd_ut = $&pair_vsd_ut"
 
 * vtune master pair, smallest VSD over the three settings
