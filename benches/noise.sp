@@ -1,16 +1,16 @@
 * Drift-Sieve noise bench
 * ------------------------------------------------------------------------------
-* noise.sp   Output noise, 20 Hz to 20 kHz, 20 kHz setting
+* noise.sp   Output noise, 20 Hz to 20 kHz, 20 kHz and 4 kHz settings
 * ------------------------------------------------------------------------------
 .include macro.inc
 
-* supply and pins, code 10
+* supply and pins, code 10 first
 vdd     vdd    0   {vdd}
 vsrc    src    0   dc {vdd/2} ac 1
 rsrc    src    in  10k
-vsel1   sel1d  0   {vdd}
+vsel1   sel1d  0   dc {vdd}
 rsel1   sel1d  sel1  1k
-vsel0   sel0d  0   0
+vsel0   sel0d  0   dc 0
 rsel0   sel0d  sel0  1k
 vpd     pdd    0   {vdd}
 rpd     pdd    pd_n  1k
@@ -19,10 +19,16 @@ cload   out    0   2p
 xdut    vdd 0 in out sel1 sel0 pd_n  drift_sieve
 
 .control
-* The default sparse solver is kept, because KLU breaks .noise.
+* The default sparse solver is kept, because KLU breaks .noise. Each noise
+* analysis leaves its integrated plot current.
 noise v(out) vsrc dec 40 20 20k
-setplot noise2
 let out_uvrms = onoise_total * 1e6
 print out_uvrms
+
+* code 00
+alter vsel1 dc = 0
+noise v(out) vsrc dec 40 20 20k
+let out_4k_uvrms = onoise_total * 1e6
+print out_4k_uvrms
 .endc
 .end

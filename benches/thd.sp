@@ -35,8 +35,12 @@ end
 let h1 = sqrt(si1^2 + sq1^2)
 let rest = sqrt(si2^2 + sq2^2 + si3^2 + sq3^2 + si4^2 + sq4^2 + si5^2 + sq5^2)
 let thd_dbc = 20 * log10(rest / h1)
+let h2_dbc = 20 * log10(sqrt(si2^2 + sq2^2) / h1)
+let h3_dbc = 20 * log10(sqrt(si3^2 + sq3^2) / h1)
 let fundamental_mv = h1 * 1e6
 print fundamental_mv
 print thd_dbc
+print h2_dbc
+print h3_dbc
 .endc
 .end

@@ -2,24 +2,25 @@
 * ------------------------------------------------------------------------------
 * wake.sp   Wake-up from power-down in every setting
 * ------------------------------------------------------------------------------
-* The input rests 50 mV above mid-rail. The settled level of each setting is
-* taken from a run of its own that starts from the running operating point, and
-* must lie within 20 mV of the input pin. The wake run is judged against that
-* level, so an output that stays at the held vcm never counts as settled.
+* The input rests 50 mV above mid-rail, then 50 mV below, and each figure is the
+* later of the two wakes. The settled level of each setting and input is taken
+* from a run of its own that starts from the running operating point, and must
+* lie within 20 mV of the input pin. The wake run is judged against that level,
+* so an output that stays at the held vcm never counts as settled.
 .include macro.inc
 
-.param sel1=0 sel0=0
-.param asleep=1 wake=100u
+* Settings, input and pd_n are changed by alter, so the netlist is parsed once.
+.csparam supply={vdd}
 
 * supply and pins
 vdd     vdd    0   {vdd}
 vsrc    src    0   dc {vdd/2 + 0.05}
 rsrc    src    in  10k
-vsel1   sel1d  0   {vdd*sel1}
+vsel1   sel1d  0   dc 0
 rsel1   sel1d  sel1  1k
-vsel0   sel0d  0   {vdd*sel0}
+vsel0   sel0d  0   dc 0
 rsel0   sel0d  sel0  1k
-vpd     pdd    0   pwl(0 {asleep ? 0 : vdd} {wake} {asleep ? 0 : vdd} {wake + 10n} {vdd})
+vpd     pdd    0   pwl(0 0 100u 0 100.01u {vdd})
 rpd     pdd    pd_n  1k
 cload   out    0   2p
 
@@ -30,48 +31,62 @@ save v(out) v(in)
 
 foreach code 0 1 2
   if $code eq 0
-    alterparam sel1=0
-    alterparam sel0=0
+    alter vsel1 dc = 0
+    alter vsel0 dc = 0
   end
   if $code eq 1
-    alterparam sel1=0
-    alterparam sel0=1
+    alter vsel1 dc = 0
+    alter vsel0 dc = supply
   end
   if $code eq 2
-    alterparam sel1=1
-    alterparam sel0=0
+    alter vsel1 dc = supply
+    alter vsel0 dc = 0
   end
 
-  * running level, from the running operating point
-  alterparam asleep=0
-  reset
-  tran 2u 200u 0 2u
-  meas tran running avg v(out) from=100u to=200u
-  meas tran input avg v(in) from=100u to=200u
-  set running = "$&running"
-  set input = "$&input"
+  set latest = -1e9
+  foreach side 1 2
+    if $side eq 1
+      alter vsrc dc = supply / 2 + 0.05
+    end
+    if $side eq 2
+      alter vsrc dc = supply / 2 - 0.05
+    end
 
-  * wake from power-down
-  alterparam asleep=1
-  reset
-  tran 2u 2.6m 0 2u
-  let late = (abs(v(out) - $running) gt 2m) * time
-  meas tran last max late from=100u to=2.6m
-  let t_us = (last - 100u) * 1e6
-  let alive = abs($running - $input) lt 20m
-  if alive eq 0
-    let t_us = 9999
+    * running level, from the running operating point
+    alter @vpd[pwl] = [ 0 $&supply 100u $&supply 100.01u $&supply ]
+    tran 2u 200u 0 2u
+    meas tran running_$code$side avg v(out) from=100u to=200u
+    meas tran input_$code$side avg v(in) from=100u to=200u
+    let running = running_{$code}$side
+    let input = input_{$code}$side
+    set running = "$&running"
+    set input = "$&input"
+
+    * wake from power-down, pd_n rising at 100 us
+    alter @vpd[pwl] = [ 0 0 100u 0 100.01u $&supply ]
+    tran 2u 2.6m 0 2u
+    let late = (abs(v(out) - $running) gt 2m) * time
+    meas tran last_$code$side max late from=100u to=2.6m
+    let t_us = (last_{$code}$side - 100u) * 1e6
+    let alive = abs($running - $input) lt 20m
+    if alive eq 0
+      let t_us = 9999
+    end
+    if t_us gt $latest
+      set latest = "$&t_us"
+    end
   end
+
   if $code eq 0
-    let t_4k_us = t_us
+    let t_4k_us = $latest
     print t_4k_us
   end
   if $code eq 1
-    let t_10k_us = t_us
+    let t_10k_us = $latest
     print t_10k_us
   end
   if $code eq 2
-    let t_20k_us = t_us
+    let t_20k_us = $latest
     print t_20k_us
   end
 end
