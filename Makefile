@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := ac noise thd wake supply powerdown chain stability step startup coupling bias_headroom
 CORNER  ?= typical
 
-.PHONY: all build control flow biquads layout model layout-plot gmid test bench signoff ci review crossings blocks model-records plot clean
+.PHONY: all build control flow biquads layout model layout-plot gmid test bench signoff ci review crossings blocks model-records thd-sweep plot clean
 
 all: build
 
@@ -80,6 +80,12 @@ crossings: build
 model-records: build
 	$(PYTHON) tools/model_records.py
 
+# THD against amplitude on the transistors at every corner, with the dynamic range
+# over each corner's noise, into build/records. SCHEMATIC=1 simulates biquad_high_q
+# as its schematic.
+thd-sweep: build
+	$(PYTHON) tools/thd_sweep.py $(if $(SCHEMATIC),--schematic)
+
 # Block testbenches of bias and cmref, at tt, from their own run folder
 blocks:
 	mkdir -p build/work/blocks
@@ -92,7 +98,8 @@ layout-plot: layout
 	klayout -zz -r tools/layout/plot_layout.py -rd gds=build/gds/biquad_high_q.gds -rd png=doc/biquad_high_q.png
 
 # Datasheet curves in doc/, written by tools/plot_datasheet.py. The THD plot
-# reads build/records/thd_<corner>.txt, so PLOTS="response noise wake" leaves it out.
+# reads build/records/thd_sweep_<corner>.txt from make thd-sweep, so
+# PLOTS="response noise wake" leaves it out.
 PLOTS ?= thd response noise wake
 
 plot: build

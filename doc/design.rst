@@ -334,3 +334,59 @@ samples, against 83.5 deg and 1.011, so phase_margin, q_ratio and q_ratio_mismat
 master pair twelve times wider, read master_vsd_ut 2.32 at fast against 5.87. ota_noise
 prints ota_pct, the share of the output noise that its groups explain: 99.99 % clean and
 15.8 % with 10 MOhm in series with the copy's gate, a device it does not list.
+
+The bias_headroom bench judges the resistor-side pair device xm2 alone, by its own VSD in
+UT. The diode xm1 always has its VSG across it, and only the drain of xm2 is set by the
+cascode reference. A copy whose cascode gate sits 150 mV above its reference
+(tests/faults/cascode_reference.patch) leaves xm2 with 8.1 and 14.3 UT at typical and slow,
+and at fast the bias loses its running point (0.002 UT, and the startup bench reads
+9999 us there), so the row fails at fast. With a shift of 100 mV the bias still runs at fast
+and the bench reads 3.5 UT.
+
+The wake bench wakes the macro with its input 50 mV above mid-rail and again 50 mV below,
+and each setting's figure is the later of the two wakes. In the step bench the input rests
+50 mV above mid-rail with a 20 mV step up, then 50 mV below with a 20 mV step down, and
+every stage is judged against its own level before the step plus the signed step. Both
+benches switch the settings, the input and pd_n by alter, so the netlist is parsed once.
+The input below mid-rail gives the later wake in the 10 and 20 kHz settings at typical and
+in the 4 and 10 kHz settings at fast, by up to 49 us. With the start-up kick disabled
+(tests/faults/kick_disabled.patch) both benches fail in every setting.
+
+The noise bench takes the 4 kHz setting after the 20 kHz setting in the same run, switched
+by alter. The noise_density bench, which switches by alterparam and a reset, reads the same
+78.4 uVrms in the 4 kHz setting at typical. The thd bench prints the second and third
+harmonics beside the THD. The second harmonic sets the THD at 100 mVpp and grows over the
+cascade (-64.3 dBc after biquad_low_q, -59.4 dBc after biquad_mid_q and -57.8 dBc at the
+output, typical), so the project row thd_low misses at every corner and stands on the
+pending list. The noise bench was run on a copy whose biquad_low_q reaches its first OTA
+through 1 GOhm, as a nearly open via would, and the thd bench on a copy whose OTA output
+mirror is drawn 1:2, which puts the pair off balance.
+
+The thd_sweep bench repeats the thd bench's measurement at 100 to 500 mVpp, and at 600 and
+700 mVpp while THD stays under -40 dBc, with the amplitude switched by alter.
+tools/thd_sweep.py (`make thd-sweep`, outside CI) runs it and the noise bench at the three
+corners and writes the records in build/records, from which tools/plot_datasheet.py draws
+doc/thd_amplitude.png. The amplitude at -40 dBc is interpolated linearly between points,
+and the dynamic range is that amplitude in rms over the 20 kHz setting's output noise at the
+same corner. At slow the third harmonic limits the swing (-38.7 dBc at 400 mVpp against
+-44.7 dBc for the second), and the -40 dBc point falls short of the 380 mVpp target.
+
+The figures of these benches are listed below, on the schematic, with the broken copy run
+at typical unless named.
+
+========================  =======  =======  =======  ===================================  ===========
+Figure                    Typical  Slow     Fast     Broken copy                          Broken
+========================  =======  =======  =======  ===================================  ===========
+pair_vsd_ut               13.8     20.6     6.8      cascode gate 150 mV high, at fast    0.002
+t_4k_us                   524      651      467      start-up kick disabled               2500
+t_10k_us                  257      307      197      start-up kick disabled               2500
+t_20k_us                  143      184      103      start-up kick disabled               2500
+settle_pct                0.85     0.98     0.69     start-up kick disabled               101
+out_uvrms                 72.7     69.1     71.7     1 GOhm into biquad_low_q             484
+out_4k_uvrms              78.4     69.7     91.3     1 GOhm into biquad_low_q             295
+thd_dbc, 100 mVpp         -57.5    -56.1    -58.5    output mirror 1:2                    -49.1
+h2_dbc, 100 mVpp          -57.8    -56.8    -58.6    output mirror 1:2                    -49.1
+h3_dbc, 100 mVpp          -70.6    -64.4    -78.5    output mirror 1:2                    -75.8
+-40 dBc point, mVpp       471      352      611      output mirror 1:2                    275
+Dynamic range, dB         67.2     65.1     69.6
+========================  =======  =======  =======  ===================================  ===========

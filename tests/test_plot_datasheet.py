@@ -46,13 +46,20 @@ def test_thd_known_answer():
     assert distortions == [-92.0, -86.5, -78.0, -71.25]
 
 
+def test_thd_sweep_record():
+    amplitudes, distortions = plot_datasheet.read_thd(CASES / "thd_sweep_record.txt")
+    assert amplitudes == [100.0, 200.0, 500.0]
+    assert distortions == [-57.5, -50.9, -39.0]
+
+
 def test_thd_garbled():
     with pytest.raises(plot_datasheet.DataError, match=":4:"):
         plot_datasheet.read_thd(CASES / "thd_garbled.txt")
 
 
 @pytest.mark.parametrize("text", ["100 -92.0\n", "# header only\namplitude_mvpp thd_dbc\n",
-                                  "thd_dbc amplitude_mvpp\n100 -92.0\n"])
+                                  "thd_dbc amplitude_mvpp\n100 -92.0\n",
+                                  "amplitude_mvpp thd_dbc h2_dbc h3_dbc\n100 -92.0\n"])
 def test_thd_header_and_rows(tmp_path, text):
     path = tmp_path / "thd_typical.txt"
     path.write_text(text)
@@ -65,13 +72,13 @@ def test_thd_header_and_rows(tmp_path, text):
 def test_thd_plot(tmp_path):
     import matplotlib  # noqa: F401
     for corner in plot_datasheet.CORNERS:
-        shutil.copy(CASES / "thd_amplitude.txt", tmp_path / f"thd_{corner}.txt")
+        shutil.copy(CASES / "thd_sweep_record.txt", tmp_path / f"thd_sweep_{corner}.txt")
     plot_datasheet.main(["thd", "--records", str(tmp_path), "--out", str(tmp_path)])
     assert (tmp_path / "thd_amplitude.png").stat().st_size > 0
 
 
 def test_thd_plot_missing_record(tmp_path):
-    shutil.copy(CASES / "thd_amplitude.txt", tmp_path / "thd_typical.txt")
-    with pytest.raises(SystemExit, match="thd_slow.txt: missing"):
+    shutil.copy(CASES / "thd_sweep_record.txt", tmp_path / "thd_sweep_typical.txt")
+    with pytest.raises(SystemExit, match="thd_sweep_slow.txt: missing"):
         plot_datasheet.main(["thd", "--records", str(tmp_path), "--out", str(tmp_path)])
     assert not (tmp_path / "thd_amplitude.png").exists()

@@ -27,7 +27,6 @@ PLOTS    = ["thd", "response", "noise", "wake"]
 WAKE_S = 100e-6
 
 TRANSISTORS = "schematic with biquad_high_q extracted"
-MODEL       = "behavioural model"
 THD_HEADER  = ["amplitude_mvpp", "thd_dbc"]
 
 class DataError(Exception):
@@ -45,13 +44,13 @@ def read_text(path):
         raise DataError(f"{shown(path)}: missing") from None
 
 
-def numbers(path, number, line):
+def numbers(path, number, line, count=2):
     try:
         values = [float(word) for word in line.split()]
     except ValueError:
         values = []
-    if len(values) != 2 or not all(math.isfinite(value) for value in values):
-        raise DataError(f"{path}:{number}: expected two finite numbers, found {line!r}")
+    if len(values) != count or not all(math.isfinite(value) for value in values):
+        raise DataError(f"{path}:{number}: expected {count} finite numbers, found {line!r}")
     return values
 
 
@@ -68,13 +67,15 @@ def read_thd(path):
     """THD records as (amplitudes in mVpp, THD in dBc).
 
     Lines that start with # are comments. The first other line must be the
-    header, and every line after it holds one amplitude and its THD.
+    header, which starts with amplitude_mvpp thd_dbc and may name more columns
+    (the harmonics), and every line after it holds one number for each column.
     """
     lines = [(number, line) for number, line in enumerate(read_text(path).splitlines(), 1)
              if line.strip() and not line.lstrip().startswith("#")]
-    if not lines or lines[0][1].split() != THD_HEADER:
-        raise DataError(f"{path}: the first line must be the header {' '.join(THD_HEADER)}")
-    rows = [numbers(path, number, line) for number, line in lines[1:]]
+    if not lines or lines[0][1].split()[:2] != THD_HEADER:
+        raise DataError(f"{path}: the first line must be the header {' '.join(THD_HEADER)}, then any more columns")
+    columns = len(lines[0][1].split())
+    rows = [numbers(path, number, line, columns) for number, line in lines[1:]]
     if not rows:
         raise DataError(f"{path}: no rows")
     return [row[0] for row in rows], [row[1] for row in rows]
@@ -191,9 +192,10 @@ def plot_wake(out):
 
 
 def plot_thd(out, records):
-    curves = {corner: read_thd(records / f"thd_{corner}.txt") for corner in CORNERS}
-    figure, axes = new_figure(f"Drift-Sieve THD against input amplitude, {MODEL}",
-                              f"tools/plot_datasheet.py, {shown(records)}/thd_<corner>.txt, {corner_names(CORNERS)}")
+    curves = {corner: read_thd(records / f"thd_sweep_{corner}.txt") for corner in CORNERS}
+    figure, axes = new_figure("Drift-Sieve THD against input amplitude, 1 kHz, 10 kHz setting, transistors",
+                              f"tools/plot_datasheet.py, {shown(records)}/thd_sweep_<corner>.txt (make thd-sweep), "
+                              f"{corner_names(CORNERS)}")
     for corner, (amplitudes, distortions) in curves.items():
         axes.plot(amplitudes, distortions, color="black", linestyle=STYLES[corner], marker=".", label=corner)
     axes.set_xlabel("Input amplitude (mVpp)")
@@ -209,7 +211,7 @@ def plot_thd(out, records):
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Draws the datasheet curves.")
     parser.add_argument("plots", nargs="*", metavar="PLOT", help=f"any of {' '.join(PLOTS)} (default all)")
-    parser.add_argument("--records", type=pathlib.Path, default=RECORDS, help="folder of thd_<corner>.txt")
+    parser.add_argument("--records", type=pathlib.Path, default=RECORDS, help="folder of thd_sweep_<corner>.txt")
     parser.add_argument("--out", type=pathlib.Path, default=DOC, help="folder for the PNGs")
     options = parser.parse_args(arguments)
     unknown = sorted(set(options.plots) - set(PLOTS))

@@ -168,7 +168,9 @@ in signoff/):
 planted faults of the review and the crossing corners in build/review and build/crossings,
 `make blocks` runs the block testbenches of the bias and the reference, and `make
 model-records` writes the model's stopband, THD and spectrum records into build/records.
-`make plot` redraws the datasheet's curves in doc/ (it needs the model records) and `make
+`make thd-sweep` records THD against amplitude on the transistors at the three corners, with
+the dynamic range over each corner's output noise, into build/records. `make plot` redraws
+the datasheet's curves in doc/ (it needs the records of `make thd-sweep`) and `make
 layout-plot` redraws doc/biquad_high_q.png. `make flow` runs the control logic's flow with
 its timing on its own. None of them is part of CI.
 
