@@ -9,7 +9,7 @@
 .subckt ota inp inn out vtune vdd vss
 
 * tail
-xtail1  tail   vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ two 3/16 units, VSG near 1.1 V keeps the master pair in saturation
+xtail1  tail   vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ two 3/16 units, VSG of 1.15 to 1.3 V keeps the master pair in saturation
 xtail2  tail   vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * input pair, wells at the tail
@@ -59,7 +59,7 @@ xmo1    out    flip   vdd    vdd   sky130_fd_pr__pfet_01v8      w=5 l=4 ad=1.45 
 xmo2    out    flip   vdd    vdd   sky130_fd_pr__pfet_01v8      w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * estimated wire loads
-cwtail  tail   vss  10f
+cwtail  tail   vss  300f  $ wire and the pair's n-well on the tail
 cwleft  left   vss   5f
 cwright right  vss   5f
 cwflip  flip   vss   5f
