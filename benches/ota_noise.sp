@@ -41,35 +41,29 @@ print pair_pct
 
 * NMOS loads
 let power = 0
-foreach device xdl1 xdl2 xdr1 xdr2
+foreach device xdl1 xdl2 xdl3 xdl4 xdr1 xdr2 xdr3 xdr4
   let power = power + onoise_total.m.xota.{$device}.msky130_fd_pr__nfet_01v8^2
 end
 let loads_pct = 100 * power / onoise_total^2
 print loads_pct
 
-* 1/2 copy and its cascode
-let power = onoise_total.m.xota.xmr.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xota.xcc.msky130_fd_pr__nfet_01v8_lvt^2
-let copy_pct = 100 * power / onoise_total^2
-print copy_pct
+* 1/4 copies
+let power = onoise_total.m.xota.xcl1.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xota.xcr1.msky130_fd_pr__nfet_01v8^2
+let copies_pct = 100 * power / onoise_total^2
+print copies_pct
 
-* output source
+* flicker part of the copies
+let power = onoise_total.m.xota.xcl1.msky130_fd_pr__nfet_01v8.1overf^2 + onoise_total.m.xota.xcr1.msky130_fd_pr__nfet_01v8.1overf^2
+let copies_flicker_pct = 100 * power / onoise_total^2
+print copies_flicker_pct
+
+* PMOS mirror
 let power = 0
-foreach device xpo1 xpo2
+foreach device xmd1 xmd2 xmo1 xmo2
   let power = power + onoise_total.m.xota.{$device}.msky130_fd_pr__pfet_01v8^2
 end
-let source_pct = 100 * power / onoise_total^2
-print source_pct
-
-* cascode bias branch
-let power = onoise_total.m.xota.xcd.msky130_fd_pr__nfet_01v8_lvt^2
-foreach device xnb1 xnb2
-  let power = power + onoise_total.m.xota.{$device}.msky130_fd_pr__nfet_01v8^2
-end
-foreach device xpb1 xpb2 xpb3 xpb4
-  let power = power + onoise_total.m.xota.{$device}.msky130_fd_pr__pfet_01v8^2
-end
-let cascode_bias_pct = 100 * power / onoise_total^2
-print cascode_bias_pct
+let mirror_pct = 100 * power / onoise_total^2
+print mirror_pct
 
 * tail
 let power = 0
@@ -88,7 +82,7 @@ let pair_flicker_pct = 100 * power / onoise_total^2
 print pair_flicker_pct
 
 * share that the groups above explain, near 100 unless a device is missing
-let ota_pct = pair_pct + loads_pct + copy_pct + source_pct + cascode_bias_pct + tail_pct
+let ota_pct = pair_pct + loads_pct + copies_pct + mirror_pct + tail_pct
 print ota_pct
 .endc
 .end

@@ -10,8 +10,8 @@ selected by a static code. The cutoff is untrimmed and follows 1 / (R C) of the 
 resistor and MIM capacitor. It holds its window at the three locked corners (slow silicon
 at 0 C and 1.62 V, typical at 27 C and 1.8 V, fast silicon at 70 C and 1.98 V, section 4)
 and over mismatch there (section 5). Where the transistor and passive corners cross, the
-untrimmed cutoff spans 0.68 to 1.38 of each setting and leaves its window at four of the
-eight crossings (section 6), because the passives alone span 1.70 to 1 against the
+untrimmed cutoff spans 0.69 to 1.37 of each setting and leaves its window at four of the
+eight crossings (section 6), because the passives alone span 1.69 to 1 against the
 window's 1.67 to 1. A tuned mode that trims the cutoff against the ADC clock is later
 work. In power-down every integrating capacitor is held at mid-rail, so the filter wakes
 into its running state in a bounded time. The macro is built with the kit's 1.8 V MOS
@@ -19,7 +19,7 @@ devices, cap_mim_m3_1 capacitors and res_high_po resistors, and its control logi
 sky130_fd_sc_hd cells placed and routed by the stock OpenROAD flow.
 
 The filter is three biquads in rising Q with Ceq = 20 pF each. Each biquad is two equal
-single-ended weak-inversion OTAs, an integrator into C1 and a follower into C2, and all
+symmetrical weak-inversion OTAs, an integrator into C1 and a follower into C2, and all
 six OTAs share one tail gate voltage (vtune). A beta multiplier sets the unit current and
 a binary bank scales it to 2, 5 or 10 units, so the cutoff tracks 1 / (R C).
 
@@ -81,9 +81,9 @@ the input gates of the control logic draw about 28 µA at the fast corner, which
 times the power-down budget. vcm charges the held capacitors (136 pF of MIM) through the
 divider alone in power-down, so the macro must stay in power-down for 0.6 ms after the
 supply has settled before it is woken. Woken 0.6 ms after the supply ramp at slow in the
-4 kHz setting (late_wake, ``make review``, S+E), vcm starts at 0.766 V against its settled
-0.863 V and the output is within 2 mV of its running level after 823 µs, inside the
-1000 µs of the wake-up row.
+4 kHz setting (late_wake, ``signoff sim signoff/drift_sieve.toml late_wake --corner
+slow``, S+E), vcm starts at 0.765 V against its settled 0.858 V and the output is within
+2 mV of its running level after 808 µs, inside the 1000 µs of the wake-up row.
 
 4. Electrical characteristics
 -----------------------------
@@ -96,7 +96,8 @@ figure comes from:
 
 - S+E: transistor netlists of every block, with junction areas and estimated wire loads,
   and biquad_high_q as its extracted layout (capacitance only). The top level is a
-  schematic. The run is ``signoff run signoff/drift_sieve.toml`` (CI, SIGNOFF PASS).
+  schematic. The run is ``signoff run signoff/drift_sieve.toml`` (CI, SIGNOFF OPEN, with
+  the project row thd_low pending).
 - E: biquad_high_q extracted, on the schematic control, bias, bank and reference, from
   ``signoff run signoff/biquad_high_q.toml`` (CI, SIGNOFF PASS).
 - M: the Verilog-A model with its parameters from the model bench at the same corner,
@@ -106,7 +107,9 @@ figure comes from:
   signoff/drift_sieve.toml`` (CI).
 
 Min and max are the lowest and highest of the three corners, and typical is the typical
-corner. Every row is met. Figures are from the runs of 2026-12-25.
+corner. Every row of the specification is met. The project row on THD at -60 dBc, the
+design target of the symmetrical OTA, is not (section 8). Figures are from the runs of
+2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -121,99 +124,120 @@ corner. Every row is met. Figures are from the runs of 2026-12-25.
      - Unit
    * - Cutoff, 4 kHz setting
      - 3000 to 5000
-     - 3206
-     - 3822
-     - 4640
+     - 3193
+     - 3844
+     - 4697
      - S+E
      - Hz
    * - Cutoff, 10 kHz setting
      - 7500 to 12500
-     - 8037
-     - 9596
-     - 11666
+     - 7961
+     - 9575
+     - 11701
      - S+E
      - Hz
    * - Cutoff, 20 kHz setting
      - 15000 to 25000
-     - 16191
-     - 19322
-     - 23522
+     - 15974
+     - 19191
+     - 23472
      - S+E
      - Hz
    * - Cutoff, code 11
      - 15000 to 25000
-     - 16191
-     - 19322
-     - 23522
+     - 15974
+     - 19191
+     - 23472
      - S+E
      - Hz
    * - 20 kHz to 4 kHz cutoff ratio (stretch)
      - 4.9 to 5.1
-     - 5.050
-     - 5.056
-     - 5.070
+     - 4.993
+     - 4.993
+     - 5.002
      - S+E
      -
    * - Passband against Butterworth, 0.1 to 1.5 fc (project row)
      - at most 0.5
-     - 0.22
-     - 0.22
-     - 0.45
+     - 0.23
+     - 0.23
+     - 0.39
      - S+E
      - dB
    * - Attenuation at 160 kHz, 20 kHz setting
      - at least 60
-     - 106.3
-     - 118.2
-     - 125.7
+     - 106.7
+     - 119.5
+     - 130.6
      - S+E
      - dB
    * - Attenuation at 160 kHz with 5 fF from in, biquad_low_q and biquad_mid_q onto out (project row)
      - at least 60
-     - 76.6
-     - 77.4
-     - 78.4
+     - 76.3
+     - 77.1
+     - 78.0
      - S+E
      - dB
    * - Output noise, 20 Hz to 20 kHz, 20 kHz setting (.noise)
      - at most 150
-     - 81.6
-     - 85.0
-     - 85.0
+     - 79.8
+     - 82.5
+     - 82.5
+     - S+E
+     - µVrms
+   * - Output noise, 20 Hz to 20 kHz, 4 kHz setting (.noise, project row)
+     - at most 150
+     - 81.9
+     - 90.9
+     - 104.4
      - S+E
      - µVrms
    * - THD, 100 mVpp at 1 kHz, 10 kHz setting
      - at most -40 (stretch -50)
-     - -59.1
-     - -57.8
-     - -55.6
+     - -58.5
+     - -57.3
+     - -55.7
      - S+E
      - dBc
-   * - Wake-up to within 2 mV of the running level, 4 kHz setting
+   * - THD, 100 mVpp, design target of the symmetrical OTA (project row, not met)
+     - at most -60
+     - -58.5
+     - -57.3
+     - -55.7
+     - S+E
+     - dBc
+   * - Output DC minus input DC, every setting (project rows)
+     - -3 to 3
+     - -1.47
+     - -0.49 to 0.21
+     - 1.84
+     - S+E
+     - mV
+   * - Wake-up to within 2 mV of the running level, 4 kHz setting, input 50 mV above and below mid-rail
      - at most 1000
-     - 447
-     - 564
-     - 696
+     - 471
+     - 531
+     - 668
      - S+E
      - µs
    * - Wake-up, 10 kHz setting
      - at most 1000
-     - 182
-     - 243
-     - 319
+     - 189
+     - 229
+     - 305
      - S+E
      - µs
    * - Wake-up, 20 kHz setting
      - at most 1000
-     - 105
-     - 132
-     - 186
+     - 94
+     - 125
+     - 181
      - S+E
      - µs
    * - Supply current, 20 kHz setting (typical only)
      - at most 20
      -
-     - 10.12
+     - 9.56
      -
      - S+E
      - µA
@@ -226,23 +250,23 @@ corner. Every row is met. Figures are from the runs of 2026-12-25.
      - µA
    * - Held capacitor offset from mid-rail in power-down
      - at most 10
-     - 0.110
-     - 0.110
-     - 0.600
+     - 0.068
+     - 0.390
+     - 1.045
      - S+E
      - mV
    * - 1 kHz gain after wake-up, 20 kHz setting (typical only)
      - -0.5 to 0.5
      -
-     - 0.013
+     - -0.062
      -
      - S+E
      - dB
    * - 1 kHz over 50 kHz output, equal tones
      - at least 30
      - 40.1
-     - 50.3
-     - 59.6
+     - 50.5
+     - 60.0
      - S+E
      - dB
    * - Phase margin, followers and reference buffer
@@ -252,46 +276,46 @@ corner. Every row is met. Figures are from the runs of 2026-12-25.
      - 84.5
      - S+E
      - deg
-   * - Largest biquad Q over design
+   * - Largest biquad Q over its Butterworth Q
      - at most 1.5
-     - 1.009
-     - 1.011
-     - 1.015
+     - 1.089
+     - 1.095
+     - 1.101
      - S+E
      -
-   * - Smallest biquad Q over design (project row)
+   * - Smallest biquad Q over its Butterworth Q (project row)
      - at least 0.9
-     - 0.983
-     - 0.988
-     - 0.993
+     - 0.943
+     - 0.946
+     - 0.949
      - S+E
      -
-   * - Biquad Q over design, extracted biquad_high_q alone
+   * - Biquad Q over Butterworth, extracted biquad_high_q alone
      - at most 1.5
-     - 0.998
-     - 1.006
-     - 1.013
+     - 0.965
+     - 0.975
+     - 0.985
      - E
      -
-   * - Step residue after six cutoff periods (project row)
+   * - Step residue after six cutoff periods, both polarities (project row)
      - at most 5
-     - 0.19
-     - 0.21
-     - 0.42
+     - 0.99
+     - 1.17
+     - 1.73
      - S+E
      - %
    * - Bias start-up
      - at most 200
-     - 65.6
-     - 80.8
-     - 117.8
+     - 65.3
+     - 82.8
+     - 116.8
      - S+E
      - µs
-   * - Bias pair VSD, smaller device, 20 kHz setting (project row)
+   * - Bias pair, resistor-side device VSD, 20 kHz setting (project row)
      - at least 4
-     - 5.64
-     - 12.67
-     - 19.57
+     - 6.82
+     - 13.81
+     - 20.59
      - S+E
      - UT
    * - vtune master pair VSD, every setting (project row)
@@ -303,23 +327,23 @@ corner. Every row is met. Figures are from the runs of 2026-12-25.
      - UT
    * - Model cutoff error, 4 kHz setting
      - at most 3
-     - 0.049
-     - 0.049
-     - 0.061
+     - 0.135
+     - 0.152
+     - 0.152
      - S+E, M
      - %
    * - Model cutoff error, 10 kHz setting
      - at most 3
-     - 0.092
-     - 0.092
-     - 0.106
+     - 0.124
+     - 0.142
+     - 0.167
      - S+E, M
      - %
    * - Model cutoff error, 20 kHz setting
      - at most 3
-     - 0.060
-     - 0.071
-     - 0.110
+     - 0.123
+     - 0.142
+     - 0.156
      - S+E, M
      - %
    * - Control testbench failures, reset unknowns (Icarus)
@@ -351,6 +375,7 @@ corner. Every row is met. Figures are from the runs of 2026-12-25.
      - F
      -
 
+
 The noise is an estimate from .noise, because ngspice devices are silent in transient.
 The flow times the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty of
 sky130_fd_sc_hd, one at a time. These are the kit's timing corners nearest to the locked
@@ -360,15 +385,13 @@ The stopband rows are for the schematic top level with the extracted biquad_high
 top level is not drawn yet, and its drawn layout must keep less than 5 fF from the input
 and from the outputs of biquad_low_q and biquad_mid_q to the output. The coupling row
 places 5 fF from all three at once. With 20 fF from each, the 160 kHz attenuation falls
-to 65.4 dB at typical (coupling bench with 20 fF, run once on a copy, S+E). The coupling row is from
-``signoff run signoff/drift_sieve.toml`` and was recorded again by ``make review`` with
-the same figures.
+to 65.1 dB at typical (coupling bench with 20 fF, run once on a copy, S+E). The coupling row
+is from ``signoff run signoff/drift_sieve.toml``.
 
-No row covers the DC offset. The OTA's output source and copy are different devices at
-different VSD, which gives 3 to 4 mV of offset an OTA in the 20 kHz setting and about
--0.9 mV in the 4 kHz setting, so the DC output moves by about 14 mV between the settings
-(doc/design.rst, section 3.1). The wake_trace bench at typical (S+E) settles 53.0, 43.0
-and 40.2 mV above mid-rail in the 4, 10 and 20 kHz settings for an input 50 mV above it.
+The OTA is symmetrical, so the DC output follows the input within the offset of the
+three integrators. Over the settings and corners it sits between -1.47 and +1.84 mV of the
+input (offset bench, S+E), and the wake_trace bench at typical settles 49.7, 49.4 and
+49.2 mV above mid-rail in the 4, 10 and 20 kHz settings for an input 50 mV above it.
 
 5. Mismatch
 -----------
@@ -384,15 +407,15 @@ lowest and highest sample, and the sigma of the 16 samples that CI judges.
 =======  =======  ========  ========  =======  =================  ============
 Corner   Setting  Mean      Sigma     Sigma    48 samples         Sigma, CI 16
 =======  =======  ========  ========  =======  =================  ============
-typical  4 kHz    3829  Hz  64.1 Hz   1.67 %   3674 to 3942 Hz    1.55 %
-typical  10 kHz   9615  Hz  140 Hz    1.46 %   9268 to 9889 Hz    1.21 %
-typical  20 kHz   19357 Hz  236 Hz    1.22 %   18791 to 19800 Hz  1.06 %
-slow     4 kHz    3212  Hz  59.3 Hz   1.85 %   3071 to 3317 Hz    1.73 %
-slow     10 kHz   8054  Hz  129 Hz    1.61 %   7737 to 8311 Hz    1.35 %
-slow     20 kHz   16217 Hz  218 Hz    1.34 %   15696 to 16639 Hz  1.18 %
-fast     4 kHz    4648  Hz  67.6 Hz   1.45 %   4484 to 4770 Hz    1.32 %
-fast     10 kHz   11688 Hz  149 Hz    1.27 %   11318 to 11978 Hz  1.04 %
-fast     20 kHz   23558 Hz  250 Hz    1.06 %   22961 to 24033 Hz  0.91 %
+typical  4 kHz    3840  Hz  57.2 Hz   1.49 %   3681 to 3972 Hz    1.08 %
+typical  10 kHz   9568  Hz  124 Hz    1.29 %   9274 to 9882 Hz    1.07 %
+typical  20 kHz   19182 Hz  230 Hz    1.20 %   18674 to 19848 Hz  1.10 %
+slow     4 kHz    3189  Hz  52.6 Hz   1.65 %   3040 to 3313 Hz    1.20 %
+slow     10 kHz   7953  Hz  114 Hz    1.43 %   7673 to 8247 Hz    1.18 %
+slow     20 kHz   15963 Hz  213 Hz    1.33 %   15473 to 16592 Hz  1.22 %
+fast     4 kHz    4692  Hz  61.1 Hz   1.30 %   4528 to 4831 Hz    0.94 %
+fast     10 kHz   11696 Hz  132 Hz    1.13 %   11393 to 12027 Hz  0.94 %
+fast     20 kHz   23461 Hz  246 Hz    1.05 %   22947 to 24158 Hz  0.96 %
 =======  =======  ========  ========  =======  =================  ============
 
 The mismatch rows are listed below, from the 16 samples of CI. The mean less 3 sigma is
@@ -402,40 +425,44 @@ window is smallest.
 ==============================================  ================  =================
 Row                                             Limit             Figure
 ==============================================  ================  =================
-Cutoff, 4 kHz setting, mean and 3 sigma         3000 to 5000 Hz   3054 to 4844 Hz
-Cutoff, 10 kHz setting, mean and 3 sigma        7500 to 12500 Hz  7753 to 12086 Hz
-Cutoff, 20 kHz setting, mean and 3 sigma        15 to 25 kHz      15695 to 24272 Hz
-Cutoff, 20 kHz setting, samples at typical      15 to 25 kHz      19148 to 19800 Hz
-Passband shape, samples at slow and fast        at most 1.0 dB    0.11 to 0.91 dB
-Largest biquad Q over design, typical samples   at most 1.5       1.002 to 1.032
+Cutoff, 4 kHz setting, mean and 3 sigma         3000 to 5000 Hz   3098 to 4854 Hz
+Cutoff, 10 kHz setting, mean and 3 sigma        7500 to 12500 Hz  7726 to 12092 Hz
+Cutoff, 20 kHz setting, mean and 3 sigma        15 to 25 kHz      15483 to 24261 Hz
+Cutoff, 20 kHz setting, samples at typical      15 to 25 kHz      18966 to 19848 Hz
+Passband shape, samples at slow and fast        at most 1.0 dB    0.15 to 0.72 dB
+Largest biquad Q over Butterworth, typical      at most 1.5       1.080 to 1.120
+samples
 ==============================================  ================  =================
 
 The first three rows and the passband shape row are project rows. Over the 48 samples the
-3 sigma ends are 3034 to 4851 Hz, 7666 to 12134 Hz and 15564 to 24309 Hz, also inside the
+3 sigma ends are 3032 to 4876 Hz, 7612 to 12093 Hz and 15325 to 24199 Hz, also inside the
 windows.
 
-Every mismatch row is met. The design's own target of 1 % of cutoff sigma is missed at
-every locked corner: 1.06 to 1.85 % over 48 samples, highest in the 4 kHz setting at slow.
-About 1.0 to 1.2 % of it is the draw that all six OTAs share (bias pair, vbn diode, bank
-units and vtune master; shared_mismatch, doc/design_review.rst, S1), and the rest is the
-OTAs' own mirrors and the stage Q errors that their gm mismatch causes. The 4 kHz setting
-runs the OTA mirrors at 2 units, where their gm/ID is higher than at 10 units (21 against
-15.7 at typical), so the same current mismatch gives more gm mismatch (doc/design.rst,
-section 3.1). The target stands in signoff/pending.
+Every mismatch row is met over CI's 16 samples. The design's own target of 1 % of cutoff
+sigma is missed at every locked corner: 1.05 to 1.65 % over 48 samples, highest in the
+4 kHz setting at slow. About 1.0 to 1.2 % of it is the draw that all six OTAs share (bias
+pair, vbn diode, bank units and vtune master; shared_mismatch, doc/design_review.rst, S1),
+and the rest is the OTAs' own mirrors, of which the cutoff takes a third of each
+integrator's gm error (doc/design.rst, section 3.1.1). The 4 kHz setting runs the mirrors at
+2 units, where the NMOS copies' gm/ID is higher than at 10 units (21 against 15 at
+typical). The target stands in signoff/pending.
 
 The passband shape under mismatch is given below beside the nominal figure. The row
-judges the samples at slow and fast. The typical samples are shown for reference.
+judges the samples at slow and fast. The typical samples are shown for reference. Over the
+48 samples the shape exceeds 1.0 dB in one sample at typical and two at slow, worst in the
+4 kHz setting, where a stage's two OTAs differ most in gm and so move its Q. This stands in
+signoff/pending.
 
 =======  =========  ===================  ===================
 Corner   Nominal    Worst of CI's 16     Worst of 48
 =======  =========  ===================  ===================
-typical  0.22 dB    0.63 dB              0.63 dB
-slow     0.23 dB    0.91 dB              0.91 dB
-fast     0.45 dB    0.57 dB              0.67 dB
+typical  0.23 dB    0.66 dB              1.26 dB
+slow     0.39 dB    0.63 dB              1.62 dB
+fast     0.36 dB    0.72 dB              0.88 dB
 =======  =========  ===================  ===================
 
-Over CI's 16 samples at typical, the largest biquad Q over its design value has a mean of
-1.013 and a sigma of 0.007.
+Over CI's 16 samples at typical, the largest biquad Q over its Butterworth Q has a mean of
+1.098 and a sigma of 0.011.
 
 6. Crossing corners
 -------------------
@@ -447,41 +474,39 @@ each setting, whose window is 0.75 to 1.25 of the setting.
 ===============================  ========  =========  =========  ========
 Crossing                         4 kHz     10 kHz     20 kHz     Cutoff
 ===============================  ========  =========  =========  ========
-ss, 0 C, 1.98 V                  3285 Hz   8269 Hz    16706 Hz   met
-ff, 70 C, 1.62 V                 4483 Hz   11185 Hz   22327 Hz   met
-tt, high passives, 0 C           3090 Hz   7733 Hz    15531 Hz   met
-tt, low passives, 70 C           4835 Hz   12165 Hz   24550 Hz   met
-ss, low passives, 0 C, 1.62 V    5521 Hz   13728 Hz   27502 Hz   missed
-tt, low passives, 0 C            5321 Hz   13211 Hz   26316 Hz   missed
-ff, high passives, 70 C, 1.98 V  2701 Hz   6841 Hz    13892 Hz   missed
-tt, high passives, 70 C          2817 Hz   7137 Hz    14505 Hz   missed
+ss, 0 C, 1.98 V                  3328 Hz   8288 Hz    16646 Hz   met
+ff, 70 C, 1.62 V                 4478 Hz   11110 Hz   22104 Hz   met
+tt, high passives, 0 C           3110 Hz   7716 Hz    15423 Hz   met
+tt, low passives, 70 C           4856 Hz   12131 Hz   24367 Hz   met
+ss, low passives, 0 C, 1.62 V    5496 Hz   13598 Hz   27122 Hz   missed
+tt, low passives, 0 C            5347 Hz   13178 Hz   26113 Hz   missed
+ff, high passives, 70 C, 1.98 V  2743 Hz   6869 Hz    13872 Hz   missed
+tt, high passives, 70 C          2835 Hz   7120 Hz    14408 Hz   missed
 ===============================  ========  =========  =========  ========
 
-The untrimmed cutoff spans 0.68 to 1.38 of each setting over the crossings, 13892 to
-27502 Hz in the 20 kHz setting (``make crossings``, run of 2026-12-25). The passives alone span 1.70 to 1: with the transistors
-at tt and 27 C, the 20 kHz setting runs from 15.22 kHz with high passives to 25.86 kHz
-with low passives (ac on the schematic, ``signoff sim tools/crossings.toml ac`` at
-27 C). The window is 1.67 to 1, so no untrimmed design whose time constant is
-R Cmim can hold every crossing, and the centring on the locked corners leaves four of them
-outside. The tuned mode, a trim of the cutoff against the ADC clock, is the remedy and is
-later work.
+The untrimmed cutoff spans 0.69 to 1.37 of each setting over the crossings, 13872 to
+27122 Hz in the 20 kHz setting (``make crossings``, run of 2026-12-25). The passives alone
+span 1.69 to 1: with the transistors at tt and 27 C, the 20 kHz setting runs from
+15.02 kHz with high passives to 25.43 kHz with low passives (``signoff sim
+tools/crossings.toml ac --at temp=27`` at the two tt crossings, S+E). The window is 1.67 to 1, so
+no untrimmed design whose time constant is R Cmim can hold every crossing, and the centring
+on the locked corners leaves four of them outside. The tuned mode, a trim of the cutoff
+against the ADC clock, is the remedy and is later work.
 
 The other rows of these benches at the crossings are given below.
 
 ==========================================  ===============================================
 Row                                         Crossings
 ==========================================  ===============================================
-20 kHz to 4 kHz ratio, 4.9 to 5.1           4.946 to 5.149, missed at ff, high passives,
-                                            70 C, 1.98 V (5.14) and tt, high passives,
-                                            70 C (5.15)
-Passband against Butterworth, at most 0.5   0.22 to 0.54 dB, missed at ss, low passives
-                                            (0.54 dB) and tt, low passives, 0 C
-                                            (0.502 dB)
-Attenuation at 160 kHz, at least 60 dB      96.1 to 141.8 dB, met
+20 kHz to 4 kHz ratio, 4.9 to 5.1           4.883 to 5.083, missed at tt, low passives,
+                                            0 C (4.883)
+Passband against Butterworth, at most 0.5   0.33 to 0.50 dB, met (0.497 dB at ff, high
+                                            passives)
+Attenuation at 160 kHz, at least 60 dB      97.4 to 142.3 dB, met
 Bias start-up, at most 200 µs               65 to 170 µs, met
 Phase margin, at least 60 deg               82.2 to 84.5 deg, met
-Biquad Q over design, 0.9 to 1.5            0.978 to 1.023, met
-Bias pair VSD, at least 4 UT                5.1 to 20.2 UT, met
+Biquad Q over Butterworth, 0.9 to 1.5       0.940 to 1.106, met
+Bias pair VSD, at least 4 UT                6.3 to 21.2 UT, met
 vtune master pair VSD, at least 4 UT        4.6 to 33.0 UT, met
 ==========================================  ===============================================
 
@@ -497,11 +522,11 @@ run at the crossings.
 When pd_n is low the bias, bank and buffer are off, C1 and C2 of every biquad are held
 at vcm through transmission gates, and only the divider draws current (0.457 µA at fast).
 When pd_n rises, the bias restarts through its re-arming kick and the filter wakes from
-the held state. With the input 50 mV above mid-rail, the wake-up time runs from pd_n
+the held state. With the input 50 mV above or below mid-rail, the wake-up time runs from pd_n
 rising to the last time the output is more than 2 mV from its running level, which a run
 of its own takes from the running operating point. The curves below are from ``make
-plot`` (tools/plot_datasheet.py, bench wake_trace, typical, S+E). Each setting settles to
-its own DC level, which differs between the settings by the OTA offset (section 4).
+plot`` (tools/plot_datasheet.py, bench wake_trace, typical, S+E). Each setting settles
+within 1 mV of the input (section 4).
 
 .. image:: wake.png
 
@@ -509,40 +534,59 @@ its own DC level, which differs between the settings by the OTA offset (section 
 -----------------
 
 The curves below are written by tools/plot_datasheet.py (``make plot``) from the
-response, noise_density and wake_trace benches at the locked corners, and from the model
-records. Each names its source in its title.
+response, noise_density and wake_trace benches at the locked corners, and from the records
+of ``make thd-sweep``. Each names its source in its title.
 
 The response of the three settings at the three corners (S+E). The stopband flattens
-between about -125 and -145 dB above a notch at 45 to 250 kHz, where the signal reaches
-the output past the filter through the device capacitances. At 1 MHz the gain is -124.9
-to -142.4 dB over the settings and corners.
+between about -120 and -145 dB above a notch at 45 to 250 kHz, where the signal reaches
+the output past the filter through the device capacitances. At 1 MHz the gain is -118.4
+to -133.6 dB over the settings and corners.
 
 .. image:: response.png
 
 The output noise density of each setting at the three corners (.noise, S+E). Flicker
 noise dominates the lower part of the band, and the density peaks near the cutoff. Over
-20 Hz to 20 kHz the 4 and 10 kHz settings integrate 101.5 and 98.9 µVrms at typical,
-91.7 and 89.7 µVrms at slow and 115.6 and 112.0 µVrms at fast, against 85.0, 83.1 and
-81.6 µVrms in the 20 kHz setting that the noise row judges.
+20 Hz to 20 kHz the 4 and 10 kHz settings integrate 90.9 and 92.3 µVrms at typical,
+81.9 and 83.4 µVrms at slow and 104.4 and 105.1 µVrms at fast, against 82.5, 79.8 and
+80.0 µVrms in the 20 kHz setting that the noise row judges.
 
 .. image:: noise.png
 
-THD against input amplitude in the 10 kHz setting at 1 kHz (M, section 10.3).
+THD against input amplitude in the 10 kHz setting at 1 kHz, on the transistors (``make
+thd-sweep``, S+E). The second harmonic, from the short input pair's gm following its VSD,
+sets the THD at small amplitudes, and the third, from the pair's tanh, takes over above
+about 300 mVpp at slow and 450 mVpp at typical. THD reaches -40 dBc at the amplitudes below,
+and the dynamic range is that amplitude in rms over the 20 kHz setting's output noise at
+the same corner.
+
+=======  ==========  =============  ==========  ============  =============
+Corner   100 mVpp    h2, h3         -40 dBc at  Output noise  Dynamic range
+=======  ==========  =============  ==========  ============  =============
+typical  -57.3 dBc   -57.5, -71.2   477 mVpp    82.5 µVrms    66.2 dB
+slow     -55.7 dBc   -56.3, -64.7   353 mVpp    79.8 µVrms    63.9 dB
+fast     -58.5 dBc   -58.6, -79.5   615 mVpp    80.0 µVrms    68.7 dB
+=======  ==========  =============  ==========  ============  =============
+
+The design targets of the symmetrical OTA, -60 dBc at 100 mVpp at every corner, -40 dBc
+at 380 mVpp or more at slow and 64 dB of dynamic range at every corner, are missed where
+the table shows, and stand in signoff/pending (doc/failures.rst, 1.27 and 1.30).
 
 .. image:: thd_amplitude.png
 
 9. Layout
 ---------
 
-biquad_high_q is drawn by tools/layout/biquad_high_q.py. Each side of an OTA's input pair
-is six two-finger units over two strips (ABBABA and BAABAB) with an off dummy at both
-ends, and the output copy stands between the right loads with the left loads around them.
-The hold switches stand first in their row, so their lines stay off c1 and couple 0.2 to
-0.6 fF into c1 and vcm in extraction. The 30 MIM units (7 of C1, 23 of C2) share one
-centroid inside a ring of dummies, with vss straps between the C1 and C2 top-plate
-straps. The block is 386.2 by 205.9 µm (79503 µm²) and carries 1501 fF of extracted
-wiring capacitance, of which 11.0 fF is from c1 to out. It passes the KLayout and Magic
-DRC and matches its schematic in LVS, 114 devices and 8 ports (``signoff run
+biquad_high_q is drawn by tools/layout/biquad_high_q.py, whose OTA is one function
+placed twice. Each side of an OTA's input pair is six two-finger units over two strips
+(ABBABA and BAABAB) with an off dummy at both ends. The eight loads and two copies form one
+NMOS row, L R L R C D L R L R between dummies, so each copy stands at the centroid of its
+own four loads, and the PMOS mirror is one strip ordered diode, output, output, diode
+between dummies. The hold switches stand first in their row, so their lines stay off c1
+and couple 0.2, 0.3 and 0.4 fF from hold, run and vcm into c1 in extraction. The 28 MIM
+units (7 of C1, 21 of C2) share one centroid inside a ring of dummies, with vss straps
+between the C1 and C2 top-plate straps. The block is 398.8 by 207.9 µm (82916 µm²) and
+carries 1426 fF of extracted wiring capacitance, of which 7.3 fF is from c1 to out. It
+passes the KLayout and Magic DRC and matches its schematic in LVS (``signoff run
 signoff/biquad_high_q.toml``, SIGNOFF PASS).
 
 .. image:: biquad_high_q.png
@@ -555,44 +599,46 @@ signoff/biquad_high_q.toml``, SIGNOFF PASS).
 
 The model is model/ota_model.va, compiled by OpenVAF, and the cascade in
 model/drift_sieve_model.sp. The OTA is a weak-inversion pair whose output current is
-copy · itail · tanh(vd / (2 n UT)), taken through one pole (tau) for the mirror's excess
+copy · itail · tanh(vd / (2 n UT)), taken through one pole (tau) for the mirrors' excess
 phase. The tail current rolls off as the inputs approach vdd, and the output copies as the
 output approaches a rail. The OTA also has its output conductance and pin capacitances.
 The biquads carry C1 and C2 as the node totals of their netlists at the corner: MIM units
 and estimated wiring for biquad_low_q and biquad_mid_q, and the extracted netlist for
-biquad_high_q, including its 11.0 fF from C1 to the output.
+biquad_high_q, including its 7.3 fF from C1 to the output.
 
 The model bench (tools/model_bench.py, CI) simulates the OTA with the control, bias, bank
 and reference in each setting at the corner and takes gm, the output conductance, the
-large-signal current, n, the phase at w0 and the pin capacitances from it. The
-large-signal roll-offs are taken in the 10 kHz setting and used in all three. The bench
-then runs the model's .ac and the transistors' .ac of the macro at the same corner. The
-parameters found at typical are listed below, with the phase lag at w0 = gm / Ceq and the
-single pole it corresponds to.
+large-signal current, n, the phase at w0 and the pin capacitances from it. For the
+symmetrical OTA the large-signal current is a quarter of the tail, so copy comes out near
+0.25. The large-signal roll-offs are taken in the 10 kHz setting and used in all three.
+The bench then runs the model's .ac and the transistors' .ac of the macro at the same
+corner. The parameters found at typical are listed below, with the phase lag at
+w0 = gm / Ceq and the single pole it corresponds to.
 
 =========  ========  ======  =====  ========  ========  =========  ===========
 Setting    itail     copy    n      gm        gout      Lag at w0  Pole
 =========  ========  ======  =====  ========  ========  =========  ===========
-4 kHz      180.8 nA  0.220   1.59   0.483 µS  0.123 nS  0.51 deg   112 w0
-10 kHz     466.6 nA  0.224   1.67   1.208 µS  0.236 nS  0.59 deg   97 w0
-20 kHz     987.5 nA  0.225   1.77   2.423 µS  0.414 nS  0.69 deg   83 w0
+4 kHz      159.9 nA  0.254   1.60   0.491 µS  1.55 nS   0.88 deg   65 w0
+10 kHz     419.3 nA  0.252   1.68   1.217 µS  3.12 nS   0.99 deg   58 w0
+20 kHz     890.8 nA  0.251   1.78   2.430 µS  5.22 nS   1.10 deg   52 w0
 =========  ========  ======  =====  ========  ========  =========  ===========
 
-At slow and fast the pole stands at 109 and 114 w0 in the 4 kHz setting and at 83 w0 in
-the 20 kHz setting, in line with the ota_phase bench (section 12).
+At slow and fast the pole stands at 63 and 69 w0 in the 4 kHz setting and at 51 and 54 w0
+in the 20 kHz setting, in line with the ota_phase bench (doc/design.rst, section 3.1.2).
+The DC gain gm / gout is 307 to 486 over the settings and corners.
 
 10.2 Agreement
 ~~~~~~~~~~~~~~
 
-The model's cutoff is within 0.11 % of the transistors' in every setting at every locked
+The model's cutoff is within 0.17 % of the transistors' in every setting at every locked
 corner (table of section 4). The table below gives both cutoffs from the model bench.
 
 =========  ======================  ======================  ======================
 Setting    Typical (S+E / M)       Slow (S+E / M)          Fast (S+E / M)
 =========  ======================  ======================  ======================
-4 kHz      3821.6 / 3819.8 Hz      3205.8 / 3204.1 Hz      4639.2 / 4636.4 Hz
-10 kHz     9595.5 / 9586.7 Hz      8036.3 / 8027.8 Hz      11665 / 11654 Hz
-20 kHz     19321 / 19307 Hz        16191 / 16173 Hz        23522 / 23507 Hz
+4 kHz      3843.6 / 3837.8 Hz      3193.2 / 3188.8 Hz      4696.8 / 4689.6 Hz
+10 kHz     9575.2 / 9561.6 Hz      7960.4 / 7950.6 Hz      11701 / 11681 Hz
+20 kHz     19190 / 19163 Hz        15973 / 15953 Hz        23472 / 23435 Hz
 =========  ======================  ======================  ======================
 
 10.3 Records on the model
@@ -606,82 +652,56 @@ below as attenuation from the 100 Hz gain.
 =======  =======  =========  ==========  ==========  ========  =====================
 Corner   Setting  Cutoff     At 160 kHz  At 500 kHz  At 1 MHz  Least above 160 kHz
 =======  =======  =========  ==========  ==========  ========  =====================
-typical  4 kHz    3819 Hz    197.5 dB    276.6 dB    341.6 dB  197.5 dB
-typical  10 kHz   9585 Hz    146.9 dB    212.3 dB    262.2 dB  146.9 dB
-typical  20 kHz   19291 Hz   110.0 dB    171.6 dB    214.1 dB  110.0 dB
-slow     4 kHz    3201 Hz    207.1 dB    288.2 dB    354.8 dB  207.1 dB
-slow     10 kHz   8022 Hz    156.1 dB    222.3 dB    273.5 dB  156.1 dB
-slow     20 kHz   16151 Hz   119.2 dB    181.0 dB    224.2 dB  119.2 dB
-fast     4 kHz    4632 Hz    187.0 dB    263.9 dB    327.0 dB  187.0 dB
-fast     10 kHz   11643 Hz   136.8 dB    201.3 dB    249.9 dB  136.8 dB
-fast     20 kHz   23476 Hz   100.0 dB    161.3 dB    203.0 dB  100.0 dB
+typical  4 kHz    3836 Hz    202.2 dB    295.2 dB    366.2 dB  202.2 dB
+typical  10 kHz   9561 Hz    147.9 dB    220.9 dB    279.8 dB  147.9 dB
+typical  20 kHz   19157 Hz   110.5 dB    175.0 dB    223.6 dB  110.5 dB
+slow     4 kHz    3187 Hz    213.3 dB    309.2 dB    381.8 dB  213.3 dB
+slow     10 kHz   7950 Hz    157.8 dB    232.7 dB    293.1 dB  157.8 dB
+slow     20 kHz   15947 Hz   119.9 dB    185.3 dB    235.2 dB  119.9 dB
+fast     4 kHz    4684 Hz    190.1 dB    279.4 dB    348.6 dB  190.1 dB
+fast     10 kHz   11670 Hz   137.3 dB    208.1 dB    264.9 dB  137.3 dB
+fast     20 kHz   23403 Hz   100.1 dB    163.8 dB    210.7 dB  100.1 dB
 =======  =======  =========  ==========  ==========  ========  =====================
 
 The model's stopband falls without a notch in every case, so its least attenuation from
 160 kHz to 1 MHz is the one at 160 kHz. The model has no path past the filter, so its
 stopband keeps falling where the transistors' flattens (section 8). At 160 kHz in the
-20 kHz setting the model gives 110.0, 119.2 and 100.0 dB at typical, slow and fast,
-against 118.2, 125.7 and 106.3 dB on the transistors (S+E), so the model is 6 to 8 dB
+20 kHz setting the model gives 110.5, 119.9 and 100.1 dB at typical, slow and fast,
+against 119.5, 130.6 and 106.7 dB on the transistors (S+E), so the model is 6 to 11 dB
 more pessimistic there.
 
-THD against input amplitude at 1 kHz in the 10 kHz setting, with harmonics 2 to 5 taken
-as in the thd bench, reaches -40 dBc at 521 mVpp at typical, 128 mVpp at slow and
-759 mVpp at fast. At 100 mVpp the model gives -68.1, -41.8 and -74.1 dBc, against -57.8,
--55.6 and -59.1 dBc on the transistors (S+E). The model carries the pair's tanh and the
-tail and output roll-offs but no nonlinearity of the mirrors and output conductance, so
-its THD at small amplitudes is 10 dB low at typical and 15 dB low at fast. At slow it is
-14 dB high. The tail roll-off fitted at slow is far wider than at the other corners
-(0.44 V against 0.15 V at typical and 0.09 V at fast), and the model's THD at slow does
-not describe the circuit. With the 20 kHz setting's 85.0 µVrms of noise (S+E) and the
--40 dBc amplitude of the model at typical (184 mVrms), the dynamic range is about 67 dB
-at typical. No dynamic range is given at slow, where only the transistors' 100 mVpp point
-(-55.6 dBc) is trusted, which alone gives about 53 dB.
-
-The output spectrum of the 100 mVpp, 1 kHz case at typical (M) is given below. The
-fundamental is 49.96 mV.
-
-========  ==========
-Harmonic  Level
-========  ==========
-2         -72.8 dBc
-3         -70.4 dBc
-4         -84.4 dBc
-5         -80.8 dBc
-6         -77.5 dBc
-7         -74.8 dBc
-8         -72.5 dBc
-9         -70.4 dBc
-========  ==========
-
-Harmonics 4 to 9 rise steadily with their order, which points to the numerical floor of
-the transient rather than the circuit. The run with the tanh made linear that would
-measure this floor was not repeated for this model.
+The model is not quoted for THD. It carries the pair's tanh and the tail and output
+roll-offs, but not the short pair's gm following its VSD, which sets the transistors'
+second harmonic. At 100 mVpp in the 10 kHz setting it gives -69.0, -63.3 and -74.0 dBc at
+typical, slow and fast against -57.3, -55.7 and -58.5 dBc on the transistors, 8 to 16 dB
+off, although its -40 dBc point at slow (358 mVpp) is near the transistors' (353 mVpp),
+where the third harmonic dominates. THD against amplitude is given from the transistors
+(``make thd-sweep``, section 8).
 
 10.4 A circuit fault that moves the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-tests/faults/output_copy.patch draws the OTA's output copy as two units, so the copy is
-1:1 for 1:2, in the schematic and in the drawn biquad_high_q. It doubles every OTA's gm
-at balance, and CI's [[fault]] entry checks that it fails the cutoff_4k row. At the slow
-corner, where the cutoff is lowest, it was run once with the model bench (``signoff sim
-signoff/drift_sieve.toml ac model --corner slow --samples 0`` on a patched copy, after
-``make layout``, S+E and M, before the OTA's cascode-bias diode was split into two
-units). The table below gives the cutoffs against the clean model bench at slow.
+tests/faults/output_copy.patch draws the OTA's right copy as two load units, so the right
+drain is copied 1:1/2 against 1:1/4 on the left, in the schematic and in the drawn
+biquad_high_q. CI's [[fault]] entry checks that it fails the cutoff_4k row. It was run
+once with the model bench at the three corners (``signoff sim signoff/drift_sieve.toml ac
+model --corner typical,slow,fast --samples 0`` on a patched copy, after ``make layout``,
+S+E and M). The table below gives the cutoffs against the clean model bench at slow.
 
 =========  ==================  ==================  ===========
 Setting    S+E, clean / fault  M, clean / fault    Model error
 =========  ==================  ==================  ===========
-4 kHz      3207 / 5132 Hz      3206 / 6576 Hz      28.1 %
-10 kHz     8039 / 12646 Hz     8032 / 16533 Hz     30.7 %
-20 kHz     16193 / 25561 Hz    16179 / 33436 Hz    30.8 %
+4 kHz      3193 / 4304 Hz      3189 / 4832 Hz      12.3 %
+10 kHz     7960 / 10760 Hz     7951 / 12062 Hz     12.1 %
+20 kHz     15973 / 21681 Hz    15953 / 24241 Hz    11.8 %
 =========  ==================  ==================  ===========
 
-The fault moves the transistors' cutoff by 57 to 60 % and the model's by 105 to 107 %.
-The model bench found the model's gm doubled (0.455 to 0.908 µS at slow in the 4 kHz
-setting), but in the macro the patched copy sinks twice the output source's current at
-balance, so each OTA settles with its pair off balance and gains less than twice its gm.
-The model has no term for that offset. The fault fails the cutoff rows of every setting,
-the shape row (1.72 dB) and the three model rows at slow, so the model bench flags a
+The fault moves the transistors' cutoff by 35 to 36 % and the model's by 51 to 52 %. The
+patched copy sinks twice the mirror's current at balance, so each OTA settles with its
+pair off balance, 86 to 97 mV of output offset over the cascade, and gains less than its
+large-signal current suggests. The model has no term for that offset. The fault fails the
+cutoff rows of every setting at typical and fast, the shape row (0.55 and 0.82 dB at
+typical and fast) and the three model rows at every corner, so the model bench flags a
 circuit change that the model does not follow.
 
 11. Control logic
@@ -704,29 +724,31 @@ reference.
 ----------------
 
 - The untrimmed cutoff leaves its window at four of the eight crossings of transistors
-  against passives, where it spans 0.68 to 1.38 of each setting (section 6). The passives
-  alone span 1.70 to 1 against the window's 1.67 to 1. The tuned mode, a trim against the
-  ADC clock, is the remedy. At the crossings the passband misses 0.5 dB at ss with low
-  passives (0.54 dB) and at tt, 0 C with low passives (0.502 dB), and the 20 kHz to 4 kHz
-  ratio misses 5.1 at the two hot crossings with high passives (5.14 and 5.15).
-- The cutoff sigma is 1.06 to 1.85 % over the locked corners and settings (48 samples),
-  above the 1 % target, while the 3 sigma rows are met (section 5).
-- The OTA's phase lag at w0 corresponds to one pole at 82 to 83 w0 in the 20 kHz setting
-  (10 units) and 109 to 114 w0 in the 4 kHz setting (2 units) over the three corners
-  (ota_phase, ``make review``, OTA on the schematic bias and bank). The right-node pole
-  alone is about 115 w0 at typical. 100 w0 at 10 units is not reached, because it would
-  need a Ceq of about 24 to 26 pF and more than the 12 µA of supply that the margin
-  allows.
-- The DC output moves by about 14 mV between the 4 and 20 kHz settings through the OTA's
-  systematic offset, and no row covers it (section 4).
+  against passives, where it spans 0.69 to 1.37 of each setting (section 6). The passives
+  alone span 1.69 to 1 against the window's 1.67 to 1. The tuned mode, a trim against the
+  ADC clock, is the remedy. At the crossings the 20 kHz to 4 kHz ratio misses 4.9 at tt,
+  0 C with low passives (4.883).
+- THD at 100 mVpp is -55.7 to -58.5 dBc, short of the symmetrical OTA's design target of
+  -60 dBc, and at slow THD reaches -40 dBc at 353 mVpp, short of 380 mVpp, for 63.9 dB of
+  dynamic range against 64 (section 8). The short input pair's gm follows its VSD; a
+  longer pair removes the second harmonic but widens the cutoff spread beyond the 3 sigma
+  rows (doc/failures.rst, 1.27).
+- The cutoff sigma is 1.05 to 1.65 % over the locked corners and settings (48 samples),
+  above the 1 % target, while the 3 sigma rows are met (section 5). Over 48 samples the
+  passband shape exceeds 1.0 dB in three of 144 samples at the three corners, two of them
+  at slow, while the row over CI's 16 samples is met.
+- The OTA's phase lag at w0 corresponds to one pole at 51 to 54 w0 in the 20 kHz setting
+  (10 units) and 63 to 69 w0 in the 4 kHz setting (2 units) over the three corners
+  (ota_phase at Ceq = 20 pF). 100 w0 is not reached, because the PMOS mirror that would
+  reach it widens the gm spread beyond what the 3 sigma cutoff rows allow. The drawn Q of
+  each stage takes the lag into account (doc/design.rst, section 3.1.2).
 - The top level is not drawn. The stopband rows are for the schematic top level with the
   extracted biquad_high_q, and the drawn top level must keep less than 5 fF from the input
   and from the outputs of biquad_low_q and biquad_mid_q to the output (section 4).
-- The model's THD at 100 mVpp is 10 dB below the transistors' at typical and 15 dB below
-  at fast, and 14 dB above at slow, where its fitted tail roll-off is too wide. Its
-  stopband has no feedthrough floor and is 6 to 8 dB more pessimistic at 160 kHz in the
-  20 kHz setting. It carries no systematic offset, so it does not follow the output copy
-  fault (section 10.4).
+- The model is not quoted for THD, which it gives 8 to 16 dB low at 100 mVpp. Its
+  stopband has no feedthrough floor and is 6 to 11 dB more pessimistic at 160 kHz in the
+  20 kHz setting. It carries no offset, so it does not follow the output copy fault
+  (section 10.4).
 - The follower loop gains of the phase-margin row are taken on schematic probe copies of
   the biquads, because the drawn block exposes no node inside its follower loop. The
   phase margin is taken at the three corners only, not over mismatch.

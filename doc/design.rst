@@ -35,7 +35,7 @@ these files in every bench.
 =================  ============================================  ========================================
 Block              Function                                      Ports
 =================  ============================================  ========================================
-ota                Single-ended OTA, cascoded 1:1/2 copy         inp inn out vtune vdd vss
+ota                Symmetrical OTA, 1:1/4 copies, PMOS mirror    inp inn out vtune vdd vss
 biquad_low_q,      Two OTAs, MIM unit arrays, hold switches      in out vtune vcm hold run vdd vss
 biquad_mid_q,
 biquad_high_q
@@ -70,56 +70,69 @@ load of four nfet_01v8 units of 1.25/16. One more unit beside each load copies i
 1:1/4 (B = 1/4). The right copy sinks from the output, and the left copy drives a PMOS
 mirror of two 5/4 pfet_01v8 fingers a side, which sources the same current into the output.
 With a differential input v the output current is B (i_left - i_right) = B gm_d v, so the
-OTA's gm is gm_d / 4 = (gm/ID)_pair I_tail / 8, as before, and the tail, the bank and the
-bias are unchanged. Whatever moves both drains (the tail current with the follower's common
-mode, the supply) reaches both copies alike and cancels at the output. The tail is two
-pfet_01v8 of 3/16. The OTA draws 1.25 times its tail current, about 1.11 uA at 10 units
-at typical, and the whole macro 9.56 uA in the 20 kHz setting (supply bench, schematic).
+OTA's gm is gm_d / 4 = (gm/ID)_pair I_tail / 8, as with the single-ended OTA before it, and
+the tail, the bias and the bank's unit current are unchanged. Whatever moves both drains
+alike (the tail current, the supply) reaches both copies and cancels at the output. The tail
+is two pfet_01v8 of 3/16. The OTA draws 1.25 times its tail current, about 1.11 uA at
+10 units at typical, and the whole macro 9.56 uA in the 20 kHz setting against the 12 uA
+target (supply bench).
+
+The copies are single load units beside four load units, so the ratio is set by unit
+count alone. A first cut copied two load units through two units in series, the same ratio
+beside two load units. That copy carried 5.3 % over a quarter of its load at 2 units and
+3.6 % under at 10 units (ota_phase, typical), which moved the 20 kHz to 4 kHz ratio from
+5.06 to 4.69. One load unit carries 2.7 % and 1.3 % over its quarter at 2 and 10 units, so
+the bank's group widths of section 3.2 still hold the ratio at 4.99 to 5.00 (ac, three
+corners).
 
 Neither copy is cascoded. The PMOS mirror diode needs a VSG of 0.94 to 1.03 V at slow
-(1.62 V, 0 C), which leaves its drain, and so the left copy's, at 0.59 to 0.68 V, about the
-load's own VGS of 0.58 to 0.67 V, with no room for a cascode's saturation voltage. With both
-copies plain, the two copies sit at the drain voltages of the flip node and of the output,
-both well above the load's VGS, so their errors against the loads are nearly equal and
-cancel in the output current. The output range is then set by a copy's and a mirror
-output's saturation, about 0.15 V from each rail. The DC gain falls from 4200 to 6300 with
-the old cascoded copy to 340 to 580 (ota_phase, three corners), which lowers every stage Q
-by about Q^2 / A for OTA1, at most 1.1 % in biquad_high_q, and is taken into the capacitor
+(1.62 V, 0 C), which puts the flip node, the left copy's drain, at 0.59 to 0.68 V, at or
+under the loads' VGS of 0.58 to 0.67 V, so a cascode at the loads' VDS has no room there.
+Plain, the left copy sits 76 mV under its load's VDS at slow in the 20 kHz setting and the
+right copy 143 mV over it. Their errors of -0.34 and +0.64 % leave about 0.45 mV of offset
+an OTA, and the macro's output sits within -1.47 and +1.84 mV of its input over the three
+settings and corners (offset bench), against 8.8 to 11.1 mV under it with the single-ended
+OTA. A cascode of both copies at a common VDS of about 0.3 V would fit at slow and is kept
+in reserve for DC gain. The DC gain is 341 to 583 by the operating point (ota_phase) and
+312 to 489 measured in the review (doc/design_review.rst, row 45), against 4200 to
+6300 with the old cascoded copy. OTA1's finite gain lowers a stage Q by about Q^2 / A and
+OTA2's by 1 / (2A), at most 1.4 % in biquad_high_q, and this is taken into the capacitor
 ratios with the mirror's phase.
 
-A single-unit copy beside four load units is used, because a copy of two load units in
-series, which gives the same ratio beside two load units, carried 5.3 % over a quarter of
-its load at 2 units and 3.6 % under at 10 units (ota_phase, typical). That moved the 20 kHz
-to 4 kHz ratio from 5.06 to 4.69. A copy of one load unit carries 2.7 % and 1.3 % over its
-quarter at 2 and 10 units, and the ratio stays at 4.99 to 5.00.
+3.1.1 Matching
+^^^^^^^^^^^^^^
 
-The mirror devices follow from two limits that pull against each other. A current copy has
-a mismatch of (gm/ID) sigma(dVT), with A_VT = 3.36 mV um for nfet_01v8 and 5.86 mV um for
-pfet_01v8 in the kit's mismatch model, and a mirror node's pole sits at gm / C_node. The
-output current is B gm_d v (1 + (e_left + e_right) / 2) with e_left the left copy's error
-plus the PMOS mirror's and e_right the right copy's, so the OTA's gm carries half the root
-sum of the three. The table gives the arithmetic at typical with gm/ID from the operating
-point (ota_phase).
+A current copy has a mismatch of (gm/ID) sigma(dVT). The kit's mismatch model gives each
+device sigma(VT) = A / sqrt(WL), with A = 3.36 mV um for nfet_01v8 (times 1.16 at a width
+of 1.25 um) and 5.86 mV um for pfet_01v8. The output current is
+B gm_d v (1 + (e_left + e_right) / 2), with e_left the left copy's error plus the PMOS
+mirror's and e_right the right copy's, so the OTA's gm carries half the root sum of the
+three. The table gives the arithmetic at typical, with gm/ID from the operating point
+(ota_phase).
 
-=====================================  ==========  ==========
-Term                                   10 units    2 units
-=====================================  ==========  ==========
-NMOS copy, 20 against 80 um2, 0.59 mV  0.89 %      1.25 %
-  at gm/ID 14.9 and 21.0
-PMOS mirror, 40 against 40 um2,        1.60 %      1.60 %
-  0.93 mV at gm/ID 17.3
-Mirrors, half the root sum of three    1.01 %      1.19 %
-Tail against the vtune master          0.44 %      0.80 %
-One OTA                                1.10 %      1.43 %
-Systematic offset an OTA, sigma        0.81 mV     0.95 mV
-=====================================  ==========  ==========
+=========================================  ==========  ==========
+Term                                       10 units    2 units
+=========================================  ==========  ==========
+NMOS copy, 20 against 80 um2, 0.97 mV,     1.45 %      2.05 %
+gm/ID 14.9 and 21.0
+PMOS mirror, 40 against 40 um2, 1.31 mV,   2.27 %      2.27 %
+gm/ID 17.3
+gm, half the root sum of the three         1.53 %      1.82 %
+Tail's own draw                            0.43 %      0.78 %
+One OTA's gm                               1.59 %      1.98 %
+Offset from the copies, over gm/ID 25      1.22 mV     1.37 mV
+=========================================  ==========  ==========
 
-The offset line is the root sum of the three copy errors over the pair's gm/ID (25 at
-typical) and leaves out the pair's own VT mismatch. The OTA-to-OTA gm spread measured over
-16 samples (ota_phase, typical) is 2.12 % for the ratio of two OTAs, 1.50 % for one, above
-the table because the pair's offset moves the operating point of each copy. The same
-measurement gives 1.45 % for the mirror of 2.5/16 units and 1.92 % for a PMOS mirror of
-2.5/4 fingers.
+The NMOS devices sit in moderate inversion, where the current error is a little under
+(gm/ID) sigma(VT), and the OTA-to-OTA gm spread measured over 16 samples (ota_phase,
+typical) is 2.12 % for the ratio of two OTAs, 1.50 % for one. The offset is a random offset
+of the copies, 2.4 mV an OTA with the pair's own VT mismatch. The cutoff moves with a third
+of each OTA1's gm and, to first order, not with OTA2's, so the OTAs' own part of the cutoff
+sigma is about 0.8 % in the 20 kHz setting and 1.1 % in the 4 kHz setting. The shared draw
+of the bias and bank adds to it (section 3.2).
+
+3.1.2 Mirror poles and the stage Q
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 Each mirror node adds phase lag at w0 = gm / Ceq. The NMOS load nodes carry the whole
 signal and the PMOS node half of it, so the lag is w0 / p_n + w0 / (2 p_p), with
@@ -127,35 +140,65 @@ signal and the PMOS node half of it, so the lag is w0 / p_n + w0 / (2 p_p), with
     p_n / w0 = 4 (gm/ID)_load / (gm/ID)_pair x Ceq / C_n,
     p_p / w0 = (gm/ID)_mirror / (gm/ID)_pair x Ceq / C_p.
 
-The NMOS node holds five 20 um2 units and the PMOS node 80 um2 of pfet gate. The lag
-measured at w0 with Ceq = 20 pF corresponds to one pole at 52 w0 (typical), 51 w0 (slow)
-and 54 w0 (fast) at 10 units, and at 65, 63 and 69 w0 at 2 units (ota_phase). The 2.5/16
-units of a first cut put it at 40 to 48 w0, and the NMOS node took 60 % of the lag. The
-PMOS mirror is kept at 40 um2 a side, because a 20 um2 side raises the pole to 82 w0 but
-the gm spread by 28 %, and the 3 sigma cutoff rows at slow and fast leave no room for it.
+The NMOS node holds five 20 um2 units and the PMOS node 80 um2 of pfet gate. At Ceq = 20 pF
+the lag corresponds to one pole at 52, 51 and 54 w0 at 10 units (typical, slow, fast) and
+at 65, 63 and 69 w0 at 2 units (ota_phase). With each corner's own MIM capacitance it is 58
+and 70 w0 at slow and 47 and 59 w0 at fast (10 and 2 units). Units of 2.5/16 put it at 40
+to 48 w0, with 60 % of the lag on the NMOS node. A PMOS mirror of 20 um2 a side would raise
+it to 82 w0 at typical, but it widens the gm spread by 28 %, and the 3 sigma cutoff rows at
+slow and fast leave no room for that. The plan's rule of 100 w0 is therefore not met, and
+the passband shape row stands in for it.
 
-The lag raises each stage Q by about 2 Q phi, 7 % in biquad_high_q, and the finite gain
-takes about Q^2 / A back. Both are taken into the capacitor ratios. The drawn Q over the
-Butterworth Q (1 over the factor in tools/biquads.py) is 0.962, 1.033 and 0.922 for the
-three stages, and biquad_high_q's Ceq sits 3 % above the others. These were found by a
-minimax of the shape row over the three settings and corners on the schematic, with the
-first-order sensitivity of the response to each stage's Q and w0, because the lag scales
-with w0 / p and so with 1 / Cmim: the MIM corner alone moves the shape by 0.35 dB from high
-to low capacitance. The shape is 0.22, 0.40 and 0.33 dB at typical, slow and fast (ac,
-schematic).
+To first order the lag raises the Q of biquad_high_q by 3.5 % (slow, 2 units) to 6.2 %
+(fast, 10 units) and that of biquad_mid_q by 0.8 to 1.4 %, and leaves biquad_low_q within
+0.2 %. The lag scales with w0 / p and so with 1 / Cmim, and the MIM corner alone moves the
+shape by 0.35 dB between high and low capacitance. The drawn Q and Ceq therefore come from
+a minimax of the ac bench's shape figure over the settings and the three corners, with
+biquad_high_q extracted, using the response's first-order sensitivity to each stage's Q and
+to the w0 of biquad_high_q. The drawn Q is 0.931, 1.054 and 0.922 of the Butterworth Q for
+the three stages, and biquad_high_q's Ceq sits 2 % above the others. The shape is 0.23,
+0.39 and 0.36 dB at typical, slow and fast.
 
-The symmetrical OTA removes the single-ended OTA's offset source, a PMOS source against an
-NMOS copy at another VSD. The output DC sits within -1.47 and +1.84 mV of the input over
-the three settings and corners (offset bench, schematic), against 8.8 to 11.1 mV under the
-input before. The common-mode rejection follows from the copies' match: a follower's tail
-current moves by about 2 % over a 250 mV input swing, and with copies matched to 2 % (sigma)
-that reaches the output as 0.02 % of the tail current, about 0.1 mV at the input, where the
-single-ended OTA passed a quarter of the tail's change (about 2 mV).
+3.1.3 Range, common mode and distortion
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The noise of the OTA is that of the pair, the loads and the copies referred through B. The
-copies have 20 um2 of gate each, under the 40 um2 of the plan. Their flicker noise counts
-1 / B times, and the noise bench gives 81.8, 79.4 and 79.1 uVrms in the 20 kHz setting
-(typical, slow, fast, schematic) against 85.0 before and 150 in the row.
+A copy and a mirror output each saturate about 0.15 V from their rail, so the output range
+is set by the followers' input stage. At slow the follower's gm stays within 5 % from
+-0.25 to +0.27 V about mid-rail, and its tail current falls by 3.3 % at +0.25 V, because the
+tail has 0.46 V of VSD at mid-rail. At fast the gm falls by 5.2 % at -0.20 V and 8.4 % at
+-0.25 V, where the pair's VSD drops towards 0.12 V (common-mode sweep of one OTA in the
+review).
+
+The tail current moves by at most 0.5 % over +/-125 mV of common mode, and the copies
+cancel it. What moves is the pair's gm: the pair's VSD follows the input, and the short
+lvt channel's slope factor follows its VSD, so the gm rises 1.4 % per +100 mV and falls
+1.7 % per -100 mV at typical. In each integrator this moves w0 with the signal through the
+s C1 / gm1 term of the stage, and the second harmonic that results grows over the three
+biquads. THD at 100 mVpp and 1 kHz in the 10 kHz setting is -57.3, -55.7 and -58.5 dBc at
+typical, slow and fast, with the second harmonic at -57.5, -56.3 and -58.6 dBc (thd bench).
+The third harmonic, from the pair's tanh, reaches -40 dBc near 350 mVpp at slow (make
+thd-sweep, doc/datasheet.rst).
+
+A longer pair removes the second harmonic but takes away a drift that the cutoff window
+relies on, and three attempts are recorded in doc/failures.rst (1.27). With 12 fingers of
+20/1, the same W/L, THD at slow falls to -60.7 dBc (second harmonic -63.0 dBc). The short
+lvt pair's gm R falls by 4.4 % from slow to fast (3.235 to 3.092, ota_gm), the long one's
+rises by 0.8 % (3.133 to 3.159), so with it the cutoff spread between the slow and fast
+corners grows from 1.47 to 1.55 in the 20 kHz setting and the 3 sigma cutoff rows miss at
+fast (25171 Hz in the 20 kHz setting). The pair stays at 10/0.5, and the THD target of
+-60 dBc stands in signoff/pending.
+
+3.1.4 Noise
+^^^^^^^^^^^
+
+In one OTA closed as a follower into 20 pF in the 20 kHz setting (ota_noise, typical), the
+copies carry 63 % of the output noise power from 20 Hz to 20 kHz (29 % of it flicker), the
+PMOS mirror 18 %, the loads 14 % and the pair 5 %, so the plan's factor 2 n (1 + B), which
+assumes the pair dominates, does not apply. The copies have 20 um2 of gate each, under the
+40 um2 of the plan, and 40 um2 copies would save about 7 % of the noise at the price of
+160 um2 loads and a lower NMOS pole. The noise bench gives 82.5, 79.8 and 80.0 uVrms in
+the 20 kHz setting and 90.9, 81.9 and 104.4 uVrms in the 4 kHz setting (typical, slow,
+fast), against the 150 uVrms row.
 
 3.2 Bias and bank
 ~~~~~~~~~~~~~~~~~
@@ -168,7 +211,7 @@ first at K times the pair density and the second at the cascode's, so the gate s
 VSG1 + IR + VSGc below vdd and M2's VSD follows M1's within 15 to 35 mV at every corner.
 The 6 um pair length lifts the diode's VSG to 5.7 UT at ff and 70 C, so both pair devices
 stay at least 5 UT into saturation at every locked and crossing corner
-(bias_headroom prints the smaller of the two in UT). The cascode reference carries the whole
+(bias_headroom prints M2's own VSD in UT, 6.8 to 20.6 at the locked corners). The cascode reference carries the whole
 core current, because with a fifth of it the larger gates on its node settled too slowly
 after a supply ramp.
 
@@ -298,9 +341,9 @@ Item                                     Value
 =======================================  ==============================
 Bias core current, each branch           73 nA
 OTA tail current, 10 units               885 to 895 nA
-OTA gm                                   2.38 to 2.46 uS
-gm R (OTA gm times the bias resistor)    3.08 to 3.19 from 1.62 V to 1.98 V
-Supply current, whole macro              10.12 uA
+OTA gm                                   2.37 to 2.48 uS
+gm R (OTA gm times the bias resistor)    3.07 to 3.21 from 1.62 V to 1.98 V
+Supply current, whole macro              9.56 uA
 Power-down current                       0.37 uA
 =======================================  ==============================
 
@@ -340,8 +383,8 @@ input step 1.2 ms later. Each stage is judged against its own level before the s
 the step, six cutoff periods on, so a filter that never starts, or a pole pair in the
 right half-plane, leaves a residue. The planted fault tests/faults/rhp_biquad.patch wires
 both OTAs of biquad_mid_q with their inputs swapped, which turns its damping negative while
-its DC gain stays +1, and CI checks that it fails step_decay (100, 100 and 3286 % at
-typical, slow and fast on the schematic in make review, against 0.2 to 0.4 % clean).
+its DC gain stays +1, and CI checks that it fails step_decay (6389 to 9144 % over the three
+corners in CI, against 0.99 to 1.73 % clean).
 
 The coupling bench (benches/coupling.sp) builds the macro from its blocks and adds 5 fF from
 the input and from the outputs of biquad_low_q and biquad_mid_q to the output, the budget
@@ -350,11 +393,17 @@ that the drawn top level must keep. A copy with a dead bias reads 0.02 dB there.
 The model bench compares the model's cutoff with the transistors' in the same corner and
 run, so a model that drifts from the circuit fails it. It was run once on a model whose
 tanh had lost its factor 2, and read 112 % against the 3 % row. The planted fault
-tests/faults/output_copy.patch draws the OTA's output copy 1:1 in the schematic and the
-layout, which doubles the copy ratio. CI checks that it fails the 4 kHz cutoff row. The
-model's own cutoff moves with it, by +105 % against the transistors' +60 % at slow,
-because the patched OTA settles with its pair off balance and the model has no offset, so
-the model rows fail too (doc/datasheet.rst, section 10.4). The flow bench was run
+tests/faults/output_copy.patch draws the OTA's right copy as two load units in the
+schematic and the layout, a copy ratio of 1:1/2 on the right against 1:1/4 on the left.
+CI checks that it fails the 4 kHz cutoff row (4304 to 6347 Hz over the corners). The
+model's own cutoff moves with it, by +52 % against the transistors' +35 % at slow, because
+the patched OTA settles with its pair off balance and the model has no offset, so the
+model rows fail too (12.3 % at slow; doc/datasheet.rst, section 10.4). The same copy
+leaves the output 86 to 97 mV under the input, so offset_low fails on it.
+
+The offset bench judges the output's DC level against the input pin's in every setting, by
+an operating point of the running macro. It prints signed figures, which signoff is told
+to take as printed. The flow bench was run
 once with a 10 ns virtual clock and read -30.8 ns of setup slack.
 
 The two benches behind the datasheet's curves were each run once on a broken copy.
@@ -367,13 +416,14 @@ The benches changed with the cascode-bias split and the reset-free switching wer
 broken copies as well (signoff sim on a patched copy, schematic with the extracted
 biquad_high_q, typical unless named). The ac bench fails the 4 kHz cutoff row under
 tests/faults/output_copy.patch in CI and the shape row under tests/faults/mirror_width.patch
-in make review. The stability bench, with 20 pF on the right load node of every schematic
+(0.85 dB at typical on the symmetrical OTA). The stability bench, with 20 pF on the right load node of every schematic
 OTA, read a phase margin of 58.8 deg, q_ratio 1.81 and 1.78 to 1.79 over two mismatch
 samples, against 83.5 deg and 1.011, so phase_margin, q_ratio and q_ratio_mismatch fail;
 5 pF moved them to 79.4 deg and 1.19 and failed none. bias_headroom, with the vtune
 master pair twelve times wider, read master_vsd_ut 2.32 at fast against 5.87. ota_noise
-prints ota_pct, the share of the output noise that its groups explain: 99.99 % clean and
-15.8 % with 10 MOhm in series with the copy's gate, a device it does not list.
+prints ota_pct, the share of the output noise that its groups explain: 99.997 % clean on
+the symmetrical OTA and 42.1 % with 10 MOhm in series with the left copy's gate, a device
+it does not list.
 
 The bias_headroom bench judges the resistor-side pair device xm2 alone, by its own VSD in
 UT. The diode xm1 always has its VSG across it, and only the drain of xm2 is set by the
@@ -388,17 +438,17 @@ and each setting's figure is the later of the two wakes. In the step bench the i
 50 mV above mid-rail with a 20 mV step up, then 50 mV below with a 20 mV step down, and
 every stage is judged against its own level before the step plus the signed step. Both
 benches switch the settings, the input and pd_n by alter, so the netlist is parsed once.
-The input below mid-rail gives the later wake in the 10 and 20 kHz settings at typical and
-in the 4 and 10 kHz settings at fast, by up to 49 us. With the start-up kick disabled
+The input above mid-rail gives the later wake at typical and slow, by up to 30 us, and the
+input below it at fast, by up to 56 us. With the start-up kick disabled
 (tests/faults/kick_disabled.patch) both benches fail in every setting.
 
 The noise bench takes the 4 kHz setting after the 20 kHz setting in the same run, switched
 by alter. The noise_density bench, which switches by alterparam and a reset, reads the same
-78.4 uVrms in the 4 kHz setting at typical. The thd bench prints the second and third
+90.9 uVrms in the 4 kHz setting at typical. The thd bench prints the second and third
 harmonics beside the THD. The second harmonic sets the THD at 100 mVpp and grows over the
-cascade (-64.3 dBc after biquad_low_q, -59.4 dBc after biquad_mid_q and -57.8 dBc at the
-output, typical), so the project row thd_low misses at every corner and stands on the
-pending list. The noise bench was run on a copy whose biquad_low_q reaches its first OTA
+cascade (about -64 dBc after biquad_low_q, -59 dBc after biquad_mid_q and -58 dBc at the
+output at typical, from a run that saved the stage outputs), so the project row thd_low
+misses at every corner and stands on the pending list (section 3.1.3). The noise bench was run on a copy whose biquad_low_q reaches its first OTA
 through 1 GOhm, as a nearly open via would, and the thd bench on a copy whose OTA output
 mirror is drawn 1:2, which puts the pair off balance.
 
@@ -408,25 +458,27 @@ tools/thd_sweep.py (`make thd-sweep`, outside CI) runs it and the noise bench at
 corners and writes the records in build/records, from which tools/plot_datasheet.py draws
 doc/thd_amplitude.png. The amplitude at -40 dBc is interpolated linearly between points,
 and the dynamic range is that amplitude in rms over the 20 kHz setting's output noise at the
-same corner. At slow the third harmonic limits the swing (-38.7 dBc at 400 mVpp against
--44.7 dBc for the second), and the -40 dBc point falls short of the 380 mVpp target.
+same corner. At slow the third harmonic limits the swing (-38.9 dBc at 400 mVpp against
+-44.2 dBc for the second), and the -40 dBc point falls short of the 380 mVpp target.
 
-The figures of these benches are listed below, on the schematic, with the broken copy run
-at typical unless named.
+The figures of these benches are listed below, from ``signoff run
+signoff/drift_sieve.toml`` and ``make thd-sweep`` (S+E). The broken copies were run at
+typical unless named, on the schematic with the first cut of the symmetrical OTA (2.5/16
+units in series copies).
 
 ========================  =======  =======  =======  ===================================  ===========
 Figure                    Typical  Slow     Fast     Broken copy                          Broken
 ========================  =======  =======  =======  ===================================  ===========
 pair_vsd_ut               13.8     20.6     6.8      cascode gate 150 mV high, at fast    0.002
-t_4k_us                   524      651      467      start-up kick disabled               2500
-t_10k_us                  257      307      197      start-up kick disabled               2500
-t_20k_us                  143      184      103      start-up kick disabled               2500
-settle_pct                0.85     0.98     0.69     start-up kick disabled               101
-out_uvrms                 72.7     69.1     71.7     1 GOhm into biquad_low_q             484
-out_4k_uvrms              78.4     69.7     91.3     1 GOhm into biquad_low_q             295
-thd_dbc, 100 mVpp         -57.5    -56.1    -58.5    output mirror 1:2                    -49.1
-h2_dbc, 100 mVpp          -57.8    -56.8    -58.6    output mirror 1:2                    -49.1
-h3_dbc, 100 mVpp          -70.6    -64.4    -78.5    output mirror 1:2                    -75.8
--40 dBc point, mVpp       471      352      611      output mirror 1:2                    275
-Dynamic range, dB         67.2     65.1     69.6
+t_4k_us                   531      668      471      start-up kick disabled               2500
+t_10k_us                  229      305      189      start-up kick disabled               2500
+t_20k_us                  125      181      94       start-up kick disabled               2500
+settle_pct                1.17     1.73     0.99     start-up kick disabled               101
+out_uvrms                 82.5     79.8     80.0     1 GOhm into biquad_low_q             484
+out_4k_uvrms              90.9     81.9     104.4    1 GOhm into biquad_low_q             295
+thd_dbc, 100 mVpp         -57.3    -55.7    -58.5    output mirror 1:2                    -49.1
+h2_dbc, 100 mVpp          -57.5    -56.3    -58.6    output mirror 1:2                    -49.1
+h3_dbc, 100 mVpp          -71.2    -64.7    -79.5    output mirror 1:2                    -75.8
+-40 dBc point, mVpp       477      353      615      output mirror 1:2                    275
+Dynamic range, dB         66.2     63.9     68.7
 ========================  =======  =======  =======  ===================================  ===========

@@ -37,18 +37,17 @@ the block runs in build/review and build/crossings; they are not part of CI.
    * - 3
      - The noise budget used a noise factor of 2 and left out flicker noise.
      - serious
-     - Ceq = 12 pF, every OTA device at least 40 um2 of gate except the 20/1 cascode tops
-       of the composite NMOS and the 10/0.5 pair fingers (60 um2 a side in all).
-     - noise bench at every corner: 88.2 to 90.4 uVrms against 150. ota_noise (one OTA
-       follower into 12 pF, make review): 33.1 uVrms at typical, of it the 1/2 copies 50 %,
-       the NMOS loads 23 %, the PMOS mirror 17 %, the pair 11 % (flicker 1.3 %), the tail
-       under 0.001 %.
+     - Ceq of 12 pF at first and 20 pF since section 6. The symmetrical OTA of section 8
+       has 20 um2 copies, under the 40 um2 of the plan (row 48).
+     - noise bench at every corner, 20 kHz setting: 79.8 to 82.5 uVrms against 150; 4 kHz
+       setting 81.9 to 104.4 uVrms (row noise_4k).
    * - 4
      - Mirror poles at 50 times w0 move the cutoff by 4 % while a model of gm alone does
        not.
      - serious
      - The model takes each OTA's phase at w0 from a block bench.
-     - Not built: the model rows stand in signoff/pending.
+     - model bench at every corner in CI: the model's cutoff within 0.15 % of the
+       transistors' (rows model_4k, model_10k, model_20k).
    * - 5
      - The inversion level splits the settings, 4 kHz sits 2.3 % high against 20 kHz.
      - serious
@@ -578,3 +577,166 @@ Held-out checks that passed: wake-up at most 709 us at the crossings, bias start
 1.62 V, the OTA tail's 0.456 V of VSD at slow against a Vdsat of 0.21 V, and an output
 swing of the cascoded copy of about -100 / +300 mV around vcm at 1.62 V and 0 C, which
 leaves -46.5 dBc at 400 mVpp at ss with low passives.
+
+8. Review of the margin landing and of the symmetrical OTA
+-----------------------------------------------------------
+
+The margin landing was reviewed against the specification, with held-out runs on its
+extracted chain (rows 31 to 35), and the targets for the symmetrical OTA were checked by
+arithmetic on its figures and the kit's mismatch model (rows 36 to 39). The OTA of
+doc/design.rst, section 3.1, with its arithmetic and netlist, was then read against the
+specification and the plan alone, with runs of kit devices and of the OTA on a stand-in
+vtune master (rows 40 to 50). Figures below are on the macro with biquad_high_q extracted,
+at typical, slow and fast, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and its result
+   * - 31
+     - The OTA is not the symmetrical OTA: its output sits 8.8 to 11.1 mV under the input
+       in the 20 kHz setting, a setting change steps the output DC by up to 14 mV, and
+       THD at 100 mVpp is second-order (-56 dBc at slow).
+     - serious
+     - The symmetrical OTA: both drains copied 1:1/4, the left copy flipped by a PMOS
+       mirror (doc/design.rst, 3.1).
+     - offset bench, rows offset_high and offset_low: -1.47 to +1.84 mV over the settings
+       and corners. THD: row 38.
+   * - 32
+     - The cascoded copy leaves the output 90 to 100 mV of range under vcm at slow, and
+       -40 dBc is reached near 340 mVpp there.
+     - serious
+     - Plain copies, each about 0.15 V from its rail. The range is now set by the
+       followers' input stage (row 43).
+     - make thd-sweep at the three corners (doc/datasheet.rst, section 6).
+   * - 33
+     - bias_headroom reports the diode's VSG whenever it is the smaller figure.
+     - moderate
+     - The row judges the resistor-side device xm2 by its own VSD.
+     - bias_headroom: 13.8, 20.6 and 6.8 UT. With its cascode gate 150 mV high
+       (tests/faults/cascode_reference.patch) the bias loses its running point at fast and
+       the row fails (0.002 UT); with 100 mV it reads 3.5 UT and fails.
+   * - 34
+     - The wake and step rows use one input polarity; at slow in the 4 kHz setting a wake
+       with the input 50 mV under mid-rail is 81 us longer.
+     - moderate
+     - Both benches run both polarities and judge the worse.
+     - wake and step in CI; with the start-up kick disabled both fail in every setting
+       (doc/design.rst, section 5).
+   * - 35
+     - The start-up enable's comment contradicts its gate; rows 3 and 4 of this review
+       were stale; the 4 kHz setting's noise had no bench.
+     - minor
+     - Comment and rows renewed; the noise bench adds the 4 kHz setting.
+     - Row noise_4k: 81.9 to 104.4 uVrms against 150.
+   * - 36
+     - The third harmonic of the pair's tanh stays with a symmetrical OTA, so -40 dBc at
+       500 mVpp at slow is out of reach without more current.
+     - serious
+     - Target -40 dBc at 380 mVpp or more at slow, recorded by make thd-sweep.
+     - make thd-sweep: about 350 mVpp at slow, short of 380 (doc/failures.rst, 1.30).
+   * - 37
+     - 66 dB of dynamic range at slow needs 469 mVpp at -40 dBc.
+     - serious
+     - Target 64 dB at every corner.
+     - make thd-sweep: 64 dB or more at the three corners (doc/datasheet.rst, section 6).
+   * - 38
+     - A cascode of the flipped copy at the loads' VDS has no room at slow, and a plain
+       copy at fast carries 3.8 % over its load.
+     - serious
+     - Both copies plain. Their errors against the loads have opposite signs and leave
+       about 0.45 mV an OTA (row 46).
+     - offset bench, rows offset_high and offset_low.
+   * - 39
+     - A PMOS mirror of pfet_01v8 keeps the 3 sigma rows, an lvt one does not; a long
+       narrow mirror lowers the pole to 20 to 36 w0; -60 dBc at 100 mVpp needs the second
+       harmonic at -62 dBc.
+     - feasible
+     - pfet_01v8, 5/4 fingers, 40 um2 a side; the mirror's phase is taken into the drawn Q.
+     - ac rows over 16 samples at slow and fast; THD: rows 42 and 50.
+   * - 40
+     - A stand-in master without the bank's group widths gives a 20 kHz to 4 kHz ratio of
+       4.50: the pair's gm/ID falls from 25.5 at 2 units to 23.5 at 10 units, against the
+       plan's 0.5 %.
+     - serious
+     - None needed in the macro: the bank's 4 and 8 groups are 6.4 % and 14.8 % wider than
+       their count (doc/design.rst, 3.2), which the review did not have.
+     - ac: ratio 4.99 to 5.00 at the three corners.
+   * - 41
+     - The Pelgrom table took the kit's constants as pair constants, so every term was
+       sqrt 2 small, and left out the nfet width factor (1.16 at 1.25 um) and the step to
+       the cutoff sigma.
+     - moderate
+     - Table corrected in doc/design.rst, 3.1.1, with the cutoff's sensitivity of a third
+       to each OTA1's gm.
+     - 300-mirror Monte Carlo in the review: NMOS copy 1.50 %, PMOS mirror 2.2 to 2.4 %;
+       ota_phase over 16 samples: 1.50 % for one OTA's gm.
+   * - 42
+     - The common-mode paragraph named the tail current; the pair's gm moves +1.4 % /
+       -1.7 % per +/-100 mV of common mode, and THD at 100 mVpp is -57.9 to -56.1 dBc.
+     - moderate
+     - Mechanism stated in doc/design.rst, 3.1.3. A 20/1 pair gives -60.7 dBc at slow but
+       takes the cutoff's drift with it (doc/failures.rst, 1.27); the pair stays 10/0.5.
+     - thd bench: -57.3, -55.7 and -58.5 dBc; thd_low stands in signoff/pending.
+   * - 43
+     - The output range was given as 0.15 V from each rail; the followers' input stage
+       sets it: at slow gm stays within 5 % from -0.25 to +0.27 V, at fast it falls 5.2 %
+       at -0.20 V.
+     - moderate
+     - Range stated from the common-mode sweep (doc/design.rst, 3.1.3).
+     - Common-mode sweep of one OTA at slow and fast in the review; make thd-sweep.
+   * - 44
+     - The mirror poles were quoted at 20 pF: at the corners' own MIM capacitance they are
+       58 and 70 w0 at slow and 47 and 59 w0 at fast, about twice the lag that 100 w0
+       allows.
+     - minor
+     - The 100 w0 rule is replaced by the shape row; the Q effect per stage is stated in
+       doc/design.rst, 3.1.2.
+     - ac: shape 0.23, 0.39 and 0.36 dB; shape_mismatch over 16 samples at slow and fast.
+   * - 45
+     - The DC gain was quoted from the operating point (341 to 583); measured it is 312 to
+       489, and OTA2's 1 / (2A) was left out of the Q loss.
+     - minor
+     - Both figures and the loss of up to 1.4 % stated in doc/design.rst, 3.1.
+     - stability: q_min 0.943 to 0.949, q_ratio 1.089 to 1.101.
+   * - 46
+     - The reason given for plain copies was wrong: at slow the flip node sits 76 mV under
+       the loads' VDS and the output copy 143 mV over it, errors of -0.34 and +0.64 %.
+     - minor
+     - Reason corrected; a cascode of both copies at a common 0.3 V would fit and is kept
+       in reserve.
+     - offset bench: -1.47 to +1.84 mV.
+   * - 47
+     - The plan names one device for the bias pair and every OTA pair so that n cancels;
+       both are pfet_01v8_lvt, but at 6 and 0.5 um, and their slope factors differ with
+       temperature.
+     - moderate
+     - Kept: the short pair's gm R falls 4.4 % from slow to fast, which the cutoff window
+       uses; a pair of the bias pair's length tracks within 0.8 % but widens the cutoff
+       spread (doc/failures.rst, 1.27).
+     - ota_gm at the three corners: gm R 3.174, 3.235 and 3.092.
+   * - 48
+     - The copies have 20 um2 of gate against the plan's 40 um2, and carry 63 % of an
+       OTA's noise.
+     - minor
+     - Kept: 40 um2 copies save about 7 % of the noise for 160 um2 loads and a lower NMOS
+       pole. Stated in doc/design.rst, 3.1.4.
+     - noise: 82.5, 79.8 and 80.0 uVrms (20 kHz setting).
+   * - 49
+     - tools/biquads.py called its Q factors measured by the stability bench, while they
+       come from the shape minimax; the tail's VSG was given as 1.1 V against 1.15 to
+       1.3 V.
+     - minor
+     - Comments corrected.
+     - Read in the sources.
+   * - 50
+     - The tail node carried 10 fF, with no capacitance for the n-well under 24 lvt
+       fingers.
+     - minor
+     - 300 fF estimated on the tail, for wire and well.
+     - ac unchanged to four digits at the three corners.

@@ -8,7 +8,7 @@ Figures are from the schematic unless a line says otherwise.
 ----------
 
 1.1 No tail headroom with pfet_01v8 pairs
-   The first sizing put the OTA input pairs on pfet_01v8, whose |VT| is near 1 V. At ss,
+   The first sizing put the OTA input pairs on pfet_01v8, whose threshold magnitude is near 1 V. At ss,
    0 C and 1.62 V with the input at mid-rail the tail was left with about 10 mV. The pairs
    and the bias pair are pfet_01v8_lvt, which leave about 0.4 V.
 
@@ -173,6 +173,45 @@ Figures are from the schematic unless a line says otherwise.
    stages, which took the shape row at fast to 0.49 dB. Its Ceq is 19.56 pF in
    tools/biquads.py, and the shape row reads 0.16 to 0.39 dB with the extracted block.
 
+1.27 Second harmonic of the short input pair
+   The symmetrical OTA gave the same THD as the single-ended one, -57.3, -55.7 and -58.5 dBc
+   at 100 mVpp (typical, slow, fast), with the second harmonic on top. Neither the hold
+   switches, the MIM model nor an ideal tail current moved it. The pair's VSD follows the
+   input common mode, and the 0.5 um lvt channel's slope factor follows its VSD, so each
+   integrator's gm, and with it the stage's s C1 / gm1 term, moves with the signal. Three
+   pair lengths were tried, each with the THD at slow and the price. 10/1: -60.5 dBc, but
+   the pair's gm/ID falls with its IC and the 20 kHz to 4 kHz ratio drops to 4.77. 10/1.5:
+   -62.9 dBc, gm 11 % down and the ratio at 4.81. 20/1, the same W/L, with the bank's 4 and
+   8 groups widened by 1.4 %, the Q recentred and rseg shortened to 150: -60.7 dBc and a
+   shape of 0.48 dB, but gm R no longer falls from slow to fast (3.133 to 3.159 against
+   3.235 to 3.092 with the short pair), the cutoff spread between slow and fast grows from
+   1.47 to 1.55, and the 3 sigma cutoff rows miss at fast (5015, 12507 and 25171 Hz). 15/0.75
+   gave -58.5 dBc with a drift of -1.0 %. The pair stays at 10/0.5 and thd_low stands
+   pending with its best figure.
+
+1.28 Stacked copies out of ratio over the settings
+   The first cut copied two 2.5/16 load units through two units in series. That copy
+   carried 5.3 % over a quarter of its load at 2 units and 3.6 % under at 10 units, so the
+   20 kHz to 4 kHz ratio fell from 5.06 to 4.69. Single-unit copies beside four load units
+   keep the ratio to unit count, and the ratio is 4.99 to 5.00.
+
+1.29 Passband shape over the MIM corner
+   With the PMOS mirror in the signal path the OTA's lag at w0 rose to 1.2 to 1.4 degrees,
+   and the stage Q that it adds scales with 1 / Cmim. The first recentred response read
+   0.46 to 1.03 dB of shape over the corners, 1.29 dB with high and 0.58 dB with low MIM
+   capacitance at typical transistors. The NMOS units went from 2.5/16 to 1.25/16, which
+   cut the lag by a fifth for 3 % more gm spread, and the drawn Q and Ceq became the minimax
+   of the shape over the settings and corners, with the response's sensitivity to each
+   stage's Q and w0 taken from runs with 2 % steps. Steps of up to 8 % taken from those
+   sensitivities overshot, and half steps converged. The shape is 0.23, 0.39 and
+   0.36 dB on the extracted chain.
+
+1.30 The -40 dBc point at slow
+   At slow the third harmonic of the pair's tanh sets the THD above 300 mVpp, and -40 dBc is
+   reached near 350 mVpp against the 380 mVpp target, with 64 dB or more of dynamic range
+   at every corner (make thd-sweep). More linear range costs tail current in proportion, and
+   none was spent.
+
 2. Benches and tools
 --------------------
 
@@ -323,3 +362,15 @@ Figures are from the schematic unless a line says otherwise.
    loop gains divided by zero and the margins were missing from the log. The names are now
    written @vinj{$stage}[acmag], and the bench gave the figures of the old one to five
    digits before it was kept.
+
+2.27 A failed layout build kept the old block
+   A biquad_high_q of 34 MIM units did not fit the drawn grid, so make layout stopped before
+   it rewrote build/lvs/biquad_high_q.sp, and the schematic runs that followed simulated the
+   previous block under the new netlist's name. The rewrite of the LVS netlist now goes with
+   every change of the biquads while designing, and every figure of this landing was taken
+   after a make layout that had written the drawn block.
+
+2.28 A noise row alone passes a dead filter
+   With the bank's 2-unit group never switched on, the noise bench read 0.12 uVrms in the
+   4 kHz setting, which a maximum alone accepts. signoff reports such a figure as not
+   measured, and the cutoff rows judge a dead filter.

@@ -4,11 +4,13 @@ Drift-Sieve is a sixth-order Gm-C anti-aliasing low-pass hard macro on SKY130 fo
 audio ADC of a sensor chip's microphone and vibration channel. It has three cutoff settings
 of 4, 10 and 20 kHz, meets every row of its specification at the locked corners (0 C at
 1.62 V on slow silicon, 70 C at 1.98 V on fast silicon) and over mismatch, and wakes from
-power-down in a bounded time. The cutoff is untrimmed and follows R Cmim. At the crossings
-of transistors against passives it spans 0.68 to 1.38 of each setting, because the kit's
-passives alone span 1.70 to 1 against the window's 1.67 to 1, so those crossings are
-outside the untrimmed specification. It is transistor-level IP built with the kit's 1.8 V
-MOS, cap_mim_m3_1 and res_high_po. The circuit is described in doc/design.rst.
+power-down in a bounded time. Its transconductors are symmetrical OTAs, so its output sits
+within 2 mV of its input in every setting. The cutoff is untrimmed and follows R Cmim. At
+the crossings of transistors against passives it spans 0.69 to 1.37 of each setting,
+because the kit's passives alone span 1.69 to 1 against the window's 1.67 to 1, so those
+crossings are outside the untrimmed specification. It is transistor-level IP built with
+the kit's 1.8 V MOS, cap_mim_m3_1 and res_high_po. The circuit is described in
+doc/design.rst.
 
 ```
  in ─(10 kΩ)─► biquad_low_q ─► biquad_mid_q ─► biquad_high_q ─► out (2 pF)
@@ -37,47 +39,53 @@ The one row from another run is the cutoff sigma over 48 samples, a record outsi
 
 | Row | Limit | Typical | Slow | Fast | Source | Status |
 |---|---|---|---|---|---|---|
-| Cutoff, 4 kHz setting | 3 to 5 kHz | 3.822 kHz | 3.206 kHz | 4.640 kHz | S+E | met |
-| Cutoff, 10 kHz setting | 7.5 to 12.5 kHz | 9.596 kHz | 8.037 kHz | 11.666 kHz | S+E | met |
-| Cutoff, 20 kHz setting | 15 to 25 kHz | 19.32 kHz | 16.19 kHz | 23.52 kHz | S+E | met |
-| Cutoff, code 11 | 15 to 25 kHz | 19.32 kHz | 16.19 kHz | 23.52 kHz | S+E | met |
-| Cutoff, 20 kHz, 16 samples at typical | 15 to 25 kHz | 19.15 to 19.80 kHz | | | S+E | met |
-| Cutoff, 4 kHz, mean and 3 sigma at slow and fast (project row) | 3 to 5 kHz | | 3.054 kHz low end | 4.844 kHz high end | S+E | met |
-| Cutoff, 10 kHz, mean and 3 sigma (project row) | 7.5 to 12.5 kHz | | 7.753 kHz low end | 12.086 kHz high end | S+E | met |
-| Cutoff, 20 kHz, mean and 3 sigma (project row) | 15 to 25 kHz | | 15.70 kHz low end | 24.27 kHz high end | S+E | met |
-| Cutoff sigma, 16 samples, 4 / 10 / 20 kHz (record) | target 1 % | 1.55 / 1.21 / 1.06 % | 1.73 / 1.35 / 1.18 % | 1.32 / 1.04 / 0.91 % | S+E | over target |
-| Cutoff sigma, 48 samples, 4 / 10 / 20 kHz (record outside CI) | target 1 % | 1.67 / 1.46 / 1.22 % | 1.85 / 1.61 / 1.34 % | 1.45 / 1.27 / 1.06 % | S+E | over target |
-| 20 kHz to 4 kHz ratio (stretch) | 4.9 to 5.1 | 5.056 | 5.050 | 5.070 | S+E | met |
-| Passband against Butterworth, 0.1 to 1.5 fc (project row) | at most 0.5 dB | 0.22 dB | 0.23 dB | 0.45 dB | S+E | met |
-| Passband, every one of 16 samples (project row) | at most 1.0 dB | | 0.91 dB worst | 0.57 dB worst | S+E | met |
-| Attenuation at 160 kHz, 20 kHz setting | at least 60 dB | 118.2 dB | 125.7 dB | 106.3 dB | S+E | met |
-| Attenuation at 160 kHz with the 5 fF coupling budget (project row) | at least 60 dB | 77.4 dB | 78.4 dB | 76.6 dB | S+E | met |
-| Output noise 20 Hz to 20 kHz, 20 kHz setting | at most 150 uVrms | 85.0 | 83.1 | 81.6 | S+E | met |
-| THD, 100 mVpp at 1 kHz, 10 kHz setting | at most -40 dBc | -57.8 | -55.6 | -59.1 | S+E | met |
-| THD, stretch | at most -50 dBc | -57.8 | -55.6 | -59.1 | S+E | met |
-| Wake-up, 4 kHz setting | at most 1000 us | 564 | 696 | 447 | S+E | met |
-| Wake-up, 10 kHz setting | at most 1000 us | 243 | 319 | 182 | S+E | met |
-| Wake-up, 20 kHz setting | at most 1000 us | 132 | 186 | 105 | S+E | met |
-| Supply current, 20 kHz setting | at most 20 uA, typical | 10.12 uA | | | S+E | met |
+| Cutoff, 4 kHz setting | 3 to 5 kHz | 3.844 kHz | 3.193 kHz | 4.697 kHz | S+E | met |
+| Cutoff, 10 kHz setting | 7.5 to 12.5 kHz | 9.575 kHz | 7.961 kHz | 11.701 kHz | S+E | met |
+| Cutoff, 20 kHz setting | 15 to 25 kHz | 19.19 kHz | 15.97 kHz | 23.47 kHz | S+E | met |
+| Cutoff, code 11 | 15 to 25 kHz | 19.19 kHz | 15.97 kHz | 23.47 kHz | S+E | met |
+| Cutoff, 20 kHz, 16 samples at typical | 15 to 25 kHz | 18.97 to 19.85 kHz | | | S+E | met |
+| Cutoff, 4 kHz, mean and 3 sigma at slow and fast (project row) | 3 to 5 kHz | | 3.098 kHz low end | 4.854 kHz high end | S+E | met |
+| Cutoff, 10 kHz, mean and 3 sigma (project row) | 7.5 to 12.5 kHz | | 7.726 kHz low end | 12.092 kHz high end | S+E | met |
+| Cutoff, 20 kHz, mean and 3 sigma (project row) | 15 to 25 kHz | | 15.48 kHz low end | 24.26 kHz high end | S+E | met |
+| Cutoff sigma, 48 samples, 4 / 10 / 20 kHz (record outside CI) | target 1 % | 1.49 / 1.29 / 1.20 % | 1.65 / 1.43 / 1.33 % | 1.30 / 1.13 / 1.05 % | S+E | over target |
+| 20 kHz to 4 kHz ratio (stretch) | 4.9 to 5.1 | 4.993 | 5.002 | 4.997 | S+E | met |
+| Passband against Butterworth, 0.1 to 1.5 fc (project row) | at most 0.5 dB | 0.23 dB | 0.39 dB | 0.36 dB | S+E | met |
+| Passband, every one of 16 samples (project row) | at most 1.0 dB | | 0.63 dB worst | 0.72 dB worst | S+E | met |
+| Attenuation at 160 kHz, 20 kHz setting | at least 60 dB | 119.5 dB | 130.6 dB | 106.7 dB | S+E | met |
+| Attenuation at 160 kHz with the 5 fF coupling budget (project row) | at least 60 dB | 77.1 dB | 78.0 dB | 76.3 dB | S+E | met |
+| Output noise 20 Hz to 20 kHz, 20 kHz setting | at most 150 uVrms | 82.5 | 79.8 | 80.0 | S+E | met |
+| Output noise 20 Hz to 20 kHz, 4 kHz setting (project row) | at most 150 uVrms | 90.9 | 81.9 | 104.4 | S+E | met |
+| THD, 100 mVpp at 1 kHz, 10 kHz setting | at most -40 dBc | -57.3 | -55.7 | -58.5 | S+E | met |
+| THD, stretch | at most -50 dBc | -57.3 | -55.7 | -58.5 | S+E | met |
+| THD, design target of the symmetrical OTA (project row) | at most -60 dBc | -57.3 | -55.7 | -58.5 | S+E | pending |
+| Output DC minus input DC, every setting (project rows) | -3 to 3 mV | -0.49 to 0.21 mV | -1.47 to -1.24 mV | 0.58 to 1.84 mV | S+E | met |
+| Wake-up, 4 kHz setting, input 50 mV above and below mid-rail | at most 1000 us | 531 | 668 | 471 | S+E | met |
+| Wake-up, 10 kHz setting | at most 1000 us | 229 | 305 | 189 | S+E | met |
+| Wake-up, 20 kHz setting | at most 1000 us | 125 | 181 | 94 | S+E | met |
+| Supply current, 20 kHz setting | at most 20 uA, typical | 9.56 uA | | | S+E | met |
 | Power-down current, divider included | at most 1 uA, fast | | | 0.457 uA | S+E | met |
-| Held capacitor offset in power-down | at most 10 mV | 0.110 mV | 0.600 mV | 0.196 mV | S+E | met |
-| 1 kHz gain after wake-up, 20 kHz setting | -0.5 to 0.5 dB, typical | 0.013 dB | | | S+E | met |
-| 1 kHz over 50 kHz output, equal tones | at least 30 dB | 50.3 dB | 59.6 dB | 40.1 dB | S+E | met |
+| Held capacitor offset in power-down | at most 10 mV | 0.390 mV | 1.045 mV | 0.068 mV | S+E | met |
+| 1 kHz gain after wake-up, 20 kHz setting | -0.5 to 0.5 dB, typical | -0.062 dB | | | S+E | met |
+| 1 kHz over 50 kHz output, equal tones | at least 30 dB | 50.5 dB | 60.0 dB | 40.1 dB | S+E | met |
 | Phase margin, followers and buffer | at least 60 deg | 83.5 | 84.5 | 82.3 | S+E | met |
-| Biquad Q over design, largest | at most 1.5 | 1.011 | 1.009 | 1.015 | S+E | met |
-| Biquad Q over design, smallest (project row) | at least 0.9 | 0.988 | 0.983 | 0.993 | S+E | met |
-| Biquad Q over design, 16 samples at typical | at most 1.5 | 1.002 to 1.032 | | | S+E | met |
-| Step residue after six cutoff periods (project row) | at most 5 % | 0.21 % | 0.42 % | 0.19 % | S+E | met |
-| Bias start-up | at most 200 us | 80.8 | 117.8 | 65.6 | S+E | met |
-| Bias pair VSD, smaller of the two (project row) | at least 4 UT | 12.7 | 19.6 | 5.6 | S+E | met |
+| Biquad Q over Butterworth, largest | at most 1.5 | 1.095 | 1.089 | 1.101 | S+E | met |
+| Biquad Q over Butterworth, smallest (project row) | at least 0.9 | 0.946 | 0.943 | 0.949 | S+E | met |
+| Biquad Q over Butterworth, 16 samples at typical | at most 1.5 | 1.080 to 1.120 | | | S+E | met |
+| Step residue after six cutoff periods, both polarities (project row) | at most 5 % | 1.17 % | 1.73 % | 0.99 % | S+E | met |
+| Bias start-up | at most 200 us | 82.8 | 116.8 | 65.3 | S+E | met |
+| Bias pair, resistor-side device VSD (project row) | at least 4 UT | 13.8 | 20.6 | 6.8 | S+E | met |
 | vtune master pair VSD, every setting (project row) | at least 4 UT | 18.4 | 31.5 | 5.9 | S+E | met |
 | Control bench failures, reset unknowns | 0 | 0, 0 | | | RTL and gates, Icarus | met (Icarus) |
-| Model cutoff error, 4 kHz setting (Verilog-A against transistors) | at most 3 % | 0.049 % | 0.053 % | 0.061 % | model against S+E | met |
-| Model cutoff error, 10 kHz setting | at most 3 % | 0.092 % | 0.106 % | 0.092 % | model against S+E | met |
-| Model cutoff error, 20 kHz setting | at most 3 % | 0.071 % | 0.110 % | 0.060 % | model against S+E | met |
+| Model cutoff error, 4 kHz setting (Verilog-A against transistors) | at most 3 % | 0.152 % | 0.135 % | 0.152 % | model against S+E | met |
+| Model cutoff error, 10 kHz setting | at most 3 % | 0.142 % | 0.124 % | 0.167 % | model against S+E | met |
+| Model cutoff error, 20 kHz setting | at most 3 % | 0.142 % | 0.123 % | 0.156 % | model against S+E | met |
 | Control setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | | 58.64 ns | 59.46 ns | routed logic | met (flow) |
 | Control hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | | 0.366 ns | 0.135 ns | routed logic | met (flow) |
 | Control routing DRC violations | 0 | 0 | | | routed logic | met (flow) |
+
+The drawn Q of each biquad deliberately departs from the Butterworth Q, so that the OTA's
+phase and finite gain bring the passband onto the Butterworth shape (doc/design.rst,
+section 3.1.2). The Q rows divide each stage's measured Q by its Butterworth Q.
 
 The model rows compare the Verilog-A model (model/ota_model.va, parameters from the model
 bench at the same corner) with the transistors. The flow rows come from the stock OpenROAD
@@ -85,21 +93,27 @@ flow on the control logic, timed at the kit's slow (ss, 100 C, 1.60 V) and fast 
 1.95 V) Liberty one at a time. The full datasheet, with every figure's source and the model
 records, is doc/datasheet.rst.
 
-Every row is met. signoff/pending, which CI prints after every run, holds the crossings and
-three figures that miss the design's own targets: the cutoff sigma (1.06 to 1.85 % over
-48 samples at the locked corners against 1 %, highest in the 4 kHz setting at slow), the
-shared part of the tail current at fast (0.87 % against 0.7 %) and the OTA's effective
-mirror pole at 10 units (83 w0 against 100). Each 16-sample sigma carries about 18 % of
-uncertainty (doc/failures.rst, 2.21), so the sigma is recorded over 48 samples outside CI
-(doc/datasheet.rst, section 5).
+Every locked row is met, and `signoff run signoff/drift_sieve.toml` ends SIGNOFF OPEN,
+because the project row thd_low, the symmetrical OTA's THD target of -60 dBc at 100 mVpp,
+stands pending: the short input pair's second harmonic holds it at -55.7 to -58.5 dBc, and
+the longer pairs that meet it take away the drift that keeps the 3 sigma cutoff rows in
+their windows (doc/failures.rst, 1.27). THD against amplitude on the transistors (`make
+thd-sweep`, S+E) reaches -40 dBc at 477, 353 and 615 mVpp at typical, slow and fast, a
+dynamic range of 66.2, 63.9 and 68.7 dB over the 20 kHz setting's noise, against targets
+of 380 mVpp and 64 dB at slow. signoff/pending, which CI prints after every run, holds
+these, the crossings and the figures that miss the design's own targets: the cutoff sigma
+(1.05 to 1.65 % over 48 samples against 1 %), the passband shape over 48 samples (3 of
+144 samples over 1.0 dB, worst 1.62 dB at slow), the shared part of the tail current at
+fast and the OTA's effective mirror pole (51 to 69 w0 against 100). Each 16-sample sigma
+carries about 18 % of uncertainty (doc/failures.rst, 2.21), so the sigma is recorded over
+48 samples outside CI (doc/datasheet.rst, section 5).
 
 The stopband figures are for the schematic top level with the extracted biquad_high_q.
 The top level is not drawn, and its stopband depends on the coupling there. The drawn top
 level must keep less than 5 fF from the input and from the outputs of biquad_low_q and
 biquad_mid_q to the output. With 5 fF from each of the three at once the attenuation at
-160 kHz is at least 76.6 dB (the coupling row), and with 20 fF each it is 65.4 dB at
-typical (benches/coupling.sp with its capacitors at 20 fF, run once on a copy, schematic;
-make review records the 5 fF case at the three corners).
+160 kHz is at least 76.3 dB (the coupling row), and with 20 fF each it is 65.1 dB at
+typical (benches/coupling.sp with its capacitors at 20 fF, run once on a copy, S+E).
 
 The magnitude response of the three settings at the three corners is shown below
 (schematic with biquad_high_q extracted, written by tools/plot_datasheet.py from the
@@ -115,17 +129,20 @@ signoff/biquad_high_q.toml`, SIGNOFF PASS) are listed below.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
-| Q over design, extracted biquad_high_q | at most 1.5 | 1.006 | 0.998 | 1.013 | met |
-| Area | | 79503 um2 | | | |
+| Q over Butterworth, extracted biquad_high_q | at most 1.5 | 0.975 | 0.965 | 0.985 | met |
+| Area | | 82916 um2 | | | |
 
-Each OTA is one row of devices under its own routing channel. Each side of the input pair
-is six two-finger units over two strips (ABBABA and BAABAB) with an off dummy at both ends,
-so both sides share one centroid and the same edges. The copy sits between the right loads
-and the left loads around them. The hold switches stand first in their row, so the hold and
-run lines stay off c1 (0.2 to 0.6 fF of extracted coupling into c1 and vcm), and vss straps
-run between the C1 and C2 top-plate straps. The 30 MIM units of C1 and C2 share one centroid
-inside a ring of dummies (`make layout-plot` redraws the picture). The planted layout fault,
-one C1 unit joined to the output strap, is caught by LVS.
+The OTA is drawn by one function of the layout script and placed twice, each time as one
+row of devices under its own routing channel. Each side of the input pair is six
+two-finger units over two strips (ABBABA and BAABAB) with an off dummy at both ends, so
+both sides share one centroid and the same edges. The eight loads and two copies form one
+NMOS row, L R L R C D L R L R between dummies, so each copy stands at the centroid of its
+own four loads, and the PMOS mirror is one strip ordered diode, output, output, diode
+between dummies. The hold switches stand first in their row, so the hold and run lines stay
+off c1 (0.2 and 0.3 fF of extracted coupling into c1), and vss straps run between the C1
+and C2 top-plate straps. The 28 MIM units of C1 and C2 share one centroid inside a ring of
+dummies (`make layout-plot` redraws the picture). The planted layout fault, one C1 unit
+joined to the output strap, is caught by LVS.
 
 ![Layout of biquad_high_q](doc/biquad_high_q.png)
 
