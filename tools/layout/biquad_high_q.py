@@ -231,8 +231,8 @@ def row(y0, x0, groups, tracks):
 LOCAL = ["tail", "left", "right", "flip"]
 
 
-def ota(y0, number, inp, inn, out, tracks, lead=()):
-    """Draws one OTA row after the lead groups, with its channel above."""
+def ota(y0, number, inp, inn, out, tracks, first=()):
+    """Draws one OTA row after the groups in first, with its channel above."""
     def net(name):
         return f"{name}{number}" if name in LOCAL else name
 
@@ -253,7 +253,7 @@ def ota(y0, number, inp, inn, out, tracks, lead=()):
         ("p", "vdd", [off, mirror_strip(out), off], False),
     ]
 
-    named = list(lead)
+    named = list(first)
     for kind, body, devices, lvt in groups:
         devices = [(w, l, [net(n) for n in regions], [net(n) for n in gates])
                    for w, l, regions, gates in devices]
