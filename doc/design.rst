@@ -5,9 +5,10 @@ Drift-Sieve design
 ---------
 
 Drift-Sieve is a sixth-order Butterworth Gm-C low-pass filter on SKY130, a cascade of
-three biquads in rising Q (0.518, 0.707, 1.932). Each biquad is two equal OTAs: OTA1
-compares the stage input with the stage output and drives C1, and OTA2 follows the C1
-node into C2 at the stage output, so that w0 = gm / sqrt(C1 C2) and Q = sqrt(C2 / C1).
+three biquads in rising Q (0.518, 0.707, 1.932). Each biquad is two equal symmetrical
+OTAs: OTA1 compares the stage input with the stage output and drives C1, and OTA2 follows
+the C1 node into C2 at the stage output, so that w0 = gm / sqrt(C1 C2) and
+Q = sqrt(C2 / C1).
 All six OTAs share one tail gate voltage (vtune), so the cutoff follows gm / Ceq with
 Ceq = 20 pF in every biquad.
 
@@ -23,8 +24,8 @@ The control logic is SystemVerilog mapped to sky130_fd_sc_hd cells and placed an
 by the stock OpenROAD flow. Its SPICE view is written from the flow's final netlist by
 tools/control_spice.py, so the simulated and the routed logic are one design. A Verilog-A
 model of the OTA, with the biquads and the cascade built from it, takes its parameters
-from block benches at each corner and carries the records that are too long for the
-transistors.
+from block benches at each corner and carries the stopband records that are too long for
+the transistors.
 
 2. Blocks
 ---------
@@ -252,12 +253,11 @@ the mirror gate is pulled to vdd and the divider alone drives vcm.
 ~~~~~~~~~~~
 
 C1 and C2 are arrays of one equal MIM unit of at least 20 um square, written by
-tools/biquads.py. Ceq is 20 pF, so the MIM units are 24.8 to 27.4 um square. The unit side
-is solved from Ceq, so the counts set Q to within about 1 %. The drawn Q of each biquad
-sits below the Butterworth Q by the factor that the stability bench measured at typical in
-the 10 kHz setting (1.013, 1.021 and 1.036), which the OTA's mirror pole adds and its
-finite gain takes back, and Ceq is set per stage so that the three stages share one w0
-within 1 %. The 2 pF load is part of C2 of biquad_high_q.
+tools/biquads.py. Ceq is about 20 pF, so the MIM units are 25.6 to 34.7 um square (31 and
+7, 11 and 6, 7 and 21 units). The unit side is solved from Ceq, so the counts set Q to
+within about 1 %. The drawn Q of each biquad and the Ceq of biquad_high_q, 2 % above the
+others, come from the minimax of the passband shape of section 3.1.2, which takes in the
+OTA's mirror phase and finite gain. The 2 pF load is part of C2 of biquad_high_q.
 
 3.5 Layout of biquad_high_q
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -306,7 +306,7 @@ Fast       0.987
 ~~~~~~~~~~~~~~~~~~~~~
 
 model/ota_model.va is the OTA as a weak-inversion pair, I = copy itail tanh(vd / (2 n UT)),
-through one pole for the mirror's excess phase, with its output conductance and pin
+through one pole for the mirrors' excess phase, with its output conductance and pin
 capacitances. The tail current rolls off as the inputs near vdd and the output copies as
 the output nears a rail, both as logistic curves whose knee and width are fitted from
 operating points of the OTA. model/drift_sieve_model.sp builds each biquad from two of

@@ -182,7 +182,7 @@ Figures are from the schematic unless a line says otherwise.
    pair lengths were tried, each with the THD at slow and the price. 10/1: -60.5 dBc, but
    the pair's gm/ID falls with its IC and the 20 kHz to 4 kHz ratio drops to 4.77. 10/1.5:
    -62.9 dBc, gm 11 % down and the ratio at 4.81. 20/1, the same W/L, with the bank's 4 and
-   8 groups widened by 1.4 %, the Q recentred and rseg shortened to 150: -60.7 dBc and a
+   8 groups widened by 1.3 and 1.4 %, the Q recentred and rseg shortened to 150: -60.7 dBc and a
    shape of 0.48 dB, but gm R no longer falls from slow to fast (3.133 to 3.159 against
    3.235 to 3.092 with the short pair), the cutoff spread between slow and fast grows from
    1.47 to 1.55, and the 3 sigma cutoff rows miss at fast (5015, 12507 and 25171 Hz). 15/0.75
