@@ -423,7 +423,8 @@ samples, against 83.5 deg and 1.011, so phase_margin, q_ratio and q_ratio_mismat
 master pair twelve times wider, read master_vsd_ut 2.32 at fast against 5.87. ota_noise
 prints ota_pct, the share of the output noise that its groups explain: 99.997 % clean on
 the symmetrical OTA and 42.1 % with 10 MOhm in series with the left copy's gate, a device
-it does not list.
+it does not list. ota_phase, which reads the symmetrical OTA's devices, gives a pole of 52
+to 65 w0 clean and 24 to 27 w0 under tests/faults/mirror_width.patch (typical, schematic).
 
 The bias_headroom bench judges the resistor-side pair device xm2 alone, by its own VSD in
 UT. The diode xm1 always has its VSG across it, and only the drain of xm2 is set by the
