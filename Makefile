@@ -35,10 +35,11 @@ biquads:
 	for name in low mid high; do cmp build/biquads/biquad_$${name}_q.sp cells/biquad_$${name}_q.sp; done; cmp build/biquads/probes.inc benches/probes.inc
 
 # Drawn biquad_high_q and its LVS schematic, which drops the OTA's estimated wire loads
+# The LVS schematic goes first, so a drawing that fails leaves no stale schematic behind.
 layout:
-	$(PYTHON) tools/layout/biquad_high_q.py build/gds/biquad_high_q.gds
 	mkdir -p build/lvs
 	cat cells/biquad_high_q.sp > build/lvs/biquad_high_q.sp && grep -v '^cw' cells/ota.sp >> build/lvs/biquad_high_q.sp
+	$(PYTHON) tools/layout/biquad_high_q.py build/gds/biquad_high_q.gds
 
 # Verilog-A OTA of the behavioural model
 model: build/model/ota_model.osdi

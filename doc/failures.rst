@@ -366,9 +366,9 @@ Figures are from the schematic unless a line says otherwise.
 2.27 A failed layout build kept the old block
    A biquad_high_q of 34 MIM units did not fit the drawn grid, so make layout stopped before
    it rewrote build/lvs/biquad_high_q.sp, and the schematic runs that followed simulated the
-   previous block under the new netlist's name. The rewrite of the LVS netlist now goes with
-   every change of the biquads while designing, and every figure of this landing was taken
-   after a make layout that had written the drawn block.
+   previous block under the new netlist's name. make layout now writes the LVS netlist
+   before it draws, so a drawing that fails leaves the schematic current, and every figure
+   of this landing was taken after a make layout that had written the drawn block.
 
 2.28 A noise row alone passes a dead filter
    With the bank's 2-unit group never switched on, the noise bench read 0.12 uVrms in the
