@@ -483,3 +483,191 @@ h3_dbc, 100 mVpp          -71.2    -64.7    -79.5    output mirror 1:2          
 -40 dBc point, mVpp       477      353      615      output mirror 1:2                    275
 Dynamic range, dB         66.2     63.9     68.7
 ========================  =======  =======  =======  ===================================  ===========
+
+6. Tuned mode
+-------------
+
+6.1 Method
+~~~~~~~~~~
+
+With tune high the macro holds each setting's cutoff to the 1.024 MHz clock. A master of
+six copies of the filter's OTA, on the filter's vtune, integrates a small input into a
+reference capacitor through an active integrator, and a successive approximation over an
+8-bit code scales the OTA tail current until the integrated swing over a fixed number of
+clock periods equals a threshold. The code is found at every wake with tune high, then
+frozen, and the master, integrator and comparator are switched off.
+
+The trim scales the tail current of every OTA through the vtune master. The master's four
+3/16 tail units set vtune so that two OTA tails carry the bank current. In the tuned mode
+the gates of two of the four units are switched from vtune to vdd, and an 8-bit binary
+array of PMOS units on vtune is switched into the master node, so the master holds a tail
+width of W = 1 + c d OTA tails (d = 0.01) and each OTA tail carries 2 / W of its untrimmed
+current. Codes 0 to 255 span 2.0 to 0.56 of the untrimmed current. With tune low the array
+is off and the two units' gates are on vtune, so the current path is the untrimmed one
+exactly, with only a switch added on a gate line. The trim acts on vtune and not on vbn,
+because vbn carries the gates of the whole bank and settles with a time constant of 8.2 us
+at typical (a 5 % current step), against 0.32 us for vtune in the 20 kHz setting and 0.77 us
+in the 4 kHz setting. A successive approximation over vbn would spend about 24 time
+constants, 200 us, on settling alone.
+
+Each trial runs in two phases of N = 8 clock periods. The master's inputs take the taps
+t+ and t- of a divider (t+ - t- = dV = vdd / 180, 10 mV at 1.8 V) in one polarity and then
+in the other, and the integrator's capacitor Cref is turned over between the phases, so the
+charge of both phases adds and the master's offset, the integrator's offset and every
+switch charge that repeats in both phases cancel. The master's output goes to the
+integrator only during the N periods and to vcm in between, so the polarity change settles
+before its current is counted. The integrated swing is 2 gm_m dV N T / Cref. An auto-zeroed
+comparator samples the integrator's output at the end of its reset, and at the end of the
+second phase a step of vdd on a capacitor Ct against the comparator's input capacitor Cc
+sets the threshold gamma vdd with gamma = Ct / Cc. The tuned gm is then
+
+    gm_m = gamma Cref f_clk / (2 beta N),   beta = dV / vdd
+
+so vdd cancels, and the cutoff follows f_clk times ratios of MIM capacitance and of
+res_high_po.
+
+Each setting is tuned on its own units. The master sits on the selected setting's vtune,
+and Ct is an array of 1, 2, 4 and 8 units whose plates are driven by the bank enables, so
+gamma is 2, 5 or 10 units of Ct as the bank is 2, 5 or 10 units. The tuned settings stand
+at exactly 2 : 5 : 10 in gm, whatever the gm/ID of the pair does over the trim range.
+
+6.2 Blocks
+~~~~~~~~~~
+
+The tuned mode adds these blocks. Every one of them is off with tune low and in
+power-down, and draws no current there.
+
+===========  ==================================================================  ============================================
+Block        Function                                                            Ports
+===========  ==================================================================  ============================================
+trim         Gate switch of the master's second tail, 8-bit PMOS array on vtune   vtune top half tm trimb7 .. trimb0 vdd vss
+master       Six ota copies, input polarity switches, vtune switch, output switch  vtune vcm tp tn vg men pol intg vdd vss
+taps         res_high_po divider, t+ and t- at vdd (1 +- 1/180) / 2               tp tn men vdd vss
+integrator   Op-amp on vbn, Cref with reset and turn-over switches                vg iout vcm vbn men rst ca cb vdd vss
+comparator   Two auto-zeroed gain stages, Cc and the Ct array, output inverter    iout thr3 .. thr0 az1 az2 men vbn comp vdd vss
+control      Setting decode, tuning state machine, code register, clock gate    see section 2
+===========  ==================================================================  ============================================
+
+6.3 Trim range and step
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The crossings need 0.716 to 1.543 of the unit current and mismatch adds its 3 sigma, so the
+range is 0.62 to 1.75 at least. The array gives W = 1 + c d with d = 0.01 OTA tails
+(0.00375 in W/L), so the current 2 / W runs from 2.0 (c = 0) to 0.56 (c = 255), and the
+untrimmed current sits at c = 100. A step changes the current by d / W, 0.31 % at
+W = 3.2 (0.62) and 0.875 % at W = 1.14 (1.75). The cutoff follows the current with an
+exponent a little under 1, so the step stays under 1 % of the cutoff over the range. The
+bits 3 to 7 are 0.48 to 7.68 um wide at L = 16, and bits 0 to 2 are 2, 4 and 8 series
+0.48/16 units, 346 um2 in all. Bit 7 against the sum of the others has a sigma of about
+0.3 LSB, from the kit's PMOS mismatch at 123 um2, so a missing code is a 2.4 sigma event.
+
+The successive approximation keeps a trial bit when the integrated swing still exceeds
+the threshold (gm too high, more code). Its result rounds down, so the threshold is placed
+half a step (0.3 %) above the target and the result rounds to the nearest code. A code of 0
+or 255 means the range was not enough, and the tuned row fails.
+
+6.4 Sizes
+~~~~~~~~~
+
+The OTA gm in the 20 kHz setting is 2.41 uS at typical with the untrimmed cutoff at
+19.19 kHz, so the tuned target is 2.51 uS and the six-copy master holds 15.1 uS. With
+N T = 7.81 us, beta = 1/180 and a final swing of 0.2 vdd in the 20 kHz setting,
+
+    Cref = 2 gm_m beta N T / gamma = 2 x 15.1 uS x 7.81 us / (180 x 0.2) = 6.55 pF
+
+The swing is then 0.36 V in the 20 kHz setting, 0.18 V in the 10 kHz setting and 72 mV in
+the 4 kHz setting at 1.8 V. Ct per unit is gamma / 10 of Cc, 40 fF against Cc = 2 pF. The
+kit's MIM mismatch (0.47 % um over the square root of the area) gives 0.12 % for two Ct
+units, so the 4 kHz setting's threshold is good to 0.4 % at 3 sigma. Cref and Ct are the
+centring knobs, to be set from the tuned cutoff at typical like rseg.
+
+6.5 Error budget
+~~~~~~~~~~~~~~~~
+
+The terms below add to the tuned cutoff's error. Each budget line of the plan has its
+figure, at every locked corner unless named.
+
+=========================================  ===============  =========================================================
+Term                                       Budget           Figure
+=========================================  ===============  =========================================================
+Code step, rounded                         1 % a step       0.31 to 0.875 % a step, +-0.44 % after rounding
+Clock                                      +-1 %            +-1 %, straight into gm
+Settings' ratio                            +-1 %            Ct units 2 : 5 : 10 (0.12 % sigma), and the OTA mirror
+                                                            lag at w0, which differs by about 0.3 % between 2 and 10
+                                                            units (ota_phase)
+Master against filter, 3 sigma             2 %              1.84 % (1.5 % an OTA over six copies), see 6.6
+Linearity                                                   tanh of the master pair, (dV / 2 n UT)^2 / 3 = 0.68 % at
+                                                            typical, 0.45 to 1.08 % over temperature, n and vdd, so
+                                                            -0.23 to +0.40 % about the centred value
+Residual offsets                                            master: Vos^2 / (2 n UT)^2 = 0.03 % at 1.1 mV; integrator
+                                                            and comparator: cancelled; auto-zero charge about 0.1 mV
+                                                            over the 72 mV swing of the 4 kHz setting, 0.15 %
+Integrator gain                                             A0 of 100 moves vg by 3.6 mV at the 20 kHz swing, which
+                                                            the master's output conductance (A of 210) turns into
+                                                            0.17 % of dV, mostly common to both phases, 0.1 %
+Comparator delay                                            none, the window is set by the clock edges on intg
+Leakage and noise                                           10 pA over 25 us on Cref against 0.47 pC, 0.05 %; kT/C
+                                                            on Cref and at the comparator, 0.07 % sigma
+Linearity, offsets, comparator, leakage    1 % together     0.8 % together, worst corner
+Tuned cutoff, nominal                      +-5 %            0.44 + 1 + 0.3 + 0.8 = 2.5 % worst case
+Tuned cutoff, 3 sigma                      +-7.5 %          2.5 % + 3 x 1.0 % (6.6) = 5.5 %
+=========================================  ===============  =========================================================
+
+6.6 Master and filter mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The OTA's gm has a sigma of 1.5 % (section 3.1.1). Six copies give 0.61 % for the master's
+mean, which meets the plan's 0.63 %. The plan's nine copies came from a 1.9 % OTA, and
+nine copies of this OTA would take the supply in the 20 kHz setting while tuning to
+9.56 + 9 x 1.03 + 1.0 = 19.8 uA at typical against the 20 uA row, where six take it to
+16.7 uA. The untrimmed cutoff has a sigma of 1.05 to 1.65 %, of which the shared draw of
+bias and bank is about 1.0 to 1.2 % and the filter's own OTAs about 0.8 %. Tuning removes
+the shared draw and adds the master's 0.61 %, so the tuned cutoff's sigma is about 1.0 %.
+
+6.7 Sequence and timing
+~~~~~~~~~~~~~~~~~~~~~~~
+
+tune is sampled when pd_n rises. With tune high and pd_n high the gated clock starts once
+the bias runs (its start-up node kick high), and control waits 16 periods for vtune to
+settle. Each trial is 27 periods.
+
+======  ==================================================================
+Period  Action
+======  ==================================================================
+0       trial bit set, integrator reset, comparator auto-zero, master to vcm
+4       integrator reset released
+5, 6    first and second comparator stage released
+7-14    phase 1, master into the integrator
+15      master to vcm, input polarity reversed, Cref disconnected
+16      Cref reconnected turned over
+17-24   phase 2, master into the integrator
+25      master to vcm, threshold step on the selected Ct units
+26      comparator settles, its output is taken at the next edge
+======  ==================================================================
+
+Tuning takes 16 + 8 x 27 = 232 periods, 227 us (229 us with the clock 1 % slow), against
+250 us. The code changes at period 0 and phase 1 starts 6.8 us later, 5.7 time constants of
+vtune in the 4 kHz setting with the master on it (about 1.2 us), so a step of 64 codes has
+settled to 0.2 code. Then ready rises, the master and its blocks are switched off and
+the clock gate closes. The filter runs during tuning, so the wake-up in the tuned mode is
+the bias start (117 us at slow), the tuning and the rest of the settling at the tuned
+cutoff, about 800 us in the 4 kHz setting at slow against 1 ms.
+
+6.8 Supply and power-down
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+While tuning in the 20 kHz setting the master adds 6 x 1.03 uA, the divider 0.5 uA (3.6 MOhm),
+the op-amp 0.3 uA and the comparator 0.2 uA, 16.7 uA in all at typical against 20 uA. The
+clock gate is one sky130_fd_sc_hd__dlclkp cell and the only load on clk. In power-down and
+after tuning its enable is low, so only its clock input and latch toggle, about 60 nA at
+1.98 V and 1.024 MHz, beside the logic's leakage and the 0.46 uA of the untrimmed macro at
+fast against the 1 uA row.
+
+6.9 Power-on
+~~~~~~~~~~~~
+
+A power-on reset comes from the bias's start-up: its kick node is low until the core runs
+and in power-down. Until it is high the capacitors are held at vcm, the code register
+holds unity and the state machine is reset, so a supply ramp with pd_n high starts the
+filter from vcm, and the 4 kHz setting settles like a wake rather than 2.5 to 3.1 ms from
+0 V.
