@@ -19,12 +19,22 @@ vsel0   sel0d  0   0
 rsel0   sel0d  sel0  1k
 vpd     pdd    0   {vdd}
 rpd     pdd    pd_n  1k
+vclk    clkd   0   pulse(0 {vdd} 0 5n 5n 483.3n 976.6n)
+rclk    clkd   clk  1k
+vtune   tuned  0   0
+rtune   tuned  tune  1k
 cload   out    0   2p
 
 * macro
-xcontrol sel1 sel0 pd_n en3 en2 en1 en0 hold run vdd 0  control
-xbias    vbn run vdd 0                                   bias
-xbank    vbn vcm en3 en2 en1 en0 vtune vdd 0             bank
+xcontrol sel1 sel0 pd_n tune clk bias_ok comp en3 en2 en1 en0 hold run awake ready tm
++        trimb7 trimb6 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 men rst az1 az2 ca cb
++        pol intg thr3 thr2 thr1 thr0 vdd 0  control
+xbias    vbn awake bias_ok vdd 0                         bias
+xbank    vbn vcm en3 en2 en1 en0 vtune top half vdd 0    bank
+xtrim    vtune top half tm trimb7 trimb6 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0
++        vdd 0  trim
+xtuner   vtune vcm vbn men pol intg rst ca cb az1 az2 thr3 thr2 thr1 thr0 comp vdd 0
++        tuner
 xcmref   vcm vbn hold run vdd 0                          cmref
 xlow     in     stage1 vtune vcm hold run vdd 0          biquad_low_q
 xmid     stage1 stage2 vtune vcm hold run vdd 0          biquad_mid_q

@@ -11,9 +11,15 @@
 .include ../cells/biquad_high_q.sp
 .include ../cells/ota.sp
 .include ../cells/bank.sp
+.include ../cells/trim.sp
 .include ../cells/bias.sp
 .include ../cells/cmref.sp
 .include ../cells/cmref_core.sp
+.include ../cells/tuner.sp
+.include ../cells/taps.sp
+.include ../cells/master.sp
+.include ../cells/integrator.sp
+.include ../cells/comparator.sp
 .include ../build/control/control.sp
 
 .param vdd=1.8

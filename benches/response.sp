@@ -18,7 +18,14 @@ vpd     pdd    0   {vdd}
 rpd     pdd    pd_n  1k
 cload   out    0   2p
 
-xdut    vdd 0 in out sel1 sel0 pd_n  drift_sieve
+* clock and tuning pins, untrimmed mode
+vclk    clkd   0   pulse(0 {vdd} 0 5n 5n 483.3n 976.6n)
+rclk    clkd   clk  1k
+vtune   tuned  0   0
+rtune   tuned  tune  1k
+cready  ready  0   50f
+
+xdut    vdd 0 in out sel1 sel0 pd_n clk tune ready  drift_sieve
 
 .control
 set wr_singlescale

@@ -6,7 +6,10 @@
 .options reltol=1e-5 abstol=1e-14 vntol=1e-8
 
 * supply and pins, code 01
-vdd     vdd    0   {vdd}
+* The supply reaches the macro through 10 Ohm, so that the clock's current
+* edges show on vdd.
+vsupply supply 0   {vdd}
+rsupply supply vdd 10
 vsrc    src    0   dc {vdd/2} sin({vdd/2} 50m 1k)
 rsrc    src    in  10k
 vsel1   sel1d  0   0
@@ -17,7 +20,14 @@ vpd     pdd    0   {vdd}
 rpd     pdd    pd_n  1k
 cload   out    0   2p
 
-xdut    vdd 0 in out sel1 sel0 pd_n  drift_sieve
+* clock and tuning pins, untrimmed mode
+vclk    clkd   0   pulse(0 {vdd} 0 5n 5n 483.3n 976.6n)
+rclk    clkd   clk  1k
+vtune   tuned  0   0
+rtune   tuned  tune  1k
+cready  ready  0   50f
+
+xdut    vdd 0 in out sel1 sel0 pd_n clk tune ready  drift_sieve
 
 .control
 save v(out)

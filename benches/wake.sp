@@ -24,7 +24,17 @@ vpd     pdd    0   pwl(0 0 100u 0 100.01u {vdd})
 rpd     pdd    pd_n  1k
 cload   out    0   2p
 
-xdut    vdd 0 in out sel1 sel0 pd_n  drift_sieve
+* clock and tuning pins, untrimmed mode
+* The clock is held low here: a running clock costs about 28 times the
+* transient time, and its only load, the closed clock gate, reaches no
+* analog node on an ideal supply.
+vclk    clkd   0   0
+rclk    clkd   clk  1k
+vtune   tuned  0   0
+rtune   tuned  tune  1k
+cready  ready  0   50f
+
+xdut    vdd 0 in out sel1 sel0 pd_n clk tune ready  drift_sieve
 
 .control
 save v(out) v(in)

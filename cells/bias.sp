@@ -2,7 +2,7 @@
 * bias.sp   Beta-multiplier bias with re-arming start-up
 * ------------------------------------------------------------------------------
 
-.subckt bias vbn run vdd vss
+.subckt bias vbn run ok vdd vss
 
 * core resistor
 * Trim the cutoff centring here. rseg alone sets R (eight segments, 1.28 MOhm at 159.8).
@@ -150,5 +150,14 @@ xscn     vcn   kick  su    vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=4 ad=0.12
 xsup     kick  vcp   vdd   vdd   sky130_fd_pr__pfet_01v8      w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58                $ weak copy of xp5, ends the kick a few us after the core runs
 xckick   kick  vss               sky130_fd_pr__cap_mim_m3_1   w=10 l=10                                              $ 0.2 pF holds kick low while the supply ramps
 xsrs     kick  runb  vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ re-arms the start-up in power-down
+
+* running flag
+* kick rises once the core runs and is pulled low whenever run is low, so ok is
+* the macro's power-on reset as well. The first inverter is long because kick
+* crosses its threshold slowly.
+xokp1    okb   kick  vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ long, limits the current while kick crosses
+xokn1    okb   kick  vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xokp2    ok    okb   vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    $ drives the control input
+xokn2    ok    okb   vss   vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends bias

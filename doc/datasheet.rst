@@ -29,7 +29,8 @@ a binary bank scales it to 2, 5 or 10 units, so the cutoff tracks 1 / (R C).
       Q = 0.518        ▲          Q = 0.707  ▲       Q = 1.932  ▲
                        └───────── vtune (2, 5 or 10 units) ─────┘
       bias (beta multiplier, re-arming start-up) ─► bank (1, 2, 4, 8 units) ─► vtune master
-      sel1, sel0, pd_n ─► control (sky130_fd_sc_hd) ─► bank enables, hold, run
+      sel1, sel0, pd_n, tune, clk ─► control (sky130_fd_sc_hd) ─► bank enables, hold, run, trim code, ready
+      master (six OTA copies) ─► integrator ─► comparator ─► control (tuned mode only)
       divider (res_high_po) ─► unity buffer ─► vcm ─► hold switches, vtune master
 
 The circuit and its budgets are described in doc/design.rst, and the review of the plan
@@ -48,6 +49,9 @@ in          input      Signal at mid-rail, driven through 10 kΩ
 out         output     Filter output, static 2 pF load
 sel1, sel0  input      Static setting code: 00 4 kHz, 01 10 kHz, 10 and 11 20 kHz
 pd_n        input      Power-down, active low
+clk         input      Reference clock, 1.024 MHz ±1 %; may run or stop in power-down
+tune        input      Static, sampled when pd_n rises: 1 tuned mode, 0 untrimmed mode
+ready       output     High once tuned (tuned mode) or running (untrimmed mode)
 ==========  =========  ==========================================================
 
 3. Operating conditions
@@ -72,7 +76,8 @@ Supply vdd                            1.62 to 1.98 V
 Junction temperature                  0 to 70 C
 Input common mode                     vdd / 2           driven through 10 kΩ
 Output load                           2 pF              static
-sel1, sel0, pd_n                      0 or vdd          driven through 1 kΩ or less
+sel1, sel0, pd_n, tune                0 or vdd          driven through 1 kΩ or less
+clk                                   1.024 MHz ±1 %    0 to vdd, edges of 5 ns or more
 Power-down after the supply settles   at least 0.6 ms   before pd_n rises
 ====================================  ================  ==============================
 

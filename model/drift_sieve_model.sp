@@ -27,14 +27,18 @@ ccin in   ref  {cin}
 
 * The three stages share one OTA setting. The node values come as .params of
 * the corner: c1_low, c2_low, cx_low, cin_low, and the same for mid and high.
+* With tuned = 1 the trim code scales the tail current as the vtune master does,
+* by 2 / (1 + 0.01 code), so code 100 is the untrimmed current.
 .subckt drift_sieve_model in out ref
 + itail=10n copy=0.5 n=1.3 knee=1 width=0.05 top=1 bottom=1 rounding=0.05 gout=0 tau=0 cinp=0 cinn=0 cout=0
++ tuned=0 code=100
+.param trimmed = {tuned > 0.5 ? 2 * itail / (1 + 0.01 * code) : itail}
 
 xlow   in      stage1  ref  biquad_model  c1={c1_low}  c2={c2_low}  cx={cx_low}  cin={cin_low}
-+ itail={itail} copy={copy} n={n} knee={knee} width={width} top={top} bottom={bottom} rounding={rounding} gout={gout} tau={tau} cinp={cinp} cinn={cinn} cout={cout}
++ itail={trimmed} copy={copy} n={n} knee={knee} width={width} top={top} bottom={bottom} rounding={rounding} gout={gout} tau={tau} cinp={cinp} cinn={cinn} cout={cout}
 xmid   stage1  stage2  ref  biquad_model  c1={c1_mid}  c2={c2_mid}  cx={cx_mid}  cin={cin_mid}
-+ itail={itail} copy={copy} n={n} knee={knee} width={width} top={top} bottom={bottom} rounding={rounding} gout={gout} tau={tau} cinp={cinp} cinn={cinn} cout={cout}
++ itail={trimmed} copy={copy} n={n} knee={knee} width={width} top={top} bottom={bottom} rounding={rounding} gout={gout} tau={tau} cinp={cinp} cinn={cinn} cout={cout}
 xhigh  stage2  out     ref  biquad_model  c1={c1_high} c2={c2_high} cx={cx_high} cin={cin_high}
-+ itail={itail} copy={copy} n={n} knee={knee} width={width} top={top} bottom={bottom} rounding={rounding} gout={gout} tau={tau} cinp={cinp} cinn={cinn} cout={cout}
++ itail={trimmed} copy={copy} n={n} knee={knee} width={width} top={top} bottom={bottom} rounding={rounding} gout={gout} tau={tau} cinp={cinp} cinn={cinn} cout={cout}
 
 .ends drift_sieve_model

@@ -251,8 +251,14 @@ def fixture(header, netlist):
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'cells' / 'cmref.sp'}",
+        f".include {ROOT / 'cells' / 'tuner.sp'}",
+        f".include {ROOT / 'cells' / 'master.sp'}",
         "",
     ])
+
+
+def trim_pins(name):
+    return " ".join(f"trimb{bit}_{name}" for bit in range(7, -1, -1))
 
 
 def ota_deck(header, netlist):
@@ -272,9 +278,17 @@ vswitch switch  0  {DIFFERENTIAL_V}
         pins = " ".join("high" if bit else "0" for bit in (sel1, sel0))
         lines.append(f"""
 * {name} setting
-xcontrol_{name}  {pins} high en3_{name} en2_{name} en1_{name} en0_{name} hold_{name} run_{name} vdd 0  control
-xbias_{name}     vbn_{name} run_{name} vdd 0  bias
-xbank_{name}     vbn_{name} vcm_{name} en3_{name} en2_{name} en1_{name} en0_{name} vtune_{name} vdd 0  bank
+xcontrol_{name}  {pins} high 0 0 ok_{name} comp_{name} en3_{name} en2_{name} en1_{name} en0_{name}
++                hold_{name} run_{name} awake_{name} ready_{name} tm_{name} {trim_pins(name)}
++                men_{name} rst_{name} az1_{name} az2_{name} ca_{name} cb_{name} pol_{name}
++                intg_{name} thr3_{name} thr2_{name} thr1_{name} thr0_{name} vdd 0  control
+xbias_{name}     vbn_{name} awake_{name} ok_{name} vdd 0  bias
+xbank_{name}     vbn_{name} vcm_{name} en3_{name} en2_{name} en1_{name} en0_{name} vtune_{name}
++                top_{name} half_{name} vdd 0  bank
+xtrim_{name}     vtune_{name} top_{name} half_{name} tm_{name} {trim_pins(name)} vdd 0  trim
+xtuner_{name}    vtune_{name} vcm_{name} vbn_{name} men_{name} pol_{name} intg_{name} rst_{name}
++                ca_{name} cb_{name} az1_{name} az2_{name} thr3_{name} thr2_{name} thr1_{name}
++                thr0_{name} comp_{name} vdd 0  tuner
 xcmref_{name}    vcm_{name} vbn_{name} hold_{name} run_{name} vdd 0  cmref
 epa_{name}       inpa_{name} mid diff 0 0.5
 ena_{name}       inna_{name} mid diff 0 -0.5
@@ -364,7 +378,9 @@ rsel0   sel0d  sel0  1k
 vpd     pdd    0   {vdd}
 rpd     pdd    pd_n  1k
 cload   out    0   2p
-xdut    vdd 0 in out sel1 sel0 pd_n  drift_sieve
+vclk    clk     0  0
+vtune   tune    0  0
+xdut    vdd 0 in out sel1 sel0 pd_n clk tune ready  drift_sieve
 
 .control
 set wr_vecnames

@@ -36,20 +36,20 @@ xl22   dl vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 p
 
 * supply ramp with run tied high
 vramp  vdd_r 0 pwl(0 0 10u {vsup})
-xramp  vbn_r vdd_r vdd_r 0 bias
+xramp  vbn_r vdd_r ok_r vdd_r 0 bias
 xlr    vbn_r dl 0 load22
 
 * run edges after 1 us and after 10 ms of power-down
 vedge  vdd_e 0 {vsup}
 vrune  run_e 0 pwl(0 0 2u 0 2.01u {vsup} 150u {vsup} 150.01u 0 151u 0 151.01u {vsup}
 +                  300u {vsup} 300.01u 0 10.3m 0 10.30001m {vsup})
-xedge  vbn_e run_e vdd_e 0 bias
+xedge  vbn_e run_e ok_e vdd_e 0 bias
 xle    vbn_e dl 0 load22
 
 * supply steps
 vstep  vdd_s 0 pwl(0 {vsup} 100u {vsup} 101u 1.62 200u 1.62 201u 1.98)
 vruns  run_s 0 pwl(0 0 2u 0 2.01u {vsup} 100u {vsup} 101u 1.62 200u 1.62 201u 1.98)
-xstep  vbn_s run_s vdd_s 0 bias
+xstep  vbn_s run_s ok_s vdd_s 0 bias
 xls    vbn_s dl 0 load22
 
 vload  dl 0 1

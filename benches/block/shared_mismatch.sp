@@ -9,10 +9,18 @@ vdd     vdd    0   {vdd}
 vsel1   sel1   0   0
 vsel0   sel0   0   0
 vpd     pd_n   0   {vdd}
+vclk    clk    0   0
+vtune   tune   0   0
 
-xcontrol sel1 sel0 pd_n en3 en2 en1 en0 hold run vdd 0  control
-xbias    vbn run vdd 0                                   bias
-xbank    vbn vcm en3 en2 en1 en0 vtune vdd 0             bank
+xcontrol sel1 sel0 pd_n tune clk bias_ok comp en3 en2 en1 en0 hold run awake ready tm
++        trimb7 trimb6 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 men rst az1 az2 ca cb
++        pol intg thr3 thr2 thr1 thr0 vdd 0  control
+xbias    vbn awake bias_ok vdd 0                         bias
+xbank    vbn vcm en3 en2 en1 en0 vtune top half vdd 0    bank
+xtrim    vtune top half tm trimb7 trimb6 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0
++        vdd 0  trim
+xtuner   vtune vcm vbn men pol intg rst ca cb az1 az2 thr3 thr2 thr1 thr0 comp vdd 0
++        tuner
 xcmref   vcm vbn hold run vdd 0                          cmref
 
 * reference OTA for the tail voltage

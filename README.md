@@ -17,7 +17,8 @@ doc/design.rst.
    Q = 0.518        ▲          Q = 0.707  ▲       Q = 1.932  ▲
                     └───────── vtune (2, 5 or 10 units) ─────┘
    bias (beta multiplier, re-arming start-up) ─► bank (1, 2, 4, 8 units) ─► vtune master
-   sel1, sel0, pd_n ─► control (sky130_fd_sc_hd) ─► bank enables, hold, run
+   sel1, sel0, pd_n, tune, clk ─► control (sky130_fd_sc_hd) ─► bank enables, hold, run, trim code, ready
+   master (six OTA copies) ─► integrator ─► comparator ─► control (tuned mode only)
    divider (res_high_po) ─► unity buffer ─► vcm ─► hold switches, vtune master
 ```
 
@@ -157,6 +158,9 @@ The macro has one supply and these pins.
 | out | output | Filter output, static 2 pF load |
 | sel1, sel0 | input | Static setting code; 00 4 kHz, 01 10 kHz, 10 and 11 20 kHz |
 | pd_n | input | Power-down, active low |
+| clk | input | Reference clock, 1.024 MHz +-1 %, from the ADC's clock; may run or stop in power-down and in the untrimmed mode |
+| tune | input | Static, sampled when pd_n rises; 1 tunes the cutoff to clk at every wake, 0 is the untrimmed mode |
+| ready | output | High once tuning is done (tuned mode) or once the macro runs (untrimmed mode); low in power-down |
 
 The setting pins must be driven to a rail at all times. Left at mid-rail in power-down,
 the input gates of the control logic draw about 28 uA at the fast corner. After the supply
