@@ -1,21 +1,68 @@
 // -----------------------------------------------------------------------------
-// control.sv   Cutoff select and power-down decode
+// control.sv   Setting decode, tuning sequence and clock gate
 // -----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
 
 module control (
   input  logic sel1,
   input  logic sel0,
   input  logic pd_n,
+  input  logic tune,
+  input  logic clk,
+  input  logic bias_ok,
+  input  logic comp,
   output logic en3,
   output logic en2,
   output logic en1,
   output logic en0,
   output logic hold,
-  output logic run
+  output logic run,
+  output logic awake,
+  output logic ready,
+  output logic tm,
+  output logic trimb7,
+  output logic trimb6,
+  output logic trimb5,
+  output logic trimb4,
+  output logic trimb3,
+  output logic trimb2,
+  output logic trimb1,
+  output logic trimb0,
+  output logic men,
+  output logic rst,
+  output logic az1,
+  output logic az2,
+  output logic ca,
+  output logic cb,
+  output logic pol,
+  output logic intg,
+  output logic thr3,
+  output logic thr2,
+  output logic thr1,
+  output logic thr0
 );
 
-  logic select_mid;
-  logic select_high;
+  localparam int         WAIT   = 16;
+  localparam int         TRIAL  = 27;
+  localparam logic [7:0] UNITY  = 8'd100;
+  localparam logic [3:0] SETTLE = 4'd8;
+
+  logic       select_mid;
+  logic       select_high;
+  logic       tune_sampled;
+  logic       tuner_reset_n;
+  logic       gate_enable;
+  logic       gated_clock;
+  logic [4:0] period;
+  logic [3:0] trial;
+  logic [7:0] code;
+  logic       done;
+  logic       tog;
+  logic [8:0] trial_bit;
+  logic       settle;
+  logic       last_period;
+  logic       finished;
 
   // cutoff decode
   assign select_mid  = ~sel1 & sel0;
@@ -29,7 +76,87 @@ module control (
   assign en0 = pd_n & select_mid;
 
   // power-down
-  assign hold = ~pd_n;
-  assign run  = pd_n;
+  assign awake = pd_n;
+  assign run   = pd_n & bias_ok;
+  assign hold  = ~run;
+
+  // tuned mode
+  // The sample has no reset, because pd_n is its clock. tm is low while pd_n
+  // is low whatever it holds.
+  always_ff @(posedge pd_n)
+    tune_sampled <= tune;
+
+  assign tm = tune & tune_sampled & pd_n;
+
+  // The tuner is held at reset whenever tm is low as well, so a tune pin
+  // dropped during a tuning leaves no phase signal high.
+  assign tuner_reset_n = tm & bias_ok;
+  assign gate_enable   = tuner_reset_n & ~done;
+
+  // ready is tm ? done : run, written so that it never pulses when bias_ok
+  // rises in the tuned mode. done is low whenever tm is low.
+  assign ready = done | (run & ~tm);
+
+  // clock gate
+  sky130_fd_sc_hd__dlclkp_1 clock_gate (
+    .CLK  (clk),
+    .GATE (gate_enable),
+    .GCLK (gated_clock)
+  );
+
+  // sequence
+  // trial counts SETTLE during the wait and 7 down to 0 over the trials. The
+  // period counter starts at TRIAL - WAIT - 1, so the wait ends on its wrap.
+  assign settle      = trial == SETTLE;
+  assign last_period = period == 5'(TRIAL - 1);
+  assign finished    = last_period && trial == 4'd0;
+
+  always_ff @(posedge gated_clock or negedge tuner_reset_n)
+    if (!tuner_reset_n) begin
+      period <= 5'(TRIAL - WAIT - 1);
+      trial  <= SETTLE;
+      done   <= 1'b0;
+      men    <= 1'b0;
+    end else begin
+      period <= last_period ? 5'd0 : period + 5'd1;
+      done   <= finished;
+      men    <= !finished;
+      if (last_period)
+        trial <= trial - 4'd1;
+    end
+
+  // successive approximation
+  // The edge that ends a trial keeps or clears its bit and sets the next
+  // one. The bits below are already clear, except at the end of the wait,
+  // which clears unity.
+  assign trial_bit = 9'd1 << trial;
+
+  always_ff @(posedge gated_clock or negedge tuner_reset_n)
+    if (!tuner_reset_n)
+      code <= UNITY;
+    else if (last_period)
+      code <= (trial_bit[7:0] & {8{comp}}) | trial_bit[8:1]
+            | (code & ~trial_bit[7:0] & {8{!settle}});
+
+  // phase signals
+  // Each register takes the value of the period that the edge starts.
+  always_ff @(posedge gated_clock or negedge tuner_reset_n)
+    if (!tuner_reset_n)
+      {rst, az1, az2, ca, cb, pol, intg, tog} <= '0;
+    else begin
+      rst  <= !finished && (settle || last_period || period <= 5'd2);
+      az1  <= !finished && (settle || last_period || period <= 5'd3);
+      az2  <= !finished && (settle || last_period || period <= 5'd4);
+      ca   <= !finished && (settle || last_period || period <= 5'd13);
+      pol  <= !settle && !last_period && period >= 5'd14;
+      cb   <= !settle && !last_period && period >= 5'd15;
+      intg <= !settle && ((period >= 5'd6 && period <= 5'd13)
+                       || (period >= 5'd16 && period <= 5'd23));
+      tog  <= !settle && !last_period && period >= 5'd24;
+    end
+
+  // trim switches and threshold plates
+  assign {trimb7, trimb6, trimb5, trimb4, trimb3, trimb2, trimb1, trimb0} = ~({8{tm}} & code);
+  assign {thr3, thr2, thr1, thr0} = {en3, en2, en1, en0} & {4{tog}};
 
 endmodule

@@ -122,5 +122,52 @@ def test_missing_port_order_netlist_fails(tmp_path):
     output = tmp_path / "small.sp"
     result = run_with_port_order(CASES / "no_such_netlist.v", output)
     assert result.returncode != 0
-    assert "cannot read port order netlist" in result.stderr
+    assert "cannot read port order file" in result.stderr
     assert not output.exists()
+
+
+# Port order from the RTL header
+
+def test_port_order_from_ansi_rtl(tmp_path):
+    output = tmp_path / "small.sp"
+    result = run_with_port_order(CASES / "small_ansi.sv", output)
+    assert result.returncode == 0, result.stderr
+    assert card_lines(output)[0] == ".subckt small a b y y_n vdd vss"
+
+
+def test_bus_port_in_rtl_header_fails(tmp_path):
+    reference = tmp_path / "reference.sv"
+    reference.write_text("module small (input logic [1:0] a, input logic b, output logic y,\n"
+                         "  output logic y_n);\nendmodule\n")
+    output = tmp_path / "small.sp"
+    result = run_with_port_order(reference, output)
+    assert result.returncode != 0
+    assert "bus port" in result.stderr
+    assert not output.exists()
+
+
+def test_rtl_without_module_fails(tmp_path):
+    reference = tmp_path / "reference.sv"
+    reference.write_text("`timescale 1ns / 1ps\n")
+    output = tmp_path / "small.sp"
+    result = run_with_port_order(reference, output)
+    assert result.returncode != 0
+    assert "no module header" in result.stderr
+    assert not output.exists()
+
+
+# Flops and the clock gate, in the kit's pin order
+
+def test_flops_and_clock_gate_with_kit_cells(tmp_path):
+    assert KIT_CELLS.is_file(), f"kit cell file {KIT_CELLS} is missing"
+    output = tmp_path / "sequencer.sp"
+    result = run_writer(CASES / "sequencer.v", output, cells=KIT_CELLS)
+    assert result.returncode == 0, result.stderr
+    assert card_lines(output) == [
+        ".subckt sequencer clk enable reset_n d q_reset q_set q_plain vdd vss",
+        "xclock_gate clk enable vss vss vdd vdd gated_clock sky130_fd_sc_hd__dlclkp_1",
+        "x_1_ gated_clock d reset_n vss vss vdd vdd q_reset sky130_fd_sc_hd__dfrtp_1",
+        "x_2_ gated_clock q_reset reset_n vss vss vdd vdd q_set sky130_fd_sc_hd__dfstp_1",
+        "x_3_ reset_n d vss vss vdd vdd q_plain sky130_fd_sc_hd__dfxtp_1",
+        ".ends",
+    ]

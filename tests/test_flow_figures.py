@@ -12,13 +12,14 @@ ROOT = Path(__file__).resolve().parents[1]
 READER = ROOT / "tools" / "flow_figures.py"
 CASES = Path(__file__).resolve().parent / "cases"
 
-HEADERS = {"setup": "max_delay/setup group virtual", "hold": "min_delay/hold group virtual"}
+CHECKS = {"setup": "max_delay/setup", "hold": "min_delay/hold"}
 
 
 def run_reader(slow=CASES / "flow_sta_slow.log", fast=CASES / "flow_sta_fast.log",
-               metrics=CASES / "flow_route_clean.json", report=CASES / "flow_route_clean.rpt"):
+               metrics=CASES / "flow_route_clean.json", report=CASES / "flow_route_clean.rpt",
+               clock="clk"):
     return subprocess.run(
-        [sys.executable, str(READER), "--slow", str(slow), "--fast", str(fast),
+        [sys.executable, str(READER), "--clock", clock, "--slow", str(slow), "--fast", str(fast),
          "--route-metrics", str(metrics), "--route-report", str(report)],
         capture_output=True, text=True)
 
@@ -31,12 +32,12 @@ def figures(result):
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
 
 
-def timing_log(path, setup, hold, outputs=None):
-    """A timing log in the form tools/flow_sta.tcl writes, one row per (endpoint, slack)."""
+def timing_log(path, setup, hold, outputs=None, clock="clk"):
+    """A made-up timing log in the form tools/flow_sta.tcl writes, one row per (endpoint, slack)."""
     names = outputs if outputs is not None else sorted({name for name, _ in setup + hold})
     lines = [f"outputs: {' '.join(names)}"]
     for check, rows in (("setup", setup), ("hold", hold)):
-        lines += [HEADERS[check], "",
+        lines += [f"{CHECKS[check]} group {clock}", "",
                   "                                      Required    Actual",
                   "Endpoint                                 Delay     Delay     Slack",
                   "-" * 66]
@@ -54,8 +55,8 @@ def timing_log(path, setup, hold, outputs=None):
 
 def test_routed_control():
     values = figures(run_reader())
-    assert values == {"setup_slow_ns": 58.6391, "setup_fast_ns": 59.4570,
-                      "hold_slow_ns": 0.3662, "hold_fast_ns": 0.1348, "violations": 0}
+    assert values == {"setup_slow_ns": 487.1561, "setup_fast_ns": 487.1486,
+                      "hold_slow_ns": 0.5165, "hold_fast_ns": 0.1818, "violations": 0}
 
 
 def test_violations_counted():
@@ -68,7 +69,7 @@ def test_negative_slack_keeps_its_sign(tmp_path):
     log = timing_log(tmp_path / "late.log", [("en0", -1.25), ("run", 3.0)], [("en0", 0.2), ("run", 0.3)])
     values = figures(run_reader(slow=log))
     assert values["setup_slow_ns"] == -1.25
-    assert values["setup_fast_ns"] == 59.4570
+    assert values["setup_fast_ns"] == 487.1486
 
 
 # Worst of several endpoints, in both orders
@@ -107,8 +108,38 @@ def test_missing_timing_log_fails(tmp_path):
 def test_garbled_row_fails():
     result = run_reader(slow=CASES / "flow_sta_garbled.log")
     assert result.returncode != 0
-    assert "58.78x98" in result.stderr
+    assert "925.71x32" in result.stderr
     assert "Traceback" not in result.stderr
+
+
+# Other clocks
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_other_clock_not_counted(tmp_path, order):
+    tables = [timing_log(tmp_path / "clk.log", [("en0", 7.5)], [("en0", 0.75)]),
+              timing_log(tmp_path / "other.log", [("en0", 1.5)], [("en0", 0.25)], clock="other")][::order]
+    log = tmp_path / "both.log"
+    log.write_text(tables[0].read_text() + tables[1].read_text().split("\n", 1)[1])
+    values = figures(run_reader(slow=log))
+    assert values["setup_slow_ns"] == 7.5
+    assert values["hold_slow_ns"] == 0.75
+
+
+def test_missing_clock_group_fails(tmp_path):
+    log = timing_log(tmp_path / "virtual.log", [("en0", 4.0)], [("en0", 0.2)], clock="virtual")
+    result = run_reader(slow=log)
+    assert result.returncode != 0
+    assert "no setup group for clock clk" in result.stderr
+
+
+def test_garbled_row_of_other_clock_fails(tmp_path):
+    good = timing_log(tmp_path / "clk.log", [("en0", 7.5)], [("en0", 0.75)])
+    other = timing_log(tmp_path / "other.log", [("en0", 1.5)], [("en0", 0.25)], clock="other")
+    log = tmp_path / "both.log"
+    log.write_text(good.read_text() + other.read_text().split("\n", 1)[1].replace("1.5000", "1.5x00"))
+    result = run_reader(slow=log)
+    assert result.returncode != 0
+    assert "1.5x00" in result.stderr
 
 
 def test_output_without_hold_row_fails(tmp_path):

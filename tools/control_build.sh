@@ -24,10 +24,11 @@ cp "$results/6_final.v" build/control/control.v
 cp "$reports/synth_stat.txt" build/control/synth_stat.txt
 
 # SPICE view
-# OpenROAD writes the ports in alphabetical order, while the macro instantiates
-# control by position, so the order is taken from the synthesis netlist.
+# OpenROAD writes the ports in alphabetical order and the slang front end puts
+# clk first, while the macro instantiates control by position, so the order is
+# taken from the RTL header.
 python3 tools/control_spice.py --cells "$CELLS/spice/sky130_fd_sc_hd.spice" \
-    --port-order "$results/1_2_yosys.v" --source "the routed rtl/control.sv" \
+    --port-order rtl/control.sv --source "the routed rtl/control.sv" \
     build/control/control.v build/control/control.sp
 
 echo "control_build.sh: wrote build/control/control.v and build/control/control.sp"

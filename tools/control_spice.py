@@ -171,15 +171,54 @@ def parse_instance(parser):
 
 # Port order
 
+DIRECTIONS = {"input", "output", "inout"}
+NET_TYPES = {"wire", "logic", "reg", "tri", "var", "signed", "unsigned"}
+
+
+def header_ports(text, path):
+    """Port names of the first module header, in order, from a netlist or ANSI RTL."""
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    text = re.sub(r"//[^\n]*", " ", text)
+    start = re.search(r"\bmodule\b", text)
+    if not start:
+        raise NetlistError(f"no module header in port order file {path}")
+    end = text.find(";", start.start())
+    if end < 0:
+        raise NetlistError(f"module header in {path} has no end")
+    parser = Parser(tokenize(text[start.start():end + 1]))
+    parser.take("module")
+    name = parser.name()
+    parser.take("(")
+    ports = []
+    item = []
+    while True:
+        token = parser.take()
+        if token in (",", ")"):
+            names = [t for t in item if t not in DIRECTIONS and t not in NET_TYPES]
+            if len(names) != 1 or not re.match(r"\\|[A-Za-z_]", names[0]):
+                raise NetlistError(f"cannot read port {' '.join(item) or '(empty)'} "
+                                   f"in the header of {path}")
+            ports.append(names[0])
+            item = []
+            if token == ")":
+                break
+        elif token == "[":
+            raise NetlistError(f"bus port in the header of {path}, ports must be scalar")
+        else:
+            item.append(token)
+    parser.take(";")
+    return name, ports
+
+
 def reorder_ports(module, text, path):
-    reference = parse_header(Parser(tokenize(text)))
-    if reference["name"] != module["name"]:
-        raise NetlistError(f"port order netlist {path} holds module {reference['name']}, "
+    name, ports = header_ports(text, path)
+    if name != module["name"]:
+        raise NetlistError(f"port order file {path} holds module {name}, "
                            f"not {module['name']}")
-    if sorted(reference["ports"]) != sorted(module["ports"]):
+    if sorted(ports) != sorted(module["ports"]):
         raise NetlistError(f"ports of {module['name']} in {path} differ from the netlist: "
-                           f"{' '.join(reference['ports'])} against {' '.join(module['ports'])}")
-    module["ports"] = list(reference["ports"])
+                           f"{' '.join(ports)} against {' '.join(module['ports'])}")
+    module["ports"] = ports
 
 
 # SPICE output
@@ -236,8 +275,8 @@ def main(argv=None):
     arguments.add_argument("output", help="SPICE file to write")
     arguments.add_argument("--cells", default=default_cell_file(),
                            help="kit SPICE file that defines the cells")
-    arguments.add_argument("--port-order", metavar="NETLIST",
-                           help="Verilog whose module header gives the subcircuit port order")
+    arguments.add_argument("--port-order", metavar="FILE",
+                           help="netlist or RTL whose module header gives the subcircuit port order")
     arguments.add_argument("--source", default="rtl/control.sv",
                            help="RTL named in the generated header")
     options = arguments.parse_args(argv)
@@ -245,7 +284,7 @@ def main(argv=None):
     try:
         module = parse_module(read_text(options.netlist, "netlist"))
         if options.port_order:
-            reorder_ports(module, read_text(options.port_order, "port order netlist"),
+            reorder_ports(module, read_text(options.port_order, "port order file"),
                           options.port_order)
         cell_pins = read_cell_pins(options.cells)
         text = write_spice(module, cell_pins, os.path.basename(options.output),

@@ -39,5 +39,5 @@ for corner in slow fast; do
 done
 
 # figures
-python3 tools/flow_figures.py --slow "$folder/sta_slow.log" --fast "$folder/sta_fast.log" \
+python3 tools/flow_figures.py --clock clk --slow "$folder/sta_slow.log" --fast "$folder/sta_fast.log" \
     --route-metrics "$logs/5_2_route.json" --route-report "$reports/5_route_drc.rpt"

@@ -8,7 +8,7 @@ import json
 import re
 import sys
 
-HEADER = re.compile(r"^(max|min)_delay/(setup|hold) group \S+$")
+HEADER = re.compile(r"^(max|min)_delay/(setup|hold) group (\S+)$")
 RULE = re.compile(r"^-{10,}$")
 ROW = re.compile(r"^(\S+) \([^()]*\)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+(-?\d+\.\d+) \((MET|VIOLATED)\)$")
 OUTPUTS = re.compile(r"^outputs: (.*)$")
@@ -29,16 +29,24 @@ def read_text(path, what):
 
 # Slack
 
-def endpoint_slacks(text, path):
-    """Slack of every endpoint under each check, from report_checks -format end."""
+def endpoint_slacks(text, path, clock):
+    """Slack of every endpoint under each check of one clock, from report_checks -format end.
+
+    Rows under other groups are read as well, so a garbled one still fails, but
+    they are not counted.
+    """
     slacks = {"setup": {}, "hold": {}}
+    groups = {"setup": 0, "hold": 0}
     check = None
+    counted = False
     in_rows = False
     for number, line in enumerate(text.splitlines(), 1):
         line = line.strip()
         header = HEADER.match(line)
         if header:
             check = header.group(2)
+            counted = header.group(3) == clock
+            groups[check] += counted
             in_rows = False
         elif check and not in_rows and RULE.match(line):
             in_rows = True
@@ -49,21 +57,26 @@ def endpoint_slacks(text, path):
             row = ROW.match(line)
             if not row:
                 raise FigureError(f"{path}, line {number}: cannot read endpoint row {line!r}")
+            if not counted:
+                continue
             endpoint, slack = row.group(1), float(row.group(4))
             if endpoint in slacks[check]:
                 slack = min(slack, slacks[check][endpoint])
             slacks[check][endpoint] = slack
+    for check, count in groups.items():
+        if not count:
+            raise FigureError(f"{path} has no {check} group for clock {clock}")
     return slacks
 
 
-def worst_slacks(path):
+def worst_slacks(path, clock):
     text = read_text(path, "timing log")
     outputs = [OUTPUTS.match(line.strip()) for line in text.splitlines()]
     outputs = [match.group(1).split() for match in outputs if match]
     if len(outputs) != 1 or not outputs[0]:
         raise FigureError(f"{path} has no single 'outputs:' line")
 
-    slacks = endpoint_slacks(text, path)
+    slacks = endpoint_slacks(text, path, clock)
     worst = {}
     for check in ("setup", "hold"):
         missing = [name for name in outputs[0] if name not in slacks[check]]
@@ -99,11 +112,12 @@ def main(argv=None):
     arguments.add_argument("--fast", required=True, help="timing log, fast Liberty alone")
     arguments.add_argument("--route-metrics", required=True, help="5_2_route.json")
     arguments.add_argument("--route-report", required=True, help="5_route_drc.rpt")
+    arguments.add_argument("--clock", required=True, help="clock whose path groups are read")
     options = arguments.parse_args(argv)
 
     try:
-        slow = worst_slacks(options.slow)
-        fast = worst_slacks(options.fast)
+        slow = worst_slacks(options.slow, options.clock)
+        fast = worst_slacks(options.fast, options.clock)
         violations = route_violations(options.route_metrics, options.route_report)
     except FigureError as error:
         print(f"flow_figures.py: error: {error}", file=sys.stderr)

@@ -8,6 +8,9 @@ read_db $::env(FLOW_RESULTS)/6_final.odb
 read_sdc $::env(FLOW_SDC)
 read_spef $::env(FLOW_RESULTS)/6_final.spef
 
+# The routed clock net, clock gate included, sets the latency.
+set_propagated_clock [all_clocks]
+
 # outputs that must be timed
 set names {}
 foreach port [all_outputs] {

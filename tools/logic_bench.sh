@@ -14,8 +14,9 @@ if [ ! -f build/control/control.v ]; then
     exit 1
 fi
 
-# RTL
-iverilog -g2012 -o "$folder/rtl.vvp" tb/control_tb.sv rtl/control.sv
+# RTL, with the kit's model of the clock gate it instantiates
+iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o "$folder/rtl.vvp" tb/control_tb.sv rtl/control.sv \
+    "$CELLS/primitives.v" "$CELLS/sky130_fd_sc_hd.v"
 vvp -n "$folder/rtl.vvp" > "$folder/rtl.log"
 
 # gate netlist on the kit's cell models

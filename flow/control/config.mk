@@ -33,7 +33,14 @@ export DIE_AREA           = 0 0 60 60
 export CORE_AREA          = 5 5 55 55
 
 # Placement
-# Every output already comes from its own buffer, and the inputs are static
-# pins, so port buffers would only add leakage in power-down.
+# The decoded outputs already come from their own buffer, the tuner outputs
+# from flops, and the inputs are static or slow pins, so port buffers would
+# only add leakage in power-down.
 export DONT_BUFFER_PORTS  = 1
 export GPL_TIMING_DRIVEN  = 0
+
+# Clock tree
+# The tree is asked for on clk alone, whose one sink is the clock gate, so
+# none is built. The gate drives the flops itself at 1 MHz, and clock
+# buffers would add their leakage in power-down.
+export CTS_ARGS           = -clk_nets clk -dont_use_dummy_load
