@@ -43,8 +43,9 @@ module control (
   output logic thr0
 );
 
-  localparam int         WAIT   = 16;
-  localparam int         TRIAL  = 27;
+  localparam int         WAIT   = 160;
+  localparam int         TRIAL  = 30;
+  localparam int         WAITS  = (WAIT + TRIAL - 1) / TRIAL;
   localparam logic [7:0] UNITY  = 8'd100;
   localparam logic [3:0] SETTLE = 4'd8;
 
@@ -83,7 +84,7 @@ module control (
   // tuned mode
   // The sample has no reset, because pd_n is its clock. tm is low while pd_n
   // is low whatever it holds.
-  always_ff @(posedge pd_n)
+  always_ff @(posedge run)
     tune_sampled <= tune;
 
   assign tm = tune & tune_sampled & pd_n;
@@ -105,16 +106,17 @@ module control (
   );
 
   // sequence
-  // trial counts SETTLE during the wait and 7 down to 0 over the trials. The
-  // period counter starts at TRIAL - WAIT - 1, so the wait ends on its wrap.
-  assign settle      = trial == SETTLE;
+  // trial counts down from SETTLE + WAITS - 1 to SETTLE during the wait and 7
+  // to 0 over the trials. The period counter starts so that the wait ends on
+  // the wrap that leaves trial SETTLE.
+  assign settle      = trial >= SETTLE;
   assign last_period = period == 5'(TRIAL - 1);
   assign finished    = last_period && trial == 4'd0;
 
   always_ff @(posedge gated_clock or negedge tuner_reset_n)
     if (!tuner_reset_n) begin
-      period <= 5'(TRIAL - WAIT - 1);
-      trial  <= SETTLE;
+      period <= 5'(WAITS * TRIAL - WAIT - 1);
+      trial  <= SETTLE + 4'(WAITS - 1);
       done   <= 1'b0;
       men    <= 1'b0;
     end else begin
@@ -134,7 +136,7 @@ module control (
   always_ff @(posedge gated_clock or negedge tuner_reset_n)
     if (!tuner_reset_n)
       code <= UNITY;
-    else if (last_period)
+    else if (last_period && trial <= SETTLE)
       code <= (trial_bit[7:0] & {8{comp}}) | trial_bit[8:1]
             | (code & ~trial_bit[7:0] & {8{!settle}});
 
@@ -144,15 +146,15 @@ module control (
     if (!tuner_reset_n)
       {rst, az1, az2, ca, cb, pol, intg, tog} <= '0;
     else begin
-      rst  <= !finished && (settle || last_period || period <= 5'd2);
-      az1  <= !finished && (settle || last_period || period <= 5'd3);
-      az2  <= !finished && (settle || last_period || period <= 5'd4);
-      ca   <= !finished && (settle || last_period || period <= 5'd13);
-      pol  <= !settle && !last_period && period >= 5'd14;
-      cb   <= !settle && !last_period && period >= 5'd15;
-      intg <= !settle && ((period >= 5'd6 && period <= 5'd13)
-                       || (period >= 5'd16 && period <= 5'd23));
-      tog  <= !settle && !last_period && period >= 5'd24;
+      rst  <= !finished && (settle || last_period || period <= 5'd8);
+      az1  <= !finished && (settle || last_period || period <= 5'd9);
+      az2  <= !finished && (settle || last_period || period <= 5'd10);
+      ca   <= !finished && (settle || last_period || period <= 5'd15);
+      pol  <= !settle && !last_period && period >= 5'd16;
+      cb   <= !settle && !last_period && period >= 5'd17;
+      intg <= !settle && ((period >= 5'd11 && period <= 5'd15)
+                       || (period >= 5'd22 && period <= 5'd26));
+      tog  <= !settle && !last_period && period >= 5'd27;
     end
 
   // trim switches and threshold plates

@@ -10,8 +10,8 @@ module control_tb;
   localparam realtime    PERIOD  = 2 * HALF;
   localparam realtime    SETTLE  = 10;
   localparam realtime    SAMPLE  = 100;
-  localparam int         WAIT    = 16;
-  localparam int         TRIAL   = 27;
+  localparam int         WAIT    = 160;
+  localparam int         TRIAL   = 30;
   localparam int         LENGTH  = WAIT + 8 * TRIAL;
   localparam int         AFTER   = 40;
   localparam int         PRINTED = 30;
@@ -63,14 +63,13 @@ module control_tb;
 
   // {rst, az1, az2, ca, cb, pol, intg, tog} in period k of a trial
   function automatic logic [7:0] trial_phases(int k);
-    if (k <= 3)  return 8'b1111_0000;
-    if (k == 4)  return 8'b0111_0000;
-    if (k == 5)  return 8'b0011_0000;
-    if (k == 6)  return 8'b0001_0000;
-    if (k <= 14) return 8'b0001_0010;
-    if (k == 15) return 8'b0000_0100;
-    if (k == 16) return 8'b0000_1100;
-    if (k <= 24) return 8'b0000_1110;
+    if (k <= 9)  return 8'b1111_0000;
+    if (k == 10) return 8'b0111_0000;
+    if (k == 11) return 8'b0011_0000;
+    if (k <= 16) return 8'b0001_0010;
+    if (k == 17) return 8'b0000_0100;
+    if (k <= 22) return 8'b0000_1100;
+    if (k <= 27) return 8'b0000_1110;
     return 8'b0000_1101;
   endfunction
 
@@ -146,7 +145,7 @@ module control_tb;
   // ---------------------------------------------------------------------------
   // The threshold sits half a step above the target code, so the comparator
   // reports gm too high (comp = 1) while the applied code is at most the
-  // target. It gives the opposite answer outside period 26, where the real
+  // target. It gives the opposite answer outside the last period, where the real
   // comparator has not settled, so a decision taken at another edge is wrong.
   // The schedule is counted here from the clock, starting at the first rising
   // edge after the call.
