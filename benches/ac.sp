@@ -3,6 +3,7 @@
 * ac.sp   Cutoff of every setting, 160 kHz stopband
 * ------------------------------------------------------------------------------
 .include macro.inc
+.include ../build/control/control_xspice.sp
 
 * The settings are changed by alter on the select sources, so the netlist is
 * parsed once and every setting runs on the same mismatch draw.

@@ -3,6 +3,7 @@
 * chain.sp   Wake, then equal 1 kHz and 50 kHz tones, 20 kHz setting
 * ------------------------------------------------------------------------------
 .include macro.inc
+.include ../build/control/control_xspice.sp
 
 * supply and pins, code 10, pd_n rising at 20 us
 vdd     vdd    0   {vdd}

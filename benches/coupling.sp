@@ -6,6 +6,7 @@
 * the biquad outputs. Each one runs from the macro input, from stage1 or from
 * stage2 to the macro output, the budget for wiring near the output pin.
 .include macro.inc
+.include ../build/control/control_xspice.sp
 
 .param couple=5f
 

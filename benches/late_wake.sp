@@ -6,6 +6,7 @@
 * through the divider alone. pd_n rises 0.6 ms after the supply has settled,
 * the shortest power-down time that the datasheet states.
 .include macro.inc
+.include ../build/control/control_xspice.sp
 
 * supply and pins, code 00
 vdd     vdd    0   pwl(0 0 10u {vdd})

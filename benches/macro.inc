@@ -2,8 +2,9 @@
 * macro.inc   Drift-Sieve netlists and bench fixture
 * ------------------------------------------------------------------------------
 * The leaf cells are listed in signoff/drift_sieve.toml, which supplies them in
-* place of these copies. Pins reach the macro through 1 kOhm, the input through
-* 10 kOhm, and the output carries the static 2 pF load.
+* place of these copies. Each deck includes a view of control after this file.
+* Pins reach the macro through 1 kOhm, the input through 10 kOhm, and the
+* output carries the static 2 pF load.
 
 .include ../cells/drift_sieve.sp
 .include ../cells/biquad_low_q.sp
@@ -20,6 +21,5 @@
 .include ../cells/master.sp
 .include ../cells/integrator.sp
 .include ../cells/comparator.sp
-.include ../build/control/control.sp
 
 .param vdd=1.8

@@ -3,6 +3,7 @@
 * noise.sp   Output noise, 20 Hz to 20 kHz, 20 kHz and 4 kHz settings
 * ------------------------------------------------------------------------------
 .include macro.inc
+.include ../build/control/control_xspice.sp
 
 * supply and pins, code 10 first
 vdd     vdd    0   {vdd}

@@ -3,6 +3,7 @@
 * noise_density.sp   Output noise density of every setting, for the plot
 * ------------------------------------------------------------------------------
 .include macro.inc
+.include ../build/control/control_xspice.sp
 
 .param sel1=0 sel0=0
 

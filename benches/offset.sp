@@ -5,6 +5,7 @@
 * The input pin is the reference, so a stage that sticks or follows vcm instead
 * of its input shows here as a large offset.
 .include macro.inc
+.include ../build/control/control_xspice.sp
 
 * supply and pins, code 00 first
 .csparam supply={vdd}

@@ -6,6 +6,7 @@
 * and its input at mid-rail. gm_r is gm times the bias core resistance, which
 * must stay constant over supply and corners for the cutoff to track 1 / (R C).
 .include macro.inc
+.include ../build/control/control_xspice.sp
 
 .param sel1=1 sel0=0
 

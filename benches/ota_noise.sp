@@ -5,6 +5,7 @@
 * One OTA closed as a follower into 20 pF (Ceq), on the macro's own bias.
 * Each group's share is its part of the output noise power, 20 Hz to 20 kHz.
 .include macro.inc
+.include ../build/control/control_xspice.sp
 
 * supply and pins, code 10
 vdd     vdd    0   {vdd}

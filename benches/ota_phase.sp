@@ -9,6 +9,7 @@
 * the other, so over mismatch samples its spread is sqrt(2) times one OTA's own.
 * Each loop prints the 4 kHz setting first and the 20 kHz setting second.
 .include macro.inc
+.include ../build/control/control_xspice.sp
 
 .param sel1=0 sel0=0
 

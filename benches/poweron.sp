@@ -7,6 +7,7 @@
 * 2 mV of its running level, which comes from a run of its own at the running
 * operating point and must lie within 20 mV of the input pin.
 .include macro.inc
+.include ../build/control/control_xspice.sp
 
 .options method=gear
 .csparam supply={vdd}

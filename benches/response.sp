@@ -3,6 +3,7 @@
 * response.sp   Magnitude response of every setting to 1 MHz, for the plot
 * ------------------------------------------------------------------------------
 .include macro.inc
+.include ../build/control/control_xspice.sp
 
 .param sel1=0 sel0=0
 

@@ -13,6 +13,7 @@
 * is still for the signal. The loop then starts at 0 degrees, falls to -90 past
 * its output pole, and its phase at crossover gives the margin with no wrap.
 .include macro.inc
+.include ../build/control/control_xspice.sp
 .include probes.inc
 
 * Settings, drive, injection and the held integrators are changed by alter,

@@ -6,6 +6,7 @@
 * about 1.2 % of the unit current. That level is taken from the operating point
 * with pd_n high, never from a later part of the same transient.
 .include macro.inc
+.include ../build/control/control_xspice.sp
 
 * Gear integration, because with a start-up that fails the held nodes float and
 * the trapezoidal rule stalls on them for minutes.

@@ -8,6 +8,7 @@
 * before the step plus the signed step, so a pole pair in the right half-plane,
 * or a filter that never started, leaves a growing or steady residue.
 .include macro.inc
+.include ../build/control/control_xspice.sp
 
 * Settings and input are changed by alter, so the netlist is parsed once.
 .csparam supply={vdd}

@@ -6,6 +6,7 @@
 * the thd bench's window and harmonics. 600 and 700 mVpp follow only while THD
 * stays under -40 dBc at 500 mVpp and above.
 .include macro.inc
+.include ../build/control/control_xspice.sp
 .options reltol=1e-5 abstol=1e-14 vntol=1e-8
 
 * The amplitude is changed by alter, so the netlist is parsed once.

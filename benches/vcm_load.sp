@@ -8,6 +8,7 @@
 * The macro is built from its blocks, with biquad_high_q as its schematic probe
 * copy and both loops closed, because the drawn block has no hold switch by name.
 .include macro.inc
+.include ../build/control/control_xspice.sp
 .include probes.inc
 
 * supply and pins, code 10

@@ -8,6 +8,7 @@
 * lie within 20 mV of the input pin. The wake run is judged against that level,
 * so an output that stays at the held vcm never counts as settled.
 .include macro.inc
+.include ../build/control/control_xspice.sp
 
 * Settings, input and pd_n are changed by alter, so the netlist is parsed once.
 .csparam supply={vdd}

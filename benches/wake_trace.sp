@@ -5,6 +5,7 @@
 * The fixture is that of wake.sp. The input rests 50 mV above mid-rail and pd_n
 * rises at 100 us. Each trace is written as the output against mid-rail in mV.
 .include macro.inc
+.include ../build/control/control_xspice.sp
 
 .param sel1=0 sel0=0
 .param wake=100u

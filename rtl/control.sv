@@ -82,10 +82,15 @@ module control (
   assign hold  = ~run;
 
   // tuned mode
-  // The sample has no reset, because pd_n is its clock. tm is low while pd_n
-  // is low whatever it holds.
-  always_ff @(posedge run)
-    tune_sampled <= tune;
+  // tune passes while the macro is not running, in power-down and during the
+  // power-on reset, and is held once it runs. A supply ramp with pd_n high
+  // then takes tune as well, and tm is settled before run rises, so ready
+  // cannot pulse. The kit's latch is placed by hand, like the clock gate.
+  sky130_fd_sc_hd__dlxtn_1 tune_latch (
+    .D      (tune),
+    .GATE_N (run),
+    .Q      (tune_sampled)
+  );
 
   assign tm = tune & tune_sampled & pd_n;
 

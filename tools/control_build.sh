@@ -31,4 +31,10 @@ python3 tools/control_spice.py --cells "$CELLS/spice/sky130_fd_sc_hd.spice" \
     --port-order rtl/control.sv --source "the routed rtl/control.sv" \
     build/control/control.v build/control/control.sp
 
-echo "control_build.sh: wrote build/control/control.v and build/control/control.sp"
+# digital view for the analog benches
+# The routed netlist as transistors takes most of a macro run, so the benches
+# other than those of supply current run it as XSPICE digital models.
+python3 tools/control_spice.py --xspice --port-order rtl/control.sv \
+    --source "the routed rtl/control.sv" build/control/control.v build/control/control_xspice.sp
+
+echo "control_build.sh: wrote build/control/control.v, control.sp and control_xspice.sp"

@@ -175,8 +175,8 @@ DIRECTIONS = {"input", "output", "inout"}
 NET_TYPES = {"wire", "logic", "reg", "tri", "var", "signed", "unsigned"}
 
 
-def header_ports(text, path):
-    """Port names of the first module header, in order, from a netlist or ANSI RTL."""
+def header_directions(text, path):
+    """Name, and ports with their directions in order, of the first module header."""
     text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
     text = re.sub(r"//[^\n]*", " ", text)
     start = re.search(r"\bmodule\b", text)
@@ -191,6 +191,7 @@ def header_ports(text, path):
     parser.take("(")
     ports = []
     item = []
+    direction = None
     while True:
         token = parser.take()
         if token in (",", ")"):
@@ -198,7 +199,8 @@ def header_ports(text, path):
             if len(names) != 1 or not re.match(r"\\|[A-Za-z_]", names[0]):
                 raise NetlistError(f"cannot read port {' '.join(item) or '(empty)'} "
                                    f"in the header of {path}")
-            ports.append(names[0])
+            direction = next((t for t in item if t in DIRECTIONS), direction)
+            ports.append((direction, names[0]))
             item = []
             if token == ")":
                 break
@@ -208,6 +210,12 @@ def header_ports(text, path):
             item.append(token)
     parser.take(";")
     return name, ports
+
+
+def header_ports(text, path):
+    """Port names of the first module header, in order, from a netlist or ANSI RTL."""
+    name, ports = header_directions(text, path)
+    return name, [port for _, port in ports]
 
 
 def reorder_ports(module, text, path):
@@ -269,10 +277,129 @@ def write_spice(module, cell_pins, output_name, source):
     ])
 
 
+def default_liberty():
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return os.path.join(pdk_root, "sky130A", "libs.ref", "sky130_fd_sc_hd", "lib",
+                        "sky130_fd_sc_hd__tt_025C_1v80.lib")
+
+
+def read_functions(path):
+    """Output pin functions of every combinational cell, from a Liberty file."""
+    functions = {}
+    text = read_text(path, "Liberty file")
+    for block in re.split(r"\n\s*cell\s*\(", text)[1:]:
+        name = block[:block.index(")")].strip().strip('"')
+        outputs = re.findall(r'pin\s*\(\s*"?(\w+)"?\s*\)\s*\{[^{}]*?direction\s*:\s*"?output"?\s*;'
+                             r'[^{}]*?function\s*:\s*"([^"]*)"', block)
+        if outputs:
+            functions[name] = outputs
+    if not functions:
+        raise NetlistError(f"no cell functions found in {path}")
+    return functions
+
+
+def truth_table(function, inputs):
+    """d_lut table of a Liberty function, the first input the least significant bit."""
+    expression = function.replace("!", " not ").replace("&", " and ").replace("|", " or ").replace("^", " != ")
+    names = set(re.findall(r"[A-Za-z_]\w*", expression)) - {"and", "or", "not"}
+    if not names <= set(inputs):
+        raise NetlistError(f"function {function!r} uses pins {sorted(names - set(inputs))} "
+                           "that are not inputs")
+    table = ""
+    for index in range(2 ** len(inputs)):
+        values = {pin: bool(index >> bit & 1) for bit, pin in enumerate(inputs)}
+        try:
+            table += "1" if eval(expression, {"__builtins__": {}}, values) else "0"
+        except SyntaxError:
+            raise NetlistError(f"cannot read the Liberty function {function!r}")
+    return table
+
+
+# Sequential cells: d_dff or d_dlatch pins, with ~ for an active-low pin
+SEQUENTIAL = {
+    "dfrtp": ("dff", ["D", "CLK", "null", "~RESET_B"], "Q"),
+    "dfstp": ("dff", ["D", "CLK", "~SET_B", "null"], "Q"),
+    "dfxtp": ("dff", ["D", "CLK", "null", "null"], "Q"),
+    "dlxtn": ("dlatch", ["D", "~GATE_N", "null", "null"], "Q"),
+}
+
+
+def write_xspice(module, functions, ports, output_name, source):
+    """The gate netlist as XSPICE digital models, with bridges at vdd on its ports."""
+    name = spice_name(module["name"])
+    inputs = [port for direction, port in ports if direction == "input"]
+    outputs = [port for direction, port in ports if direction == "output"]
+    if len(inputs) + len(outputs) != len(ports):
+        raise NetlistError(f"{name} has ports that are neither input nor output")
+    digital = {port: f"{port}_d" for port in inputs + outputs}
+
+    def net(pin_net):
+        return digital.get(pin_net, spice_name(pin_net) + "_d")
+
+    models = {}
+    lines = []
+    for cell in module["cells"]:
+        kind = cell["cell"].split("__")[-1].rsplit("_", 1)[0]
+        pins = cell["connections"]
+        instance = "a" + spice_name(cell["instance"]).lstrip("x")
+        if kind in SEQUENTIAL:
+            model, order, output = SEQUENTIAL[kind]
+            nodes = []
+            for pin in order:
+                if pin == "null":
+                    nodes.append("null")
+                else:
+                    inverted = pin.startswith("~")
+                    nodes.append(("~" if inverted else "") + net(pins[pin.lstrip("~")]))
+            lines.append(f"{instance} {' '.join(nodes)} {net(pins[output])} null control_{model}")
+            models[f"control_{model}"] = f"d_{model}"
+        elif kind == "dlclkp":
+            # latch open while CLK is low, gated clock CLK AND latch
+            latch = net(cell["instance"] + "_latch")
+            lines.append(f"{instance}_latch {net(pins['GATE'])} ~{net(pins['CLK'])} null null "
+                         f"{latch} null control_dlatch")
+            lines.append(f"{instance}_and [{net(pins['CLK'])} {latch}] {net(pins['GCLK'])} "
+                         "control_and2")
+            models["control_dlatch"] = "d_dlatch"
+            models["control_and2"] = 'd_lut table_values="0001"'
+        elif cell["cell"] in functions:
+            for pin, function in functions[cell["cell"]]:
+                inputs_used = [p for p in pins if p != pin and pins[p] is not None
+                               and p not in ("VPWR", "VGND", "VPB", "VNB")
+                               and not any(p == q for q, _ in functions[cell["cell"]])]
+                table = truth_table(function, inputs_used)
+                model = f"control_lut_{table}"
+                models[model] = f'd_lut table_values="{table}"'
+                lines.append(f"{instance} [{' '.join(net(pins[p]) for p in inputs_used)}] "
+                             f"{net(pins[pin])} {model}")
+        else:
+            raise NetlistError(f"no digital model for cell {cell['cell']} of {cell['instance']}")
+
+    pins = " ".join(port for _, port in ports)
+    text = [RULE, f"* {output_name}   Gate netlist of {name} as XSPICE digital models", RULE, "",
+            f"* Generated by tools/control_spice.py from {source}. Do not edit.", "",
+            f".subckt {name} {pins} {' '.join(SUPPLY_PORTS)}", "",
+            "* inputs, switching at half the supply"]
+    text += [f"a{port}_in [{port}] [{port}_d] control_adc" for port in inputs]
+    text += ["", "* cells"] + lines
+    text += ["", "* outputs, 1 ns edges to the rails"]
+    text += [f"a{port}_out [{port}_d] [{port}] control_dac" for port in outputs]
+    text += ["", ".model control_adc adc_bridge in_low={0.4*vdd} in_high={0.6*vdd}",
+             ".model control_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}"
+             " t_rise=1n t_fall=1n"]
+    text += [f".model {model} {kind}" for model, kind in sorted(models.items())]
+    text += ["", f".ends {name}", ""]
+    return "\n".join(text)
+
+
 def main(argv=None):
     arguments = argparse.ArgumentParser(prog="control_spice.py")
-    arguments.add_argument("netlist", help="structural Verilog of kit cells")
+    arguments.add_argument("netlist", nargs="?", help="structural Verilog of kit cells")
     arguments.add_argument("output", help="SPICE file to write")
+    arguments.add_argument("--xspice", action="store_true",
+                           help="write the netlist as XSPICE digital models, ports from --port-order")
+    arguments.add_argument("--liberty", default=default_liberty(),
+                           help="Liberty file that gives the cells' functions")
     arguments.add_argument("--cells", default=default_cell_file(),
                            help="kit SPICE file that defines the cells")
     arguments.add_argument("--port-order", metavar="FILE",
@@ -282,7 +409,19 @@ def main(argv=None):
     options = arguments.parse_args(argv)
 
     try:
+        if not options.netlist:
+            raise NetlistError("no netlist given")
         module = parse_module(read_text(options.netlist, "netlist"))
+        if options.xspice:
+            if not options.port_order:
+                raise NetlistError("--xspice needs --port-order")
+            name, ports = header_directions(read_text(options.port_order, "port order file"),
+                                            options.port_order)
+            text = write_xspice(module, read_functions(options.liberty), ports,
+                                os.path.basename(options.output), options.source)
+            with open(options.output, "w") as handle:
+                handle.write(text)
+            return 0
         if options.port_order:
             reorder_ports(module, read_text(options.port_order, "port order file"),
                           options.port_order)

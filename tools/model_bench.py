@@ -253,6 +253,7 @@ def fixture(header, netlist):
         f".include {ROOT / 'cells' / 'cmref.sp'}",
         f".include {ROOT / 'cells' / 'tuner.sp'}",
         f".include {ROOT / 'cells' / 'master.sp'}",
+        f".include {ROOT / 'build' / 'control' / 'control_xspice.sp'}",
         "",
     ])
 

@@ -24,6 +24,8 @@ WAKE_BAND_V = 2e-3
 INPUT_OFFSET_V = 0.05
 LEVELS = ["cells/drift_sieve.sp", "cells/biquad_low_q.sp", "cells/biquad_mid_q.sp", "cells/cmref.sp",
           "cells/tuner.sp", "cells/master.sp"]
+DIGITAL = "build/control/control_xspice.sp"
+GATES = "build/control/control.sp"
 
 
 # ------------------------------------------------------------------------------
@@ -63,9 +65,9 @@ def wake_time(times, values, level, start, band=WAKE_BAND_V):
 # Decks
 # ------------------------------------------------------------------------------
 
-def includes(header, netlist):
+def includes(header, netlist, control=DIGITAL):
     return "\n".join([f".include {header}", f".include {netlist}"]
-                     + [f".include {ROOT / level}" for level in LEVELS]) + "\n"
+                     + [f".include {ROOT / level}" for level in LEVELS + [control]]) + "\n"
 
 
 def pins(sel1, sel0, offset, ac=""):
@@ -81,9 +83,9 @@ cload   out    0   2p
 """
 
 
-def tuning_deck(header, netlist, sel1, sel0, stop):
+def tuning_deck(header, netlist, sel1, sel0, stop, control=DIGITAL):
     """The macro from power-down with tune high and the clock running."""
-    return includes(header, netlist) + pins(sel1, sel0, INPUT_OFFSET_V) + f"""
+    return includes(header, netlist, control) + pins(sel1, sel0, INPUT_OFFSET_V) + f"""
 vpd     pdd    0   pwl(0 0 {PD_RISE_S} 0 {PD_RISE_S + 10e-9} {{vdd}})
 rpd     pdd    pd_n  1k
 vclk    clkd   0   pulse(0 {{vdd}} 0 5n 5n 483.3n 976.6n)
@@ -170,6 +172,12 @@ def tune_setting(folder, header, netlist, vdd, name, sel1, sel0, wake):
     return figures
 
 
+def gates_code(folder, header, netlist, vdd):
+    """The code of the 20 kHz setting with control as transistors."""
+    log = ngspice(folder, "tuning_gates_20k", tuning_deck(header, netlist, 1, 0, TUNING_STOP_S, GATES))
+    return code_from_levels([printed(log, f"trimb{bit}_v") for bit in range(BITS - 1, -1, -1)], vdd)
+
+
 def main():
     try:
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
@@ -183,9 +191,15 @@ def main():
         sample = "MC_MM_SWITCH=1" in pathlib.Path(header).read_text().replace(" ", "")
         wake = not sample and os.environ.get("SIGNOFF_WAKE", os.environ.get("SIGNOFF_wake", "1")) != "0"
         (folder / ".spiceinit").write_text(SPICEINIT)
+        figures = {}
         for name, sel1, sel0, _ in SETTINGS:
-            for key, value in tune_setting(folder, header, netlist, vdd, name, sel1, sel0, wake).items():
-                print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+            figures.update(tune_setting(folder, header, netlist, vdd, name, sel1, sel0, wake))
+        # At typical the 20 kHz tuning runs once more with control as transistors,
+        # and must reach the code of the digital models.
+        if wake and os.environ.get("SIGNOFF_CORNER") == "typical":
+            figures["gates_code_diff_20k"] = abs(gates_code(folder, header, netlist, vdd) - figures["code_20k"])
+        for key, value in figures.items():
+            print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
     except (BenchError, OSError) as error:
         sys.exit(f"tune_bench.py: {error}")
 

@@ -13,6 +13,7 @@ hierarchy -check -top $::env(DESIGN_NAME)
 # generic synthesis
 # The clock gate is a kit cell instantiated in the RTL, and it is kept as it is.
 setattr -set keep 1 t:sky130_fd_sc_hd__dlclkp_1
+setattr -set keep 1 t:sky130_fd_sc_hd__dlxtn_1
 synth -flatten -top $::env(DESIGN_NAME)
 
 # Give the decoded outputs their own buffer, because en0 and en2 (and thr0
