@@ -87,12 +87,24 @@ model-records: build
 thd-sweep: build
 	$(PYTHON) tools/thd_sweep.py $(if $(SCHEMATIC),--schematic)
 
-# Block testbenches of bias and cmref, at tt, from their own run folder
+# Block testbenches of bias, cmref, trim and master, at tt, from their own run folder.
+# The trim bench compares with the bank as committed before the trim.
+UNTRIMMED_BANK := a469be1a3d5182b6cd6a270f0634f4d35b4306f5
+
 blocks:
 	mkdir -p build/work/blocks
 	printf 'set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n' > build/work/blocks/.spiceinit
+	git show $(UNTRIMMED_BANK):cells/bank.sp | sed 's/^\.subckt bank /.subckt bank_untrimmed /; s/^\.ends bank$$/.ends bank_untrimmed/' > build/work/blocks/bank_untrimmed.sp
+	grep -q '^\.subckt bank_untrimmed ' build/work/blocks/bank_untrimmed.sp
 	cd build/work/blocks && ngspice -b ../../../benches/block/bias_tb.sp > bias.log && grep -E '^[a-z_]+ = ' bias.log
 	cd build/work/blocks && ngspice -b ../../../benches/block/cmref_tb.sp > cmref.log && grep -E '^[a-z_]+ = ' cmref.log
+	cd build/work/blocks && status=0; \
+	for bench in trim master; do \
+	    ngspice -b ../../../benches/block/$${bench}_tb.sp > $$bench.log 2>&1 || status=1; \
+	    grep -E '^([a-z0-9_]+ = |fail: )' $$bench.log; \
+	    grep -qx 'failures = 0' $$bench.log || status=1; \
+	done; \
+	exit $$status
 
 # doc/biquad_high_q.png, drawn by KLayout in batch mode
 layout-plot: layout

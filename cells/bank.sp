@@ -7,13 +7,15 @@
 * pair's density, so it has about 0.1 V more VSD than an OTA pair would, and its
 * tails about 0.1 V less than the OTA tails, which their L of 16 um tolerates.
 
-.subckt bank vbn vcm en3 en2 en1 en0 vtune vdd vss
+.subckt bank vbn vcm en3 en2 en1 en0 vtune top half vdd vss
 
 * vtune master
+* xmt3 and xmt4 take their gate from half, which the trim holds on vtune in the
+* untrimmed mode and at vdd in the tuned mode.
 xmt1    top    vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ two OTA tails, 192 um2
 xmt2    top    vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmt3    top    vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmt4    top    vtune  vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmt3    top    half   vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmt4    top    half   vdd    vdd   sky130_fd_pr__pfet_01v8      w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmr1    vtune  vcm    top    top   sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ two fingers, so the pair sits about 0.1 V higher than in the OTAs
 xmr2    vtune  vcm    top    top   sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 

@@ -33,20 +33,20 @@ the transistors.
 Each block is one SPICE subcircuit in cells/. The leaf blocks below are simulated from
 these files in every bench.
 
-=================  ============================================  ========================================
+=================  ============================================  ==============================================
 Block              Function                                      Ports
-=================  ============================================  ========================================
+=================  ============================================  ==============================================
 ota                Symmetrical OTA, 1:1/4 copies, PMOS mirror    inp inn out vtune vdd vss
 biquad_low_q,      Two OTAs, MIM unit arrays, hold switches      in out vtune vcm hold run vdd vss
 biquad_mid_q,
 biquad_high_q
 bias               Beta multiplier, re-arming start-up           vbn run vdd vss
-bank               Unit sinks 1, 2, 4, 8 and vtune master        vbn vcm en3 en2 en1 en0 vtune vdd vss
+bank               Unit sinks 1, 2, 4, 8 and vtune master        vbn vcm en3 en2 en1 en0 vtune top half vdd vss
 cmref              Mid-rail reference (wraps cmref_core)         vcm vbn hold run vdd vss
 cmref_core         Divider, buffer, bypass; feedback gate fb     vcm fb vbn hold run vdd vss
 control            Decoder and power-down gating                 sel1 sel0 pd_n en3 en2 en1 en0 hold run
 drift_sieve        Top level                                     vdd vss in out sel1 sel0 pd_n
-=================  ============================================  ========================================
+=================  ============================================  ==============================================
 
 The setting code maps to the bank as follows.
 

@@ -13,7 +13,7 @@ vpd     pd_n   0   {vdd}
 
 xcontrol sel1 sel0 pd_n en3 en2 en1 en0 hold run vdd 0  control
 xbias    vbn run vdd 0                                   bias
-xbank    vbn vcm en3 en2 en1 en0 vtune vdd 0             bank
+xbank    vbn vcm en3 en2 en1 en0 vtune top vtune vdd 0   bank
 xcmref   vcm vbn hold run vdd 0                          cmref
 
 * absolute temperature as a node
@@ -40,13 +40,13 @@ echo "pair_vsd_ut = $&pair_vsd_ut"
 
 * vtune master pair, smallest VSD over the three settings
 * Each op has a plot of its own, so the running smallest is carried as a variable.
-let master_vsd_ut = (v(xbank.top) - v(vtune)) / ut
+let master_vsd_ut = (v(top) - v(vtune)) / ut
 set smallest = "$&master_vsd_ut"
 alter vsel1 dc = 0
 foreach sel0 0 1
   alter vsel0 dc = $sel0 * supply
   op
-  let master = (v(xbank.top) - v(vtune)) / (8.617e-5 * v(kelvin))
+  let master = (v(top) - v(vtune)) / (8.617e-5 * v(kelvin))
   if master lt $smallest
     set smallest = "$&master"
   end

@@ -12,7 +12,7 @@ vpd     pd_n   0   {vdd}
 
 xcontrol sel1 sel0 pd_n en3 en2 en1 en0 hold run vdd 0  control
 xbias    vbn run vdd 0                                   bias
-xbank    vbn vcm en3 en2 en1 en0 vtune vdd 0             bank
+xbank    vbn vcm en3 en2 en1 en0 vtune top vtune vdd 0   bank
 xcmref   vcm vbn hold run vdd 0                          cmref
 
 * reference OTA for the tail voltage
