@@ -3,6 +3,7 @@
 * bias_headroom.sp   Saturation headroom of the bias and master pairs
 * ------------------------------------------------------------------------------
 .include ../macro.inc
+.include ../../build/control/control_xspice.sp
 
 * supply and pins, 20 kHz setting first
 .csparam supply={vdd}

@@ -3,6 +3,7 @@
 * shared_mismatch.sp   Tail current shared by all OTAs, per setting
 * ------------------------------------------------------------------------------
 .include ../macro.inc
+.include ../../build/control/control_xspice.sp
 
 * supply and pins
 vdd     vdd    0   {vdd}
