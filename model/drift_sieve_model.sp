@@ -27,12 +27,12 @@ ccin in   ref  {cin}
 
 * The three stages share one OTA setting. The node values come as .params of
 * the corner: c1_low, c2_low, cx_low, cin_low, and the same for mid and high.
-* With tuned = 1 the trim code scales the tail current as the vtune master does,
-* by 2 / (1 + 0.01 code), so code 100 is the untrimmed current.
+* trim is the tail current at the trim code over the untrimmed one, as the trim
+* block bench prints it for each code and setting. 1 is the untrimmed mode.
 .subckt drift_sieve_model in out ref
 + itail=10n copy=0.5 n=1.3 knee=1 width=0.05 top=1 bottom=1 rounding=0.05 gout=0 tau=0 cinp=0 cinn=0 cout=0
-+ tuned=0 code=100
-.param trimmed = {tuned > 0.5 ? 2 * itail / (1 + 0.01 * code) : itail}
++ trim=1
+.param trimmed = {itail * trim}
 
 xlow   in      stage1  ref  biquad_model  c1={c1_low}  c2={c2_low}  cx={cx_low}  cin={cin_low}
 + itail={trimmed} copy={copy} n={n} knee={knee} width={width} top={top} bottom={bottom} rounding={rounding} gout={gout} tau={tau} cinp={cinp} cinn={cinn} cout={cout}
