@@ -87,12 +87,14 @@ model-records: build
 thd-sweep: build
 	$(PYTHON) tools/thd_sweep.py $(if $(SCHEMATIC),--schematic)
 
-# Block testbenches of bias and cmref, at tt, from their own run folder
+# Block testbenches of bias, cmref and the tuning integrator and comparator, at tt,
+# from their own run folder. The tuning bench takes several minutes.
 blocks:
 	mkdir -p build/work/blocks
 	printf 'set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n' > build/work/blocks/.spiceinit
 	cd build/work/blocks && ngspice -b ../../../benches/block/bias_tb.sp > bias.log && grep -E '^[a-z_]+ = ' bias.log
 	cd build/work/blocks && ngspice -b ../../../benches/block/cmref_tb.sp > cmref.log && grep -E '^[a-z_]+ = ' cmref.log
+	cd build/work/blocks && { ngspice -b ../../../benches/block/tuned_tb.sp > tuned.log; status=$$?; grep -E '^(fail|error)' tuned.log; grep -E '^[a-z0-9_]+ = ' tuned.log; test $$status -eq 0 && grep -q '^failures = 0$$' tuned.log; }
 
 # doc/biquad_high_q.png, drawn by KLayout in batch mode
 layout-plot: layout

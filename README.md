@@ -183,7 +183,8 @@ in signoff/):
 
 `make review` and `make crossings` record the block runs behind the design review, the
 planted faults of the review and the crossing corners in build/review and build/crossings,
-`make blocks` runs the block testbenches of the bias and the reference, and `make
+`make blocks` runs the block testbenches of the bias, the reference and the tuned mode's
+integrator and comparator (benches/block/tuned_tb.sp, about 15 minutes), and `make
 model-records` writes the model's stopband, THD and spectrum records into build/records.
 `make thd-sweep` records THD against amplitude on the transistors at the three corners, with
 the dynamic range over each corner's output noise, into build/records. `make plot` redraws
