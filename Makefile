@@ -87,8 +87,9 @@ model-records: build
 thd-sweep: build
 	$(PYTHON) tools/thd_sweep.py $(if $(SCHEMATIC),--schematic)
 
-# Block testbenches of bias, cmref, trim and master, at tt, from their own run folder.
-# The trim bench compares with the bank as committed before the trim.
+# Block testbenches of bias, cmref, trim, master, integrator and comparator, at tt,
+# from their own run folder. The trim bench compares with the bank as committed
+# before the trim. The trim and tuning benches take several minutes each.
 UNTRIMMED_BANK := a469be1a3d5182b6cd6a270f0634f4d35b4306f5
 
 blocks:
@@ -105,6 +106,7 @@ blocks:
 	    grep -qx 'failures = 0' $$bench.log || status=1; \
 	done; \
 	exit $$status
+	cd build/work/blocks && { ngspice -b ../../../benches/block/tuned_tb.sp > tuned.log; status=$$?; grep -E '^(fail|error)' tuned.log; grep -E '^[a-z0-9_]+ = ' tuned.log; test $$status -eq 0 && grep -q '^failures = 0$$' tuned.log; }
 
 # doc/biquad_high_q.png, drawn by KLayout in batch mode
 layout-plot: layout
