@@ -21,8 +21,8 @@ vsel0   sel0d  0   {vdd*sel0}
 rsel0   sel0d  sel0  1k
 vpd     pdd    0   {vdd}
 rpd     pdd    pd_n  1k
-vclk    clkd   0   pulse(0 {vdd} 0 5n 5n 483.3n 976.6n)
-rclk    clkd   clk  1k
+aclk    0      clk   clock
+.model clock d_osc cntl_array=[-1 1] freq_array=[1.024meg 1.024meg]
 vtune   tuned  0   0
 rtune   tuned  tune  1k
 

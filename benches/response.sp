@@ -20,8 +20,10 @@ rpd     pdd    pd_n  1k
 cload   out    0   2p
 
 * clock and tuning pins, untrimmed mode
-vclk    clkd   0   pulse(0 {vdd} 0 5n 5n 483.3n 976.6n)
-rclk    clkd   clk  1k
+* control is its routed netlist as XSPICE digital models here, so the clock is
+* a digital 1.024 MHz source on the clock gate.
+aclk    0      clk   clock
+.model clock d_osc cntl_array=[-1 1] freq_array=[1.024meg 1.024meg]
 vtune   tuned  0   0
 rtune   tuned  tune  1k
 cready  ready  0   50f

@@ -33,8 +33,10 @@ python3 tools/control_spice.py --cells "$CELLS/spice/sky130_fd_sc_hd.spice" \
 
 # digital view for the analog benches
 # The routed netlist as transistors takes most of a macro run, so the benches
-# other than those of supply current run it as XSPICE digital models.
-python3 tools/control_spice.py --xspice --port-order rtl/control.sv \
+# other than those of supply current run it as XSPICE digital models. clk is
+# a digital node there, because its only load is the clock gate, and a clock
+# on an analog node would set the time step of the whole run.
+python3 tools/control_spice.py --xspice --digital clk --port-order rtl/control.sv \
     --source "the routed rtl/control.sv" build/control/control.v build/control/control_xspice.sp
 
 echo "control_build.sh: wrote build/control/control.v, control.sp and control_xspice.sp"

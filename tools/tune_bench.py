@@ -21,6 +21,7 @@ WAKE_STOP_S = 1.1e-3
 # stops shortly after the 232 periods of a tuning.
 TUNING_STOP_S = 450e-6
 WAKE_BAND_V = 2e-3
+VBN_BAND_V = 0.5e-3
 INPUT_OFFSET_V = 0.05
 LEVELS = ["cells/drift_sieve.sp", "cells/biquad_low_q.sp", "cells/biquad_mid_q.sp", "cells/cmref.sp",
           "cells/tuner.sp", "cells/master.sp"]
@@ -83,14 +84,21 @@ cload   out    0   2p
 """
 
 
+def clock(control):
+    """The 1.024 MHz clock: digital on the digital models' clock gate, or through
+    1 kOhm with 5 ns edges on the transistors."""
+    if control == DIGITAL:
+        return ("aclk    0      clk   clock\n"
+                ".model clock d_osc cntl_array=[-1 1] freq_array=[1.024meg 1.024meg]\n")
+    return "vclk    clkd   0   pulse(0 {vdd} 0 5n 5n 483.3n 976.6n)\nrclk    clkd   clk  1k\n"
+
+
 def tuning_deck(header, netlist, sel1, sel0, stop, control=DIGITAL):
     """The macro from power-down with tune high and the clock running."""
     return includes(header, netlist, control) + pins(sel1, sel0, INPUT_OFFSET_V) + f"""
 vpd     pdd    0   pwl(0 0 {PD_RISE_S} 0 {PD_RISE_S + 10e-9} {{vdd}})
 rpd     pdd    pd_n  1k
-vclk    clkd   0   pulse(0 {{vdd}} 0 5n 5n 483.3n 976.6n)
-rclk    clkd   clk  1k
-vtune   tuned  0   {{vdd}}
+{clock(control)}vtune   tuned  0   {{vdd}}
 rtune   tuned  tune  1k
 cready  ready  0   50f
 xdut    vdd 0 in out sel1 sel0 pd_n clk tune ready  drift_sieve
@@ -105,10 +113,9 @@ meas tran ready_s when v(ready)={{vdd/2}} rise=1
 meas tran supply_a avg i(vdd) from=ok_s to=ready_s
 let supply_ua = -1e6 * supply_a
 print supply_ua
-let tuning_us = 1e6 * (ready_s - ok_s)
-print tuning_us
+print ready_s
 {chr(10).join(f"meas tran trimb{bit}_v find v(xdut.trimb{bit}) at={stop * 0.999}" for bit in range(BITS - 1, -1, -1))}
-wrdata output v(out)
+wrdata output v(out) v(xdut.vbn)
 .endc
 .end
 """
@@ -138,6 +145,8 @@ xtuner  vtune vcm vbn men pol intg rst ca cb az1 az2 thr3 thr2 thr1 thr0 comp vd
 op
 let settled_v = v(out)
 print settled_v
+let vbn_v = v(vbn)
+print vbn_v
 ac dec 100 100 1meg
 meas ac g0 find vdb(out) at=100
 let gain = vdb(out) - g0
@@ -157,8 +166,8 @@ def tune_setting(folder, header, netlist, vdd, name, sel1, sel0, wake):
     levels = [printed(log, f"trimb{bit}_v") for bit in range(BITS - 1, -1, -1)]
     code = code_from_levels(levels, vdd)
     figures = {f"code_{name}": code,
-               f"code_end_{name}": int(code in (CODE_LOW, CODE_HIGH)),
-               f"tuning_{name}_us": printed(log, "tuning_us")}
+               f"code_end_{name}": int(code in (CODE_LOW, CODE_HIGH))}
+    ready = printed(log, "ready_s")
     if name == "20k":
         figures["supply_tuning_ua"] = printed(log, "supply_ua")
 
@@ -166,9 +175,14 @@ def tune_setting(folder, header, netlist, vdd, name, sel1, sel0, wake):
     figures[f"tuned_{name}_hz"] = printed(log, "f3db_hz")
     if wake:
         level = printed(log, "settled_v")
-        rows = read_table(folder / "output", ["time", "v(out)"])
-        figures[f"wake_{name}_us"] = 1e6 * wake_time([row[0] for row in rows], [row[1] for row in rows],
-                                                      level, PD_RISE_S)
+        rows = read_table(folder / "output", ["time", "v(out)", "v(xdut.vbn)"])
+        times = [row[0] for row in rows]
+        figures[f"wake_{name}_us"] = 1e6 * wake_time(times, [row[1] for row in rows], level, PD_RISE_S)
+        # The bias counts as settled once vbn stays within 0.5 mV of its level at
+        # the operating point of the ac run, as in the start-up bench.
+        settled = PD_RISE_S + wake_time(times, [row[2] for row in rows], printed(log, "vbn_v"), PD_RISE_S,
+                                        VBN_BAND_V)
+        figures[f"tuning_{name}_us"] = 1e6 * (ready - settled)
     return figures
 
 

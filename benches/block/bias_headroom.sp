@@ -11,7 +11,8 @@ vdd     vdd    0   {vdd}
 vsel1   sel1   0   {vdd}
 vsel0   sel0   0   0
 vpd     pd_n   0   {vdd}
-vclk    clk    0   0
+aclk    0      clk   clock
+.model clock d_osc cntl_array=[-1 1] freq_array=[1.024meg 1.024meg]
 vtune   tune   0   0
 
 xcontrol sel1 sel0 pd_n tune clk bias_ok comp en3 en2 en1 en0 hold run awake ready tm
