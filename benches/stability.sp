@@ -46,7 +46,7 @@ cload   out3   0   2p
 cloadq  outq   0   2p
 
 * macro for Q
-xdut     vdd 0 inq outq sel1 sel0 pd_n  drift_sieve
+xdut     vdd 0 inq outq sel1 sel0 pd_n clk tune readyq  drift_sieve
 
 * macro with opened loops
 xcontrol sel1 sel0 pd_n tune clk bias_ok comp en3 en2 en1 en0 hold run awake ready tm
