@@ -16,6 +16,7 @@
 .include ../cells/bias.sp
 .include ../cells/cmref.sp
 .include ../cells/cmref_core.sp
+.include ../cells/precharge.sp
 .include ../cells/tuner.sp
 .include ../cells/taps.sp
 .include ../cells/master.sp

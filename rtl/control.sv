@@ -164,6 +164,8 @@ module control (
 
   // trim switches and threshold plates
   assign {trimb7, trimb6, trimb5, trimb4, trimb3, trimb2, trimb1, trimb0} = ~({8{tm}} & code);
-  assign {thr3, thr2, thr1, thr0} = {en3, en2, en1, en0} & {4{tog}};
+  // The selected plates are high while the tuner runs and fall for the
+  // threshold step, so the step comes after the comparator's auto-zero.
+  assign {thr3, thr2, thr1, thr0} = {en3, en2, en1, en0} & {4{men & ~tog}};
 
 endmodule

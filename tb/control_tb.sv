@@ -90,7 +90,7 @@ module control_tb;
     logic       running = pd_n & bias_ok;
     logic       tog     = phases[0];
     return {enable, ~running, running, pd_n, tuned ? finished : running, tuned,
-            ~(code & {8{tuned}}), on, phases[7:1], enable & {4{tog}}};
+            ~(code & {8{tuned}}), on, phases[7:1], enable & {4{on & ~tog}}};
   endfunction
 
   function automatic logic [28:0] idle(logic tuned);

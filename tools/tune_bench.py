@@ -102,18 +102,20 @@ rpd     pdd    pd_n  1k
 rtune   tuned  tune  1k
 cready  ready  0   50f
 xdut    vdd 0 in out sel1 sel0 pd_n clk tune ready  drift_sieve
+.csparam supply={{vdd}}
 
 .control
 set wr_vecnames
 set wr_singlescale
-save v(out) v(ready) v(xdut.bias_ok) i(vdd) {" ".join(f"v(xdut.trimb{bit})" for bit in range(BITS - 1, -1, -1))}
+let half = supply / 2
+set half = "$&half"
+save v(out) v(ready) v(xdut.bias_ok) v(xdut.vbn) i(vdd) {" ".join(f"v(xdut.trimb{bit})" for bit in range(BITS - 1, -1, -1))}
 tran 1u {stop} 0 1u
-meas tran ok_s when v(xdut.bias_ok)={{vdd/2}} rise=1
-meas tran ready_s when v(ready)={{vdd/2}} rise=1
+meas tran ok_s when v(xdut.bias_ok)=$half rise=1
+meas tran ready_s when v(ready)=$half rise=1
 meas tran supply_a avg i(vdd) from=ok_s to=ready_s
 let supply_ua = -1e6 * supply_a
 print supply_ua
-print ready_s
 {chr(10).join(f"meas tran trimb{bit}_v find v(xdut.trimb{bit}) at={stop * 0.999}" for bit in range(BITS - 1, -1, -1))}
 wrdata output v(out) v(xdut.vbn)
 .endc
