@@ -52,11 +52,11 @@ xofff    first  men    vdd    vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 a
 xoffn    iout   menb   vcm    vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoffp    iout   men    vcm    vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Cref, 16 units
+* Cref, 10 units
 * The bottom plates (c1) form plate a, which moves between vg and iout and is
 * driven in both places. Plate b moves from iout to vg at the turnover and would
 * carry its substrate charge into the count, 0.8 % as a bottom plate.
-xcr1     b      a      sky130_fd_pr__cap_mim_m3_1  w=14.16 l=14.16  $ 409.6 fF, 6.554 pF in all, trimmed by count in 6.25 % steps and centred by the side
+xcr1     b      a      sky130_fd_pr__cap_mim_m3_1  w=14.16 l=14.16  $ 409.6 fF, 4.096 pF in all for five-period phases, trimmed by count in 10 % steps and centred by the side
 xcr2     b      a      sky130_fd_pr__cap_mim_m3_1  w=14.16 l=14.16
 xcr3     b      a      sky130_fd_pr__cap_mim_m3_1  w=14.16 l=14.16
 xcr4     b      a      sky130_fd_pr__cap_mim_m3_1  w=14.16 l=14.16
@@ -66,12 +66,6 @@ xcr7     b      a      sky130_fd_pr__cap_mim_m3_1  w=14.16 l=14.16
 xcr8     b      a      sky130_fd_pr__cap_mim_m3_1  w=14.16 l=14.16
 xcr9     b      a      sky130_fd_pr__cap_mim_m3_1  w=14.16 l=14.16
 xcr10    b      a      sky130_fd_pr__cap_mim_m3_1  w=14.16 l=14.16
-xcr11    b      a      sky130_fd_pr__cap_mim_m3_1  w=14.16 l=14.16
-xcr12    b      a      sky130_fd_pr__cap_mim_m3_1  w=14.16 l=14.16
-xcr13    b      a      sky130_fd_pr__cap_mim_m3_1  w=14.16 l=14.16
-xcr14    b      a      sky130_fd_pr__cap_mim_m3_1  w=14.16 l=14.16
-xcr15    b      a      sky130_fd_pr__cap_mim_m3_1  w=14.16 l=14.16
-xcr16    b      a      sky130_fd_pr__cap_mim_m3_1  w=14.16 l=14.16
 
 * plate switches
 * All four are equal. The charge that the ca switches leave on plate b and vg when
