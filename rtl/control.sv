@@ -155,7 +155,9 @@ module control (
       az1  <= !finished && (settle || last_period || period <= 5'd9);
       az2  <= !finished && (settle || last_period || period <= 5'd10);
       ca   <= !finished && (settle || last_period || period <= 5'd15);
-      pol  <= !settle && !last_period && period >= 5'd16;
+      // pol falls back for the decision, so the master's current into vcm, and
+      // with it vcm, is the one of the auto-zero.
+      pol  <= !settle && !last_period && period >= 5'd16 && period <= 5'd26;
       cb   <= !settle && !last_period && period >= 5'd17;
       intg <= !settle && ((period >= 5'd11 && period <= 5'd15)
                        || (period >= 5'd22 && period <= 5'd26));

@@ -70,7 +70,7 @@ module control_tb;
     if (k == 17) return 8'b0000_0100;
     if (k <= 22) return 8'b0000_1100;
     if (k <= 27) return 8'b0000_1110;
-    return 8'b0000_1101;
+    return 8'b0000_1001;
   endfunction
 
   function automatic logic [3:0] enables(logic pd_n, logic sel1, logic sel0);

@@ -27,7 +27,7 @@ cp "$reports/synth_stat.txt" build/control/synth_stat.txt
 # OpenROAD writes the ports in alphabetical order and the slang front end puts
 # clk first, while the macro instantiates control by position, so the order is
 # taken from the RTL header.
-python3 tools/control_spice.py --cells "$CELLS/spice/sky130_fd_sc_hd.spice" \
+python3 tools/control_spice.py --cells "$CELLS/spice/sky130_fd_sc_hd.spice" --with-cells \
     --port-order rtl/control.sv --source "the routed rtl/control.sv" \
     build/control/control.v build/control/control.sp
 

@@ -400,12 +400,26 @@ def write_xspice(module, functions, ports, output_name, source, digital_inputs=(
     return "\n".join(text)
 
 
+def cell_definitions(path, names):
+    """The kit's .subckt blocks of the named cells, so a view stands alone."""
+    text = read_text(path, "cell file")
+    blocks = []
+    for name in sorted(names):
+        match = re.search(rf"^\.subckt {re.escape(name)} .*?^\.ends", text, re.M | re.S | re.I)
+        if not match:
+            raise NetlistError(f"cell {name} is not in the cell file {path}")
+        blocks.append(match.group(0))
+    return "\n".join(["", "* kit cells used above, copied from the kit's SPICE library"] + blocks) + "\n"
+
+
 def main(argv=None):
     arguments = argparse.ArgumentParser(prog="control_spice.py")
     arguments.add_argument("netlist", nargs="?", help="structural Verilog of kit cells")
     arguments.add_argument("output", help="SPICE file to write")
     arguments.add_argument("--xspice", action="store_true",
                            help="write the netlist as XSPICE digital models, ports from --port-order")
+    arguments.add_argument("--with-cells", action="store_true",
+                           help="append the kit's definitions of the cells used")
     arguments.add_argument("--digital", nargs="*", default=[], metavar="PORT",
                            help="inputs taken as digital nodes in the XSPICE view")
     arguments.add_argument("--liberty", default=default_liberty(),
@@ -438,6 +452,8 @@ def main(argv=None):
         cell_pins = read_cell_pins(options.cells)
         text = write_spice(module, cell_pins, os.path.basename(options.output),
                            options.source)
+        if options.with_cells:
+            text += cell_definitions(options.cells, {cell["cell"] for cell in module["cells"]})
     except NetlistError as error:
         print(f"control_spice.py: error: {error}", file=sys.stderr)
         return 1
