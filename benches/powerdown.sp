@@ -23,7 +23,7 @@ cload   out    0   2p
 * control is the routed netlist as transistors here, and the clock runs over
 * the window that the current is taken from, because with the whole logic
 * as transistors every period of a running clock is slow to simulate.
-vclk    clkd   0   pulse(0 {vdd} 1.09m 5n 5n 483.3n 976.6n)
+vclk    clkd   0   pulse(0 {vdd} 1.17m 5n 5n 483.3n 976.6n)
 rclk    clkd   clk  1k
 vtune   tuned  0   0
 rtune   tuned  tune  1k
@@ -39,7 +39,7 @@ meas tran out_running avg v(out) from=100u to=200u
 let running_mv = (out_running - v(vdd)[0]/2) * 1000
 print running_mv
 
-meas tran ipd_avg avg i(vdd) from=1.1m to=1.2m
+meas tran ipd_avg avg i(vdd) from=1.18m to=1.2m
 let ipd_ua = -ipd_avg * 1e6
 print ipd_ua
 
@@ -49,7 +49,7 @@ foreach node xdut.stage1 xdut.xmid.c1 xdut.stage2 xdut.xhigh.c1 out
   let offset = abs(v($node) - v(vdd)/2)
   let worst = (offset gt worst) * offset + (offset le worst) * worst
 end
-meas tran hold_v max worst from=1.1m to=1.2m
+meas tran hold_v max worst from=1.18m to=1.2m
 let hold_mv = hold_v * 1000
 print hold_mv
 .endc

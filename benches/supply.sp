@@ -21,7 +21,7 @@ cload   out    0   2p
 * control is the routed netlist as transistors here, and the clock runs over
 * the window that the current is taken from, because with the whole logic
 * as transistors every period of a running clock is slow to simulate.
-vclk    clkd   0   pulse(0 {vdd} 0.69m 5n 5n 483.3n 976.6n)
+vclk    clkd   0   pulse(0 {vdd} 0.77m 5n 5n 483.3n 976.6n)
 rclk    clkd   clk  1k
 vtune   tuned  0   0
 rtune   tuned  tune  1k
@@ -33,7 +33,7 @@ xdut    vdd 0 in out sel1 sel0 pd_n clk tune ready  drift_sieve
 * The current is taken from a transient after a wake, not from .op.
 save i(vdd) v(out)
 tran 2u 800u 0 2u
-meas tran idd_avg avg i(vdd) from=700u to=800u
+meas tran idd_avg avg i(vdd) from=780u to=800u
 let idd_ua = -idd_avg * 1e6
 print idd_ua
 .endc

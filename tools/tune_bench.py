@@ -207,8 +207,11 @@ def main():
         sample = "MC_MM_SWITCH=1" in pathlib.Path(header).read_text().replace(" ", "")
         wake = not sample and os.environ.get("SIGNOFF_WAKE", os.environ.get("SIGNOFF_wake", "1")) != "0"
         (folder / ".spiceinit").write_text(SPICEINIT)
+        # Under mismatch the 4 kHz setting alone is tuned, where the spread is widest
+        # and the master is smallest, because every tuning is a transient of 400
+        # clock periods.
         figures = {}
-        for name, sel1, sel0, _ in SETTINGS:
+        for name, sel1, sel0, _ in SETTINGS[:1] if sample else SETTINGS:
             figures.update(tune_setting(folder, header, netlist, vdd, name, sel1, sel0, wake))
         # At typical the 20 kHz tuning runs once more with control as transistors,
         # and must reach the code of the digital models.
