@@ -4,6 +4,8 @@
 * ------------------------------------------------------------------------------
 .include macro.inc
 .include ../build/control/control_xspice.sp
+.include tuner_off.inc
+.options klu
 
 * The settings are changed by alter on the select sources, so the netlist is
 * parsed once and every setting runs on the same mismatch draw.

@@ -4,6 +4,8 @@
 * ------------------------------------------------------------------------------
 .include macro.inc
 .include ../build/control/control_xspice.sp
+.include tuner_off.inc
+.options klu
 
 * supply and pins, code 10, pd_n rising at 20 us
 vdd     vdd    0   {vdd}

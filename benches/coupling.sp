@@ -7,6 +7,8 @@
 * stage2 to the macro output, the budget for wiring near the output pin.
 .include macro.inc
 .include ../build/control/control_xspice.sp
+.include tuner_off.inc
+.options klu
 
 .param couple=5f
 

@@ -7,6 +7,8 @@
 * the shortest power-down time that the datasheet states.
 .include macro.inc
 .include ../build/control/control_xspice.sp
+.include tuner_off.inc
+.options klu
 
 * supply and pins, code 00
 vdd     vdd    0   pwl(0 0 10u {vdd})

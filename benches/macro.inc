@@ -2,7 +2,8 @@
 * macro.inc   Drift-Sieve netlists and bench fixture
 * ------------------------------------------------------------------------------
 * The leaf cells are listed in signoff/drift_sieve.toml, which supplies them in
-* place of these copies. Each deck includes a view of control after this file.
+* place of these copies. Each deck includes a view of control and the tuner,
+* or its stand-in for the untrimmed mode, after this file.
 * Pins reach the macro through 1 kOhm, the input through 10 kOhm, and the
 * output carries the static 2 pF load.
 
@@ -17,9 +18,7 @@
 .include ../cells/cmref.sp
 .include ../cells/cmref_core.sp
 .include ../cells/precharge.sp
-.include ../cells/tuner.sp
 .include ../cells/taps.sp
-.include ../cells/master.sp
 .include ../cells/integrator.sp
 .include ../cells/comparator.sp
 

@@ -4,6 +4,7 @@
 * ------------------------------------------------------------------------------
 .include macro.inc
 .include ../build/control/control_xspice.sp
+.include tuner_off.inc
 
 * supply and pins, code 10 first
 vdd     vdd    0   {vdd}

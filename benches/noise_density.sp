@@ -4,6 +4,7 @@
 * ------------------------------------------------------------------------------
 .include macro.inc
 .include ../build/control/control_xspice.sp
+.include tuner_off.inc
 
 .param sel1=0 sel0=0
 

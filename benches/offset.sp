@@ -6,6 +6,8 @@
 * of its input shows here as a large offset.
 .include macro.inc
 .include ../build/control/control_xspice.sp
+.include tuner_off.inc
+.options klu
 
 * supply and pins, code 00 first
 .csparam supply={vdd}

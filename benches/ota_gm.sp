@@ -7,6 +7,8 @@
 * must stay constant over supply and corners for the cutoff to track 1 / (R C).
 .include macro.inc
 .include ../build/control/control_xspice.sp
+.include tuner_off.inc
+.options klu
 
 .param sel1=1 sel0=0
 

@@ -6,6 +6,7 @@
 * Each group's share is its part of the output noise power, 20 Hz to 20 kHz.
 .include macro.inc
 .include ../build/control/control_xspice.sp
+.include tuner_off.inc
 
 * supply and pins, code 10
 vdd     vdd    0   {vdd}

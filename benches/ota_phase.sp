@@ -10,6 +10,8 @@
 * Each loop prints the 4 kHz setting first and the 20 kHz setting second.
 .include macro.inc
 .include ../build/control/control_xspice.sp
+.include tuner_off.inc
+.options klu
 
 .param sel1=0 sel0=0
 

@@ -4,6 +4,9 @@
 * ------------------------------------------------------------------------------
 .include macro.inc
 .include ../build/control/control.sp
+.include ../cells/tuner.sp
+.include ../cells/master.sp
+.options klu
 
 * supply and pins, code 10
 * The macro runs from its operating point until pd_n falls at 200 us, so the held

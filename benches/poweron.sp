@@ -8,8 +8,9 @@
 * operating point and must lie within 20 mV of the input pin.
 .include macro.inc
 .include ../build/control/control_xspice.sp
+.include tuner_off.inc
 
-.options method=gear
+.options method=gear klu
 .csparam supply={vdd}
 
 * supply and pins, pd_n high

@@ -14,6 +14,7 @@
 * its output pole, and its phase at crossover gives the margin with no wrap.
 .include macro.inc
 .include ../build/control/control_xspice.sp
+.include tuner_off.inc
 .include probes.inc
 
 * Settings, drive, injection and the held integrators are changed by alter,
@@ -25,7 +26,7 @@
 
 * Gear integration, because with a bias that never starts the held nodes float
 * and the trapezoidal rule stalls on them.
-.options method=gear
+.options method=gear klu
 
 * supply and pins
 vdd     vdd    0   {vdd}

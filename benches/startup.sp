@@ -7,10 +7,11 @@
 * with pd_n high, never from a later part of the same transient.
 .include macro.inc
 .include ../build/control/control_xspice.sp
+.include tuner_off.inc
 
 * Gear integration, because with a start-up that fails the held nodes float and
 * the trapezoidal rule stalls on them for minutes.
-.options method=gear
+.options method=gear klu
 
 .param ramp=1 sleep=1u
 

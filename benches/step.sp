@@ -9,13 +9,14 @@
 * or a filter that never started, leaves a growing or steady residue.
 .include macro.inc
 .include ../build/control/control_xspice.sp
+.include tuner_off.inc
 
 * Settings and input are changed by alter, so the netlist is parsed once.
 .csparam supply={vdd}
 
 * Gear integration, because with a bias that never starts the held nodes float
 * and the trapezoidal rule stalls on them.
-.options method=gear
+.options method=gear klu
 
 * supply and pins
 vdd     vdd    0   {vdd}

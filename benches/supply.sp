@@ -4,6 +4,9 @@
 * ------------------------------------------------------------------------------
 .include macro.inc
 .include ../build/control/control.sp
+.include ../cells/tuner.sp
+.include ../cells/master.sp
+.options klu
 
 * supply and pins, code 10
 vdd     vdd    0   {vdd}

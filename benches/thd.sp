@@ -4,7 +4,8 @@
 * ------------------------------------------------------------------------------
 .include macro.inc
 .include ../build/control/control_xspice.sp
-.options reltol=1e-5 abstol=1e-14 vntol=1e-8
+.include tuner_off.inc
+.options reltol=1e-5 abstol=1e-14 vntol=1e-8 klu
 
 * supply and pins, code 01
 vdd     vdd    0   {vdd}

@@ -7,7 +7,8 @@
 * stays under -40 dBc at 500 mVpp and above.
 .include macro.inc
 .include ../build/control/control_xspice.sp
-.options reltol=1e-5 abstol=1e-14 vntol=1e-8
+.include tuner_off.inc
+.options reltol=1e-5 abstol=1e-14 vntol=1e-8 klu
 
 * The amplitude is changed by alter, so the netlist is parsed once.
 .csparam supply={vdd}

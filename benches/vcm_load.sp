@@ -9,6 +9,8 @@
 * copy and both loops closed, because the drawn block has no hold switch by name.
 .include macro.inc
 .include ../build/control/control_xspice.sp
+.include tuner_off.inc
+.options klu
 .include probes.inc
 
 * supply and pins, code 10

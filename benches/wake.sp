@@ -9,6 +9,8 @@
 * so an output that stays at the held vcm never counts as settled.
 .include macro.inc
 .include ../build/control/control_xspice.sp
+.include tuner_off.inc
+.options klu
 
 * Settings, input and pd_n are changed by alter, so the netlist is parsed once.
 .csparam supply={vdd}

@@ -6,6 +6,8 @@
 * rises at 100 us. Each trace is written as the output against mid-rail in mV.
 .include macro.inc
 .include ../build/control/control_xspice.sp
+.include tuner_off.inc
+.options klu
 
 .param sel1=0 sel0=0
 .param wake=100u

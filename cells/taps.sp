@@ -2,10 +2,9 @@
 * taps.sp   Divider taps tp and tn for the master, on with men
 * ------------------------------------------------------------------------------
 * Every resistor is one 20 kOhm unit, so the ratios hold whatever the sheet and
-* head resistance do. The arms are 56.5 units each and the middle is one unit,
-* built as four strings of four, so tp - tn = vdd / 114 about vdd / 2. The middle
-* sets beta alone, and its 16 units keep its sigma near 0.2 %. beta is the
-* centring knob of the tuned cutoff, set on the 4 kHz setting at typical.
+* head resistance do. The arms are 89.5 units each and the middle is one unit,
+* built as four strings of four, so tp - tn = vdd / 180 about vdd / 2. The middle
+* sets beta alone, and its 16 units keep its sigma near 0.2 %.
 
 .subckt taps tp tn men vdd vss
 
@@ -24,8 +23,8 @@ xswn    lower  men    vss    vss   sky130_fd_pr__nfet_01v8      w=1.5  l=0.5 ad=
 * With men low both switches are open and the clamp holds the whole divider at vss.
 xclamp  upper  menb   vss    vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* upper arm, 56 units and a parallel pair
-xru1    upper  u1     vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5  $ 20 kOhm unit, 2.28 MOhm in all for 0.8 uA at 1.8 V
+* upper arm, 89 units and a parallel pair
+xru1    upper  u1     vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5  $ 20 kOhm unit, 3.6 MOhm in all for 0.5 uA at 1.8 V
 xru2    u1     u2     vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
 xru3    u2     u3     vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
 xru4    u3     u4     vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
@@ -81,8 +80,41 @@ xru53   u52    u53    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
 xru54   u53    u54    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
 xru55   u54    u55    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
 xru56   u55    u56    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
-xruh1   u56    tp     vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5  $ half unit
-xruh2   u56    tp     vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xru57   u56    u57    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xru58   u57    u58    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xru59   u58    u59    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xru60   u59    u60    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xru61   u60    u61    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xru62   u61    u62    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xru63   u62    u63    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xru64   u63    u64    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xru65   u64    u65    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xru66   u65    u66    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xru67   u66    u67    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xru68   u67    u68    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xru69   u68    u69    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xru70   u69    u70    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xru71   u70    u71    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xru72   u71    u72    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xru73   u72    u73    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xru74   u73    u74    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xru75   u74    u75    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xru76   u75    u76    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xru77   u76    u77    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xru78   u77    u78    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xru79   u78    u79    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xru80   u79    u80    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xru81   u80    u81    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xru82   u81    u82    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xru83   u82    u83    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xru84   u83    u84    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xru85   u84    u85    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xru86   u85    u86    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xru87   u86    u87    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xru88   u87    u88    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xru89   u88    u89    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xruh1   u89    tp     vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5  $ half unit
+xruh2   u89    tp     vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
 
 * middle, four strings of four
 xrm1_1   tp     m1_1   vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5  $ one unit in all, 16 units for matching
@@ -102,7 +134,7 @@ xrm4_2   m4_1   m4_2   vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
 xrm4_3   m4_2   m4_3   vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
 xrm4_4   m4_3   tn     vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
 
-* lower arm, a parallel pair and 56 units
+* lower arm, a parallel pair and 89 units
 xrlh1   tn     l1     vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5  $ half unit
 xrlh2   tn     l1     vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
 xrl1    l1     l2     vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
@@ -160,6 +192,39 @@ xrl52   l52    l53    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
 xrl53   l53    l54    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
 xrl54   l54    l55    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
 xrl55   l55    l56    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
-xrl56   l56    lower  vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xrl56   l56    l57    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xrl57   l57    l58    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xrl58   l58    l59    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xrl59   l59    l60    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xrl60   l60    l61    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xrl61   l61    l62    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xrl62   l62    l63    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xrl63   l63    l64    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xrl64   l64    l65    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xrl65   l65    l66    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xrl66   l66    l67    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xrl67   l67    l68    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xrl68   l68    l69    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xrl69   l69    l70    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xrl70   l70    l71    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xrl71   l71    l72    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xrl72   l72    l73    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xrl73   l73    l74    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xrl74   l74    l75    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xrl75   l75    l76    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xrl76   l76    l77    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xrl77   l77    l78    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xrl78   l78    l79    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xrl79   l79    l80    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xrl80   l80    l81    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xrl81   l81    l82    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xrl82   l82    l83    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xrl83   l83    l84    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xrl84   l84    l85    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xrl85   l85    l86    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xrl86   l86    l87    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xrl87   l87    l88    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xrl88   l88    l89    vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
+xrl89   l89    lower  vss    sky130_fd_pr__res_high_po    w=0.35 l=20.5
 
 .ends taps

@@ -501,25 +501,26 @@ The trim scales the tail current of every OTA through the vtune master. The mast
 3/16 tail units set vtune so that two OTA tails carry the bank current. In the tuned mode
 the gates of two of the four units are switched from vtune to vdd, and an 8-bit binary
 array of PMOS units on vtune is switched into the master node, so the master holds a tail
-width of W = 1 + c d OTA tails (d = 0.01) and each OTA tail carries 2 / W of its untrimmed
-current. Codes 0 to 255 span 2.0 to 0.56 of the untrimmed current. With tune low the array
-is off and the two units' gates are on vtune, so the current path is the untrimmed one
-exactly, with only a switch added on a gate line. The trim acts on vtune and not on vbn,
-because vbn carries the gates of the whole bank and settles with a time constant of 8.2 us
-at typical (a 5 % current step), against 0.32 us for vtune in the 20 kHz setting and 0.77 us
-in the 4 kHz setting. A successive approximation over vbn would spend about 24 time
-constants, 200 us, on settling alone.
+of 1 + c d OTA tails and each OTA tail carries 2 / (1 + c d) of its untrimmed current.
+With tune low the array is off and the two units' gates are on vtune, so the current path
+is the untrimmed one exactly, with only a switch added on a gate line. The trim acts on
+vtune and not on vbn, because vbn carries the gates of the whole bank and settles with a
+time constant of 8.2 us at typical (a 5 % current step), against 0.32 us for vtune in the
+20 kHz setting and 0.77 us in the 4 kHz setting. A successive approximation over vbn
+would spend about 24 time constants, 200 us, on settling alone.
 
-Each trial runs in two phases of N = 8 clock periods. The master's inputs take the taps
-t+ and t- of a divider (t+ - t- = dV = vdd / 180, 10 mV at 1.8 V) in one polarity and then
-in the other, and the integrator's capacitor Cref is turned over between the phases, so the
-charge of both phases adds and the master's offset, the integrator's offset and every
-switch charge that repeats in both phases cancel. The master's output goes to the
-integrator only during the N periods and to vcm in between, so the polarity change settles
-before its current is counted. The integrated swing is 2 gm_m dV N T / Cref. An auto-zeroed
-comparator samples the integrator's output at the end of its reset, and at the end of the
-second phase a step of vdd on a capacitor Ct against the comparator's input capacitor Cc
-sets the threshold gamma vdd with gamma = Ct / Cc. The tuned gm is then
+Each trial runs in two phases of N = 5 clock periods. The master's inputs take the taps
+t+ and t- of a divider (t+ - t- = dV = vdd / 180, 10 mV at 1.8 V) in one polarity and
+then in the other, and the integrator's capacitor Cref is turned over between the phases,
+so the charge of both phases adds and the master's offset, the integrator's offset and
+every switch charge that repeats in both phases cancel. The master's output goes to the
+integrator only during the N periods and to vcm in between, so the polarity change
+settles before its current is counted. The polarity is back at the first one for the
+decision, so the master's current into vcm, and with it vcm, is the one of the
+auto-zero. The integrated swing is 2 gm_m dV N T / Cref. A differential comparator
+auto-zeroes at the end of the integrator's reset, and at the end of the second phase a
+step of vdd on the selected threshold units Ct against the input capacitor Cc sets the
+threshold gamma vdd with gamma = Ct / Cc. The tuned gm is then
 
     gm_m = gamma Cref f_clk / (2 beta N),   beta = dV / vdd
 
@@ -528,8 +529,7 @@ res_high_po.
 
 Each setting is tuned on its own units. The master sits on the selected setting's vtune,
 and Ct is an array of 1, 2, 4 and 8 units whose plates are driven by the bank enables, so
-gamma is 2, 5 or 10 units of Ct as the bank is 2, 5 or 10 units. The tuned settings stand
-at exactly 2 : 5 : 10 in gm, whatever the gm/ID of the pair does over the trim range.
+gamma is 2, 5 or 10 units of Ct as the bank is 2, 5 or 10 units.
 
 6.2 Blocks
 ~~~~~~~~~~
@@ -537,137 +537,152 @@ at exactly 2 : 5 : 10 in gm, whatever the gm/ID of the pair does over the trim r
 The tuned mode adds these blocks. Every one of them is off with tune low and in
 power-down, and draws no current there.
 
-===========  ==================================================================  ============================================
-Block        Function                                                            Ports
-===========  ==================================================================  ============================================
-trim         Gate switch of the master's second tail, 8-bit PMOS array on vtune   vtune top half tm trimb7 .. trimb0 vdd vss
-master       Six ota copies, input polarity switches, vtune switch, output switch  vtune vcm tp tn vg men pol intg vdd vss
-taps         res_high_po divider, t+ and t- at vdd (1 +- 1/180) / 2               tp tn men vdd vss
-integrator   Op-amp on vbn, Cref with reset and turn-over switches                vg iout vcm vbn men rst ca cb vdd vss
-comparator   Two auto-zeroed gain stages, Cc and the Ct array, output inverter    iout thr3 .. thr0 az1 az2 men vbn comp vdd vss
-control      Setting decode, tuning state machine, code register, clock gate    see section 2
-===========  ==================================================================  ============================================
+============  ===================================================================  =====================================================
+Block         Function                                                             Ports
+============  ===================================================================  =====================================================
+trim          Gate switch of the master's second tail, 8-bit PMOS array on vtune   vtune top half tm trimb7 .. trimb0 vdd vss
+master        Six ota copies, input polarity, vtune and output switches            vtune vcm tp tn vg men pol intg vdd vss
+taps          res_high_po divider of 20 kOhm units, t+ and t- about vdd / 2        tp tn men vdd vss
+integrator    Two-stage op-amp on vbn, Cref with reset and turn-over switches      vg iout vcm vbn men rst ca cb vdd vss
+comparator    Six auto-zeroed differential stages, Cc and the Ct array             iout thr3 .. thr0 az1 az2 men vbn comp vdd vss
+tuner         The four blocks above                                                vtune vcm vbn men pol intg rst ca cb az1 az2 thr3 .. thr0 comp vdd vss
+precharge     40 kOhm divider on vcm while the bias starts with pd_n high          vcm hold awake vdd vss
+control       Setting decode, tuning sequence, code register, clock gate           section 6.7
+============  ===================================================================  =====================================================
 
 6.3 Trim range and step
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The crossings need 0.716 to 1.543 of the unit current and mismatch adds its 3 sigma, so the
-range is 0.62 to 1.75 at least. The array gives W = 1 + c d with d = 0.01 OTA tails
-(0.00375 in W/L), so the current 2 / W runs from 2.0 (c = 0) to 0.56 (c = 255), and the
-untrimmed current sits at c = 100. A step changes the current by d / W, 0.31 % at
-W = 3.2 (0.62) and 0.875 % at W = 1.14 (1.75). The cutoff follows the current with an
-exponent a little under 1, so the step stays under 1 % of the cutoff over the range. The
-bits 3 to 7 are 0.48 to 7.68 um wide at L = 16, and bits 0 to 2 are 2, 4 and 8 series
-0.48/16 units, 346 um2 in all. Bit 7 against the sum of the others has a sigma of about
-0.3 LSB, from the kit's PMOS mismatch at 123 um2, so a missing code is a 2.4 sigma event.
+range is 0.62 to 1.75 at least. Every bit is built from one 0.48/20 unit, in parallel for
+bits 4 to 7 (1, 2, 4 and 8 units) and in series for bits 3 to 0 (2, 4, 8 and 16 units), so
+the bits stay binary whatever the unit carries. The unit lies in the kit's narrow-width
+bin, which carries 1.9 times its W/L share of a 3/16 tail unit at the 20 kHz setting's
+density and 3.3 times at the 4 kHz setting's, so d is 0.0074 OTA tails in the 20 kHz
+setting and 0.014 in the 4 kHz setting. The trim block bench (benches/block/trim_tb.sp,
+typical) gives the ranges and steps below.
+
+=========================================  ===============  ===============
+Figure                                     20 kHz setting   4 kHz setting
+=========================================  ===============  ===============
+Current at code 0, over the untrimmed      1.994            1.997
+Current at code 100                        1.150            0.834
+Current at code 255                        0.618            0.355
+Largest step within 0.62 to 1.75           0.63 %           0.99 %
+=========================================  ===============  ===============
 
 The successive approximation keeps a trial bit when the integrated swing still exceeds
-the threshold (gm too high, more code). Its result rounds down, so the threshold is placed
-half a step (0.3 %) above the target and the result rounds to the nearest code. A code of 0
-or 255 means the range was not enough, and the tuned row fails.
+the threshold (gm too high, more code). A code of 0 or 255 means the range was not
+enough, and the tuned row fails.
 
 6.4 Sizes
 ~~~~~~~~~
 
-The OTA gm in the 20 kHz setting is 2.41 uS at typical with the untrimmed cutoff at
-19.19 kHz, so the tuned target is 2.51 uS and the six-copy master holds 15.1 uS. With
-N T = 7.81 us, beta = 1/180 and a final swing of 0.2 vdd in the 20 kHz setting,
-
-    Cref = 2 gm_m beta N T / gamma = 2 x 15.1 uS x 7.81 us / (180 x 0.2) = 6.55 pF
-
-The swing is then 0.36 V in the 20 kHz setting, 0.18 V in the 10 kHz setting and 72 mV in
-the 4 kHz setting at 1.8 V. Ct per unit is gamma / 10 of Cc, 40 fF against Cc = 2 pF. The
-kit's MIM mismatch (0.47 % um over the square root of the area) gives 0.12 % for two Ct
-units, so the 4 kHz setting's threshold is good to 0.4 % at 3 sigma. Cref and Ct are the
-centring knobs, to be set from the tuned cutoff at typical like rseg.
+The master bench (benches/block/master_tb.sp, typical) gives gm_m = 16.47 uS in the 20 kHz
+setting and 2.466 uS in the 4 kHz setting at code 100, within 1e-4 of six times one OTA on
+the same vtune. Cref is ten MIM units of 409.6 fF (4.096 pF), and Cc is 50 and Ct 1 to 8
+units of one 40 fF unit, so gamma is 0.04, 0.1 and 0.2 in the three settings and the
+threshold swing 72, 180 and 360 mV at 1.8 V. The taps are 20 kOhm units, arms of 89.5
+and a middle of one built of 16, so beta = 1/180. In the macro at typical the integrated
+swing is 35 mV a phase in the 4 kHz setting at the untrimmed current, as the arithmetic
+gives, so the balance sits at about 1.04 of the untrimmed current. Cref and beta are the
+centring knobs.
 
 6.5 Error budget
 ~~~~~~~~~~~~~~~~
 
-The terms below add to the tuned cutoff's error. Each budget line of the plan has its
-figure, at every locked corner unless named.
+The terms below add to the tuned cutoff's error. Figures are from arithmetic unless a
+bench is named.
 
 =========================================  ===============  =========================================================
 Term                                       Budget           Figure
 =========================================  ===============  =========================================================
-Code step, rounded                         1 % a step       0.31 to 0.875 % a step, +-0.44 % after rounding
+Code step, rounded                         1 % a step       0.34 to 0.99 % a step at typical (trim bench); up to
+                                                            1.10 % at the sf, ss and fs MOS corners (one run each)
 Clock                                      +-1 %            +-1 %, straight into gm
-Settings' ratio                            +-1 %            Ct units 2 : 5 : 10 (0.12 % sigma), and the OTA mirror
-                                                            lag at w0, which differs by about 0.3 % between 2 and 10
-                                                            units (ota_phase)
-Master against filter, 3 sigma             2 %              1.84 % (1.5 % an OTA over six copies), see 6.6
-Linearity                                                   tanh of the master pair, (dV / 2 n UT)^2 / 3 = 0.68 % at
-                                                            typical, 0.45 to 1.08 % over temperature, n and vdd, so
-                                                            -0.23 to +0.40 % about the centred value
+Settings' ratio                            +-1 %            Ct units 2 : 5 : 10, 0.074 % sigma for two units; the
+                                                            OTA mirror lag at w0, about 0.3 % between 2 and 10 units
+Master against filter, 3 sigma             2 %              1.84 % at 10 units (1.5 % an OTA over six copies), 2.4 %
+                                                            at 2 units (1.98 % an OTA)
+Linearity                                                   tanh of the master pair at dV = 10 mV, 0.68 % at typical
+                                                            and 0.45 to 1.08 % over temperature, n and vdd, so -0.23
+                                                            to +0.40 % about the centred value
 Residual offsets                                            master: Vos^2 / (2 n UT)^2 = 0.03 % at 1.1 mV; integrator
-                                                            and comparator: cancelled; auto-zero charge about 0.1 mV
-                                                            over the 72 mV swing of the 4 kHz setting, 0.15 %
-Integrator gain                                             A0 of 100 moves vg by 3.6 mV at the 20 kHz swing, which
-                                                            the master's output conductance (A of 210) turns into
-                                                            0.17 % of dV, mostly common to both phases, 0.1 %
-Comparator delay                                            none, the window is set by the clock edges on intg
-Leakage and noise                                           10 pA over 25 us on Cref against 0.47 pC, 0.05 %; kT/C
-                                                            on Cref and at the comparator, 0.07 % sigma
-Linearity, offsets, comparator, leakage    1 % together     0.8 % together, worst corner
-Tuned cutoff, nominal                      +-5 %            0.44 + 1 + 0.3 + 0.8 = 2.5 % worst case
-Tuned cutoff, 3 sigma                      +-7.5 %          2.5 % + 3 x 1.0 % (6.6) = 5.5 %
+                                                            and comparator: cancelled
+Master noise                                                0.3 % sigma a decision in the 4 kHz setting
+Cref against the filter's units                             +-0.7 % over the MIM corners (14 um against 25 to 35 um)
+Mirror lag                                                  +-0.5 % over corners and crossings
+Leakage                                                     0.2 pA into vg at ff, 70 C (master bench)
+Tuned cutoff, nominal                      +-5 %            tuned bench, section 6.10
+Tuned cutoff, 3 sigma                      +-7.5 %          tuned bench over 16 samples, 4 kHz setting
 =========================================  ===============  =========================================================
 
 6.6 Master and filter mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The OTA's gm has a sigma of 1.5 % (section 3.1.1). Six copies give 0.61 % for the master's
-mean, which meets the plan's 0.63 %. The plan's nine copies came from a 1.9 % OTA, and
-nine copies of this OTA would take the supply in the 20 kHz setting while tuning to
-9.56 + 9 x 1.03 + 1.0 = 19.8 uA at typical against the 20 uA row, where six take it to
-16.7 uA. The untrimmed cutoff has a sigma of 1.05 to 1.65 %, of which the shared draw of
-bias and bank is about 1.0 to 1.2 % and the filter's own OTAs about 0.8 %. Tuning removes
-the shared draw and adds the master's 0.61 %, so the tuned cutoff's sigma is about 1.0 %.
+The OTA's gm has a sigma of 1.5 % at 10 units and 1.98 % at 2 units (section 3.1.1). Six
+copies give 0.61 % and 0.81 % for the master's mean. The plan's nine copies would take the
+supply in the 20 kHz setting while tuning to about 20 uA at typical against the 20 uA row,
+where six take it to about 18 uA. The untrimmed cutoff has a sigma of 1.05 to 1.65 %, of
+which the shared draw of bias and bank is about 1.0 to 1.2 %. Tuning removes the shared
+draw and adds the master's.
 
 6.7 Sequence and timing
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-tune is sampled when pd_n rises. With tune high and pd_n high the gated clock starts once
-the bias runs (its start-up node kick high), and control waits 16 periods for vtune to
-settle. Each trial is 27 periods.
+tune passes a latch while the macro is not running (in power-down and during the power-on
+reset) and is held once it runs, so a supply ramp with pd_n high takes tune as well. With
+tm high the gated clock starts once the bias runs (its start-up node kick high), and
+control waits 160 periods for the bias and bank to settle, which took 131 us to 1 % at
+ss, 0 C. Each trial is 30 periods.
 
 ======  ==================================================================
 Period  Action
 ======  ==================================================================
 0       trial bit set, integrator reset, comparator auto-zero, master to vcm
-4       integrator reset released
-5, 6    first and second comparator stage released
-7-14    phase 1, master into the integrator
-15      master to vcm, input polarity reversed, Cref disconnected
-16      Cref reconnected turned over
-17-24   phase 2, master into the integrator
-25      master to vcm, threshold step on the selected Ct units
-26      comparator settles, its output is taken at the next edge
+10      integrator reset released
+11, 12  first and second comparator stages released
+12-16   phase 1, master into the integrator
+17      master to vcm, input polarity reversed, Cref disconnected
+18      Cref reconnected turned over
+23-27   phase 2, master into the integrator
+28      master to vcm, polarity back, threshold step on the selected Ct units
+29      comparator settles, its output is taken at the next edge
 ======  ==================================================================
 
-Tuning takes 16 + 8 x 27 = 232 periods, 227 us (229 us with the clock 1 % slow), against
-250 us. The code changes at period 0 and phase 1 starts 6.8 us later, 5.7 time constants of
-vtune in the 4 kHz setting with the master on it (about 1.2 us), so a step of 64 codes has
-settled to 0.2 code. Then ready rises, the master and its blocks are switched off and
-the clock gate closes. The filter runs during tuning, so the wake-up in the tuned mode is
-the bias start (117 us at slow), the tuning and the rest of the settling at the tuned
-cutoff, about 800 us in the 4 kHz setting at slow against 1 ms.
+The code changes at period 0 and phase 1 starts 11.7 us later. Tuning takes 8 x 30
+periods, 234 us (237 us with the clock 1 % slow), from the end of the wait. Then ready
+rises, the master and its blocks are switched off and the clock gate closes. The filter
+runs during tuning.
 
 6.8 Supply and power-down
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-While tuning in the 20 kHz setting the master adds 6 x 1.03 uA, the divider 0.5 uA (3.6 MOhm),
-the op-amp 0.3 uA and the comparator 0.2 uA, 16.7 uA in all at typical against 20 uA. The
-clock gate is one sky130_fd_sc_hd__dlclkp cell and the only load on clk. In power-down and
-after tuning its enable is low, so only its clock input and latch toggle, about 60 nA at
-1.98 V and 1.024 MHz, beside the logic's leakage and the 0.46 uA of the untrimmed macro at
-fast against the 1 uA row.
+While tuning in the 20 kHz setting the master adds 6 x 1.1 uA, the taps 0.5 uA, the
+integrator 0.96 uA and the comparator 1.09 uA. The clock gate is one
+sky130_fd_sc_hd__dlclkp cell and the only load on clk. In power-down and after tuning its
+enable is low, and only its clock input and latch toggle.
 
 6.9 Power-on
 ~~~~~~~~~~~~
 
 A power-on reset comes from the bias's start-up: its kick node is low until the core runs
-and in power-down. Until it is high the capacitors are held at vcm, the code register
-holds unity and the state machine is reset, so a supply ramp with pd_n high starts the
-filter from vcm, and the 4 kHz setting settles like a wake rather than 2.5 to 3.1 ms from
-0 V.
+and in power-down, and two inverters make it bias_ok. Until it is high the capacitors are
+held at vcm, the code register holds unity and the sequence is reset. After a supply ramp
+the capacitors start at 0 V, and the 4.8 MOhm reference divider alone takes about 0.5 ms
+to charge them, so with pd_n high and the bias not yet running a 40 kOhm divider
+(precharge) pulls vcm and the held capacitors to mid-rail within a few us.
+
+6.10 Views of the logic in the benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The routed control is 151 cells and about 1500 transistors, and as transistors it took
+85 % of a macro run (the wake bench went from 2 to 25 minutes at one corner). The benches
+therefore include the routed netlist as XSPICE digital models (build/control/control_xspice.sp,
+written by tools/control_spice.py from the same netlist, each cell a d_lut of its Liberty
+function, the flops d_dff and the latches d_dlatch, with bridges at vdd on the ports), and
+clk is a digital node there, driven by a 1.024 MHz digital source, because its only load
+is the clock gate. The supply and power-down benches include the routed netlist as
+transistors and run the clock through 1 kOhm with 5 ns edges over the window that the
+current is taken from. The tuned bench runs the 20 kHz tuning once more at typical with
+the transistors and the analog clock, and its code must equal that of the digital models.

@@ -740,3 +740,103 @@ at typical, slow and fast, unless a row says otherwise.
      - minor
      - 300 fF estimated on the tail, for wire and well.
      - ac unchanged to four digits at the three corners.
+
+9. Review of the tuned mode arithmetic
+--------------------------------------
+
+The arithmetic of doc/design.rst, section 6, was read against the specification and the
+plan before the tuned mode's circuits were built, with runs of kit devices and of
+stand-in blocks (the trim array, a six-copy master, the tap divider and its switches)
+at the locked corners. Its findings are rows 51 to 63.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and its result
+   * - 51
+     - The trim bits sized by W/L are not binary in the kit: 0.48 um devices carry 1.9 to
+       3.3 times their share, and code 127 to 128 steps by -32.6 % in the 4 kHz setting.
+       Bit 7 against the rest has 1.19 LSB of sigma at ss.
+     - serious
+     - Every bit a count of one 0.48/20 unit (failure 1.31). No redundancy was added, so a
+       missing code over mismatch stays open (signoff/pending, trim_corners).
+     - trim bench, typical: monotonic over 256 codes, largest step 0.63 % (20 kHz) and
+       0.99 % (4 kHz) within 0.62 to 1.75; at sf, ss and fs up to 1.10 %.
+   * - 52
+     - Tuning began 16 periods after kick rose, while the bank current reaches 1 % only
+       131 us after pd_n at ss, 0 C; a sequence on those gains ended up to 19 % off.
+     - serious
+     - A wait of 160 periods (failure 1.32). The tuning time is taken from vbn within
+       0.5 mV of its running level.
+     - tuned bench, tuning_*_us and tuned_* rows.
+   * - 53
+     - Ct of 40 fF against a 2 pF Cc moves by +-3.6 % with the MIM corner.
+     - serious
+     - Cc is 50 units of the Ct unit, so gamma is a ratio of counts.
+     - comparator block bench: 4 kHz threshold within 0.05 % of its arithmetic at tt,
+       ss and ff.
+   * - 54
+     - Phase 2 began two periods after the polarity reversal; the master's inputs on the
+       taps were at 7.63 of 8.81 mV, 2.7 % low at ss.
+     - serious
+     - Six periods between the reversal and phase 2, in 30-period trials of five-period
+       phases, and Cref scaled to ten units.
+     - tuned bench: the two phases' charges agree within 1 % at typical in the 4 kHz
+       setting (a debug run of the bench's deck).
+   * - 55
+     - vtune settles with 2.1 us at ss in the 4 kHz setting, and 6.8 us left about 2 % of
+       a 64-code step.
+     - moderate
+     - Phase 1 now starts 11.7 us after the code changes. The trim bench needs 20 to 24
+       us for 0.3 code after a 64-code step, so an early decision can still be wrong by a
+       code or two; no redundancy was added (signoff/pending, trim_settling).
+     - trim bench: 3.0 to 4.3 codes left at 6.8 us.
+   * - 56
+     - The master's own noise is missing: 0.30 % sigma a decision in the 4 kHz setting.
+     - moderate
+     - Added to the budget. Transient noise is not simulated, so no bench shows it.
+     - Arithmetic only (doc/design.rst, 6.5).
+   * - 57
+     - A single 20 kOhm middle resistor of the taps has 0.79 % sigma.
+     - moderate
+     - The middle is 16 units, about 0.2 %.
+     - master bench: tp - tn within 0.08 % of vdd / 180.
+   * - 58
+     - Six copies give 0.81 % at 2 units, not 0.63 %.
+     - moderate
+     - Kept at six for the supply while tuning; the 4 kHz setting carries the mismatch row.
+     - tuned_4k_mismatch, 16 samples at slow and fast.
+   * - 59
+     - The power-on reset holds the capacitors at a vcm that the divider has charged to
+       0.17 V only, so power-on stays over 1 ms.
+     - moderate
+     - A 40 kOhm precharge divider on vcm while pd_n is high and the bias not running
+       (failure 1.36).
+     - power-on bench, typical: 742, 338 and 208 us (1500, 1240 and 640 us without it).
+   * - 60
+     - The rounding offset has the wrong sign.
+     - minor
+     - The threshold is not offset; the result rounds down by up to one step, and the
+       tuned rows carry it.
+     - tuned_* rows.
+   * - 61
+     - The master does not see the mirror lag: about +-0.5 % of cutoff over corners.
+     - minor
+     - Added to the budget.
+     - Arithmetic only.
+   * - 62
+     - The supply tally was low, 18.3 uA against 16.7 uA.
+     - minor
+     - Tally corrected; the row takes the average over the tuning.
+     - supply_tuning row.
+   * - 63
+     - With pd_n tied high tune is never sampled, and kick is slow for a reset.
+     - minor
+     - tune passes a latch while the macro is not running; kick passes two inverters,
+       the first 2 um long.
+     - logic bench: supply ramp with pd_n high and tune high tunes after bias_ok.

@@ -212,6 +212,43 @@ Figures are from the schematic unless a line says otherwise.
    at every corner (make thd-sweep). More linear range costs tail current in proportion, and
    none was spent.
 
+1.31 Trim bits out of ratio in the narrow-width bin
+   The first trim array sized its bits by W/L, 0.48 to 7.68 um wide at L = 16 with series
+   stacks below. The kit's 0.48 um devices lie in a narrow-width bin that carries 1.9 to 3.3
+   times their W/L share, so the weights were not binary and the code law not monotonic
+   (a review run gave a step of -32.6 % at code 127 to 128 in the 4 kHz setting). Every bit
+   is now a count of one 0.48/20 unit, in parallel or in series.
+
+1.32 Tuning started before the bias settled
+   The first sequence waited 16 periods after the bias's kick node rose. The bank current
+   reaches 1 % of its level 131 us after pd_n at ss, 0 C, so the first trials judged the
+   wrong gm and a run of the sequence on those gains ended up to 19 % off. The wait is now
+   160 periods.
+
+1.33 Master current into vcm moved the comparator's reference
+   Between phases the master's output goes to vcm, which the reference buffer holds
+   through about 0.5 MOhm, so vcm and the integrator's virtual ground moved by 6 to 16 mV
+   between the auto-zero and the decision, where the polarity was reversed. Every code ran
+   to 0 in the 4 kHz setting at typical. The polarity now returns to the first one for the
+   decision, so the master's current into vcm is the one of the auto-zero, and the
+   virtual ground returns to within 1 mV.
+
+1.34 Cref left at its eight-period size
+   The trials were shortened to five-period phases after the review, and Cref kept the
+   6.55 pF of eight-period phases, so the swing was 5/8 of the threshold at the target and
+   every code ran to 0. Cref is ten 409.6 fF units, 4.096 pF.
+
+1.35 Threshold plates stepped the wrong way
+   control raised the threshold plates for the step, while the comparator expects them
+   high from the auto-zero and falling at the step. The plates are now high while the
+   tuner runs and fall at period 28.
+
+1.36 Capacitors from 0 V at power-on
+   The power-on reset held the capacitors at vcm, but after a supply ramp vcm comes from
+   the 4.8 MOhm divider alone and reached 0.17 V by the time the bias ran. The power-on
+   bench gave 1500, 1240 and 640 us at typical. A 40 kOhm precharge divider on vcm while
+   pd_n is high and the bias not running brought them to 742, 338 and 208 us.
+
 2. Benches and tools
 --------------------
 
@@ -374,3 +411,32 @@ Figures are from the schematic unless a line says otherwise.
    With the bank's 2-unit group never switched on, the noise bench read 0.12 uVrms in the
    4 kHz setting, which a maximum alone accepts. signoff reports such a figure as not
    measured, and the cutoff rows judge a dead filter.
+
+2.29 The logic as transistors in every bench
+   The routed control with its tuning sequence is 151 cells, about 1500 transistors. As
+   transistors in every bench it took 85 % of a macro run: an operating point went from
+   2.3 to 24 s and the wake bench from 2 to 25 minutes at one corner. The benches now take
+   the routed netlist as XSPICE digital models, and only the supply-current benches and one
+   tuning at typical take it as transistors.
+
+2.30 d_cosim gives no outputs at the operating point
+   The RTL through d_cosim in Icarus drove every output to 0 at .op, so the ac and noise
+   benches saw a filter with its bank off. The XSPICE view is written from the gate netlist
+   with d_lut, d_dff and d_dlatch models, which take part in the operating point.
+
+2.31 A running clock on an analog node
+   A 1.024 MHz pulse source on the clock pin took the supply bench from 2.7 to 76 s,
+   because every edge sets a breakpoint. A sine clock ran in 3.5 s only because the time
+   step skipped whole periods. In the digital view clk is a digital node driven by a
+   digital source, which sets no analog time point.
+
+2.32 An unknown comparator level stopped the code
+   The comparator's output bridge had an unknown band between 0.4 and 0.6 vdd, and a
+   decision taken while comp crossed it stored an unknown bit, so the trim switches sat at
+   vdd / 2. The bridges now switch at vdd / 2, as a flop resolves.
+
+2.33 Operating points timed without the project's init file
+   Runs started by hand in a run folder found no .spiceinit, and numparam expanded the
+   kit's subcircuits quadratically in their count (1600 devices in 44 s against 3.2 s with
+   ngbehavior=hsa). signoff writes the init file for its own runs, so figures of run time
+   are taken with it.

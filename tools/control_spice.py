@@ -392,7 +392,7 @@ def write_xspice(module, functions, ports, output_name, source, digital_inputs=(
     text += ["", "* cells"] + lines
     text += ["", "* outputs, 1 ns edges to the rails"]
     text += [f"a{port}_out [{port}_d] [{port}] control_dac" for port in outputs]
-    text += ["", ".model control_adc adc_bridge in_low={0.4*vdd} in_high={0.6*vdd}",
+    text += ["", ".model control_adc adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}",
              ".model control_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}"
              " t_rise=1n t_fall=1n"]
     text += [f".model {model} {kind}" for model, kind in sorted(models.items())]

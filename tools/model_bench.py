@@ -251,9 +251,9 @@ def fixture(header, netlist):
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'cells' / 'cmref.sp'}",
-        f".include {ROOT / 'cells' / 'tuner.sp'}",
-        f".include {ROOT / 'cells' / 'master.sp'}",
+        f".include {ROOT / 'benches' / 'tuner_off.inc'}",
         f".include {ROOT / 'build' / 'control' / 'control_xspice.sp'}",
+        ".options klu",
         "",
     ])
 

@@ -68,7 +68,7 @@ def wake_time(times, values, level, start, band=WAKE_BAND_V):
 
 def includes(header, netlist, control=DIGITAL):
     return "\n".join([f".include {header}", f".include {netlist}"]
-                     + [f".include {ROOT / level}" for level in LEVELS + [control]]) + "\n"
+                     + [f".include {ROOT / level}" for level in LEVELS + [control]]) + "\n.options klu\n"
 
 
 def pins(sel1, sel0, offset, ac=""):

@@ -4,6 +4,8 @@
 * ------------------------------------------------------------------------------
 .include ../macro.inc
 .include ../../build/control/control_xspice.sp
+.include ../tuner_off.inc
+.options klu
 
 * supply and pins
 vdd     vdd    0   {vdd}
