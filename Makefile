@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := ac noise thd wake supply powerdown chain stability step startup coupling offset bias_headroom
+BENCHES := ac noise thd wake supply powerdown chain stability step startup coupling offset bias_headroom poweron tuned
 CORNER  ?= typical
 
 .PHONY: all build control flow biquads layout model layout-plot gmid test bench signoff ci review crossings blocks model-records thd-sweep plot clean
