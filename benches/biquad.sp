@@ -7,9 +7,12 @@
 * the gain where the phase of out/in passes -90 degrees, as in stability.sp.
 .include ../cells/bias.sp
 .include ../cells/bank.sp
+.include ../cells/trim.sp
 .include ../cells/cmref.sp
 .include ../cells/cmref_core.sp
-.include ../build/control/control.sp
+.include ../build/control/control_xspice.sp
+.include tuner_off.inc
+.options klu
 
 .param vdd=1.8
 .param sel1=0 sel0=0
@@ -24,12 +27,21 @@ vsel0   sel0d  0   {vdd*sel0}
 rsel0   sel0d  sel0  1k
 vpd     pdd    0   {vdd}
 rpd     pdd    pd_n  1k
+aclk    0      clk   clock
+.model clock d_osc cntl_array=[-1 1] freq_array=[1.024meg 1.024meg]
+vtune   tune   0   0
 cload   out    0   2p
 
 * block under test
-xcontrol sel1 sel0 pd_n en3 en2 en1 en0 hold run vdd 0  control
-xbias    vbn run vdd 0                                   bias
-xbank    vbn vcm en3 en2 en1 en0 vtune vdd 0             bank
+xcontrol sel1 sel0 pd_n tune clk bias_ok comp en3 en2 en1 en0 hold run awake ready tm
++        trimb7 trimb6 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0 men rst az1 az2 ca cb
++        pol intg thr3 thr2 thr1 thr0 vdd 0  control
+xbias    vbn awake bias_ok vdd 0                         bias
+xbank    vbn vcm en3 en2 en1 en0 vtune top half vdd 0    bank
+xtrim    vtune top half tm trimb7 trimb6 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0
++        vdd 0  trim
+xtuner   vtune vcm vbn men pol intg rst ca cb az1 az2 thr3 thr2 thr1 thr0 comp vdd 0
++        tuner
 xcmref   vcm vbn hold run vdd 0                          cmref
 xhigh    in out vtune vcm hold run vdd 0                 biquad_high_q
 

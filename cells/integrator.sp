@@ -56,16 +56,16 @@ xoffp    iout   men    vcm    vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 a
 * The bottom plates (c1) form plate a, which moves between vg and iout and is
 * driven in both places. Plate b moves from iout to vg at the turnover and would
 * carry its substrate charge into the count, 0.8 % as a bottom plate.
-xcr1     b      a      sky130_fd_pr__cap_mim_m3_1  w=14.16 l=14.16  $ 409.6 fF, 4.096 pF in all for five-period phases, trimmed by count in 10 % steps and centred by the side
-xcr2     b      a      sky130_fd_pr__cap_mim_m3_1  w=14.16 l=14.16
-xcr3     b      a      sky130_fd_pr__cap_mim_m3_1  w=14.16 l=14.16
-xcr4     b      a      sky130_fd_pr__cap_mim_m3_1  w=14.16 l=14.16
-xcr5     b      a      sky130_fd_pr__cap_mim_m3_1  w=14.16 l=14.16
-xcr6     b      a      sky130_fd_pr__cap_mim_m3_1  w=14.16 l=14.16
-xcr7     b      a      sky130_fd_pr__cap_mim_m3_1  w=14.16 l=14.16
-xcr8     b      a      sky130_fd_pr__cap_mim_m3_1  w=14.16 l=14.16
-xcr9     b      a      sky130_fd_pr__cap_mim_m3_1  w=14.16 l=14.16
-xcr10    b      a      sky130_fd_pr__cap_mim_m3_1  w=14.16 l=14.16
+xcr1     b      a      sky130_fd_pr__cap_mim_m3_1  w=14.02 l=14.02  $ 401.6 fF, 4.016 pF in all for five-period phases, centred by the side on the tuned cutoffs at typical
+xcr2     b      a      sky130_fd_pr__cap_mim_m3_1  w=14.02 l=14.02
+xcr3     b      a      sky130_fd_pr__cap_mim_m3_1  w=14.02 l=14.02
+xcr4     b      a      sky130_fd_pr__cap_mim_m3_1  w=14.02 l=14.02
+xcr5     b      a      sky130_fd_pr__cap_mim_m3_1  w=14.02 l=14.02
+xcr6     b      a      sky130_fd_pr__cap_mim_m3_1  w=14.02 l=14.02
+xcr7     b      a      sky130_fd_pr__cap_mim_m3_1  w=14.02 l=14.02
+xcr8     b      a      sky130_fd_pr__cap_mim_m3_1  w=14.02 l=14.02
+xcr9     b      a      sky130_fd_pr__cap_mim_m3_1  w=14.02 l=14.02
+xcr10    b      a      sky130_fd_pr__cap_mim_m3_1  w=14.02 l=14.02
 
 * plate switches
 * All four are equal. The charge that the ca switches leave on plate b and vg when

@@ -236,7 +236,7 @@ Figures are from the schematic unless a line says otherwise.
 1.34 Cref left at its eight-period size
    The trials were shortened to five-period phases after the review, and Cref kept the
    6.55 pF of eight-period phases, so the swing was 5/8 of the threshold at the target and
-   every code ran to 0. Cref is ten 409.6 fF units, 4.096 pF.
+   every code ran to 0. Cref is ten units of about 400 fF, 4.0 pF.
 
 1.35 Threshold plates stepped the wrong way
    control raised the threshold plates for the step, while the comparator expects them
