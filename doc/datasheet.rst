@@ -50,7 +50,7 @@ out         output     Filter output, static 2 pF load
 sel1, sel0  input      Static setting code: 00 4 kHz, 01 10 kHz, 10 and 11 20 kHz
 pd_n        input      Power-down, active low
 clk         input      Reference clock, 1.024 MHz ±1 %; may run or stop in power-down
-tune        input      Static, sampled when pd_n rises: 1 tuned mode, 0 untrimmed mode
+tune        input      Static, held while the macro runs: 1 tuned mode, 0 untrimmed mode
 ready       output     High once tuned (tuned mode) or running (untrimmed mode)
 ==========  =========  ==========================================================
 
@@ -495,8 +495,8 @@ span 1.69 to 1: with the transistors at tt and 27 C, the 20 kHz setting runs fro
 15.02 kHz with high passives to 25.43 kHz with low passives (``signoff sim
 tools/crossings.toml ac --at temp=27`` at the two tt crossings, S+E). The window is 1.67 to 1, so
 no untrimmed design whose time constant is R Cmim can hold every crossing, and the centring
-on the locked corners leaves four of them outside. The tuned mode, a trim of the cutoff
-against the ADC clock, is the remedy and is later work.
+on the locked corners leaves four of them outside. The tuned mode (section 12) holds
+every crossing within 5 %.
 
 The other rows of these benches at the crossings are given below.
 
@@ -714,25 +714,102 @@ circuit change that the model does not follow.
 
 control decodes sel1 and sel0 to the bank enables and gates every enable with pd_n, so a
 low pd_n forces them to 0 even while the setting pins are unknown. It drives hold and run
-to the switches. rtl/control.sv is mapped to sky130_fd_sc_hd cells by the project's own
-synthesis script inside the stock OpenROAD flow (tools/control_flow.sh, flow/control/),
-which then places and routes it on a 60 µm square die. The macro simulates the SPICE view
-written from the flow's final netlist (11 cells: two inv_1, and3_1, nor2_1, a21oi_1, four
-buf_1 and two buf_2). The flow changed no cell, because port buffering is off and no
-repair was needed.
+to the switches, holding the capacitors until the bias runs, and runs the tuning sequence
+of section 12 with its code register and the clock gate. rtl/control.sv is mapped to
+sky130_fd_sc_hd cells by the project's own synthesis script inside the stock OpenROAD flow
+(tools/control_flow.sh, flow/control/), which places and routes it on a 60 um square die:
+151 cells, 28 flops, one latch for tune and one dlclkp clock gate, which is the only load
+on clk. The flow times clk at 967 ns (1.024 MHz less 1 %) at the slow and fast Liberty with
+a 5 % derate.
 
-The SDC has a 100 ns virtual clock with 20 ns input and output delays. The pins are
-static, so the clock only gives the decode a settling budget and the hold check a
-reference.
+The benches include the routed netlist in one of two views written by
+tools/control_spice.py: as XSPICE digital models (each cell a d_lut of its Liberty
+function, the flops d_dff, the latches d_dlatch) in most benches, and as the kit's
+transistors in the supply and power-down benches and in one tuning at typical, whose code
+must equal that of the digital models (doc/design.rst, section 6.10).
 
-12. Known limits
+12. Tuned mode
+--------------
+
+With tune high the macro trims every OTA's tail current at each wake until its cutoff
+holds to clk, then freezes the code and raises ready. The trim is an 8-bit PMOS array in
+the vtune master, the measurement a master of six OTA copies integrating a divider step
+into a reference capacitor in two phases of reversed polarity, and the decision an
+auto-zeroed comparator against a threshold of MIM units, so the tuned cutoff follows
+f_clk times ratios of MIM capacitance and res_high_po (doc/design.rst, section 6). Each
+setting is tuned on its own units. With tune low the array is off and the current path
+is the untrimmed one, and every row of section 4 is taken in that mode.
+
+12.1 Sequence
+~~~~~~~~~~~~~
+
+tune passes a latch while the macro is not running and is held once it runs, so it is
+taken at every wake and after a supply ramp with pd_n high. With tune high, control waits
+160 clock periods after the bias runs, then makes eight trials of 30 periods, most
+significant bit first, and raises ready 400 periods after the bias runs. The master,
+divider, integrator and comparator are then off, and the clock gate, the only load on clk,
+is closed. With tune high and no clock the filter runs at code 100, near the untrimmed
+current, and ready stays low. In power-down and during the power-on reset the code returns
+to 100.
+
+12.2 Figures
+~~~~~~~~~~~~
+
+The figures below are from the tuned bench (tools/tune_bench.py, ``signoff run
+signoff/drift_sieve.toml`` and ``signoff run signoff/crossings.toml``, S+E). The bench wakes
+the macro with tune high and the clock running, with control as its routed netlist in
+XSPICE digital models and the input 50 mV above mid-rail, reads the code, and takes the
+cutoff from an ac run of the blocks at that code, with the tuner in place and off.
+
+@TUNED_TABLE@
+
+The tuned cutoff within one wake follows the untrimmed drift of the cutoff with
+temperature, about -0.08 %/K, because the code is frozen after tuning. A wake at the new
+temperature tunes afresh.
+
+12.3 Crossings
+~~~~~~~~~~~~~~
+
+signoff/crossings.toml runs the untrimmed and the tuned cutoff at the eight crossings of
+section 6 (S+E).
+
+The table gives the untrimmed and the tuned cutoff of each setting in Hz. The
+untrimmed window is 0.75 to 1.25 of the setting and the tuned one 0.95 to 1.05.
+
+===============================  ===============  ===============  ================
+Crossing                         4 kHz            10 kHz           20 kHz
+===============================  ===============  ===============  ================
+ss, 0 C, 1.98 V                  3328 / 4124      8288 / 9963      16646 / 20186
+ff, 70 C, 1.62 V                 4478 / 4033      11110 / 9869     22104 / 19597
+tt, high passives, 0 C           3109 / 4164      7716 / 9943      15422 / 20052
+tt, low passives, 70 C           4856 / 3988      12131 / 9701     24367 / 19507
+ss, low passives, 0 C, 1.62 V    5496 / 4025      13598 / 9635     27122 / 19173
+tt, low passives, 0 C            5347 / 3997      13178 / 9765     26113 / 19489
+ff, high passives, 70 C, 1.98 V  2743 / 4167      6868 / 9973      13872 / 20100
+tt, high passives, 70 C          2835 / 4145      7120 / 9968      14408 / 19964
+===============================  ===============  ===============  ================
+
+The untrimmed cutoff misses its window at four crossings, because the passives alone span
+1.69 to 1 against the window's 1.67 to 1 (section 6). The tuned cutoff is within -3.7 to
++4.2 % of each setting at all eight, and no code sits at an end of its range. The wake-up,
+noise, THD and other rows are not run in the tuned mode at the crossings.
+
+13. Known limits
 ----------------
 
 - The untrimmed cutoff leaves its window at four of the eight crossings of transistors
   against passives, where it spans 0.69 to 1.37 of each setting (section 6). The passives
-  alone span 1.69 to 1 against the window's 1.67 to 1. The tuned mode, a trim against the
-  ADC clock, is the remedy. At the crossings the 20 kHz to 4 kHz ratio misses 4.9 at tt,
-  0 C with low passives (4.883).
+  alone span 1.69 to 1 against the window's 1.67 to 1. The tuned mode holds them (section
+  12). At the crossings the untrimmed 20 kHz to 4 kHz ratio misses 4.9 at tt, 0 C with low
+  passives (4.883).
+- The untrimmed benches other than supply and power-down leave the tuner out, and run clk
+  as a digital source on the digital view of control. THD with the clock running and the
+  supply through 10 Ohm was not run. The tuned cutoff over mismatch is run in the 4 kHz
+  setting alone.
+- The trim was run at its corners once outside CI: steps reach 1.10 % at the sf, ss and fs
+  MOS corners in the 4 kHz setting, and over mismatch the step at code 128 can be
+  negative. The sequence has no redundant step, so a wrong early decision costs a code or
+  two.
 - THD at 100 mVpp is -55.7 to -58.5 dBc, short of the symmetrical OTA's design target of
   -60 dBc, and at slow THD reaches -40 dBc at 353 mVpp, short of 380 mVpp, for 63.9 dB of
   dynamic range against 64 (section 8). The short input pair's gm follows its VSD; a

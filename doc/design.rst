@@ -580,7 +580,7 @@ enough, and the tuned row fails.
 
 The master bench (benches/block/master_tb.sp, typical) gives gm_m = 16.47 uS in the 20 kHz
 setting and 2.466 uS in the 4 kHz setting at code 100, within 1e-4 of six times one OTA on
-the same vtune. Cref is ten MIM units of 401.6 fF (4.016 pF), and Cc is 50 and Ct 1 to 8
+the same vtune. Cref is ten MIM units of 398.8 fF (3.988 pF), and Cc is 50 and Ct 1 to 8
 units of one 40 fF unit, so gamma is 0.04, 0.1 and 0.2 in the three settings and the
 threshold swing 72, 180 and 360 mV at 1.8 V. The taps are 20 kOhm units, arms of 89.5
 and a middle of one built of 16, so beta = 1/180. In the macro at typical the integrated

@@ -113,6 +113,7 @@ save v(out) v(ready) v(xdut.bias_ok) v(xdut.vbn) i(vdd) {" ".join(f"v(xdut.trimb
 tran 1u {stop} 0 1u
 meas tran ok_s when v(xdut.bias_ok)=$half rise=1
 meas tran ready_s when v(ready)=$half rise=1
+meas tran first_s when v(xdut.trimb7)=$half fall=1
 meas tran supply_a avg i(vdd) from=ok_s to=ready_s
 let supply_ua = -1e6 * supply_a
 print supply_ua
@@ -181,10 +182,16 @@ def tune_setting(folder, header, netlist, vdd, name, sel1, sel0, wake):
         times = [row[0] for row in rows]
         figures[f"wake_{name}_us"] = 1e6 * wake_time(times, [row[1] for row in rows], level, PD_RISE_S)
         # The bias counts as settled once vbn stays within 0.5 mV of its level at
-        # the operating point of the ac run, as in the start-up bench.
-        settled = PD_RISE_S + wake_time(times, [row[2] for row in rows], printed(log, "vbn_v"), PD_RISE_S,
-                                        VBN_BAND_V)
-        figures[f"tuning_{name}_us"] = 1e6 * (ready - settled)
+        # the operating point of the ac run, as in the start-up bench, up to ready.
+        # The tuner switching off moves vbn by a little more than that afterwards.
+        # The tuning runs from the first code change (trimb7 falls for the first
+        # trial) to ready, and the bias must have settled before it starts.
+        before = [row for row in rows if row[0] <= ready]
+        settled = PD_RISE_S + wake_time([row[0] for row in before], [row[2] for row in before],
+                                        printed(log, "vbn_v"), PD_RISE_S, VBN_BAND_V)
+        first = printed(log, "first_s")
+        figures[f"tuning_{name}_us"] = 1e6 * (ready - first)
+        figures[f"bias_margin_{name}_us"] = 1e6 * (first - settled)
     return figures
 
 

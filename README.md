@@ -159,7 +159,7 @@ The macro has one supply and these pins.
 | sel1, sel0 | input | Static setting code; 00 4 kHz, 01 10 kHz, 10 and 11 20 kHz |
 | pd_n | input | Power-down, active low |
 | clk | input | Reference clock, 1.024 MHz +-1 %, from the ADC's clock; may run or stop in power-down and in the untrimmed mode |
-| tune | input | Static, sampled when pd_n rises; 1 tunes the cutoff to clk at every wake, 0 is the untrimmed mode |
+| tune | input | Static; taken while the macro is not running and held while it runs. 1 tunes the cutoff to clk at every wake, 0 is the untrimmed mode |
 | ready | output | High once tuning is done (tuned mode) or once the macro runs (untrimmed mode); low in power-down |
 
 The setting pins must be driven to a rail at all times. Left at mid-rail in power-down,
@@ -168,6 +168,20 @@ has settled the macro must stay in power-down for at least 0.6 ms before it is w
 because vcm charges the held capacitors through the divider alone.
 
 ## 3. Use
+
+### 3.1 Tuned mode
+
+With tune high at a wake the macro trims its cutoff to clk and raises ready once done,
+400 clock periods (about 391 us) after its bias runs. clk must run at 1.024 MHz from pd_n
+rising until ready rises, and may stop afterwards; the clock gate inside the macro is the
+only load on clk and is closed after tuning and in power-down. With tune high and no
+clock the filter runs near its untrimmed cutoff and ready stays low. With tune low the
+macro is the untrimmed filter, its cutoff follows R Cmim, and ready follows the running
+state. The code is found afresh at every wake and frozen until the next one, so within a
+wake the tuned cutoff drifts with temperature like the untrimmed one, about -0.08 %/K.
+The method and its budget are in doc/design.rst, section 6.
+
+### 3.2 Commands
 
 The project needs the kit under $PDK_ROOT (sky130A), ngspice, OpenVAF, Yosys, OpenROAD
 with its flow scripts under $FLOW_HOME (default /opt/orfs/flow), Icarus Verilog, Magic
@@ -206,6 +220,6 @@ its timing on its own. None of them is part of CI.
 | model/ | Verilog-A OTA model and the behavioural cascade |
 | benches/ | ngspice decks of the whole macro, one per bench of signoff/drift_sieve.toml |
 | tools/ | Sizing tables, generators, the layout of biquad_high_q, the control build, review and crossing scripts |
-| signoff/ | Configuration, the copy of the locked limits, the pending list |
+| signoff/ | Configurations (the macro, the drawn biquad and the crossings), the copy of the locked limits, the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | Datasheet, design, design review, design failures, curves |
