@@ -17,7 +17,6 @@
 .include ../cells/bias.sp
 .include ../cells/cmref.sp
 .include ../cells/cmref_core.sp
-.include ../cells/precharge.sp
 .include ../cells/taps.sp
 .include ../cells/integrator.sp
 .include ../cells/comparator.sp

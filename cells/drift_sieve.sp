@@ -15,7 +15,6 @@ xbank     vbn vcm en3 en2 en1 en0 vtune top half vdd vss                        
 xtrim     vtune top half tm trimb7 trimb6 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0
 +         vdd vss                                                                   trim
 xcmref    vcm vbn hold run vdd vss                                                  cmref
-xprecharge vcm hold awake vdd vss                                               precharge
 
 * filter, rising Q
 xlow      in     stage1 vtune vcm hold run vdd vss                                  biquad_low_q

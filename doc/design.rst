@@ -546,7 +546,6 @@ taps          res_high_po divider of 20 kOhm units, t+ and t- about vdd / 2     
 integrator    Two-stage op-amp on vbn, Cref with reset and turn-over switches      vg iout vcm vbn men rst ca cb vdd vss
 comparator    Six auto-zeroed differential stages, Cc and the Ct array             iout thr3 .. thr0 az1 az2 men vbn comp vdd vss
 tuner         The four blocks above                                                vtune vcm vbn men pol intg rst ca cb az1 az2 thr3 .. thr0 comp vdd vss
-precharge     40 kOhm divider on vcm while the bias starts with pd_n high          vcm hold awake vdd vss
 control       Setting decode, tuning sequence, code register, clock gate           section 6.7
 ============  ===================================================================  =====================================================
 
@@ -670,8 +669,10 @@ A power-on reset comes from the bias's start-up: its kick node is low until the 
 and in power-down, and two inverters make it bias_ok. Until it is high the capacitors are
 held at vcm, the code register holds unity and the sequence is reset. After a supply ramp
 the capacitors start at 0 V, and the 4.8 MOhm reference divider alone takes about 0.5 ms
-to charge them, so with pd_n high and the bias not yet running a 40 kOhm divider
-(precharge) pulls vcm and the held capacitors to mid-rail within a few us.
+to charge them, so the power-on settling misses 1 ms in the 4 kHz and 10 kHz settings
+(power-on bench). A 40 kOhm precharge divider on vcm while pd_n was high and the bias not
+yet running met it at typical, but it also acted at every wake and took the locked wake
+row to 1087 us at slow, so it was taken out (doc/failures.rst, 1.36).
 
 6.10 Views of the logic in the benches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

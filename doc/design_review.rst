@@ -815,9 +815,11 @@ at the locked corners. Its findings are rows 51 to 63.
      - The power-on reset holds the capacitors at a vcm that the divider has charged to
        0.17 V only, so power-on stays over 1 ms.
      - moderate
-     - A 40 kOhm precharge divider on vcm while pd_n is high and the bias not running
-       (failure 1.36).
-     - power-on bench, typical: 742, 338 and 208 us (1500, 1240 and 640 us without it).
+     - A 40 kOhm precharge divider on vcm while pd_n was high and the bias not running
+       met it at typical but took the locked wake row to 1087 us at slow, so it was taken
+       out (failure 1.36); power-on stays open in signoff/pending.
+     - power-on bench, typical: 742, 338 and 208 us with the precharge, 1500, 1240 and
+       640 us without it.
    * - 60
      - The rounding offset has the wrong sign.
      - minor

@@ -247,7 +247,10 @@ Figures are from the schematic unless a line says otherwise.
    The power-on reset held the capacitors at vcm, but after a supply ramp vcm comes from
    the 4.8 MOhm divider alone and reached 0.17 V by the time the bias ran. The power-on
    bench gave 1500, 1240 and 640 us at typical. A 40 kOhm precharge divider on vcm while
-   pd_n is high and the bias not running brought them to 742, 338 and 208 us.
+   pd_n was high and the bias not running brought them to 742, 338 and 208 us, but it
+   also acted for the 12 to 20 us of every wake, pulled the held capacitors to its own
+   midpoint, within about 2 % of vdd of vcm, and took the 4 kHz wake at slow to 1087 us
+   against the 1 ms row. It was taken out, and power-on stays open.
 
 2. Benches and tools
 --------------------
