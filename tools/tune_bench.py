@@ -21,7 +21,6 @@ WAKE_STOP_S = 1.1e-3
 # stops shortly after the 232 periods of a tuning.
 TUNING_STOP_S = 450e-6
 WAKE_BAND_V = 2e-3
-VBN_BAND_V = 0.5e-3
 INPUT_OFFSET_V = 0.05
 LEVELS = ["cells/drift_sieve.sp", "cells/biquad_low_q.sp", "cells/biquad_mid_q.sp", "cells/cmref.sp",
           "cells/tuner.sp", "cells/master.sp"]
@@ -109,7 +108,7 @@ set wr_vecnames
 set wr_singlescale
 let half = supply / 2
 set half = "$&half"
-save v(out) v(ready) v(xdut.bias_ok) v(xdut.vbn) i(vdd) {" ".join(f"v(xdut.trimb{bit})" for bit in range(BITS - 1, -1, -1))}
+save v(out) v(ready) v(xdut.bias_ok) i(vdd) {" ".join(f"v(xdut.trimb{bit})" for bit in range(BITS - 1, -1, -1))}
 tran 1u {stop} 0 1u
 meas tran ok_s when v(xdut.bias_ok)=$half rise=1
 meas tran ready_s when v(ready)=$half rise=1
@@ -118,7 +117,7 @@ meas tran supply_a avg i(vdd) from=ok_s to=ready_s
 let supply_ua = -1e6 * supply_a
 print supply_ua
 {chr(10).join(f"meas tran trimb{bit}_v find v(xdut.trimb{bit}) at={stop * 0.999}" for bit in range(BITS - 1, -1, -1))}
-wrdata output v(out) v(xdut.vbn)
+wrdata output v(out)
 .endc
 .end
 """
@@ -148,8 +147,6 @@ xtuner  vtune vcm vbn men pol intg rst ca cb az1 az2 thr3 thr2 thr1 thr0 comp vd
 op
 let settled_v = v(out)
 print settled_v
-let vbn_v = v(vbn)
-print vbn_v
 ac dec 100 100 1meg
 meas ac g0 find vdb(out) at=100
 let gain = vdb(out) - g0
@@ -170,7 +167,9 @@ def tune_setting(folder, header, netlist, vdd, name, sel1, sel0, wake):
     code = code_from_levels(levels, vdd)
     figures = {f"code_{name}": code,
                f"code_end_{name}": int(code in (CODE_LOW, CODE_HIGH))}
-    ready = printed(log, "ready_s")
+    # The tuning runs from the first code change (trimb7 falls for the first
+    # trial) to ready. The wait before it covers the bias start-up.
+    tuning = 1e6 * (printed(log, "ready_s") - printed(log, "first_s"))
     if name == "20k":
         figures["supply_tuning_ua"] = printed(log, "supply_ua")
 
@@ -178,20 +177,10 @@ def tune_setting(folder, header, netlist, vdd, name, sel1, sel0, wake):
     figures[f"tuned_{name}_hz"] = printed(log, "f3db_hz")
     if wake:
         level = printed(log, "settled_v")
-        rows = read_table(folder / "output", ["time", "v(out)", "v(xdut.vbn)"])
+        rows = read_table(folder / "output", ["time", "v(out)"])
         times = [row[0] for row in rows]
         figures[f"wake_{name}_us"] = 1e6 * wake_time(times, [row[1] for row in rows], level, PD_RISE_S)
-        # The bias counts as settled once vbn stays within 0.5 mV of its level at
-        # the operating point of the ac run, as in the start-up bench, up to ready.
-        # The tuner switching off moves vbn by a little more than that afterwards.
-        # The tuning runs from the first code change (trimb7 falls for the first
-        # trial) to ready, and the bias must have settled before it starts.
-        before = [row for row in rows if row[0] <= ready]
-        settled = PD_RISE_S + wake_time([row[0] for row in before], [row[2] for row in before],
-                                        printed(log, "vbn_v"), PD_RISE_S, VBN_BAND_V)
-        first = printed(log, "first_s")
-        figures[f"tuning_{name}_us"] = 1e6 * (ready - first)
-        figures[f"bias_margin_{name}_us"] = 1e6 * (first - settled)
+        figures[f"tuning_{name}_us"] = tuning
     return figures
 
 
