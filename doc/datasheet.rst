@@ -779,19 +779,19 @@ untrimmed window is 0.75 to 1.25 of the setting and the tuned one 0.95 to 1.05.
 ===============================  ===============  ===============  ================
 Crossing                         4 kHz            10 kHz           20 kHz
 ===============================  ===============  ===============  ================
-ss, 0 C, 1.98 V                  3328 / 4124      8288 / 9963      16646 / 20186
-ff, 70 C, 1.62 V                 4478 / 4033      11110 / 9869     22104 / 19597
-tt, high passives, 0 C           3109 / 4164      7716 / 9943      15422 / 20052
-tt, low passives, 70 C           4856 / 3988      12131 / 9701     24367 / 19507
-ss, low passives, 0 C, 1.62 V    5496 / 4025      13598 / 9635     27122 / 19173
-tt, low passives, 0 C            5347 / 3997      13178 / 9765     26113 / 19489
-ff, high passives, 70 C, 1.98 V  2743 / 4167      6868 / 9973      13872 / 20100
-tt, high passives, 70 C          2835 / 4145      7120 / 9968      14408 / 19964
+ss, 0 C, 1.98 V                  3328 / 4083      8288 / 9833      16646 / 19996
+ff, 70 C, 1.62 V                 4478 / 3985      11110 / 9739     22104 / 19466
+tt, high passives, 0 C           3109 / 4083      7716 / 9877      15422 / 19851
+tt, low passives, 70 C           4856 / 3965      12131 / 9663     24367 / 19384
+ss, low passives, 0 C, 1.62 V    5496 / 3996      13598 / 9591     27122 / 19048
+tt, low passives, 0 C            5347 / 3969      13178 / 9673     26113 / 19354
+ff, high passives, 70 C, 1.98 V  2743 / 4092      6868 / 9908      13872 / 19988
+tt, high passives, 70 C          2835 / 4145      7120 / 9909      14408 / 19869
 ===============================  ===============  ===============  ================
 
 The untrimmed cutoff misses its window at four crossings, because the passives alone span
-1.69 to 1 against the window's 1.67 to 1 (section 6). The tuned cutoff is within -3.7 to
-+4.2 % of each setting at all eight, and no code sits at an end of its range. The wake-up,
+1.69 to 1 against the window's 1.67 to 1 (section 6). The tuned cutoff is within -4.8 to
++3.6 % of each setting at all eight, and no code sits at an end of its range. The wake-up,
 noise, THD and other rows are not run in the tuned mode at the crossings.
 
 13. Known limits

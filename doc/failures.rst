@@ -443,3 +443,12 @@ Figures are from the schematic unless a line says otherwise.
    kit's subcircuits quadratically in their count (1600 devices in 44 s against 3.2 s with
    ngbehavior=hsa). signoff writes the init file for its own runs, so figures of run time
    are taken with it.
+
+2.34 CI over its time budget again
+   With the tuned mode the macro has about 400 more devices, the tuned bench runs a
+   400-period transient for every setting, corner, crossing and mismatch sample, and one
+   tuning at typical runs the logic as transistors with an analog clock. A clean clone's
+   .ci/run took about 55 minutes on 8 cores against the 25-minute budget, of which the
+   macro's spec check is 25 minutes and the planted faults about 20. Leaving the tuner out
+   of the untrimmed benches and KLU in every deck without a noise analysis were taken; the
+   budget is not met.

@@ -18,7 +18,7 @@ CODE_LOW, CODE_HIGH = 0, 2 ** BITS - 1
 PD_RISE_S = 10e-6
 WAKE_STOP_S = 1.1e-3
 # Under mismatch only the code and the cutoff are judged, so the transient
-# stops shortly after the 232 periods of a tuning.
+# stops shortly after the 400 periods from the bias running to ready.
 TUNING_STOP_S = 450e-6
 WAKE_BAND_V = 2e-3
 INPUT_OFFSET_V = 0.05
@@ -207,12 +207,15 @@ def main():
         # and the master is smallest, because every tuning is a transient of 400
         # clock periods.
         figures = {}
-        for name, sel1, sel0, _ in SETTINGS[:1] if sample else SETTINGS:
+        settings = SETTINGS[2:] if "--gates" in sys.argv[1:] else SETTINGS[:1] if sample else SETTINGS
+        for name, sel1, sel0, _ in settings:
             figures.update(tune_setting(folder, header, netlist, vdd, name, sel1, sel0, wake))
-        # At typical the 20 kHz tuning runs once more with control as transistors,
-        # and must reach the code of the digital models.
-        if wake and os.environ.get("SIGNOFF_CORNER") == "typical":
-            figures["gates_code_diff_20k"] = abs(gates_code(folder, header, netlist, vdd) - figures["code_20k"])
+        # With --gates the 20 kHz tuning runs once more with control as transistors,
+        # and must reach the code of the digital models. It takes longer than the
+        # rest of the bench, so it is a bench of its own (tuned_gates) outside CI.
+        if "--gates" in sys.argv[1:]:
+            figures = {"code_20k": figures["code_20k"],
+                       "gates_code_diff_20k": abs(gates_code(folder, header, netlist, vdd) - figures["code_20k"])}
         for key, value in figures.items():
             print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
     except (BenchError, OSError) as error:
