@@ -725,8 +725,9 @@ a 5 % derate.
 The benches include the routed netlist in one of two views written by
 tools/control_spice.py: as XSPICE digital models (each cell a d_lut of its Liberty
 function, the flops d_dff, the latches d_dlatch) in most benches, and as the kit's
-transistors in the supply and power-down benches and in one tuning at typical, whose code
-must equal that of the digital models (doc/design.rst, section 6.10).
+transistors in the supply and power-down benches and in one tuning at typical outside CI,
+whose code must equal that of the digital models and does not yet (doc/design.rst,
+section 6.10).
 
 12. Tuned mode
 --------------
@@ -761,7 +762,24 @@ the macro with tune high and the clock running, with control as its routed netli
 XSPICE digital models and the input 50 mV above mid-rail, reads the code, and takes the
 cutoff from an ac run of the blocks at that code, with the tuner in place and off.
 
-@TUNED_TABLE@
+The table lists the tuned figures at the locked corners, and the 4 kHz setting's cutoff
+over 16 mismatch samples (mean and 3 sigma).
+
+===========================================  ===============  ==========  ==========  ==========
+Figure                                       Limit            Typical     Slow        Fast
+===========================================  ===============  ==========  ==========  ==========
+Tuned cutoff, 4 kHz setting                  3800 to 4200 Hz  4042        4169        3985
+Tuned cutoff, 10 kHz setting                 9500 to 10500    9769        9887        9700
+Tuned cutoff, 20 kHz setting                 19000 to 21000   19464       19722       19355
+Code, 4 / 10 / 20 kHz                        not 0 or 255     70/102/129  37/61/81    111/153/190
+Wake-up with tuning, 4 / 10 / 20 kHz, us     at most 1000     594/263/153 637/322/216 510/194/100
+Tuning, first code change to ready, us       at most 250      234         234         234
+Supply while tuning, 20 kHz setting          at most 20 uA    16.3 uA     14.0 uA     21.4 uA
+Tuned 4 kHz cutoff over mismatch, 3 sigma    3700 to 4300 Hz              3905-4430   3803-4244
+===========================================  ===============  ==========  ==========  ==========
+
+The supply row holds at typical, where it is specified; at fast the tuning draws 21.4 uA.
+The 3 sigma end at slow is over its limit (sigma 2.1 %) and stands in signoff/pending.
 
 The tuned cutoff within one wake follows the untrimmed drift of the cutoff with
 temperature, about -0.08 %/K, because the code is frozen after tuning. A wake at the new

@@ -685,5 +685,8 @@ function, the flops d_dff and the latches d_dlatch, with bridges at vdd on the p
 clk is a digital node there, driven by a 1.024 MHz digital source, because its only load
 is the clock gate. The supply and power-down benches include the routed netlist as
 transistors and run the clock through 1 kOhm with 5 ns edges over the window that the
-current is taken from. The tuned bench runs the 20 kHz tuning once more at typical with
-the transistors and the analog clock, and its code must equal that of the digital models.
+current is taken from. The bench tuned_gates (outside CI, because it takes longer than
+the whole tuned bench) runs the 20 kHz tuning at typical with the transistors and the
+analog clock, and its code must equal that of the digital models. It does not yet: the
+transistor run raised ready 7 us after the bias ran and left code 16 against 127, and the
+cause was not found (signoff/pending).

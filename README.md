@@ -5,10 +5,12 @@ audio ADC of a sensor chip's microphone and vibration channel. It has three cuto
 of 4, 10 and 20 kHz, meets every row of its specification at the locked corners (0 C at
 1.62 V on slow silicon, 70 C at 1.98 V on fast silicon) and over mismatch, and wakes from
 power-down in a bounded time. Its transconductors are symmetrical OTAs, so its output sits
-within 2 mV of its input in every setting. The cutoff is untrimmed and follows R Cmim. At
-the crossings of transistors against passives it spans 0.69 to 1.37 of each setting,
-because the kit's passives alone span 1.69 to 1 against the window's 1.67 to 1, so those
-crossings are outside the untrimmed specification. It is transistor-level IP built with
+within 2 mV of its input in every setting. By default the cutoff is untrimmed and follows
+R Cmim. At the crossings of transistors against passives it then spans 0.69 to 1.37 of each
+setting, because the kit's passives alone span 1.69 to 1 against the window's 1.67 to 1.
+With tune high the macro trims every OTA's tail current at each wake against a 1.024 MHz
+clock, and the tuned cutoff holds within 5 % of each setting at the locked corners and at
+the eight crossings. It is transistor-level IP built with
 the kit's 1.8 V MOS, cap_mim_m3_1 and res_high_po. The circuit is described in
 doc/design.rst.
 
@@ -37,6 +39,11 @@ typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high resistors and capacitors)
 (ff, 1.98 V, 70 C, low resistors and capacitors). Mismatch rows are 16 fixed-seed samples.
 The one row from another run is the cutoff sigma over 48 samples, a record outside CI
 (`signoff sim signoff/drift_sieve.toml ac --corner typical,slow,fast --samples 48`, S+E).
+
+The untrimmed rows' figures were taken before the tuned mode joined the macro. Its run
+moved them little: the 4 kHz wake-up, for example, reads 672 us at slow (it was 668 us),
+because the capacitors are now held until the bias runs. The tuned rows come from the
+tuned bench in this landing's CI run.
 
 | Row | Limit | Typical | Slow | Fast | Source | Status |
 |---|---|---|---|---|---|---|
@@ -80,9 +87,18 @@ The one row from another run is the cutoff sigma over 48 samples, a record outsi
 | Model cutoff error, 4 kHz setting (Verilog-A against transistors) | at most 3 % | 0.152 % | 0.135 % | 0.152 % | model against S+E | met |
 | Model cutoff error, 10 kHz setting | at most 3 % | 0.142 % | 0.124 % | 0.167 % | model against S+E | met |
 | Model cutoff error, 20 kHz setting | at most 3 % | 0.142 % | 0.123 % | 0.156 % | model against S+E | met |
-| Control setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | | 58.64 ns | 59.46 ns | routed logic | met (flow) |
-| Control hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | | 0.366 ns | 0.135 ns | routed logic | met (flow) |
+| Control setup slack at 967 ns, slow and fast Liberty, 5 % derate | at least 0 ns | | 486.8 ns | 487.1 ns | routed logic | met (flow) |
+| Control hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | | 0.516 ns | 0.184 ns | routed logic | met (flow) |
 | Control routing DRC violations | 0 | 0 | | | routed logic | met (flow) |
+| Tuned cutoff, 4 kHz setting (project row) | 3.8 to 4.2 kHz | 4.042 kHz | 4.169 kHz | 3.985 kHz | S+E, tuned bench | met |
+| Tuned cutoff, 10 kHz setting (project row) | 9.5 to 10.5 kHz | 9.769 kHz | 9.887 kHz | 9.700 kHz | S+E, tuned bench | met |
+| Tuned cutoff, 20 kHz setting (project row) | 19 to 21 kHz | 19.46 kHz | 19.72 kHz | 19.35 kHz | S+E, tuned bench | met |
+| Tuned cutoff, 4 kHz, mean and 3 sigma over 16 samples (project row) | 3.7 to 4.3 kHz | | 3.905 to 4.430 kHz | 3.803 to 4.244 kHz | S+E, tuned bench | pending |
+| Tuned cutoff at the eight crossings, 4 / 10 / 20 kHz (signoff/crossings.toml) | within 5 % | 3.965 to 4.145, 9.591 to 9.909, 19.05 to 20.00 kHz | | | S+E, tuned bench | met |
+| Wake-up with tuning, 4 / 10 / 20 kHz (project rows) | at most 1000 us | 594 / 263 / 153 | 637 / 322 / 216 | 510 / 194 / 100 | S+E, tuned bench | met |
+| Tuning time, first code change to ready (project rows) | at most 250 us | 234 | 234 | 234 | S+E, tuned bench | met |
+| Supply current while tuning, 20 kHz setting (project row) | at most 20 uA, typical | 16.3 uA | | | S+E, tuned bench | met |
+| Settling after a supply ramp with pd_n high (project rows) | at most 1000 us | | | | S+E, power-on bench | pending |
 
 The drawn Q of each biquad deliberately departs from the Butterworth Q, so that the OTA's
 phase and finite gain bring the passband onto the Butterworth shape (doc/design.rst,
@@ -95,19 +111,26 @@ flow on the control logic, timed at the kit's slow (ss, 100 C, 1.60 V) and fast 
 records, is doc/datasheet.rst.
 
 Every locked row is met, and `signoff run signoff/drift_sieve.toml` ends SIGNOFF OPEN,
-because the project row thd_low, the symmetrical OTA's THD target of -60 dBc at 100 mVpp,
-stands pending: the short input pair's second harmonic holds it at -55.7 to -58.5 dBc, and
-the longer pairs that meet it take away the drift that keeps the 3 sigma cutoff rows in
-their windows (doc/failures.rst, 1.27). THD against amplitude on the transistors (`make
-thd-sweep`, S+E) reaches -40 dBc at 477, 353 and 615 mVpp at typical, slow and fast, a
-dynamic range of 66.2, 63.9 and 68.7 dB over the 20 kHz setting's noise, against targets
-of 380 mVpp and 64 dB at slow. signoff/pending, which CI prints after every run, holds
-these, the crossings and the figures that miss the design's own targets: the cutoff sigma
-(1.05 to 1.65 % over 48 samples against 1 %), the passband shape over 48 samples (3 of
-144 samples over 1.0 dB, worst 1.62 dB at slow), the shared part of the tail current at
-fast and the OTA's effective mirror pole (51 to 69 w0 against 100). Each 16-sample sigma
-carries about 18 % of uncertainty (doc/failures.rst, 2.21), so the sigma is recorded over
-48 samples outside CI (doc/datasheet.rst, section 5).
+because the project rows that miss stand pending: thd_low, the symmetrical OTA's THD
+target of -60 dBc at 100 mVpp, held at -55.7 to -58.5 dBc by the short input pair's second
+harmonic (doc/failures.rst, 1.27); the settling after a supply ramp with pd_n high in the
+4 kHz and 10 kHz settings, which starts from capacitors at 0 V (doc/failures.rst, 1.36);
+the tuned 4 kHz cutoff over 16 samples at slow; and the 4 kHz cutoff's 3 sigma end and one
+passband sample at slow over the samples drawn since the tuned mode's blocks joined the
+netlist. THD against amplitude on the transistors (`make thd-sweep`, S+E) reaches -40 dBc
+at 477, 353 and 615 mVpp at typical, slow and fast, a dynamic range of 66.2, 63.9 and 68.7
+dB over the 20 kHz setting's noise, against targets of 380 mVpp and 64 dB at slow.
+signoff/pending, which CI prints after every run, holds these, the parts of the tuned mode
+not run in CI (the 10 and 20 kHz settings over mismatch, the logic as transistors in a
+tuning, THD with the clock running), the shortcuts of the untrimmed benches (the tuner left
+out, clk as a digital source) and the figures that miss the design's own targets: the
+cutoff sigma (1.05 to 1.65 % over 48 samples against 1 %), the passband shape over 48
+samples, the shared part of the tail current at fast, the OTA's effective mirror pole (51
+to 69 w0 against 100) and the trim's steps at the MOS corners and its settling. Each
+16-sample sigma carries about 18 % of uncertainty (doc/failures.rst, 2.21), so the sigma is
+recorded over 48 samples outside CI (doc/datasheet.rst, section 5). signoff/crossings.toml
+ends SIGNOFF OPEN with the untrimmed rows pending at the crossings, where the tuned rows are
+met.
 
 The stopband figures are for the schematic top level with the extracted biquad_high_q.
 The top level is not drawn, and its stopband depends on the coupling there. The drawn top
