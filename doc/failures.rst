@@ -447,8 +447,9 @@ Figures are from the schematic unless a line says otherwise.
 2.34 CI over its time budget again
    With the tuned mode the macro has about 400 more devices, the tuned bench runs a
    400-period transient for every setting, corner, crossing and mismatch sample, and one
-   tuning at typical runs the logic as transistors with an analog clock. A clean clone's
-   .ci/run took about 55 minutes on 8 cores against the 25-minute budget, of which the
-   macro's spec check is 25 minutes and the planted faults about 20. Leaving the tuner out
-   of the untrimmed benches and KLU in every deck without a noise analysis were taken; the
-   budget is not met.
+   tuning at typical ran the logic as transistors with an analog clock. On a clean clone
+   the build, tests, biquad_high_q and crossings took 10 minutes and the macro's spec
+   check 19 minutes on 8 cores, before the planted faults, against the 25-minute budget
+   for the whole run. Leaving the tuner out of the untrimmed benches, KLU in every deck
+   without a noise analysis and the transistor tuning as a bench outside CI were taken;
+   the budget is not met.
