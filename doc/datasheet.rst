@@ -218,21 +218,21 @@ design target of the symmetrical OTA, is not (section 8). Figures are from the r
      - 1.84
      - S+E
      - mV
-   * - Wake-up to within 2 mV of the running level, 4 kHz setting, input 50 mV above and below mid-rail
+   * - Wake-up to within 2 mV of the running level, 4 kHz setting, input 50 mV above and below mid-rail, tuner left out
      - at most 1000
      - 471
      - 531
      - 668
      - S+E
      - µs
-   * - Wake-up, 10 kHz setting
+   * - Wake-up, 10 kHz setting, tuner left out
      - at most 1000
      - 189
      - 229
      - 305
      - S+E
      - µs
-   * - Wake-up, 20 kHz setting
+   * - Wake-up, 20 kHz setting, tuner left out
      - at most 1000
      - 94
      - 125
@@ -309,7 +309,7 @@ design target of the symmetrical OTA, is not (section 8). Figures are from the r
      - 1.73
      - S+E
      - %
-   * - Bias start-up
+   * - Bias start-up, tuner left out
      - at most 200
      - 65.3
      - 82.8
@@ -381,6 +381,10 @@ design target of the symmetrical OTA, is not (section 8). Figures are from the r
      -
 
 
+The wake-up and bias start-up figures were taken with the tuner left out. With the tuner in
+place the bias settles later and the 10 and 20 kHz settings wake later, within the 1000 µs
+row.
+
 The noise is an estimate from .noise, because ngspice devices are silent in transient.
 The flow times the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty of
 sky130_fd_sc_hd, one at a time. These are the kit's timing corners nearest to the locked
@@ -393,9 +397,10 @@ places 5 fF from all three at once. With 20 fF from each, the 160 kHz attenuatio
 to 65.1 dB at typical (coupling bench with 20 fF, run once on a copy, S+E). The coupling row
 is from ``signoff run signoff/drift_sieve.toml``.
 
-The OTA is symmetrical, so the DC output follows the input within the offset of the
-three integrators. Over the settings and corners it sits between -1.47 and +1.84 mV of the
-input (offset bench, S+E), and the wake_trace bench at typical settles 49.7, 49.4 and
+The OTA is symmetrical, so the DC output has no systematic offset. Without mismatch and
+with the input at mid-rail it sits between -1.47 and +1.84 mV of the input over the
+settings and corners (offset bench, S+E). Mismatch adds a random offset, which is not
+specified. The wake_trace bench at typical, without mismatch, settles 49.7, 49.4 and
 49.2 mV above mid-rail in the 4, 10 and 20 kHz settings for an input 50 mV above it.
 
 5. Mismatch
@@ -781,9 +786,8 @@ Tuned 4 kHz cutoff over mismatch, 3 sigma    3700 to 4300 Hz              3905-4
 The supply row holds at typical, where it is specified; at fast the tuning draws 21.4 uA.
 The 3 sigma end at slow is over its limit (sigma 2.1 %) and stands in signoff/pending.
 
-The tuned cutoff within one wake follows the untrimmed drift of the cutoff with
-temperature, about -0.08 %/K, because the code is frozen after tuning. A wake at the new
-temperature tunes afresh.
+The code is found afresh at every wake and frozen until the next one, so within a wake
+the tuned cutoff moves with temperature and supply.
 
 12.3 Crossings
 ~~~~~~~~~~~~~~

@@ -4,8 +4,10 @@ Drift-Sieve is a sixth-order Gm-C anti-aliasing low-pass hard macro on SKY130 fo
 audio ADC of a sensor chip's microphone and vibration channel. It has three cutoff settings
 of 4, 10 and 20 kHz, meets every row of its specification at the locked corners (0 C at
 1.62 V on slow silicon, 70 C at 1.98 V on fast silicon) and over mismatch, and wakes from
-power-down in a bounded time. Its transconductors are symmetrical OTAs, so its output sits
-within 2 mV of its input in every setting. By default the cutoff is untrimmed and follows
+power-down in a bounded time. Its transconductors are symmetrical OTAs, so its output has
+no systematic offset: without mismatch it sits within 2 mV of an input at mid-rail in every
+setting at the locked corners (the offset rows). Mismatch adds a random offset, which is
+not specified. By default the cutoff is untrimmed and follows
 R Cmim. At the crossings of transistors against passives it then spans 0.69 to 1.37 of each
 setting, because the kit's passives alone span 1.69 to 1 against the window's 1.67 to 1.
 With tune high the macro trims every OTA's tail current at each wake against a 1.024 MHz
@@ -40,10 +42,8 @@ typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high resistors and capacitors)
 The one row from another run is the cutoff sigma over 48 samples, a record outside CI
 (`signoff sim signoff/drift_sieve.toml ac --corner typical,slow,fast --samples 48`, S+E).
 
-The untrimmed rows' figures were taken before the tuned mode joined the macro. Its run
-moved them little: the 4 kHz wake-up, for example, reads 672 us at slow (it was 668 us),
-because the capacitors are now held until the bias runs. The tuned rows come from the
-tuned bench in this landing's CI run.
+The untrimmed rows' figures were taken before the tuned mode joined the macro. The tuned
+rows come from the tuned bench in this landing's CI run.
 
 | Row | Limit | Typical | Slow | Fast | Source | Status |
 |---|---|---|---|---|---|---|
@@ -67,9 +67,9 @@ tuned bench in this landing's CI run.
 | THD, stretch | at most -50 dBc | -57.3 | -55.7 | -58.5 | S+E | met |
 | THD, design target of the symmetrical OTA (project row) | at most -60 dBc | -57.3 | -55.7 | -58.5 | S+E | pending |
 | Output DC minus input DC, every setting (project rows) | -3 to 3 mV | -0.49 to 0.21 mV | -1.47 to -1.24 mV | 0.58 to 1.84 mV | S+E | met |
-| Wake-up, 4 kHz setting, input 50 mV above and below mid-rail | at most 1000 us | 531 | 668 | 471 | S+E | met |
-| Wake-up, 10 kHz setting | at most 1000 us | 229 | 305 | 189 | S+E | met |
-| Wake-up, 20 kHz setting | at most 1000 us | 125 | 181 | 94 | S+E | met |
+| Wake-up, 4 kHz setting, input 50 mV above and below mid-rail, tuner left out | at most 1000 us | 531 | 668 | 471 | S+E | met |
+| Wake-up, 10 kHz setting, tuner left out | at most 1000 us | 229 | 305 | 189 | S+E | met |
+| Wake-up, 20 kHz setting, tuner left out | at most 1000 us | 125 | 181 | 94 | S+E | met |
 | Supply current, 20 kHz setting | at most 20 uA, typical | 9.56 uA | | | S+E | met |
 | Power-down current, divider included | at most 1 uA, fast | | | 0.457 uA | S+E | met |
 | Held capacitor offset in power-down | at most 10 mV | 0.390 mV | 1.045 mV | 0.068 mV | S+E | met |
@@ -80,7 +80,7 @@ tuned bench in this landing's CI run.
 | Biquad Q over Butterworth, smallest (project row) | at least 0.9 | 0.946 | 0.943 | 0.949 | S+E | met |
 | Biquad Q over Butterworth, 16 samples at typical | at most 1.5 | 1.080 to 1.120 | | | S+E | met |
 | Step residue after six cutoff periods, both polarities (project row) | at most 5 % | 1.17 % | 1.73 % | 0.99 % | S+E | met |
-| Bias start-up | at most 200 us | 82.8 | 116.8 | 65.3 | S+E | met |
+| Bias start-up, tuner left out | at most 200 us | 82.8 | 116.8 | 65.3 | S+E | met |
 | Bias pair, resistor-side device VSD (project row) | at least 4 UT | 13.8 | 20.6 | 6.8 | S+E | met |
 | vtune master pair VSD, every setting (project row) | at least 4 UT | 18.4 | 31.5 | 5.9 | S+E | met |
 | Control bench failures, reset unknowns | 0 | 0, 0 | | | RTL and gates, Icarus | met (Icarus) |
@@ -99,6 +99,10 @@ tuned bench in this landing's CI run.
 | Tuning time, first code change to ready (project rows) | at most 250 us | 234 | 234 | 234 | S+E, tuned bench | met |
 | Supply current while tuning, 20 kHz setting (project row) | at most 20 uA, typical | 16.3 uA | | | S+E, tuned bench | met |
 | Settling after a supply ramp with pd_n high (project rows) | at most 1000 us | | | | S+E, power-on bench | pending |
+
+The wake-up and bias start-up figures were taken with the tuner left out. With the tuner in
+place the bias settles later and the 10 and 20 kHz settings wake later, within the 1000 us
+row.
 
 The drawn Q of each biquad deliberately departs from the Butterworth Q, so that the OTA's
 phase and finite gain bring the passband onto the Butterworth shape (doc/design.rst,
@@ -201,7 +205,7 @@ only load on clk and is closed after tuning and in power-down. With tune high an
 clock the filter runs near its untrimmed cutoff and ready stays low. With tune low the
 macro is the untrimmed filter, its cutoff follows R Cmim, and ready follows the running
 state. The code is found afresh at every wake and frozen until the next one, so within a
-wake the tuned cutoff drifts with temperature like the untrimmed one, about -0.08 %/K.
+wake the tuned cutoff moves with temperature and supply.
 The method and its budget are in doc/design.rst, section 6.
 
 ### 3.2 Commands
