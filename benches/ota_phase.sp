@@ -70,9 +70,11 @@ foreach code 0 2
   let diode_na = 4e9 * @m.xota1.xdr1.msky130_fd_pr__nfet_01v8[id]
   let pair_gm_us = 12e6 * @m.xota1.xinp1.msky130_fd_pr__pfet_01v8_lvt[gm]
 
-  * output resistance of the stacked copy and of the mirror output
-  let r_top = 1 / @m.xota1.xcr1.msky130_fd_pr__nfet_01v8[gds]
-  let r_lower = r_top
+  * output resistance of the self-cascoded copy and of the mirror output
+  let r_copy = 1 / @m.xota1.xcr1.msky130_fd_pr__nfet_01v8[gds]
+  let r_cascode = 1 / @m.xota1.xcr2.msky130_fd_pr__nfet_01v8[gds]
+  let gm_cascode = @m.xota1.xcr2.msky130_fd_pr__nfet_01v8[gm] + @m.xota1.xcr2.msky130_fd_pr__nfet_01v8[gmbs]
+  let r_lower = r_copy + r_cascode + gm_cascode * r_cascode * r_copy
   let r_upper = 2 / (@m.xota1.xmo1.msky130_fd_pr__pfet_01v8[gds] + @m.xota1.xmo2.msky130_fd_pr__pfet_01v8[gds])
   let r_out = r_lower * r_upper / (r_lower + r_upper)
 

@@ -31,42 +31,42 @@ xsw2    vtune  en2    drain2 vss  sky130_fd_pr__nfet_01v8      w=2  l=0.5 ad=0.5
 xsw3    vtune  en3    drain3 vss  sky130_fd_pr__nfet_01v8      w=4  l=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ eight units
 
 * unit sinks, 1 2 4 8
-* The 4 and 8 groups are 6.4 % and 14.8 % wider than their count, because the
+* The 4 and 8 groups are 11.9 % and 25.3 % wider than their count, because the
 * OTA pair's gm/ID falls with its current density. The settings then stand at
 * 2.5 and 5 times the 4 kHz cutoff at every corner.
-* Each unit is a composite pair on vbn: an 8/20 device at the bottom and an 8/2
-* top device that holds it near 3 UT, so the unit current does
-* not follow vtune as vdd moves.
-xu0ab   mid0   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8  l=20  ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 8/20, 5.6 times the W/L of the bias diode
-xu0at   drain0 vbn    mid0  vss   sky130_fd_pr__nfet_01v8      w=8  l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58  $ W/L ten times the bottom
-xu1ab   mid1   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8  l=20  ad=2.32 as=2.32 pd=16.58 ps=16.58
-xu1bb   mid1   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8  l=20  ad=2.32 as=2.32 pd=16.58 ps=16.58
-xu1at   drain1 vbn    mid1  vss   sky130_fd_pr__nfet_01v8      w=8  l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
-xu1bt   drain1 vbn    mid1  vss   sky130_fd_pr__nfet_01v8      w=8  l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
-xu2ab   mid2   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8.51 l=20 ad=2.4679 as=2.4679 pd=17.6 ps=17.6
-xu2bb   mid2   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8.51 l=20 ad=2.4679 as=2.4679 pd=17.6 ps=17.6
-xu2cb   mid2   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8.51 l=20 ad=2.4679 as=2.4679 pd=17.6 ps=17.6
-xu2db   mid2   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8.51 l=20 ad=2.4679 as=2.4679 pd=17.6 ps=17.6
-xu2at   drain2 vbn    mid2  vss   sky130_fd_pr__nfet_01v8      w=8.51 l=2  ad=2.4679 as=2.4679 pd=17.6 ps=17.6
-xu2bt   drain2 vbn    mid2  vss   sky130_fd_pr__nfet_01v8      w=8.51 l=2  ad=2.4679 as=2.4679 pd=17.6 ps=17.6
-xu2ct   drain2 vbn    mid2  vss   sky130_fd_pr__nfet_01v8      w=8.51 l=2  ad=2.4679 as=2.4679 pd=17.6 ps=17.6
-xu2dt   drain2 vbn    mid2  vss   sky130_fd_pr__nfet_01v8      w=8.51 l=2  ad=2.4679 as=2.4679 pd=17.6 ps=17.6
-xu3ab   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=9.18 l=20 ad=2.6622 as=2.6622 pd=18.94 ps=18.94
-xu3bb   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=9.18 l=20 ad=2.6622 as=2.6622 pd=18.94 ps=18.94
-xu3cb   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=9.18 l=20 ad=2.6622 as=2.6622 pd=18.94 ps=18.94
-xu3db   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=9.18 l=20 ad=2.6622 as=2.6622 pd=18.94 ps=18.94
-xu3eb   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=9.18 l=20 ad=2.6622 as=2.6622 pd=18.94 ps=18.94
-xu3fb   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=9.18 l=20 ad=2.6622 as=2.6622 pd=18.94 ps=18.94
-xu3gb   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=9.18 l=20 ad=2.6622 as=2.6622 pd=18.94 ps=18.94
-xu3hb   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=9.18 l=20 ad=2.6622 as=2.6622 pd=18.94 ps=18.94
-xu3at   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=9.18 l=2  ad=2.6622 as=2.6622 pd=18.94 ps=18.94
-xu3bt   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=9.18 l=2  ad=2.6622 as=2.6622 pd=18.94 ps=18.94
-xu3ct   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=9.18 l=2  ad=2.6622 as=2.6622 pd=18.94 ps=18.94
-xu3dt   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=9.18 l=2  ad=2.6622 as=2.6622 pd=18.94 ps=18.94
-xu3et   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=9.18 l=2  ad=2.6622 as=2.6622 pd=18.94 ps=18.94
-xu3ft   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=9.18 l=2  ad=2.6622 as=2.6622 pd=18.94 ps=18.94
-xu3gt   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=9.18 l=2  ad=2.6622 as=2.6622 pd=18.94 ps=18.94
-xu3ht   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=9.18 l=2  ad=2.6622 as=2.6622 pd=18.94 ps=18.94
+* Each unit is a composite pair on vbn: an 8/20 device at the bottom and a 24/2
+* top device that holds it near 3.4 UT, so the unit current does not follow
+* vtune as vdd moves.
+xu0ab   mid0   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 8/20, 5.6 times the W/L of the bias diode
+xu0at   drain0 vbn    mid0  vss   sky130_fd_pr__nfet_01v8      w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ W/L thirty times the bottom
+xu1ab   mid1   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xu1bb   mid1   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xu1at   drain1 vbn    mid1  vss   sky130_fd_pr__nfet_01v8      w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xu1bt   drain1 vbn    mid1  vss   sky130_fd_pr__nfet_01v8      w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xu2ab   mid2   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8.95 l=20 ad=2.595 as=2.595 pd=18.48 ps=18.48
+xu2bb   mid2   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8.95 l=20 ad=2.595 as=2.595 pd=18.48 ps=18.48
+xu2cb   mid2   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8.95 l=20 ad=2.595 as=2.595 pd=18.48 ps=18.48
+xu2db   mid2   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=8.95 l=20 ad=2.595 as=2.595 pd=18.48 ps=18.48
+xu2at   drain2 vbn    mid2  vss   sky130_fd_pr__nfet_01v8      w=26.85 l=2 ad=7.787 as=7.787 pd=54.28 ps=54.28
+xu2bt   drain2 vbn    mid2  vss   sky130_fd_pr__nfet_01v8      w=26.85 l=2 ad=7.787 as=7.787 pd=54.28 ps=54.28
+xu2ct   drain2 vbn    mid2  vss   sky130_fd_pr__nfet_01v8      w=26.85 l=2 ad=7.787 as=7.787 pd=54.28 ps=54.28
+xu2dt   drain2 vbn    mid2  vss   sky130_fd_pr__nfet_01v8      w=26.85 l=2 ad=7.787 as=7.787 pd=54.28 ps=54.28
+xu3ab   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=10.02 l=20 ad=2.906 as=2.906 pd=20.62 ps=20.62
+xu3bb   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=10.02 l=20 ad=2.906 as=2.906 pd=20.62 ps=20.62
+xu3cb   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=10.02 l=20 ad=2.906 as=2.906 pd=20.62 ps=20.62
+xu3db   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=10.02 l=20 ad=2.906 as=2.906 pd=20.62 ps=20.62
+xu3eb   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=10.02 l=20 ad=2.906 as=2.906 pd=20.62 ps=20.62
+xu3fb   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=10.02 l=20 ad=2.906 as=2.906 pd=20.62 ps=20.62
+xu3gb   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=10.02 l=20 ad=2.906 as=2.906 pd=20.62 ps=20.62
+xu3hb   mid3   vbn    vss   vss   sky130_fd_pr__nfet_01v8      w=10.02 l=20 ad=2.906 as=2.906 pd=20.62 ps=20.62
+xu3at   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=30.06 l=2 ad=8.717 as=8.717 pd=60.7 ps=60.7
+xu3bt   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=30.06 l=2 ad=8.717 as=8.717 pd=60.7 ps=60.7
+xu3ct   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=30.06 l=2 ad=8.717 as=8.717 pd=60.7 ps=60.7
+xu3dt   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=30.06 l=2 ad=8.717 as=8.717 pd=60.7 ps=60.7
+xu3et   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=30.06 l=2 ad=8.717 as=8.717 pd=60.7 ps=60.7
+xu3ft   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=30.06 l=2 ad=8.717 as=8.717 pd=60.7 ps=60.7
+xu3gt   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=30.06 l=2 ad=8.717 as=8.717 pd=60.7 ps=60.7
+xu3ht   drain3 vbn    mid3  vss   sky130_fd_pr__nfet_01v8      w=30.06 l=2 ad=8.717 as=8.717 pd=60.7 ps=60.7
 
 * estimated wire loads
 cwtune  vtune  vss  50f  $ estimated wire load, vtune runs to all six OTAs

@@ -6,7 +6,7 @@
 
 * core resistor
 * Trim the cutoff centring here. rseg alone sets R (eight segments, 1.28 MOhm at 159.8).
-.param rseg=161.8
+.param rseg=163.3
 xr1      vdd   r1    vss   sky130_fd_pr__res_high_po    w=0.35 l={rseg}
 xr2      r1    r2    vss   sky130_fd_pr__res_high_po    w=0.35 l={rseg}
 xr3      r2    r3    vss   sky130_fd_pr__res_high_po    w=0.35 l={rseg}
@@ -98,11 +98,12 @@ xn5_2    d5    gn    vss   vss   sky130_fd_pr__nfet_01v8      w=4 l=20 ad=1.16 a
 xn5_3    d5    gn    vss   vss   sky130_fd_pr__nfet_01v8      w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn5_4    d5    gn    vss   vss   sky130_fd_pr__nfet_01v8      w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn5_5    d5    gn    vss   vss   sky130_fd_pr__nfet_01v8      w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp5_1    vcp   vcp   vdd   vdd   sky130_fd_pr__pfet_01v8      w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58                $ regular-vt diode, also biases the lvt cascodes
-xp5_2    vcp   vcp   vdd   vdd   sky130_fd_pr__pfet_01v8      w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xp5_3    vcp   vcp   vdd   vdd   sky130_fd_pr__pfet_01v8      w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xp5_4    vcp   vcp   vdd   vdd   sky130_fd_pr__pfet_01v8      w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xp5_5    vcp   vcp   vdd   vdd   sky130_fd_pr__pfet_01v8      w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp5_1    d5p   vcp   vdd   vdd   sky130_fd_pr__pfet_01v8      w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58                $ regular-vt diode, also biases the lvt cascodes
+xp5_2    d5p   vcp   vdd   vdd   sky130_fd_pr__pfet_01v8      w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp5_3    d5p   vcp   vdd   vdd   sky130_fd_pr__pfet_01v8      w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp5_4    d5p   vcp   vdd   vdd   sky130_fd_pr__pfet_01v8      w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp5_5    d5p   vcp   vdd   vdd   sky130_fd_pr__pfet_01v8      w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpc5     vcp   vcp   d5p   d5p   sky130_fd_pr__pfet_01v8_lvt  w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58               $ same density as xpc6, so xp5 and xp6 see one VSD
 
 * output mirror
 xp6_1    d6    vcp   vdd   vdd   sky130_fd_pr__pfet_01v8      w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58                $ 8:5 with xp5, so xnd takes 4 I_u and vbn settles fast

@@ -76,6 +76,7 @@ xct2_1   x1a    thr2   sky130_fd_pr__cap_mim_m3_1  w=4.32 l=4.32
 xct2_2   x1a    thr2   sky130_fd_pr__cap_mim_m3_1  w=4.32 l=4.32
 xct2_3   x1a    thr2   sky130_fd_pr__cap_mim_m3_1  w=4.32 l=4.32
 xct2_4   x1a    thr2   sky130_fd_pr__cap_mim_m3_1  w=4.32 l=4.32
+xct2_5   x1a    thr2   sky130_fd_pr__cap_mim_m3_1  w=2.09 l=2.09  $ a quarter unit, centres the 10 kHz setting
 xct3_1   x1a    thr3   sky130_fd_pr__cap_mim_m3_1  w=4.32 l=4.32
 xct3_2   x1a    thr3   sky130_fd_pr__cap_mim_m3_1  w=4.32 l=4.32
 xct3_3   x1a    thr3   sky130_fd_pr__cap_mim_m3_1  w=4.32 l=4.32
@@ -84,10 +85,11 @@ xct3_5   x1a    thr3   sky130_fd_pr__cap_mim_m3_1  w=4.32 l=4.32
 xct3_6   x1a    thr3   sky130_fd_pr__cap_mim_m3_1  w=4.32 l=4.32
 xct3_7   x1a    thr3   sky130_fd_pr__cap_mim_m3_1  w=4.32 l=4.32
 xct3_8   x1a    thr3   sky130_fd_pr__cap_mim_m3_1  w=4.32 l=4.32
+xct3_9   x1a    thr3   sky130_fd_pr__cap_mim_m3_1  w=3.70 l=3.70  $ three quarters of a unit, centres the 20 kHz setting
 
 * reference input, the capacitance of x1a to vss
 * Both inputs then take the same charge from their auto-zero switches.
-xcr1     x1b    vss    sky130_fd_pr__cap_mim_m3_1  w=4.32 l=4.32  $ 65 units, Cc and Ct
+xcr1     x1b    vss    sky130_fd_pr__cap_mim_m3_1  w=4.32 l=4.32  $ 66 units, Cc and Ct with its two part units
 xcr2     x1b    vss    sky130_fd_pr__cap_mim_m3_1  w=4.32 l=4.32
 xcr3     x1b    vss    sky130_fd_pr__cap_mim_m3_1  w=4.32 l=4.32
 xcr4     x1b    vss    sky130_fd_pr__cap_mim_m3_1  w=4.32 l=4.32
@@ -152,6 +154,7 @@ xcr62    x1b    vss    sky130_fd_pr__cap_mim_m3_1  w=4.32 l=4.32
 xcr63    x1b    vss    sky130_fd_pr__cap_mim_m3_1  w=4.32 l=4.32
 xcr64    x1b    vss    sky130_fd_pr__cap_mim_m3_1  w=4.32 l=4.32
 xcr65    x1b    vss    sky130_fd_pr__cap_mim_m3_1  w=4.32 l=4.32
+xcr66    x1b    vss    sky130_fd_pr__cap_mim_m3_1  w=4.32 l=4.32
 
 * charge for Cc at the threshold step
 * thrb rises as thr falls and gives iout about the charge that Cc draws from it at

@@ -56,16 +56,16 @@ xoffp    iout   men    vcm    vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 a
 * The bottom plates (c1) form plate a, which moves between vg and iout and is
 * driven in both places. Plate b moves from iout to vg at the turnover and would
 * carry its substrate charge into the count, 0.8 % as a bottom plate.
-xcr1     b      a      sky130_fd_pr__cap_mim_m3_1  w=13.97 l=13.97  $ 398.8 fF, 3.988 pF in all for five-period phases, centred by the side on the tuned cutoffs at typical
-xcr2     b      a      sky130_fd_pr__cap_mim_m3_1  w=13.97 l=13.97
-xcr3     b      a      sky130_fd_pr__cap_mim_m3_1  w=13.97 l=13.97
-xcr4     b      a      sky130_fd_pr__cap_mim_m3_1  w=13.97 l=13.97
-xcr5     b      a      sky130_fd_pr__cap_mim_m3_1  w=13.97 l=13.97
-xcr6     b      a      sky130_fd_pr__cap_mim_m3_1  w=13.97 l=13.97
-xcr7     b      a      sky130_fd_pr__cap_mim_m3_1  w=13.97 l=13.97
-xcr8     b      a      sky130_fd_pr__cap_mim_m3_1  w=13.97 l=13.97
-xcr9     b      a      sky130_fd_pr__cap_mim_m3_1  w=13.97 l=13.97
-xcr10    b      a      sky130_fd_pr__cap_mim_m3_1  w=13.97 l=13.97
+xcr1     b      a      sky130_fd_pr__cap_mim_m3_1  w=13.75 l=13.75  $ 386.4 fF, 3.864 pF in all for five-period phases, centred by the side on the tuned cutoffs
+xcr2     b      a      sky130_fd_pr__cap_mim_m3_1  w=13.75 l=13.75
+xcr3     b      a      sky130_fd_pr__cap_mim_m3_1  w=13.75 l=13.75
+xcr4     b      a      sky130_fd_pr__cap_mim_m3_1  w=13.75 l=13.75
+xcr5     b      a      sky130_fd_pr__cap_mim_m3_1  w=13.75 l=13.75
+xcr6     b      a      sky130_fd_pr__cap_mim_m3_1  w=13.75 l=13.75
+xcr7     b      a      sky130_fd_pr__cap_mim_m3_1  w=13.75 l=13.75
+xcr8     b      a      sky130_fd_pr__cap_mim_m3_1  w=13.75 l=13.75
+xcr9     b      a      sky130_fd_pr__cap_mim_m3_1  w=13.75 l=13.75
+xcr10    b      a      sky130_fd_pr__cap_mim_m3_1  w=13.75 l=13.75
 
 * plate switches
 * All four are equal. The charge that the ca switches leave on plate b and vg when

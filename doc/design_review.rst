@@ -682,7 +682,8 @@ at typical, slow and fast, unless a row says otherwise.
      - moderate
      - Mechanism stated in doc/design.rst, 3.1.3. A 20/1 pair gives -60.7 dBc at slow but
        takes the cutoff's drift with it (doc/failures.rst, 1.27); the pair stays 10/0.5.
-     - thd bench: -57.3, -55.7 and -58.5 dBc; thd_low stands in signoff/pending.
+     - thd bench: -57.3, -55.7 and -58.5 dBc with the 10/0.5 pair; the 10/1 pair of row 64
+       meets thd_low (-66.0, -63.4 and -69.5 dBc).
    * - 43
      - The output range was given as 0.15 V from each rail; the followers' input stage
        sets it: at slow gm stays within 5 % from -0.25 to +0.27 V, at fast it falls 5.2 %
@@ -842,3 +843,9 @@ at the locked corners. Its findings are rows 51 to 63.
      - tune passes a latch while the macro is not running; kick passes two inverters,
        the first 2 um long.
      - logic bench: supply ramp with pd_n high and tune high tunes after bias_ok.
+   * - 64
+     - The untrimmed cutoff leaves its window at ss, 70 C, 1.62 V and ff, 0 C, 1.98 V.
+     - serious
+     - A 1 um pair, self-cascoded copies, wider bank tops and a cascoded bias mirror
+       diode, recentred (failure 1.37).
+     - signoff/extremes.toml in CI.

@@ -252,6 +252,49 @@ Figures are from the schematic unless a line says otherwise.
    midpoint, within about 2 % of vdd of vcm, and took the 4 kHz wake at slow to 1087 us
    against the 1 ms row. It was taken out, and power-on stays open.
 
+1.37 Untrimmed cutoff out of its window on slow silicon hot and fast silicon cold
+   The untrimmed cutoff fell about 0.12 %/K on slow silicon and rose 3.6 to 5.6 % from
+   1.62 to 1.98 V, so at ss, 70 C, 1.62 V it read 2932, 7387 and 14973 Hz and at ff, 0 C,
+   1.98 V 5195, 12750 and 25207 Hz, a spread of 1.77 to 1 in the 4 kHz setting against
+   the window's 1.67. The locked corners put slow silicon at 0 C and fast at 70 C, where
+   the drift pulled the cutoff back towards the centre, so no bench had run the two ends.
+   Three causes were found. The bias pair is in moderate inversion, so its I R grew by
+   14.6 % from 0 to 70 C at ss against 25.6 % for UT, while the OTA pair's gm/ID fell
+   almost as 1 / UT. The supply reached the gm
+   through the 1/4 copies, whose drains follow vdd (about 4 %/V of output conductance at
+   L = 16), through the 0.5 um pair, whose slope factor follows its VSD, and through the
+   bank units' drains on vtune. The output mirror of the bias copied 1.537 to 1.587 for
+   1.6, because xp6 sat at a lower VSD than its diode xp5, and the error moved with
+   temperature. Three attempts were made. First, the bias pair was shortened from 6 to 3
+   and 1.5 um, which brought the core current nearer PTAT and halved the temperature
+   drift, but the supply term stayed at 4 to 5 % and the 4 kHz setting still spanned about
+   1.68 to 1, and at 1 um the pair lost its headroom at fast. Second, the 0.5 um pair was
+   kept and both copies were self-cascoded with the bank units' top devices widened; the
+   supply term stayed at 2 to 4 %, because the short pair still followed its VSD. Third,
+   the pair became 12 fingers of 10/1, both copies are self-cascoded by a 4/2 device, the
+   bank units' top devices are three times wider, and xp5 has a cascode at xpc6's density.
+   A bias pair of 8 um was also tried with it and took the bias start-up at slow to 234 us
+   against the 200 us row. The supply term is now 1.4 to 1.8 % and the temperature drift
+   about -0.07 %/K in the 4 kHz setting and under -0.01 %/K in the 20 kHz setting.
+   The higher OTA gain moved the stage Q, so the unit counts and stage Ceq were found
+   again by a minimax of the shape, and rseg and the bank's 4 and 8 groups recentred the
+   settings. THD at 100 mVpp fell to -63.4 dBc at slow with the longer pair.
+
+1.38 Tuned settings apart after the OTA change
+   With the OTA of failure 1.37 the tuned 4 kHz cutoff came out 4.8 % above a fifth of the
+   20 kHz one at typical, against 3.8 % before, while the 10 and 20 kHz settings stayed
+   where they were. Over the crossings the 4 kHz setting read 4011 to 4238 Hz, over the
+   4.2 kHz limit at two of them, and the 20 kHz code reached 255 at ss with low passives.
+   The model bench puts the static relation of gm to cutoff within 0.5 % between the
+   settings, and a tap divider of a quarter of the impedance moved the 4 kHz figure by
+   under 1 %, so the rest lies in the tuning transient, and its cause was not found. Cref
+   was made 3.1 % smaller, and a quarter unit joined the 4-unit Ct group and three quarters
+   of a unit the 8-unit group, which brought the three settings to one centre. A first
+   trim with half a unit in the 8-unit group left the 20 kHz code at 255 at ss with low
+   passives. The tuned cutoffs now lie within 3886 to 4129, 9746 to 10147 and 19797 to
+   20918 Hz over the locked corners and the crossings, and the 4 kHz setting's 3 sigma
+   over mismatch within 3768 to 4254 Hz.
+
 2. Benches and tools
 --------------------
 

@@ -27,16 +27,16 @@ SMALLEST_SIDE_UM = 20.0
 # wire loads, and LVS would refuse them as ideal capacitors.
 DRAWN = {"biquad_high_q"}
 
-# The drawn Q is the Butterworth Q over a factor, and biquad_high_q's Ceq sits 2 %
-# over the others. The OTA's mirror phase raises each Q, its finite gain lowers
-# it, and the lag grows as the MIM capacitance falls, so the factors and Ceq are
-# the minimax of the ac bench's shape figure over the settings and the three
-# corners, with biquad_high_q extracted (doc/design.rst, section 3.1).
+# The drawn Q is the Butterworth Q over a factor, and the stages' Ceq differ by a
+# few percent. The OTA's mirror phase raises each Q, and the lag grows as the MIM
+# capacitance falls, so the unit counts and Ceq are the minimax of the ac
+# bench's shape figure over the settings and the three corners, with
+# biquad_high_q extracted (doc/design.rst, section 3.1).
 # name, Q, Butterworth over drawn Q, C1 units, C2 units, Ceq in F, load on C2 in F
 BIQUADS = [
-    ("biquad_low_q",  0.5176, 1.0734, 31, 7,  19.86e-12, 0.0),
-    ("biquad_mid_q",  0.7071, 0.9495, 11, 6, 19.94e-12, 0.0),
-    ("biquad_high_q", 1.9319, 1.0841, 7,  21, 20.27e-12, 2e-12),
+    ("biquad_low_q",  0.5176, 1.0562, 30, 7,  19.86e-12, 0.0),
+    ("biquad_mid_q",  0.7071, 0.9908, 10, 5,  19.24e-12, 0.0),
+    ("biquad_high_q", 1.9319, 1.0833, 7,  21, 19.81e-12, 2e-12),
 ]
 
 

@@ -23,7 +23,7 @@ DIFFERENTIAL_V = 0.4
 # to keep the bench short. Input levels are fractions of vdd / 2 over mid-rail,
 # output levels volts from the rail, the last of which is the reference.
 LARGE_SETTING = "10k"
-LEVELS = [0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2]
+LEVELS = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2]
 EDGES_V = [0.01, 0.02, 0.03, 0.05, 0.08, 0.3]
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n"
 

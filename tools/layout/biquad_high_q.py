@@ -17,8 +17,9 @@ from biquads import arrays  # noqa: E402
 # ------------------------------------------------------------------------------
 
 TAIL_W,   TAIL_L,   TAIL_COUNT   = 3.0,  16.0, 2
-PAIR_W,   PAIR_L,   PAIR_FINGERS = 10.0, 0.5,  12
+PAIR_W,   PAIR_L,   PAIR_FINGERS = 10.0, 1.0,  12
 LOAD_W,   LOAD_L                 = 1.25, 16.0
+CASCODE_W, CASCODE_L             = 4.0,  2.0
 MIRROR_W, MIRROR_L               = 5.0,  4.0
 SWITCH_W, SWITCH_L               = 1.0,  0.5
 
@@ -30,6 +31,10 @@ PAIR_ORDER = "ABBABA"
 # L and D copies R. The right half is the left half mirrored with the sides
 # swapped, and each copy stands exactly at the centroid of its own four loads.
 LOAD_ORDER = "LRLRCDLRLR"
+
+# Self-cascodes of the two copies, side by side in a strip of their own, with an
+# off dummy at each end
+CASCODE_ORDER = "CD"
 
 # PMOS mirror fingers in one strip, D the flip diode and O the output
 MIRROR_ORDER = "DOOD"
@@ -228,7 +233,7 @@ def row(y0, x0, groups, tracks):
 # ------------------------------------------------------------------------------
 # tail, left, right and flip are the OTA's own nets and take its number.
 
-LOCAL = ["tail", "left", "right", "flip"]
+LOCAL = ["tail", "left", "right", "flip", "cmidl", "cmidr"]
 
 
 def ota(y0, number, inp, inn, out, tracks, first=()):
@@ -239,15 +244,22 @@ def ota(y0, number, inp, inn, out, tracks, first=()):
     units = {
         "L": device(LOAD_W, LOAD_L, "left", "left", "vss"),
         "R": device(LOAD_W, LOAD_L, "right", "right", "vss"),
-        "C": device(LOAD_W, LOAD_L, "flip", "left", "vss"),
-        "D": device(LOAD_W, LOAD_L, out, "right", "vss"),
+        "C": device(LOAD_W, LOAD_L, "cmidl", "left", "vss"),
+        "D": device(LOAD_W, LOAD_L, "cmidr", "right", "vss"),
     }
+    tops = {
+        "C": device(CASCODE_W, CASCODE_L, "flip", "left", "cmidl"),
+        "D": device(CASCODE_W, CASCODE_L, out, "right", "cmidr"),
+    }
+    stub = device(CASCODE_W, CASCODE_L, "vss", "vss", "vss")
+    cascodes = [stub] + [tops[letter] for letter in CASCODE_ORDER] + [stub]
     dummy = device(LOAD_W, LOAD_L, "vss", "vss", "vss")
     loads = [dummy] + [units[letter] for letter in LOAD_ORDER] + [dummy]
     tail = (TAIL_W, TAIL_L, ["tail", "vdd"] * (TAIL_COUNT // 2) + ["tail"], ["vtune"] * TAIL_COUNT)
     off = device(MIRROR_W, MIRROR_L, "vdd", "vdd", "vdd")
     groups = [
         ("n", "vss", loads, False),
+        ("n", "vss", cascodes, False),
         ("p", "tail", pair_strips(inn, inp), True),
         ("p", "vdd", [tail], False),
         ("p", "vdd", [off, mirror_strip(out), off], False),
