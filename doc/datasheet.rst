@@ -6,14 +6,16 @@ Drift-Sieve datasheet
 
 Drift-Sieve is a sixth-order Butterworth Gm-C anti-aliasing low-pass hard macro on
 SKY130 for the audio ADC of a sensor chip. Three cutoff settings of 4, 10 and 20 kHz are
-selected by a static code. The cutoff is untrimmed and follows 1 / (R C) of the kit's
-resistor and MIM capacitor. It holds its window at the three locked corners (slow silicon
-at 0 C and 1.62 V, typical at 27 C and 1.8 V, fast silicon at 70 C and 1.98 V, section 4)
-and over mismatch there (section 5). Where the transistor and passive corners cross, the
-untrimmed cutoff spans 0.69 to 1.37 of each setting and leaves its window at four of the
-eight crossings (section 6), because the passives alone span 1.69 to 1 against the
-window's 1.67 to 1. A tuned mode that trims the cutoff against the ADC clock is later
-work. In power-down every integrating capacitor is held at mid-rail, so the filter wakes
+selected by a static code. By default the cutoff is untrimmed and follows 1 / (R C) of the
+kit's resistor and MIM capacitor. It holds its window at the three locked corners (slow
+silicon at 0 C and 1.62 V, typical at 27 C and 1.8 V, fast silicon at 70 C and 1.98 V,
+section 4), over mismatch there (section 5), and on slow silicon at 70 C and 1.62 V and
+fast silicon at 0 C and 1.98 V, where temperature and supply take it furthest (section 6).
+Where the transistor and passive corners cross, the untrimmed cutoff spans 0.68 to 1.37
+of each setting and leaves its window at six of the eight crossings (section 6), because
+the passives alone span 1.69 to 1 against the window's 1.67 to 1. A tuned mode trims the
+cutoff against the ADC clock at every wake and holds it within 5 % there (section 12). In
+power-down every integrating capacitor is held at mid-rail, so the filter wakes
 into its running state in a bounded time. The macro is built with the kit's 1.8 V MOS
 devices, cap_mim_m3_1 capacitors and res_high_po resistors, and its control logic is
 sky130_fd_sc_hd cells placed and routed by the stock OpenROAD flow.
@@ -87,8 +89,8 @@ times the power-down budget. vcm charges the held capacitors (136 pF of MIM) thr
 divider alone in power-down, so the macro must stay in power-down for 0.6 ms after the
 supply has settled before it is woken. Woken 0.6 ms after the supply ramp at slow in the
 4 kHz setting (late_wake, ``signoff sim signoff/drift_sieve.toml late_wake --corner
-slow``, S+E), vcm starts at 0.765 V against its settled 0.858 V and the output is within
-2 mV of its running level after 808 µs, inside the 1000 µs of the wake-up row.
+slow``, S+E), vcm starts at 0.767 V against its settled 0.860 V and the output is within
+2 mV of its running level after 710 µs, inside the 1000 µs of the wake-up row.
 
 4. Electrical characteristics
 -----------------------------
@@ -102,7 +104,8 @@ figure comes from:
 - S+E: transistor netlists of every block, with junction areas and estimated wire loads,
   and biquad_high_q as its extracted layout (capacitance only). The top level is a
   schematic. The run is ``signoff run signoff/drift_sieve.toml`` (CI, SIGNOFF OPEN, with
-  the project row thd_low pending).
+  the project rows of the power-on settling and the tuned 4 kHz cutoff over mismatch
+  pending).
 - E: biquad_high_q extracted, on the schematic control, bias, bank and reference, from
   ``signoff run signoff/biquad_high_q.toml`` (CI, SIGNOFF PASS).
 - M: the Verilog-A model with its parameters from the model bench at the same corner,
@@ -112,8 +115,8 @@ figure comes from:
   signoff/drift_sieve.toml`` (CI).
 
 Min and max are the lowest and highest of the three corners, and typical is the typical
-corner. Every row of the specification is met. The project row on THD at -60 dBc, the
-design target of the symmetrical OTA, is not (section 8). Figures are from the runs of
+corner. Every row of the specification is met, and so is the project row on THD at
+-60 dBc, the design target of the symmetrical OTA. Figures are from the runs of
 2026-12-25.
 
 .. list-table::
@@ -129,120 +132,120 @@ design target of the symmetrical OTA, is not (section 8). Figures are from the r
      - Unit
    * - Cutoff, 4 kHz setting
      - 3000 to 5000
-     - 3193
-     - 3844
-     - 4697
+     - 3208
+     - 3833
+     - 4704
      - S+E
      - Hz
    * - Cutoff, 10 kHz setting
      - 7500 to 12500
-     - 7961
-     - 9575
-     - 11701
+     - 7992
+     - 9595
+     - 11866
      - S+E
      - Hz
    * - Cutoff, 20 kHz setting
      - 15000 to 25000
-     - 15974
-     - 19191
-     - 23472
+     - 15961
+     - 19174
+     - 23829
      - S+E
      - Hz
    * - Cutoff, code 11
      - 15000 to 25000
-     - 15974
-     - 19191
-     - 23472
+     - 15961
+     - 19174
+     - 23829
      - S+E
      - Hz
    * - 20 kHz to 4 kHz cutoff ratio (stretch)
      - 4.9 to 5.1
-     - 4.993
-     - 4.993
-     - 5.002
+     - 4.976
+     - 5.003
+     - 5.066
      - S+E
      -
    * - Passband against Butterworth, 0.1 to 1.5 fc (project row)
      - at most 0.5
-     - 0.23
-     - 0.23
-     - 0.39
+     - 0.12
+     - 0.12
+     - 0.44
      - S+E
      - dB
    * - Attenuation at 160 kHz, 20 kHz setting
      - at least 60
-     - 106.7
-     - 119.5
-     - 130.6
+     - 114.5
+     - 134.4
+     - 134.4
      - S+E
      - dB
    * - Attenuation at 160 kHz with 5 fF from in, biquad_low_q and biquad_mid_q onto out (project row)
      - at least 60
-     - 76.3
-     - 77.1
-     - 78.0
+     - 76.0
+     - 76.9
+     - 77.8
      - S+E
      - dB
    * - Output noise, 20 Hz to 20 kHz, 20 kHz setting (.noise)
      - at most 150
-     - 79.8
-     - 82.5
-     - 82.5
+     - 72.4
+     - 77.6
+     - 77.6
      - S+E
      - µVrms
    * - Output noise, 20 Hz to 20 kHz, 4 kHz setting (.noise, project row)
      - at most 150
-     - 81.9
-     - 90.9
-     - 104.4
+     - 80.4
+     - 88.8
+     - 101.5
      - S+E
      - µVrms
    * - THD, 100 mVpp at 1 kHz, 10 kHz setting
      - at most -40 (stretch -50)
-     - -58.5
-     - -57.3
-     - -55.7
+     - -69.5
+     - -66.0
+     - -63.4
      - S+E
      - dBc
-   * - THD, 100 mVpp, design target of the symmetrical OTA (project row, not met)
+   * - THD, 100 mVpp, design target of the symmetrical OTA (project row)
      - at most -60
-     - -58.5
-     - -57.3
-     - -55.7
+     - -69.5
+     - -66.0
+     - -63.4
      - S+E
      - dBc
    * - Output DC minus input DC, every setting (project rows)
      - -3 to 3
-     - -1.47
-     - -0.49 to 0.21
-     - 1.84
+     - -0.61
+     - -0.22 to 0.04
+     - 0.37
      - S+E
      - mV
    * - Wake-up to within 2 mV of the running level, 4 kHz setting, input 50 mV above and below mid-rail, tuner left out
      - at most 1000
-     - 471
-     - 531
-     - 668
+     - 540
+     - 639
+     - 788
      - S+E
      - µs
    * - Wake-up, 10 kHz setting, tuner left out
      - at most 1000
-     - 189
-     - 229
-     - 305
+     - 220
+     - 275
+     - 358
      - S+E
      - µs
    * - Wake-up, 20 kHz setting, tuner left out
      - at most 1000
-     - 94
-     - 125
-     - 181
+     - 116
+     - 151
+     - 211
      - S+E
      - µs
    * - Supply current, 20 kHz setting (typical only)
      - at most 20
      -
-     - 9.56
+     - 11.09
      -
      - S+E
      - µA
@@ -250,105 +253,105 @@ design target of the symmetrical OTA, is not (section 8). Figures are from the r
      - at most 1
      -
      -
-     - 0.457
+     - 0.498
      - S+E
      - µA
    * - Held capacitor offset from mid-rail in power-down
      - at most 10
-     - 0.068
-     - 0.390
-     - 1.045
+     - 0.024
+     - 0.024
+     - 0.276
      - S+E
      - mV
    * - 1 kHz gain after wake-up, 20 kHz setting (typical only)
      - -0.5 to 0.5
      -
-     - -0.062
+     - -0.029
      -
      - S+E
      - dB
    * - 1 kHz over 50 kHz output, equal tones
      - at least 30
-     - 40.1
-     - 50.5
-     - 60.0
+     - 39.7
+     - 51.0
+     - 60.7
      - S+E
      - dB
    * - Phase margin, followers and reference buffer
      - at least 60
      - 82.3
-     - 83.5
-     - 84.5
+     - 83.4
+     - 84.3
      - S+E
      - deg
    * - Largest biquad Q over its Butterworth Q
      - at most 1.5
-     - 1.089
-     - 1.095
-     - 1.101
+     - 1.052
+     - 1.059
+     - 1.069
      - S+E
      -
    * - Smallest biquad Q over its Butterworth Q (project row)
      - at least 0.9
-     - 0.943
-     - 0.946
-     - 0.949
+     - 0.962
+     - 0.970
+     - 0.974
      - S+E
      -
    * - Biquad Q over Butterworth, extracted biquad_high_q alone
      - at most 1.5
-     - 0.965
-     - 0.975
-     - 0.985
+     - 0.969
+     - 0.980
+     - 0.988
      - E
      -
    * - Step residue after six cutoff periods, both polarities (project row)
      - at most 5
-     - 0.99
-     - 1.17
-     - 1.73
+     - 0.28
+     - 0.63
+     - 1.33
      - S+E
      - %
    * - Bias start-up, tuner left out
      - at most 200
-     - 65.3
-     - 82.8
-     - 116.8
+     - 69.4
+     - 89.1
+     - 125.8
      - S+E
      - µs
    * - Bias pair, resistor-side device VSD, 20 kHz setting (project row)
      - at least 4
-     - 6.82
-     - 13.81
-     - 20.59
+     - 6.80
+     - 13.80
+     - 20.57
      - S+E
      - UT
    * - vtune master pair VSD, every setting (project row)
      - at least 4
-     - 5.87
-     - 18.40
-     - 31.47
+     - 6.20
+     - 18.86
+     - 32.06
      - S+E
      - UT
    * - Model cutoff error, 4 kHz setting
      - at most 3
-     - 0.135
-     - 0.152
-     - 0.152
+     - 0.057
+     - 0.059
+     - 0.069
      - S+E, M
      - %
    * - Model cutoff error, 10 kHz setting
      - at most 3
-     - 0.124
-     - 0.142
-     - 0.167
+     - 0.073
+     - 0.077
+     - 0.089
      - S+E, M
      - %
    * - Model cutoff error, 20 kHz setting
      - at most 3
+     - 0.095
+     - 0.103
      - 0.123
-     - 0.142
-     - 0.156
      - S+E, M
      - %
    * - Control testbench failures, reset unknowns (Icarus)
@@ -360,16 +363,16 @@ design target of the symmetrical OTA, is not (section 8). Figures are from the r
      -
    * - Worst setup slack, slow and fast Liberty, 5 % derate
      - at least 0
-     - 58.64
+     - 486.8
      -
-     - 59.46
+     - 487.1
      - F
      - ns
    * - Worst hold slack, slow and fast Liberty, 5 % derate
      - at least 0
-     - 0.135
+     - 0.184
      -
-     - 0.366
+     - 0.516
      - F
      - ns
    * - Routing DRC violations after detailed routing
@@ -394,14 +397,14 @@ The stopband rows are for the schematic top level with the extracted biquad_high
 top level is not drawn yet, and its drawn layout must keep less than 5 fF from the input
 and from the outputs of biquad_low_q and biquad_mid_q to the output. The coupling row
 places 5 fF from all three at once. With 20 fF from each, the 160 kHz attenuation falls
-to 65.1 dB at typical (coupling bench with 20 fF, run once on a copy, S+E). The coupling row
+to 64.9 dB at typical (coupling bench with 20 fF, run once on a copy, S+E). The coupling row
 is from ``signoff run signoff/drift_sieve.toml``.
 
 The OTA is symmetrical, so the DC output has no systematic offset. Without mismatch and
-with the input at mid-rail it sits between -1.47 and +1.84 mV of the input over the
+with the input at mid-rail it sits between -0.61 and +0.37 mV of the input over the
 settings and corners (offset bench, S+E). Mismatch adds a random offset, which is not
-specified. The wake_trace bench at typical, without mismatch, settles 49.7, 49.4 and
-49.2 mV above mid-rail in the 4, 10 and 20 kHz settings for an input 50 mV above it.
+specified. The wake_trace bench at typical, without mismatch, settles 49.9, 49.8 and
+49.7 mV above mid-rail in the 4, 10 and 20 kHz settings for an input 50 mV above it.
 
 5. Mismatch
 -----------
@@ -417,15 +420,15 @@ lowest and highest sample, and the sigma of the 16 samples that CI judges.
 =======  =======  ========  ========  =======  =================  ============
 Corner   Setting  Mean      Sigma     Sigma    48 samples         Sigma, CI 16
 =======  =======  ========  ========  =======  =================  ============
-typical  4 kHz    3840  Hz  57.2 Hz   1.49 %   3681 to 3972 Hz    1.08 %
-typical  10 kHz   9568  Hz  124 Hz    1.29 %   9274 to 9882 Hz    1.07 %
-typical  20 kHz   19182 Hz  230 Hz    1.20 %   18674 to 19848 Hz  1.10 %
-slow     4 kHz    3189  Hz  52.6 Hz   1.65 %   3040 to 3313 Hz    1.20 %
-slow     10 kHz   7953  Hz  114 Hz    1.43 %   7673 to 8247 Hz    1.18 %
-slow     20 kHz   15963 Hz  213 Hz    1.33 %   15473 to 16592 Hz  1.22 %
-fast     4 kHz    4692  Hz  61.1 Hz   1.30 %   4528 to 4831 Hz    0.94 %
-fast     10 kHz   11696 Hz  132 Hz    1.13 %   11393 to 12027 Hz  0.94 %
-fast     20 kHz   23461 Hz  246 Hz    1.05 %   22947 to 24158 Hz  0.96 %
+typical  4 kHz    3833  Hz  69.6 Hz   1.81 %   3665 to 4014 Hz    1.90 %
+typical  10 kHz   9596  Hz  159 Hz    1.65 %   9127 to 9965 Hz    1.61 %
+typical  20 kHz   19181 Hz  286 Hz    1.49 %   18362 to 19815 Hz  1.50 %
+slow     4 kHz    3209  Hz  63.3 Hz   1.97 %   3055 to 3373 Hz    2.07 %
+slow     10 kHz   7992  Hz  144 Hz    1.81 %   7568 to 8329 Hz    1.77 %
+slow     20 kHz   15967 Hz  262 Hz    1.64 %   15225 to 16555 Hz  1.67 %
+fast     4 kHz    4705  Hz  76.2 Hz   1.62 %   4519 to 4902 Hz    1.68 %
+fast     10 kHz   11867 Hz  174 Hz    1.47 %   11347 to 12270 Hz  1.42 %
+fast     20 kHz   23834 Hz  315 Hz    1.32 %   22936 to 24529 Hz  1.32 %
 =======  =======  ========  ========  =======  =================  ============
 
 The mismatch rows are listed below, from the 16 samples of CI. The mean less 3 sigma is
@@ -435,47 +438,69 @@ window is smallest.
 ==============================================  ================  =================
 Row                                             Limit             Figure
 ==============================================  ================  =================
-Cutoff, 4 kHz setting, mean and 3 sigma         3000 to 5000 Hz   3098 to 4854 Hz
-Cutoff, 10 kHz setting, mean and 3 sigma        7500 to 12500 Hz  7726 to 12092 Hz
-Cutoff, 20 kHz setting, mean and 3 sigma        15 to 25 kHz      15483 to 24261 Hz
-Cutoff, 20 kHz setting, samples at typical      15 to 25 kHz      18966 to 19848 Hz
-Passband shape, samples at slow and fast        at most 1.0 dB    0.15 to 0.72 dB
-Largest biquad Q over Butterworth, typical      at most 1.5       1.080 to 1.120
+Cutoff, 4 kHz setting, mean and 3 sigma         3000 to 5000 Hz   3013 to 4947 Hz
+Cutoff, 10 kHz setting, mean and 3 sigma        7500 to 12500 Hz  7580 to 12387 Hz
+Cutoff, 20 kHz setting, mean and 3 sigma        15 to 25 kHz      15184 to 24795 Hz
+Cutoff, 20 kHz setting, samples at typical      15 to 25 kHz      18747 to 19815 Hz
+Passband shape, samples at slow and fast        at most 1.0 dB    0.12 to 0.85 dB
+Largest biquad Q over Butterworth, typical      at most 1.5       1.035 to 1.087
 samples
 ==============================================  ================  =================
 
 The first three rows and the passband shape row are project rows. Over the 48 samples the
-3 sigma ends are 3032 to 4876 Hz, 7612 to 12093 Hz and 15325 to 24199 Hz, also inside the
-windows.
+3 sigma ends are 3019 to 4934 Hz, 7560 to 12390 Hz and 15180 to 24780 Hz, also inside the
+windows, by 0.6 to 0.9 % at the nearer end.
 
 Every mismatch row is met over CI's 16 samples. The design's own target of 1 % of cutoff
-sigma is missed at every locked corner: 1.05 to 1.65 % over 48 samples, highest in the
-4 kHz setting at slow. About 1.0 to 1.2 % of it is the draw that all six OTAs share (bias
-pair, vbn diode, bank units and vtune master; shared_mismatch, doc/design_review.rst, S1),
-and the rest is the OTAs' own mirrors, of which the cutoff takes a third of each
-integrator's gm error (doc/design.rst, section 3.1.1). The 4 kHz setting runs the mirrors at
-2 units, where the NMOS copies' gm/ID is higher than at 10 units (21 against 15 at
-typical). The target stands in signoff/pending.
+sigma is missed at every locked corner: 1.32 to 1.97 % over 48 samples, highest in the
+4 kHz setting at slow. Most of it is the draw that all six OTAs share (bias pair, vbn
+diode, bank units and vtune master; shared_mismatch, 16 samples at typical, 1.53 to 1.67 %
+of tail current), and the rest is the OTAs' own mirrors, of which the cutoff takes
+a third of each integrator's gm error (doc/design.rst, section 3.1.1). The 4 kHz setting
+runs the mirrors at 2 units, where the NMOS copies' gm/ID is higher than at 10 units (20.7
+against 14.1 at typical). The target stands in signoff/pending. The previous OTA, with a
+0.5 um pair and plain copies, read 1.05 to 1.65 % over its own 48 samples.
 
 The passband shape under mismatch is given below beside the nominal figure. The row
 judges the samples at slow and fast. The typical samples are shown for reference. Over the
-48 samples the shape exceeds 1.0 dB in one sample at typical and two at slow, worst in the
-4 kHz setting, where a stage's two OTAs differ most in gm and so move its Q. This stands in
-signoff/pending.
+48 samples the shape exceeds 1.0 dB in two samples at slow (1.23 dB at worst), where a
+stage's two OTAs differ most in gm and so move its Q. This stands in signoff/pending.
 
 =======  =========  ===================  ===================
 Corner   Nominal    Worst of CI's 16     Worst of 48
 =======  =========  ===================  ===================
-typical  0.23 dB    0.66 dB              1.26 dB
-slow     0.39 dB    0.63 dB              1.62 dB
-fast     0.36 dB    0.72 dB              0.88 dB
+typical  0.12 dB    0.59 dB              0.83 dB
+slow     0.34 dB    0.85 dB              1.23 dB
+fast     0.44 dB    0.75 dB              0.75 dB
 =======  =========  ===================  ===================
 
 Over CI's 16 samples at typical, the largest biquad Q over its Butterworth Q has a mean of
-1.098 and a sigma of 0.011.
+1.061 and a sigma of 0.014.
 
-6. Crossing corners
--------------------
+6. Temperature, supply and crossing corners
+-------------------------------------------
+
+6.1 Ends of the temperature and supply range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The untrimmed cutoff falls with temperature, by about 0.07 %/K in the 4 kHz setting and
+under 0.01 %/K in the 20 kHz setting, and rises by 1.4 to 1.8 % from 1.62 to 1.98 V, so its
+window ends on slow silicon hot at low supply and on fast silicon cold at high supply.
+signoff/extremes.toml holds the untrimmed cutoff rows there (CI, S+E, SIGNOFF PASS). The
+table gives the cutoff in Hz, whose window is 0.75 to 1.25 of the setting.
+
+=========================================  ========  =========  =========  ========
+Corner                                     4 kHz     10 kHz     20 kHz     Cutoff
+=========================================  ========  =========  =========  ========
+ss, high passives, 70 C, 1.62 V            3052      7819       15874      met
+ff, low passives, 0 C, 1.98 V              4908      12008      23774      met
+=========================================  ========  =========  =========  ========
+
+The drift of each setting is given in doc/design.rst, section 3.2.1. Only the ac bench
+runs at these two corners.
+
+6.2 Crossings
+~~~~~~~~~~~~~
 
 The corners that cross the locked ones are run once outside CI (``make crossings``, S+E,
 benches ac, ota_gm, startup and stability). The table below gives the untrimmed cutoff of
@@ -484,47 +509,47 @@ each setting, whose window is 0.75 to 1.25 of the setting.
 ===============================  ========  =========  =========  ========
 Crossing                         4 kHz     10 kHz     20 kHz     Cutoff
 ===============================  ========  =========  =========  ========
-ss, 0 C, 1.98 V                  3328 Hz   8288 Hz    16646 Hz   met
-ff, 70 C, 1.62 V                 4478 Hz   11110 Hz   22104 Hz   met
-tt, high passives, 0 C           3110 Hz   7716 Hz    15423 Hz   met
-tt, low passives, 70 C           4856 Hz   12131 Hz   24367 Hz   met
-ss, low passives, 0 C, 1.62 V    5496 Hz   13598 Hz   27122 Hz   missed
-tt, low passives, 0 C            5347 Hz   13178 Hz   26113 Hz   missed
-ff, high passives, 70 C, 1.98 V  2743 Hz   6869 Hz    13872 Hz   missed
-tt, high passives, 70 C          2835 Hz   7120 Hz    14408 Hz   missed
+ss, 0 C, 1.98 V                  3254 Hz   8124 Hz    16193 Hz   met
+ff, 70 C, 1.62 V                 4642 Hz   11689 Hz   23458 Hz   met
+tt, high passives, 0 C           3034 Hz   7535 Hz    14984 Hz   missed
+tt, low passives, 70 C           4967 Hz   12555 Hz   25262 Hz   missed
+ss, low passives, 0 C, 1.62 V    5492 Hz   13519 Hz   27064 Hz   missed
+tt, low passives, 0 C            5195 Hz   12745 Hz   25298 Hz   missed
+ff, high passives, 70 C, 1.98 V  2734 Hz   6979 Hz    14119 Hz   missed
+tt, high passives, 70 C          2888 Hz   7384 Hz    14956 Hz   missed
 ===============================  ========  =========  =========  ========
 
-The untrimmed cutoff spans 0.69 to 1.37 of each setting over the crossings, 13872 to
-27122 Hz in the 20 kHz setting (``make crossings``, run of 2026-12-25). The passives alone
-span 1.69 to 1: with the transistors at tt and 27 C, the 20 kHz setting runs from
-15.02 kHz with high passives to 25.43 kHz with low passives (``signoff sim
-tools/crossings.toml ac --at temp=27`` at the two tt crossings, S+E). The window is 1.67 to 1, so
-no untrimmed design whose time constant is R Cmim can hold every crossing, and the centring
-on the locked corners leaves four of them outside. The tuned mode (section 12) holds
-every crossing within 5 %.
+The untrimmed cutoff spans 0.68 to 1.37 of each setting over the crossings, 14119 to
+27064 Hz in the 20 kHz setting (``make crossings``, run of 2026-12-25). The passives alone
+span 1.69 to 1, so no untrimmed design whose time constant is R Cmim can hold every
+crossing, and the centring on the locked corners and on the ends of section 6.1 leaves six
+of them outside. With the smaller temperature drift, the two crossings of typical
+transistors where the drift used to pull the cutoff back (high passives at 0 C, low
+passives at 70 C) now miss by up to 1.1 %. The tuned mode (section 12) holds every
+crossing within 5 %.
 
 The other rows of these benches at the crossings are given below.
 
 ==========================================  ===============================================
 Row                                         Crossings
 ==========================================  ===============================================
-20 kHz to 4 kHz ratio, 4.9 to 5.1           4.883 to 5.083, missed at tt, low passives,
-                                            0 C (4.883)
-Passband against Butterworth, at most 0.5   0.33 to 0.50 dB, met (0.497 dB at ff, high
-                                            passives)
-Attenuation at 160 kHz, at least 60 dB      97.4 to 142.3 dB, met
-Bias start-up, at most 200 µs               65 to 170 µs, met
-Phase margin, at least 60 deg               82.2 to 84.5 deg, met
-Biquad Q over Butterworth, 0.9 to 1.5       0.940 to 1.106, met
-Bias pair VSD, at least 4 UT                6.3 to 21.2 UT, met
-vtune master pair VSD, at least 4 UT        4.6 to 33.0 UT, met
+20 kHz to 4 kHz ratio, 4.9 to 5.1           4.870 to 5.179, missed at tt, low passives,
+                                            0 C (4.870), ff, high passives, 70 C (5.164)
+                                            and tt, high passives, 70 C (5.179)
+Passband against Butterworth, at most 0.5   0.32 to 0.47 dB, met (0.465 dB at tt, low
+                                            passives, 70 C)
+Attenuation at 160 kHz, at least 60 dB      103.3 to 139.8 dB, met
+Bias start-up, at most 200 µs               69 to 174 µs, met
+Phase margin, at least 60 deg               82.1 to 84.5 deg, met
+Biquad Q over Butterworth, 0.9 to 1.5       0.955 to 1.071, met
+Bias pair VSD, at least 4 UT                6.3 to 21.1 UT, met
+vtune master pair VSD, at least 4 UT        4.9 to 33.6 UT, met
 ==========================================  ===============================================
 
 The two VSD rows are from the bias_headroom bench at the same corners (``signoff sim
-tools/crossings.toml bias_headroom``). An earlier run of the stability bench read 0 deg of
-phase margin at ss with low passives, because the unwrap started a turn high; the bench
-now folds the crossover phase. The wake, noise, THD, step and coupling benches were not
-run at the crossings.
+tools/crossings.toml bias_headroom``). The stability bench folds the crossover phase into
+(-360, 0] degrees, because at ss with low passives its unwrap once started a turn high.
+The wake, noise, THD, step and coupling benches were not run at the crossings.
 
 7. Power-down and wake-up
 -------------------------
@@ -548,38 +573,38 @@ response, noise_density and wake_trace benches at the locked corners, and from t
 of ``make thd-sweep``. Each names its source in its title.
 
 The response of the three settings at the three corners (S+E). The stopband flattens
-between about -120 and -145 dB above a notch at 45 to 250 kHz, where the signal reaches
-the output past the filter through the device capacitances. At 1 MHz the gain is -118.4
-to -133.6 dB over the settings and corners.
+between about -110 and -145 dB above a notch at 30 to 170 kHz, where the signal reaches
+the output past the filter through the device capacitances. At 1 MHz the gain is -109.0
+to -135.9 dB over the settings and corners.
 
 .. image:: response.png
 
 The output noise density of each setting at the three corners (.noise, S+E). Flicker
 noise dominates the lower part of the band, and the density peaks near the cutoff. Over
-20 Hz to 20 kHz the 4 and 10 kHz settings integrate 90.9 and 92.3 µVrms at typical,
-81.9 and 83.4 µVrms at slow and 104.4 and 105.1 µVrms at fast, against 82.5, 79.8 and
-80.0 µVrms in the 20 kHz setting that the noise row judges.
+20 Hz to 20 kHz the 4 and 10 kHz settings integrate 88.8 and 89.1 µVrms at typical,
+80.4 and 81.3 µVrms at slow and 101.5 and 100.2 µVrms at fast, against 77.6, 76.5 and
+72.4 µVrms in the 20 kHz setting that the noise row judges.
 
 .. image:: noise.png
 
 THD against input amplitude in the 10 kHz setting at 1 kHz, on the transistors (``make
-thd-sweep``, S+E). The second harmonic, from the short input pair's gm following its VSD,
-sets the THD at small amplitudes, and the third, from the pair's tanh, takes over above
-about 300 mVpp at slow and 450 mVpp at typical. THD reaches -40 dBc at the amplitudes below,
-and the dynamic range is that amplitude in rms over the 20 kHz setting's output noise at
-the same corner.
+thd-sweep``, S+E). The second and third harmonics are near each other at 100 mVpp, and the
+third, from the pair's tanh, takes over above about 200 mVpp. THD reaches -40 dBc at the
+amplitudes below, and the dynamic range is that amplitude in rms over the 20 kHz setting's
+output noise at the same corner.
 
-=======  ==========  =============  ==========  ============  =============
-Corner   100 mVpp    h2, h3         -40 dBc at  Output noise  Dynamic range
-=======  ==========  =============  ==========  ============  =============
-typical  -57.3 dBc   -57.5, -71.2   477 mVpp    82.5 µVrms    66.2 dB
-slow     -55.7 dBc   -56.3, -64.7   353 mVpp    79.8 µVrms    63.9 dB
-fast     -58.5 dBc   -58.6, -79.5   615 mVpp    80.0 µVrms    68.7 dB
-=======  ==========  =============  ==========  ============  =============
+=======  ==========  =============  ==============  ============  ==============
+Corner   100 mVpp    h2, h3         -40 dBc at      Output noise  Dynamic range
+=======  ==========  =============  ==============  ============  ==============
+typical  -66.0 dBc   -67.5, -72.1   566 mVpp        77.6 µVrms    68.2 dB
+slow     -63.4 dBc   -66.1, -66.9   432 mVpp        76.5 µVrms    66.0 dB
+fast     -69.5 dBc   -70.9, -78.2   over 700 mVpp   72.4 µVrms    over 70.7 dB
+=======  ==========  =============  ==============  ============  ==============
 
 The design targets of the symmetrical OTA, -60 dBc at 100 mVpp at every corner, -40 dBc
-at 380 mVpp or more at slow and 64 dB of dynamic range at every corner, are missed where
-the table shows, and stand in signoff/pending (doc/failures.rst, 1.27 and 1.30).
+at 380 mVpp or more at slow and 64 dB of dynamic range at every corner, are met. With the
+0.5 um pair they were not (-55.7 dBc, 353 mVpp and 63.9 dB at slow, doc/failures.rst, 1.27
+and 1.30).
 
 .. image:: thd_amplitude.png
 
@@ -590,12 +615,12 @@ biquad_high_q is drawn by tools/layout/biquad_high_q.py, whose OTA is one functi
 placed twice. Each side of an OTA's input pair is six two-finger units over two strips
 (ABBABA and BAABAB) with an off dummy at both ends. The eight loads and two copies form one
 NMOS row, L R L R C D L R L R between dummies, so each copy stands at the centroid of its
-own four loads, and the PMOS mirror is one strip ordered diode, output, output, diode
-between dummies. The hold switches stand first in their row, so their lines stay off c1
-and couple 0.2, 0.3 and 0.4 fF from hold, run and vcm into c1 in extraction. The 28 MIM
-units (7 of C1, 21 of C2) share one centroid inside a ring of dummies, with vss straps
-between the C1 and C2 top-plate straps. The block is 398.8 by 207.9 µm (82916 µm²) and
-carries 1426 fF of extracted wiring capacitance, of which 7.3 fF is from c1 to out. It
+own four loads, and the copies' two self-cascodes share a strip of their own between
+dummies. The PMOS mirror is one strip ordered diode, output, output, diode between
+dummies. The hold switches stand first in their row, so their lines stay off c1. The 28
+MIM units (7 of C1, 21 of C2) share one centroid inside a ring of dummies, with vss straps
+between the C1 and C2 top-plate straps. The block is 394.4 by 209.0 µm (82431 µm²) and
+carries 1530 fF of extracted wiring capacitance, of which 8.3 fF is from c1 to out. It
 passes the KLayout and Magic DRC and matches its schematic in LVS (``signoff run
 signoff/biquad_high_q.toml``, SIGNOFF PASS).
 
@@ -614,13 +639,13 @@ phase. The tail current rolls off as the inputs approach vdd, and the output cop
 output approaches a rail. The OTA also has its output conductance and pin capacitances.
 The biquads carry C1 and C2 as the node totals of their netlists at the corner: MIM units
 and estimated wiring for biquad_low_q and biquad_mid_q, and the extracted netlist for
-biquad_high_q, including its 7.3 fF from C1 to the output.
+biquad_high_q, including its 8.3 fF from C1 to the output.
 
 The model bench (tools/model_bench.py, CI) simulates the OTA with the control, bias, bank
 and reference in each setting at the corner and takes gm, the output conductance, the
 large-signal current, n, the phase at w0 and the pin capacitances from it. For the
-symmetrical OTA the large-signal current is a quarter of the tail, so copy comes out near
-0.25. The large-signal roll-offs are taken in the 10 kHz setting and used in all three.
+symmetrical OTA the large-signal current is a quarter of the tail, less the self-cascoded
+copies' own shortfall, so copy comes out at 0.227 to 0.237. The large-signal roll-offs are taken in the 10 kHz setting and used in all three.
 The bench then runs the model's .ac and the transistors' .ac of the macro at the same
 corner. The parameters found at typical are listed below, with the phase lag at
 w0 = gm / Ceq and the single pole it corresponds to.
@@ -628,27 +653,28 @@ w0 = gm / Ceq and the single pole it corresponds to.
 =========  ========  ======  =====  ========  ========  =========  ===========
 Setting    itail     copy    n      gm        gout      Lag at w0  Pole
 =========  ========  ======  =====  ========  ========  =========  ===========
-4 kHz      159.9 nA  0.254   1.60   0.491 µS  1.55 nS   0.88 deg   65 w0
-10 kHz     419.3 nA  0.252   1.68   1.217 µS  3.12 nS   0.99 deg   58 w0
-20 kHz     890.8 nA  0.251   1.78   2.430 µS  5.22 nS   1.10 deg   52 w0
+4 kHz      176.7 nA  0.235   1.66   0.484 µS  0.30 nS   0.99 deg   58 w0
+10 kHz     485.2 nA  0.231   1.79   1.207 µS  0.90 nS   1.08 deg   53 w0
+20 kHz     1067 nA   0.227   1.95   2.407 µS  2.14 nS   1.16 deg   49 w0
 =========  ========  ======  =====  ========  ========  =========  ===========
 
-At slow and fast the pole stands at 63 and 69 w0 in the 4 kHz setting and at 51 and 54 w0
+At slow and fast the pole stands at 57 and 60 w0 in the 4 kHz setting and at 50 and 49 w0
 in the 20 kHz setting, in line with the ota_phase bench (doc/design.rst, section 3.1.2).
-The DC gain gm / gout is 307 to 486 over the settings and corners.
+The DC gain gm / gout is 1105 to 1672 over the settings and corners, against 307 to 486
+with the plain copies.
 
 10.2 Agreement
 ~~~~~~~~~~~~~~
 
-The model's cutoff is within 0.17 % of the transistors' in every setting at every locked
+The model's cutoff is within 0.13 % of the transistors' in every setting at every locked
 corner (table of section 4). The table below gives both cutoffs from the model bench.
 
 =========  ======================  ======================  ======================
 Setting    Typical (S+E / M)       Slow (S+E / M)          Fast (S+E / M)
 =========  ======================  ======================  ======================
-4 kHz      3843.6 / 3837.8 Hz      3193.2 / 3188.8 Hz      4696.8 / 4689.6 Hz
-10 kHz     9575.2 / 9561.6 Hz      7960.4 / 7950.6 Hz      11701 / 11681 Hz
-20 kHz     19190 / 19163 Hz        15973 / 15953 Hz        23472 / 23435 Hz
+4 kHz      3832.2 / 3834.5 Hz      3207.6 / 3209.4 Hz      4703.8 / 4707.0 Hz
+10 kHz     9594.7 / 9602.1 Hz      7991.3 / 7997.1 Hz      11865 / 11876 Hz
+20 kHz     19173 / 19193 Hz        15960 / 15975 Hz        23828 / 23857 Hz
 =========  ======================  ======================  ======================
 
 10.3 Records on the model
@@ -662,30 +688,30 @@ below as attenuation from the 100 Hz gain.
 =======  =======  =========  ==========  ==========  ========  =====================
 Corner   Setting  Cutoff     At 160 kHz  At 500 kHz  At 1 MHz  Least above 160 kHz
 =======  =======  =========  ==========  ==========  ========  =====================
-typical  4 kHz    3836 Hz    202.2 dB    295.2 dB    366.2 dB  202.2 dB
-typical  10 kHz   9561 Hz    147.9 dB    220.9 dB    279.8 dB  147.9 dB
-typical  20 kHz   19157 Hz   110.5 dB    175.0 dB    223.6 dB  110.5 dB
-slow     4 kHz    3187 Hz    213.3 dB    309.2 dB    381.8 dB  213.3 dB
-slow     10 kHz   7950 Hz    157.8 dB    232.7 dB    293.1 dB  157.8 dB
-slow     20 kHz   15947 Hz   119.9 dB    185.3 dB    235.2 dB  119.9 dB
-fast     4 kHz    4684 Hz    190.1 dB    279.4 dB    348.6 dB  190.1 dB
-fast     10 kHz   11670 Hz   137.3 dB    208.1 dB    264.9 dB  137.3 dB
-fast     20 kHz   23403 Hz   100.1 dB    163.8 dB    210.7 dB  100.1 dB
+typical  4 kHz    3833 Hz    204.2 dB    300.3 dB    373.3 dB  204.2 dB
+typical  10 kHz   9599 Hz    148.1 dB    222.6 dB    282.7 dB  148.1 dB
+typical  20 kHz   19185 Hz   110.4 dB    175.4 dB    224.8 dB  110.4 dB
+slow     4 kHz    3206 Hz    214.6 dB    312.9 dB    387.4 dB  214.6 dB
+slow     10 kHz   7994 Hz    157.7 dB    233.6 dB    294.8 dB  157.7 dB
+slow     20 kHz   15967 Hz   119.8 dB    185.4 dB    235.6 dB  119.8 dB
+fast     4 kHz    4702 Hz    191.9 dB    285.1 dB    356.4 dB  191.9 dB
+fast     10 kHz   11866 Hz   136.9 dB    209.6 dB    268.1 dB  136.9 dB
+fast     20 kHz   23848 Hz   99.3 dB     163.6 dB    211.7 dB  99.3 dB
 =======  =======  =========  ==========  ==========  ========  =====================
 
 The model's stopband falls without a notch in every case, so its least attenuation from
 160 kHz to 1 MHz is the one at 160 kHz. The model has no path past the filter, so its
 stopband keeps falling where the transistors' flattens (section 8). At 160 kHz in the
-20 kHz setting the model gives 110.5, 119.9 and 100.1 dB at typical, slow and fast,
-against 119.5, 130.6 and 106.7 dB on the transistors (S+E), so the model is 6 to 11 dB
+20 kHz setting the model gives 110.4, 119.8 and 99.3 dB at typical, slow and fast,
+against 134.4, 124.5 and 114.5 dB on the transistors (S+E), so the model is 5 to 24 dB
 more pessimistic there.
 
 The model is not quoted for THD. It carries the pair's tanh and the tail and output
-roll-offs, but not the short pair's gm following its VSD, which sets the transistors'
-second harmonic. At 100 mVpp in the 10 kHz setting it gives -69.0, -63.3 and -74.0 dBc at
-typical, slow and fast against -57.3, -55.7 and -58.5 dBc on the transistors, 8 to 16 dB
-off, although its -40 dBc point at slow (358 mVpp) is near the transistors' (353 mVpp),
-where the third harmonic dominates. THD against amplitude is given from the transistors
+roll-offs, but not the pair's gm following its VSD, which adds a second harmonic on the
+transistors. At 100 mVpp in the 10 kHz setting it gives -70.1, -65.3 and -74.4 dBc at
+typical, slow and fast against -66.0, -63.4 and -69.5 dBc on the transistors, 2 to 5 dB
+off, and its -40 dBc points (535, 407 and 778 mVpp) lie within 6 % of the transistors' at
+typical and slow (566 and 432 mVpp). THD against amplitude is given from the transistors
 (``make thd-sweep``, section 8).
 
 10.4 A circuit fault that moves the model
@@ -701,16 +727,16 @@ S+E and M). The table below gives the cutoffs against the clean model bench at s
 =========  ==================  ==================  ===========
 Setting    S+E, clean / fault  M, clean / fault    Model error
 =========  ==================  ==================  ===========
-4 kHz      3193 / 4304 Hz      3189 / 4832 Hz      12.3 %
-10 kHz     7960 / 10760 Hz     7951 / 12062 Hz     12.1 %
-20 kHz     15973 / 21681 Hz    15953 / 24241 Hz    11.8 %
+4 kHz      3208 / 4311 Hz      3209 / 4729 Hz      9.7 %
+10 kHz     7991 / 10714 Hz     7997 / 11672 Hz     8.9 %
+20 kHz     15960 / 21400 Hz    15975 / 23242 Hz    8.6 %
 =========  ==================  ==================  ===========
 
-The fault moves the transistors' cutoff by 35 to 36 % and the model's by 51 to 52 %. The
+The fault moves the transistors' cutoff by 34 % and the model's by 45 to 47 %. The
 patched copy sinks twice the mirror's current at balance, so each OTA settles with its
-pair off balance, 86 to 97 mV of output offset over the cascade, and gains less than its
+pair off balance, 79 to 107 mV of output offset over the cascade, and gains less than its
 large-signal current suggests. The model has no term for that offset. The fault fails the
-cutoff rows of every setting at typical and fast, the shape row (0.55 and 0.82 dB at
+cutoff rows of every setting at typical and fast, the shape row (0.55 and 0.93 dB at
 typical and fast) and the three model rows at every corner, so the model bench flags a
 circuit change that the model does not follow.
 
@@ -770,21 +796,24 @@ cutoff from an ac run of the blocks at that code, with the tuner in place and of
 The table lists the tuned figures at the locked corners, and the 4 kHz setting's cutoff
 over 16 mismatch samples (mean and 3 sigma).
 
-===========================================  ===============  ==========  ==========  ==========
-Figure                                       Limit            Typical     Slow        Fast
-===========================================  ===============  ==========  ==========  ==========
-Tuned cutoff, 4 kHz setting                  3800 to 4200 Hz  4042        4169        3985
-Tuned cutoff, 10 kHz setting                 9500 to 10500    9769        9887        9700
-Tuned cutoff, 20 kHz setting                 19000 to 21000   19464       19722       19355
-Code, 4 / 10 / 20 kHz                        not 0 or 255     70/102/129  37/61/81    111/153/190
-Wake-up with tuning, 4 / 10 / 20 kHz, us     at most 1000     594/263/153 637/322/216 510/194/100
-Tuning, first code change to ready, us       at most 250      234         234         234
-Supply while tuning, 20 kHz setting          at most 20 uA    16.3 uA     14.0 uA     21.4 uA
-Tuned 4 kHz cutoff over mismatch, 3 sigma    3700 to 4300 Hz              3905-4430   3803-4244
-===========================================  ===============  ==========  ==========  ==========
+===========================================  ===============  ============  ============  ============
+Figure                                       Limit            Typical       Slow          Fast
+===========================================  ===============  ============  ============  ============
+Tuned cutoff, 4 kHz setting                  3800 to 4200 Hz  3965          4096          3928
+Tuned cutoff, 10 kHz setting                 9500 to 10500    10018         10068         9949
+Tuned cutoff, 20 kHz setting                 19000 to 21000   20287         20513         20162
+Code, 4 / 10 / 20 kHz                        not 0 or 255     74/101/122    40/60/74      116/156/189
+Wake-up with tuning, 4 / 10 / 20 kHz, us     at most 1000     642/285/166   678/339/227   571/263/125
+Tuning, first code change to ready, us       at most 250      234           234           234
+Supply while tuning, 20 kHz setting          at most 20 uA    19.8 uA       16.7 uA       23.7 uA
+Tuned 4 kHz cutoff over mismatch, 3 sigma    3700 to 4300 Hz                3913-4254     3768-4089
+===========================================  ===============  ============  ============  ============
 
-The supply row holds at typical, where it is specified; at fast the tuning draws 21.4 uA.
-The 3 sigma end at slow is over its limit (sigma 2.1 %) and stands in signoff/pending.
+The supply row holds at typical, where it is specified, by 0.2 uA; at fast the tuning
+draws 23.7 uA. The OTA's gm/ID is lower with the 1 um pair and the self-cascoded copies,
+and the 20 kHz threshold is 7.5 % higher than ten times the 4 kHz one (doc/design.rst,
+section 6.4), so the tuning draws more than with the 0.5 um pair (16.3 uA at typical). The
+4 kHz cutoff over mismatch has a sigma of 1.39 % at slow and 1.36 % at fast.
 
 The code is found afresh at every wake and frozen until the next one, so within a wake
 the tuned cutoff moves with temperature and supply.
@@ -793,7 +822,7 @@ the tuned cutoff moves with temperature and supply.
 ~~~~~~~~~~~~~~
 
 signoff/crossings.toml runs the untrimmed and the tuned cutoff at the eight crossings of
-section 6 (S+E).
+section 6.2 (S+E).
 
 The table gives the untrimmed and the tuned cutoff of each setting in Hz. The
 untrimmed window is 0.75 to 1.25 of the setting and the tuned one 0.95 to 1.05.
@@ -801,29 +830,34 @@ untrimmed window is 0.75 to 1.25 of the setting and the tuned one 0.95 to 1.05.
 ===============================  ===============  ===============  ================
 Crossing                         4 kHz            10 kHz           20 kHz
 ===============================  ===============  ===============  ================
-ss, 0 C, 1.98 V                  3328 / 4083      8288 / 9833      16646 / 19996
-ff, 70 C, 1.62 V                 4478 / 3985      11110 / 9739     22104 / 19466
-tt, high passives, 0 C           3109 / 4083      7716 / 9877      15422 / 19851
-tt, low passives, 70 C           4856 / 3965      12131 / 9663     24367 / 19384
-ss, low passives, 0 C, 1.62 V    5496 / 3996      13598 / 9591     27122 / 19048
-tt, low passives, 0 C            5347 / 3969      13178 / 9673     26113 / 19354
-ff, high passives, 70 C, 1.98 V  2743 / 4092      6868 / 9908      13872 / 19988
-tt, high passives, 70 C          2835 / 4145      7120 / 9909      14408 / 19869
+ss, 0 C, 1.98 V                  3254 / 4040      8124 / 10104     16193 / 20904
+ff, 70 C, 1.62 V                 4642 / 3928      11689 / 9896     23458 / 20272
+tt, high passives, 0 C           3034 / 4027      7535 / 10074     14984 / 20675
+tt, low passives, 70 C           4967 / 3897      12555 / 9850     25262 / 20131
+ss, low passives, 0 C, 1.62 V    5492 / 3905      13519 / 9746     27064 / 19797
+tt, low passives, 0 C            5195 / 3886      12745 / 9859     25298 / 20112
+ff, high passives, 70 C, 1.98 V  2734 / 4129      6979 / 10147     14119 / 20918
+tt, high passives, 70 C          2888 / 4106      7384 / 10142     14956 / 20731
 ===============================  ===============  ===============  ================
 
-The untrimmed cutoff misses its window at four crossings, because the passives alone span
-1.69 to 1 against the window's 1.67 to 1 (section 6). The tuned cutoff is within -4.8 to
-+3.6 % of each setting at all eight, and no code sits at an end of its range. The wake-up,
-noise, THD and other rows are not run in the tuned mode at the crossings.
+The untrimmed cutoff misses its window at six crossings, because the passives alone span
+1.69 to 1 against the window's 1.67 to 1 (section 6.2). The tuned cutoff is within -2.9 to
++4.6 % of each setting at all eight, and no code sits at an end of its range, though the
+20 kHz setting's code is 251 of 255 at ss with low passives and its cutoff 0.4 % under its
+upper limit at ff with high passives. The wake-up, noise, THD and other rows are not run
+in the tuned mode at the crossings.
 
 13. Known limits
 ----------------
 
-- The untrimmed cutoff leaves its window at four of the eight crossings of transistors
-  against passives, where it spans 0.69 to 1.37 of each setting (section 6). The passives
-  alone span 1.69 to 1 against the window's 1.67 to 1. The tuned mode holds them (section
-  12). At the crossings the untrimmed 20 kHz to 4 kHz ratio misses 4.9 at tt, 0 C with low
-  passives (4.883).
+- The untrimmed cutoff leaves its window at six of the eight crossings of transistors
+  against passives, where it spans 0.68 to 1.37 of each setting (section 6.2). The
+  passives alone span 1.69 to 1 against the window's 1.67 to 1. The tuned mode holds them
+  (section 12). At the crossings the untrimmed 20 kHz to 4 kHz ratio leaves 4.9 to 5.1 at
+  three of them (4.870 to 5.179).
+- The untrimmed cutoff holds its window at the ends of the temperature and supply range
+  by 1.7 to 5.8 % (section 6.1), and the 4 kHz setting's 3 sigma cutoff at slow by 0.4 %
+  over CI's 16 samples (section 5).
 - The untrimmed benches other than supply and power-down leave the tuner out, and run clk
   as a digital source on the digital view of control. THD with the clock running and the
   supply through 10 Ohm was not run. The tuned cutoff over mismatch is run in the 4 kHz
@@ -832,25 +866,20 @@ noise, THD and other rows are not run in the tuned mode at the crossings.
   MOS corners in the 4 kHz setting, and over mismatch the step at code 128 can be
   negative. The sequence has no redundant step, so a wrong early decision costs a code or
   two.
-- THD at 100 mVpp is -55.7 to -58.5 dBc, short of the symmetrical OTA's design target of
-  -60 dBc, and at slow THD reaches -40 dBc at 353 mVpp, short of 380 mVpp, for 63.9 dB of
-  dynamic range against 64 (section 8). The short input pair's gm follows its VSD; a
-  longer pair removes the second harmonic but widens the cutoff spread beyond the 3 sigma
-  rows (doc/failures.rst, 1.27).
-- The cutoff sigma is 1.05 to 1.65 % over the locked corners and settings (48 samples),
+- The cutoff sigma is 1.32 to 1.97 % over the locked corners and settings (48 samples),
   above the 1 % target, while the 3 sigma rows are met (section 5). Over 48 samples the
-  passband shape exceeds 1.0 dB in three of 144 samples at the three corners, two of them
-  at slow, while the row over CI's 16 samples is met.
-- The OTA's phase lag at w0 corresponds to one pole at 51 to 54 w0 in the 20 kHz setting
-  (10 units) and 63 to 69 w0 in the 4 kHz setting (2 units) over the three corners
+  passband shape exceeds 1.0 dB in two of 144 samples, both at slow, while the row over
+  CI's 16 samples is met.
+- The OTA's phase lag at w0 corresponds to one pole at 50 to 51 w0 in the 20 kHz setting
+  (10 units) and 58 to 61 w0 in the 4 kHz setting (2 units) over the three corners
   (ota_phase at Ceq = 20 pF). 100 w0 is not reached, because the PMOS mirror that would
   reach it widens the gm spread beyond what the 3 sigma cutoff rows allow. The drawn Q of
   each stage takes the lag into account (doc/design.rst, section 3.1.2).
 - The top level is not drawn. The stopband rows are for the schematic top level with the
   extracted biquad_high_q, and the drawn top level must keep less than 5 fF from the input
   and from the outputs of biquad_low_q and biquad_mid_q to the output (section 4).
-- The model is not quoted for THD, which it gives 8 to 16 dB low at 100 mVpp. Its
-  stopband has no feedthrough floor and is 6 to 11 dB more pessimistic at 160 kHz in the
+- The model is not quoted for THD, which it gives 2 to 5 dB low at 100 mVpp. Its
+  stopband has no feedthrough floor and is 5 to 24 dB more pessimistic at 160 kHz in the
   20 kHz setting. It carries no offset, so it does not follow the output copy fault
   (section 10.4).
 - The follower loop gains of the phase-margin row are taken on schematic probe copies of

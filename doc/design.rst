@@ -36,7 +36,7 @@ these files in every bench.
 =================  ============================================  ==============================================
 Block              Function                                      Ports
 =================  ============================================  ==============================================
-ota                Symmetrical OTA, 1:1/4 copies, PMOS mirror    inp inn out vtune vdd vss
+ota                Symmetrical OTA, self-cascoded 1:1/4 copies   inp inn out vtune vdd vss
 biquad_low_q,      Two OTAs, MIM unit arrays, hold switches      in out vtune vcm hold run vdd vss
 biquad_mid_q,
 biquad_high_q
@@ -65,40 +65,41 @@ sel1 sel0  Cutoff  Units  Enables en3 en2 en1 en0
 3.1 OTA
 ~~~~~~~
 
-The OTA is the symmetrical OTA. The input pair is pfet_01v8_lvt, 12 fingers of 10/0.5 a
+The OTA is the symmetrical OTA. The input pair is pfet_01v8_lvt, 12 fingers of 10/1 a
 side, in weak inversion with its wells on the tail. Each pair drain runs into an NMOS diode
 load of four nfet_01v8 units of 1.25/16. One more unit beside each load copies its current
-1:1/4 (B = 1/4). The right copy sinks from the output, and the left copy drives a PMOS
-mirror of two 5/4 pfet_01v8 fingers a side, which sources the same current into the output.
+1:1/4 (B = 1/4), under a 4/2 self-cascode whose gate is on the copy's gate. The right copy
+sinks from the output, and the left copy drives a PMOS mirror of two 5/4 pfet_01v8 fingers
+a side, which sources the same current into the output.
 With a differential input v the output current is B (i_left - i_right) = B gm_d v, so the
 OTA's gm is gm_d / 4 = (gm/ID)_pair I_tail / 8, as with the single-ended OTA before it, and
 the tail, the bias and the bank's unit current are unchanged. Whatever moves both drains
 alike (the tail current, the supply) reaches both copies and cancels at the output. The tail
-is two pfet_01v8 of 3/16. The OTA draws 1.25 times its tail current, about 1.11 uA at
-10 units at typical, and the whole macro 9.56 uA in the 20 kHz setting against the 12 uA
-target (supply bench).
+is two pfet_01v8 of 3/16. The OTA draws about 1.23 times its tail current, about 1.31 uA
+at 10 units at typical, and the whole macro 11.09 uA in the 20 kHz setting against the
+12 uA target (supply bench).
 
 The copies are single load units beside four load units, so the ratio is set by unit
 count alone. A first cut copied two load units through two units in series, the same ratio
 beside two load units. That copy carried 5.3 % over a quarter of its load at 2 units and
 3.6 % under at 10 units (ota_phase, typical), which moved the 20 kHz to 4 kHz ratio from
-5.06 to 4.69. One load unit carries 2.7 % and 1.3 % over its quarter at 2 and 10 units, so
-the bank's group widths of section 3.2 still hold the ratio at 4.99 to 5.00 (ac, three
-corners).
+5.06 to 4.69. With one load unit under its self-cascode, each copy carries 4.6 to 8.1 %
+under its quarter over the settings and corners, more at 10 units than at 2, and the bank's
+group widths of section 3.2 hold the 20 kHz to 4 kHz ratio at 4.98 to 5.07 at the locked
+corners (ac).
 
-Neither copy is cascoded. The PMOS mirror diode needs a VSG of 0.94 to 1.03 V at slow
-(1.62 V, 0 C), which puts the flip node, the left copy's drain, at 0.59 to 0.68 V, at or
-under the loads' VGS of 0.58 to 0.67 V, so a cascode at the loads' VDS has no room there.
-Plain, the left copy sits 76 mV under its load's VDS at slow in the 20 kHz setting and the
-right copy 143 mV over it. Their errors of -0.34 and +0.64 % leave about 0.45 mV of offset
-an OTA, and the macro's output sits within -1.47 and +1.84 mV of its input over the three
-settings and corners (offset bench), against 8.8 to 11.1 mV under it with the single-ended
-OTA. A cascode of both copies at a common VDS of about 0.3 V would fit at slow and is kept
-in reserve for DC gain. The DC gain is 341 to 583 by the operating point (ota_phase) and
-312 to 489 measured in the review (doc/design_review.rst, row 45), against 4200 to
-6300 with the old cascoded copy. OTA1's finite gain lowers a stage Q by about Q^2 / A and
-OTA2's by 1 / (2A), at most 1.4 % in biquad_high_q, and this is taken into the capacitor
-ratios with the mirror's phase.
+Both copies are self-cascoded. The PMOS mirror diode needs a VSG of 0.94 to 1.04 V at slow
+(1.62 V, 0 C), which puts the flip node, the left copy's drain, at 0.58 to 0.68 V, at or
+under the loads' VGS, so a cascode at the loads' VDS has no room there. A 4/2 device over
+each copy, with its gate on the copy's gate, has 26 times the copy's W/L and holds the
+copy's drain at 91 to 142 mV (about 4 to 5 UT) over the settings and corners, whatever the
+flip node and the output do. Plain copies followed vdd with about 4 %/V of output
+conductance at L = 16, which took 1.9 to 2.5 % of gm from 1.62 to 1.98 V (doc/failures.rst,
+1.37). Both copies stand at one VDS, so their common ratio error does not move the output,
+which sits within -0.61 and +0.37 mV of its input over the three settings and corners
+(offset bench). The DC gain is 1660 to 2720 by the operating point (ota_phase), against
+337 to 521 on a copy with the cascode gates on vdd, and the stage Q no longer carries a
+finite-gain term worth counting.
 
 3.1.1 Matching
 ^^^^^^^^^^^^^^
@@ -114,20 +115,26 @@ three. The table gives the arithmetic at typical, with gm/ID from the operating 
 =========================================  ==========  ==========
 Term                                       10 units    2 units
 =========================================  ==========  ==========
-NMOS copy, 20 against 80 um2, 0.97 mV,     1.45 %      2.05 %
-gm/ID 14.9 and 21.0
+NMOS copy, 20 against 80 um2, 0.97 mV,     1.37 %      2.01 %
+gm/ID 14.1 and 20.7
 PMOS mirror, 40 against 40 um2, 1.31 mV,   2.27 %      2.27 %
 gm/ID 17.3
-gm, half the root sum of the three         1.53 %      1.82 %
+gm, half the root sum of the three         1.49 %      1.82 %
 Tail's own draw                            0.43 %      0.78 %
-One OTA's gm                               1.59 %      1.98 %
-Offset from the copies, over gm/ID 25      1.22 mV     1.37 mV
+One OTA's gm                               1.55 %      1.98 %
+Offset from the copies, over the pair's    1.45 mV     1.53 mV
+gm/ID of 20.6 and 23.8
 =========================================  ==========  ==========
 
 The NMOS devices sit in moderate inversion, where the current error is a little under
-(gm/ID) sigma(VT), and the OTA-to-OTA gm spread measured over 16 samples (ota_phase,
-typical) is 2.12 % for the ratio of two OTAs, 1.50 % for one. The offset is a random offset
-of the copies, 2.4 mV an OTA with the pair's own VT mismatch. The cutoff moves with a third
+(gm/ID) sigma(VT). The OTA-to-OTA gm spread measured over 16 samples (ota_phase, typical)
+is 2.45 % in the 20 kHz setting and 3.40 % in the 4 kHz setting for the ratio of two OTAs,
+1.73 and 2.40 % for one, above the arithmetic. The previous OTA, with a 0.5 um pair and
+plain copies, read 1.65 and 2.57 % for the ratio on its own draw of 16 samples; the
+self-cascodes' own mismatch is under 0.2 % by arithmetic, and a copy of the present OTA
+without them read 2.26 and 3.13 %, so most of the rise comes with the 1 um pair or the
+new draw, which 16 samples cannot tell apart. The offset is a random offset of the copies,
+about 2.5 mV an OTA with the pair's own VT mismatch. The cutoff moves with a third
 of each OTA1's gm and, to first order, not with OTA2's, so the OTAs' own part of the cutoff
 sigma is about 0.8 % in the 20 kHz setting and 1.1 % in the 4 kHz setting. The shared draw
 of the bias and bank adds to it (section 3.2).
@@ -142,9 +149,9 @@ signal and the PMOS node half of it, so the lag is w0 / p_n + w0 / (2 p_p), with
     p_p / w0 = (gm/ID)_mirror / (gm/ID)_pair x Ceq / C_p.
 
 The NMOS node holds five 20 um2 units and the PMOS node 80 um2 of pfet gate. At Ceq = 20 pF
-the lag corresponds to one pole at 52, 51 and 54 w0 at 10 units (typical, slow, fast) and
-at 65, 63 and 69 w0 at 2 units (ota_phase). With each corner's own MIM capacitance it is 58
-and 70 w0 at slow and 47 and 59 w0 at fast (10 and 2 units). Units of 2.5/16 put it at 40
+the lag corresponds to one pole at 50, 51 and 50 w0 at 10 units (typical, slow, fast) and
+at 59, 58 and 61 w0 at 2 units (ota_phase). The 0.5 um pair and plain copies gave 51 to 54
+and 63 to 69 w0. Units of 2.5/16 put it at 40
 to 48 w0, with 60 % of the lag on the NMOS node. A PMOS mirror of 20 um2 a side would raise
 it to 82 w0 at typical, but it widens the gm spread by 28 %, and the 3 sigma cutoff rows at
 slow and fast leave no room for that. The plan's rule of 100 w0 is therefore not met, and
@@ -155,10 +162,13 @@ To first order the lag raises the Q of biquad_high_q by 3.5 % (slow, 2 units) to
 0.2 %. The lag scales with w0 / p and so with 1 / Cmim, and the MIM corner alone moves the
 shape by 0.35 dB between high and low capacitance. The drawn Q and Ceq therefore come from
 a minimax of the ac bench's shape figure over the settings and the three corners, with
-biquad_high_q extracted, using the response's first-order sensitivity to each stage's Q and
-to the w0 of biquad_high_q. The drawn Q is 0.931, 1.054 and 0.922 of the Butterworth Q for
-the three stages, and biquad_high_q's Ceq sits 2 % above the others. The shape is 0.23,
-0.39 and 0.36 dB at typical, slow and fast.
+biquad_high_q extracted, using the response's first-order sensitivity to each stage's unit
+counts and to the Ceq of biquad_mid_q and biquad_high_q. The drawn Q is 0.947, 1.009 and
+0.923 of the Butterworth Q for the three stages, with Ceq of 19.86, 19.24 and 19.81 pF. The
+self-cascoded copies took away the finite-gain term that had lowered each Q, so the counts
+and Ceq were found again (doc/failures.rst, 1.37). The shape is 0.12, 0.34 and 0.44 dB at
+typical, slow and fast. The first set of counts read 0.12 dB at slow and 0.68 dB at fast,
+mostly the MIM corner's lag, so the minimax leaves slow and fast near 0.4 dB.
 
 3.1.3 Range, common mode and distortion
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -167,38 +177,32 @@ A copy and a mirror output each saturate about 0.15 V from their rail, so the ou
 is set by the followers' input stage. At slow the follower's gm stays within 5 % from
 -0.25 to +0.27 V about mid-rail, and its tail current falls by 3.3 % at +0.25 V, because the
 tail has 0.46 V of VSD at mid-rail. At fast the gm falls by 5.2 % at -0.20 V and 8.4 % at
--0.25 V, where the pair's VSD drops towards 0.12 V (common-mode sweep of one OTA in the
-review).
+-0.25 V, where the pair's VSD drops towards 0.12 V (common-mode sweep of one OTA with the
+0.5 um pair in the review, not repeated with the 1 um pair, whose VSG is higher).
 
 The tail current moves by at most 0.5 % over +/-125 mV of common mode, and the copies
-cancel it. What moves is the pair's gm: the pair's VSD follows the input, and the short
-lvt channel's slope factor follows its VSD, so the gm rises 1.4 % per +100 mV and falls
-1.7 % per -100 mV at typical. In each integrator this moves w0 with the signal through the
-s C1 / gm1 term of the stage, and the second harmonic that results grows over the three
-biquads. THD at 100 mVpp and 1 kHz in the 10 kHz setting is -57.3, -55.7 and -58.5 dBc at
-typical, slow and fast, with the second harmonic at -57.5, -56.3 and -58.6 dBc (thd bench).
-The third harmonic, from the pair's tanh, reaches -40 dBc near 350 mVpp at slow (make
-thd-sweep, doc/datasheet.rst).
-
-A longer pair removes the second harmonic but takes away a drift that the cutoff window
-relies on, and three attempts are recorded in doc/failures.rst (1.27). With 12 fingers of
-20/1, the same W/L, THD at slow falls to -60.7 dBc (second harmonic -63.0 dBc). The short
-lvt pair's gm R falls by 4.4 % from slow to fast (3.235 to 3.092, ota_gm), the long one's
-rises by 0.8 % (3.133 to 3.159), so with it the cutoff spread between the slow and fast
-corners grows from 1.47 to 1.55 in the 20 kHz setting and the 3 sigma cutoff rows miss at
-fast (25171 Hz in the 20 kHz setting). The pair stays at 10/0.5, and the THD target of
--60 dBc stands in signoff/pending.
+cancel it. What moves is the pair's gm: the pair's VSD follows the input, and a short lvt
+channel's slope factor follows its VSD. A 10/0.5 pair's gm rose 1.4 % per +100 mV at
+typical, which moved each integrator's w0 with the signal, and its second harmonic set the
+THD at -57.3, -55.7 and -58.5 dBc (doc/failures.rst, 1.27). The same slope factor made the
+gm follow vdd / 2, one of the supply terms of the cutoff (doc/failures.rst, 1.37), so the
+pair is 10/1. THD at 100 mVpp and 1 kHz in the 10 kHz setting is now -66.0, -63.4 and
+-69.5 dBc at typical, slow and fast, with the second harmonic at -67.5, -66.1 and
+-70.9 dBc and the third at -72.1, -66.9 and -78.2 dBc (thd bench). The third harmonic, from
+the pair's tanh, reaches -40 dBc near 432 mVpp at slow (make thd-sweep,
+doc/datasheet.rst).
 
 3.1.4 Noise
 ^^^^^^^^^^^
 
 In one OTA closed as a follower into 20 pF in the 20 kHz setting (ota_noise, typical), the
-copies carry 63 % of the output noise power from 20 Hz to 20 kHz (29 % of it flicker), the
-PMOS mirror 18 %, the loads 14 % and the pair 5 %, so the plan's factor 2 n (1 + B), which
+copies carry 54 % of the output noise power from 20 Hz to 20 kHz (22 % of the total as
+flicker), the PMOS mirror 24 %, the loads 17 % and the pair 5 %, and the self-cascodes,
+which ota_noise does not list, about 1 %, so the plan's factor 2 n (1 + B), which
 assumes the pair dominates, does not apply. The copies have 20 um2 of gate each, under the
 40 um2 of the plan, and 40 um2 copies would save about 7 % of the noise at the price of
-160 um2 loads and a lower NMOS pole. The noise bench gives 82.5, 79.8 and 80.0 uVrms in
-the 20 kHz setting and 90.9, 81.9 and 104.4 uVrms in the 4 kHz setting (typical, slow,
+160 um2 loads and a lower NMOS pole. The noise bench gives 77.6, 76.5 and 72.4 uVrms in
+the 20 kHz setting and 88.8, 80.4 and 101.5 uVrms in the 4 kHz setting (typical, slow,
 fast), against the 150 uVrms row.
 
 3.2 Bias and bank
@@ -219,27 +223,59 @@ after a supply ramp.
 Every copy that all six OTAs share is one draw of mismatch, so it is sized for matching.
 The pair's VT mismatch moves the current by sigma(VT) / (I R), 0.53 mV over the 88 mV
 across R at 0 C or 0.60 %, the largest term. The core mirror (4/20 units), the output copy, the PMOS
-mirror (8/16) and the vbn diode add about 0.25 to 0.47 % each. The start-up kicks the
+mirror (8/16) and the vbn diode add about 0.25 to 0.47 % each. The PMOS mirror's diode xp5
+sits under a cascode xpc5 at the density of xp6's cascode, so xp5 and xp6 see one VSD and
+the 8:5 copy reads 1.600 to 1.603 at the locked corners and at both ends of the
+temperature range. Without it xp6 sat at a lower VSD than its diode, and the copy read 1.537
+to 1.587, rising with the temperature. The start-up kicks the
 NMOS mirror through a MIM-held node that is pulled to vss whenever run is low, so every
 wake starts the bias afresh.
 
-The bank's unit sinks are composite pairs on vbn (an 8/20 bottom under an 8/2 top), so the
-bank current does not follow vtune as vdd moves. Each unit has 5.6 times the W/L of the
+The bank's unit sinks are composite pairs on vbn (an 8/20 bottom under a 24/2 top), so the
+bank current does not follow vtune as vdd moves. The top holds the bottom's drain at about
+3.4 UT, and the unit current rises by about 0.3 % from 1.62 to 1.98 V, against 1 % with an
+8/2 top. Each unit has 5.6 times the W/L of the
 vbn diode, whose four composites are 2.85/40, and carries about 165 nA at typical. The
 units keep their 160 um2 each, because the vbn node must settle within the start-up row
 with the whole bank on it, and the diode is narrowed instead. The groups of 4 and 8 units
-are 6.4 % and 14.8 % wider than their count, because the pair's gm/ID falls with its
-current density. The 10 kHz and 20 kHz cutoffs then stand at 2.51 and 5.06 times the
-4 kHz cutoff at every locked corner.
+are 11.9 % and 25.3 % wider than their count, because the pair's gm/ID falls with its
+current density, and the 1 um pair's faster than the 0.5 um one's. The 10 kHz and 20 kHz
+cutoffs then stand at 2.49 to 2.52 and 4.98 to 5.07 times the 4 kHz cutoff at the locked
+corners.
 
 The vtune master is two OTA tails (four 3/16 units, 192 um2) over a two-finger lvt pair
 with its gates at vcm. That pair runs at 24 times the OTA pair's density, so it sits about
-0.1 V higher than an OTA pair and keeps at least 5.8 UT of VSD (173 mV) at ff, 70 C in the
-4 kHz setting, against a Vdsat of 56 mV, where a replica of the OTA pair would be in
-triode. The master tails then see about 0.1 V less VSD than the OTA tails, which their L of
+0.1 V higher than an OTA pair and keeps at least 6.2 UT of VSD at ff, 70 C and 4.9 UT at
+ff with high passives, against a Vdsat of about 56 mV, where a replica of the OTA pair
+would be in triode (bias_headroom). The master tails then see about 0.1 V less VSD than the OTA tails, which their L of
 16 um turns into at most 0.5 % of current at the locked corners (slow, 20 kHz setting) and
 0.8 % at ss with low passives. Two series PMOS gated by en1 and en2 release vtune to
 vdd when the bank is idle.
+
+3.2.1 Temperature and supply
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The cutoff follows gm / C, and gm = (gm/ID)_pair I_tail / 8. The bias pair sits in moderate
+inversion, so its I R grows more slowly than UT, while the OTA pair's gm/ID falls almost as
+1 / UT, and the resistor's own coefficient (+0.05 %/K) adds to the fall. The pair's gm/ID
+falls faster at the low density of the 4 kHz setting than at 10 units, so the settings
+drift differently. The supply reaches the gm only through small terms: the pair's VSD
+follows vdd / 2, and the bank units' drains and the self-cascoded copies' drains move
+little. The table gives the drift of the untrimmed cutoff from the ac bench at the locked
+corners, at ss, 70 C, 1.62 V and ff, 0 C, 1.98 V (signoff/extremes.toml) and at ss, 0 C,
+1.98 V (signoff/crossings.toml), S+E.
+
+==========================================  =========  =========  =========
+Figure                                      4 kHz      10 kHz     20 kHz
+==========================================  =========  =========  =========
+ss, 0 to 70 C at 1.62 V                     -4.9 %     -2.2 %     -0.5 %
+ff, 0 to 70 C at 1.98 V                     -4.2 %     -1.2 %     +0.2 %
+ss, 1.62 to 1.98 V at 0 C                   +1.4 %     +1.7 %     +1.5 %
+==========================================  =========  =========  =========
+
+The untrimmed cutoff then ends its window at slow silicon hot at 1.62 V and fast silicon
+cold at 1.98 V, 3052 and 4908 Hz in the 4 kHz setting, where the 0.5 um pair and plain
+copies gave 2932 and 5195 Hz (doc/failures.rst, 1.37).
 
 3.3 Reference
 ~~~~~~~~~~~~~
@@ -253,18 +289,19 @@ the mirror gate is pulled to vdd and the divider alone drives vcm.
 ~~~~~~~~~~~
 
 C1 and C2 are arrays of one equal MIM unit of at least 20 um square, written by
-tools/biquads.py. Ceq is about 20 pF, so the MIM units are 25.6 to 34.7 um square (31 and
-7, 11 and 6, 7 and 21 units). The unit side is solved from Ceq, so the counts set Q to
-within about 1 %. The drawn Q of each biquad and the Ceq of biquad_high_q, 2 % above the
-others, come from the minimax of the passband shape of section 3.1.2, which takes in the
-OTA's mirror phase and finite gain. The 2 pF load is part of C2 of biquad_high_q.
+tools/biquads.py. Ceq is about 20 pF, so the MIM units are 25.81 to 36.5 um square (30 and
+7, 10 and 5, 7 and 21 units). The unit side is solved from Ceq, so the counts set Q to
+within about 1 %. The counts and each stage's Ceq (19.86, 19.24 and 19.81 pF) come from
+the minimax of the passband shape of section 3.1.2, which takes in the OTA's mirror phase.
+The 2 pF load is part of C2 of biquad_high_q.
 
 3.5 Layout of biquad_high_q
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 biquad_high_q is drawn by tools/layout/biquad_high_q.py with gdstk. The OTA is one
 function of the script and is placed twice, each time as one row of devices under its own
-met2 channel, and its own nets (tail, left, right, flip) take the OTA's number. Each side of
+met2 channel, and its own nets (tail, left, right, flip, cmidl, cmidr) take the OTA's
+number. Each side of
 the input pair is six two-finger units that share their drain, over two strips ordered
 ABBABA and BAABAB, with an off dummy at both ends of each strip, so both sides share one
 centroid and each has two units beside a dummy. The pair sits in an lvtn well tied to the
@@ -276,7 +313,9 @@ copy xcl1 and D the right copy xcr1. The right half of the row is the left half 
 with the sides swapped, and each copy stands exactly at the centroid of its own four loads,
 so a linear gradient leaves both copy ratios at 1/4. The PMOS mirror is one strip of four
 5/4 fingers ordered D O O D (D the diode xmd, O the output xmo), which share their sources
-and drains, with an off dummy of the same size at each end.
+and drains, with an off dummy of the same size at each end. The copies' two 4/2
+self-cascodes stand side by side in a strip of their own after the loads, between off
+dummies.
 
 The hold switches stand first in the second row, so the hold and run lines are a few um
 long and never run beside c1 or the MIM array, and vss tracks separate c1 from out in both
@@ -288,7 +327,7 @@ straps in every gap. The top plates are joined by a cross of via3 under a narrow
 strap, because Magic counts met4 over capm as capacitance to the bottom plate, which the
 top plate shields in silicon. Every port is labelled on met3, and vss on met1 over a p-tap.
 
-The block's bounding box is 400.6 by 208.6 um (83575 um2). It passes the KLayout and
+The block's bounding box is 394.4 by 209.0 um (82431 um2). It passes the KLayout and
 Magic DRC and matches its schematic in LVS, and the planted fault that joins one C1 unit
 to the out strap is caught by LVS. The extracted block (capacitance only) gives the Q below
 over its design value of 1.932, the worst of the three settings at each corner
@@ -297,9 +336,9 @@ over its design value of 1.932, the worst of the three settings at each corner
 =========  ==============
 Corner     Q over design
 =========  ==============
-Typical    0.973
-Slow       0.963
-Fast       0.987
+Typical    0.980
+Slow       0.969
+Fast       0.988
 =========  ==============
 
 3.6 Behavioural model
@@ -339,12 +378,12 @@ the 20 kHz setting (ota_gm at 1.62 and 1.98 V, supply and powerdown at 1.8 V).
 =======================================  ==============================
 Item                                     Value
 =======================================  ==============================
-Bias core current, each branch           73 nA
-OTA tail current, 10 units               885 to 895 nA
-OTA gm                                   2.37 to 2.48 uS
-gm R (OTA gm times the bias resistor)    3.07 to 3.21 from 1.62 V to 1.98 V
-Supply current, whole macro              9.56 uA
-Power-down current                       0.37 uA
+Bias core current, each branch           72 nA
+OTA tail current, 10 units               1062 to 1066 nA
+OTA gm                                   2.39 to 2.42 uS
+gm R (OTA gm times the bias resistor)    3.12 to 3.17 from 1.62 V to 1.98 V
+Supply current, whole macro              11.09 uA
+Power-down current                       0.38 uA
 =======================================  ==============================
 
 5. Verification
@@ -395,11 +434,11 @@ run, so a model that drifts from the circuit fails it. It was run once on a mode
 tanh had lost its factor 2, and read 112 % against the 3 % row. The planted fault
 tests/faults/output_copy.patch draws the OTA's right copy as two load units in the
 schematic and the layout, a copy ratio of 1:1/2 on the right against 1:1/4 on the left.
-CI checks that it fails the 4 kHz cutoff row (4304 to 6347 Hz over the corners). The
-model's own cutoff moves with it, by +52 % against the transistors' +35 % at slow, because
+CI checks that it fails the 4 kHz cutoff row (4311 to 6333 Hz over the corners). The
+model's own cutoff moves with it, by +47 % against the transistors' +34 % at slow, because
 the patched OTA settles with its pair off balance and the model has no offset, so the
-model rows fail too (12.3 % at slow; doc/datasheet.rst, section 10.4). The same copy
-leaves the output 86 to 97 mV under the input, so offset_low fails on it.
+model rows fail too (9.7 % at slow; doc/datasheet.rst, section 10.4). The same copy
+leaves the output 79 to 107 mV under the input, so offset_low fails on it.
 
 The offset bench judges the output's DC level against the input pin's in every setting, by
 an operating point of the running macro. It prints signed figures, which signoff is told
@@ -423,8 +462,14 @@ samples, against 83.5 deg and 1.011, so phase_margin, q_ratio and q_ratio_mismat
 master pair twelve times wider, read master_vsd_ut 2.32 at fast against 5.87. ota_noise
 prints ota_pct, the share of the output noise that its groups explain: 99.997 % clean on
 the symmetrical OTA and 42.1 % with 10 MOhm in series with the left copy's gate, a device
-it does not list. ota_phase, which reads the symmetrical OTA's devices, gives a pole of 52
-to 65 w0 clean and 24 to 27 w0 under tests/faults/mirror_width.patch (typical, schematic).
+it does not list. ota_phase, which reads the symmetrical OTA's devices, gave a pole of 52
+to 65 w0 clean and 24 to 27 w0 under tests/faults/mirror_width.patch (typical, schematic,
+0.5 um pair). Its DC gain, which takes the self-cascode into the copy's output resistance,
+reads 1682 to 2596 at typical and 337 to 521 on a copy whose cascode gates are on vdd.
+
+signoff/extremes.toml runs the ac bench at ss, 70 C, 1.62 V and at ff, 0 C, 1.98 V. It was
+run on the macro with the 0.5 um pair and plain copies before the repair of
+doc/failures.rst, 1.37, and every row missed there (2932 to 5195 Hz in the 4 kHz setting).
 
 The bias_headroom bench judges the resistor-side pair device xm2 alone, by its own VSD in
 UT. The diode xm1 always has its VSG across it, and only the drain of xm2 is set by the
@@ -445,11 +490,12 @@ input below it at fast, by up to 56 us. With the start-up kick disabled
 
 The noise bench takes the 4 kHz setting after the 20 kHz setting in the same run, switched
 by alter. The noise_density bench, which switches by alterparam and a reset, reads the same
-90.9 uVrms in the 4 kHz setting at typical. The thd bench prints the second and third
-harmonics beside the THD. The second harmonic sets the THD at 100 mVpp and grows over the
-cascade (about -64 dBc after biquad_low_q, -59 dBc after biquad_mid_q and -58 dBc at the
-output at typical, from a run that saved the stage outputs), so the project row thd_low
-misses at every corner and stands on the pending list (section 3.1.3). The noise bench was run on a copy whose biquad_low_q reaches its first OTA
+88.8 uVrms in the 4 kHz setting at typical. The thd bench prints the second and third
+harmonics beside the THD. With the 0.5 um pair the second harmonic set the THD at 100 mVpp
+and grew over the cascade (about -64 dBc after biquad_low_q, -59 dBc after biquad_mid_q
+and -58 dBc at the output at typical, from a run that saved the stage outputs); with the
+1 um pair the project row thd_low is met at every corner (section 3.1.3). The noise bench
+was run on a copy whose biquad_low_q reaches its first OTA
 through 1 GOhm, as a nearly open via would, and the thd bench on a copy whose OTA output
 mirror is drawn 1:2, which puts the pair off balance.
 
@@ -459,30 +505,30 @@ tools/thd_sweep.py (`make thd-sweep`, outside CI) runs it and the noise bench at
 corners and writes the records in build/records, from which tools/plot_datasheet.py draws
 doc/thd_amplitude.png. The amplitude at -40 dBc is interpolated linearly between points,
 and the dynamic range is that amplitude in rms over the 20 kHz setting's output noise at the
-same corner. At slow the third harmonic limits the swing (-38.9 dBc at 400 mVpp against
--44.2 dBc for the second), and the -40 dBc point falls short of the 380 mVpp target.
+same corner. At slow the third harmonic limits the swing (-41.6 dBc at 400 mVpp against
+-56.3 dBc for the second), and the -40 dBc point is 432 mVpp against the 380 mVpp target.
 
 The figures of these benches are listed below, from ``signoff run
 signoff/drift_sieve.toml`` and ``make thd-sweep`` (S+E). The broken copies were run at
 typical unless named, on the schematic with the first cut of the symmetrical OTA (2.5/16
-units in series copies).
+units in series copies), and were not run again on the present OTA.
 
-========================  =======  =======  =======  ===================================  ===========
-Figure                    Typical  Slow     Fast     Broken copy                          Broken
-========================  =======  =======  =======  ===================================  ===========
-pair_vsd_ut               13.8     20.6     6.8      cascode gate 150 mV high, at fast    0.002
-t_4k_us                   531      668      471      start-up kick disabled               2500
-t_10k_us                  229      305      189      start-up kick disabled               2500
-t_20k_us                  125      181      94       start-up kick disabled               2500
-settle_pct                1.17     1.73     0.99     start-up kick disabled               101
-out_uvrms                 82.5     79.8     80.0     1 GOhm into biquad_low_q             484
-out_4k_uvrms              90.9     81.9     104.4    1 GOhm into biquad_low_q             295
-thd_dbc, 100 mVpp         -57.3    -55.7    -58.5    output mirror 1:2                    -49.1
-h2_dbc, 100 mVpp          -57.5    -56.3    -58.6    output mirror 1:2                    -49.1
-h3_dbc, 100 mVpp          -71.2    -64.7    -79.5    output mirror 1:2                    -75.8
--40 dBc point, mVpp       477      353      615      output mirror 1:2                    275
-Dynamic range, dB         66.2     63.9     68.7
-========================  =======  =======  =======  ===================================  ===========
+========================  =======  =======  =========  ===================================  ===========
+Figure                    Typical  Slow     Fast       Broken copy                          Broken
+========================  =======  =======  =========  ===================================  ===========
+pair_vsd_ut               13.8     20.6     6.8        cascode gate 150 mV high, at fast    0.002
+t_4k_us                   639      788      540        start-up kick disabled               2500
+t_10k_us                  275      358      220        start-up kick disabled               2500
+t_20k_us                  151      211      116        start-up kick disabled               2500
+settle_pct                0.63     1.33     0.28       start-up kick disabled               101
+out_uvrms                 77.6     76.5     72.4       1 GOhm into biquad_low_q             484
+out_4k_uvrms              88.8     80.4     101.5      1 GOhm into biquad_low_q             295
+thd_dbc, 100 mVpp         -66.0    -63.4    -69.5      output mirror 1:2                    -49.1
+h2_dbc, 100 mVpp          -67.5    -66.1    -70.9      output mirror 1:2                    -49.1
+h3_dbc, 100 mVpp          -72.1    -66.9    -78.2      output mirror 1:2                    -75.8
+-40 dBc point, mVpp       566      432      over 700   output mirror 1:2                    275
+Dynamic range, dB         68.2     66.0     over 70.7
+========================  =======  =======  =========  ===================================  ===========
 
 6. Tuned mode
 -------------
@@ -577,15 +623,25 @@ enough, and the tuned row fails.
 6.4 Sizes
 ~~~~~~~~~
 
-The master bench (benches/block/master_tb.sp, typical) gives gm_m = 16.47 uS in the 20 kHz
+The master bench (benches/block/master_tb.sp, typical) gave gm_m = 16.47 uS in the 20 kHz
 setting and 2.466 uS in the 4 kHz setting at code 100, within 1e-4 of six times one OTA on
-the same vtune. Cref is ten MIM units of 398.8 fF (3.988 pF), and Cc is 50 and Ct 1 to 8
-units of one 40 fF unit, so gamma is 0.04, 0.1 and 0.2 in the three settings and the
-threshold swing 72, 180 and 360 mV at 1.8 V. The taps are 20 kOhm units, arms of 89.5
-and a middle of one built of 16, so beta = 1/180. In the macro at typical the integrated
-swing is 35 mV a phase in the 4 kHz setting at the untrimmed current, as the arithmetic
-gives, so the balance sits at about 1.04 of the untrimmed current. Cref and beta are the
-centring knobs.
+the same vtune, with the 0.5 um pair; it was not run again with the 1 um pair. Cref is ten
+MIM units of 386.4 fF (3.864 pF), and Cc is 50 units of one 40 fF unit. Ct is 1, 2, 4 and
+8 such units, with a quarter unit more in the 4-unit group and three quarters of a unit
+more in the 8-unit group, so gamma is 0.04, 0.105 and 0.215 in the three settings and the
+threshold swing 72, 189 and 387 mV at 1.8 V. The taps are 20 kOhm units, arms of 89.5 and
+a middle of one built of 16, so beta = 1/180. In the macro at typical the integrated swing
+was 35 mV a phase in the 4 kHz setting at the untrimmed current with the 0.5 um pair, as
+the arithmetic gives, so the balance sat at about 1.04 of the untrimmed current.
+
+Cref and the part units of Ct are the centring knobs. With the 1 um pair and the
+self-cascoded copies the tuned 4 kHz cutoff came out 4.8 % above a fifth of the 20 kHz
+one, against 3.8 % before, and the three settings could no longer share one centre inside
+the crossings' 5 % (doc/failures.rst, 1.38). Cref is 3.1 % under the 3.988 pF that centred
+the 0.5 um pair, which lowers every tuned cutoff, and the part units raise the 10 and 20
+kHz settings' thresholds by 5 and 7.5 % against the 4 kHz one. The static relation of the
+master's gm to the filter's cutoff differs by only 0.5 % between the settings (model
+bench), so the part units trim an error of the tuning transient whose cause was not found.
 
 6.5 Error budget
 ~~~~~~~~~~~~~~~~
@@ -599,10 +655,11 @@ Term                                       Budget           Figure
 Code step, rounded                         1 % a step       0.34 to 0.99 % a step at typical (trim bench); up to
                                                             1.10 % at the sf, ss and fs MOS corners (one run each)
 Clock                                      +-1 %            +-1 %, straight into gm
-Settings' ratio                            +-1 %            Ct units 2 : 5 : 10, 0.074 % sigma for two units; the
-                                                            OTA mirror lag at w0, about 0.3 % between 2 and 10 units
-Master against filter, 3 sigma             2 %              1.84 % at 10 units (1.5 % an OTA over six copies), 2.4 %
-                                                            at 2 units (1.98 % an OTA)
+Settings' ratio                            +-1 %            Ct units 2 : 5.25 : 10.75 against a tuning error of 4.8 %
+                                                            between 2 and 10 units (section 6.4); 0.074 % sigma for
+                                                            two units; the OTA mirror lag at w0, about 0.3 %
+Master against filter, 3 sigma             2 %              2.12 % at 10 units (1.73 % an OTA, measured, over six
+                                                            copies), 2.94 % at 2 units (2.40 % an OTA)
 Linearity                                                   tanh of the master pair at dV = 10 mV, 0.68 % at typical
                                                             and 0.45 to 1.08 % over temperature, n and vdd, so -0.23
                                                             to +0.40 % about the centred value
@@ -619,12 +676,12 @@ Tuned cutoff, 3 sigma                      +-7.5 %          tuned bench over 16 
 6.6 Master and filter mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The OTA's gm has a sigma of 1.5 % at 10 units and 1.98 % at 2 units (section 3.1.1). Six
-copies give 0.61 % and 0.81 % for the master's mean. The plan's nine copies would take the
-supply in the 20 kHz setting while tuning to about 20 uA at typical against the 20 uA row,
-where six take it to about 18 uA. The untrimmed cutoff has a sigma of 1.05 to 1.65 %, of
-which the shared draw of bias and bank is about 1.0 to 1.2 %. Tuning removes the shared
-draw and adds the master's.
+The OTA's gm has a sigma of 1.55 % at 10 units and 1.98 % at 2 units by arithmetic, and
+1.73 and 2.40 % measured (section 3.1.1). Six copies give 0.71 % and 0.98 % for the
+master's mean from the measured figures. The plan's nine copies would take the supply in the
+20 kHz setting while tuning over the 20 uA row, where six take it to 18.4 uA at typical.
+The untrimmed cutoff has a sigma of 1.32 to 1.97 %, of which the shared draw of bias and
+bank takes most. Tuning removes the shared draw and adds the master's.
 
 6.7 Sequence and timing
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -657,7 +714,7 @@ runs during tuning.
 6.8 Supply and power-down
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-While tuning in the 20 kHz setting the master adds 6 x 1.1 uA, the taps 0.5 uA, the
+While tuning in the 20 kHz setting the master adds 6 x 1.3 uA, the taps 0.5 uA, the
 integrator 0.96 uA and the comparator 1.09 uA. The clock gate is one
 sky130_fd_sc_hd__dlclkp cell and the only load on clk. In power-down and after tuning its
 enable is low, and only its clock input and latch toggle.
