@@ -231,7 +231,8 @@ def row(y0, x0, groups, tracks):
 # ------------------------------------------------------------------------------
 # OTA
 # ------------------------------------------------------------------------------
-# tail, left, right and flip are the OTA's own nets and take its number.
+# tail, left, right, flip and the copies' cascode nodes are the OTA's own nets and take
+# its number.
 
 LOCAL = ["tail", "left", "right", "flip", "cmidl", "cmidr"]
 

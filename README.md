@@ -114,8 +114,7 @@ and ff, 70 C, 1.62 V) every setting stays within 3052 to 4908 Hz, 7819 to 12008 
 15.87 to 23.83 kHz.
 
 The drawn Q of each biquad deliberately departs from the Butterworth Q, so that the OTA's
-phase and finite gain bring the passband onto the Butterworth shape (doc/design.rst,
-section 3.1.2). The Q rows divide each stage's measured Q by its Butterworth Q.
+phase brings the passband onto the Butterworth shape (doc/design.rst, section 3.1.2). The Q rows divide each stage's measured Q by its Butterworth Q.
 
 The model rows compare the Verilog-A model (model/ota_model.va, parameters from the model
 bench at the same corner) with the transistors. The flow rows come from the stock OpenROAD
@@ -126,12 +125,11 @@ records, is doc/datasheet.rst.
 Every locked row is met, and `signoff run signoff/drift_sieve.toml` ends SIGNOFF OPEN,
 because the project rows that miss stand pending: the settling after a supply ramp with
 pd_n high in the 4 kHz and 10 kHz settings, which starts from capacitors at 0 V
-(doc/failures.rst, 1.36). THD against amplitude on the
-transistors (`make thd-sweep`, S+E) reaches -40 dBc at 566 and 432 mVpp at typical and
-slow and stays under it up to 700 mVpp at fast, a dynamic range of 68.2, 66.0 and over
-70.7 dB over the 20 kHz setting's noise, which meets the targets of 380 mVpp and 64 dB at
-slow. signoff/pending, which CI prints after every run,
-holds these, the parts of the tuned mode not run in CI (the 10 and 20 kHz settings over
+(doc/failures.rst, 1.36). THD against amplitude on the transistors (`make thd-sweep`, S+E)
+reaches -40 dBc at 566 and 432 mVpp at typical and slow and stays under it up to 700 mVpp
+at fast, a dynamic range of 68.2, 66.0 and over 70.7 dB over the 20 kHz setting's noise,
+which meets the targets of 380 mVpp and 64 dB at slow. signoff/pending, which CI prints
+after every run, holds that row, the parts of the tuned mode not run in CI (the 10 and 20 kHz settings over
 mismatch, the logic as transistors in a tuning, THD with the clock running), the shortcuts
 of the untrimmed benches (the tuner left out, clk as a digital source) and the figures
 that miss the design's own targets: the cutoff sigma (1.32 to 1.97 % over 48 samples
