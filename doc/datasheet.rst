@@ -363,16 +363,16 @@ corner. Every row of the specification is met, and so is the project row on THD 
      -
    * - Worst setup slack, slow and fast Liberty, 5 % derate
      - at least 0
-     - 486.8
+     - 486.7
      -
      - 487.1
      - F
      - ns
    * - Worst hold slack, slow and fast Liberty, 5 % derate
      - at least 0
-     - 0.184
+     - 0.186
      -
-     - 0.516
+     - 0.510
      - F
      - ns
    * - Routing DRC violations after detailed routing

@@ -422,8 +422,8 @@ input step 1.2 ms later. Each stage is judged against its own level before the s
 the step, six cutoff periods on, so a filter that never starts, or a pole pair in the
 right half-plane, leaves a residue. The planted fault tests/faults/rhp_biquad.patch wires
 both OTAs of biquad_mid_q with their inputs swapped, which turns its damping negative while
-its DC gain stays +1, and CI checks that it fails step_decay (6389 to 9144 % over the three
-corners in CI, against 0.99 to 1.73 % clean).
+its DC gain stays +1, and CI checks that it fails step_decay (419 to 9134 % over the three
+corners in CI, against 0.28 to 1.33 % clean).
 
 The coupling bench (benches/coupling.sp) builds the macro from its blocks and adds 5 fF from
 the input and from the outputs of biquad_low_q and biquad_mid_q to the output, the budget

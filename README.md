@@ -88,8 +88,8 @@ signoff/extremes.toml` in the same CI.
 | Model cutoff error, 4 kHz setting (Verilog-A against transistors) | at most 3 % | 0.059 % | 0.057 % | 0.069 % | model against S+E | met |
 | Model cutoff error, 10 kHz setting | at most 3 % | 0.077 % | 0.073 % | 0.089 % | model against S+E | met |
 | Model cutoff error, 20 kHz setting | at most 3 % | 0.103 % | 0.095 % | 0.123 % | model against S+E | met |
-| Control setup slack at 967 ns, slow and fast Liberty, 5 % derate | at least 0 ns | | 486.8 ns | 487.1 ns | routed logic | met (flow) |
-| Control hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | | 0.516 ns | 0.184 ns | routed logic | met (flow) |
+| Control setup slack at 967 ns, slow and fast Liberty, 5 % derate | at least 0 ns | | 486.7 ns | 487.1 ns | routed logic | met (flow) |
+| Control hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | | 0.510 ns | 0.186 ns | routed logic | met (flow) |
 | Control routing DRC violations | 0 | 0 | | | routed logic | met (flow) |
 | Tuned cutoff, 4 kHz setting (project row) | 3.8 to 4.2 kHz | 3.965 kHz | 4.096 kHz | 3.928 kHz | S+E, tuned bench | met |
 | Tuned cutoff, 10 kHz setting (project row) | 9.5 to 10.5 kHz | 10.018 kHz | 10.068 kHz | 9.949 kHz | S+E, tuned bench | met |
