@@ -555,7 +555,7 @@ The wake, noise, THD, step and coupling benches were not run at the crossings.
 -------------------------
 
 When pd_n is low the bias, bank and buffer are off, C1 and C2 of every biquad are held
-at vcm through transmission gates, and only the divider draws current (0.457 µA at fast).
+at vcm through transmission gates, and only the divider draws current (0.498 µA at fast).
 When pd_n rises, the bias restarts through its re-arming kick and the filter wakes from
 the held state. With the input 50 mV above or below mid-rail, the wake-up time runs from pd_n
 rising to the last time the output is more than 2 mV from its running level, which a run

@@ -93,7 +93,10 @@ Both copies are self-cascoded. The PMOS mirror diode needs a VSG of 0.94 to 1.04
 under the loads' VGS, so a cascode at the loads' VDS has no room there. A 4/2 device over
 each copy, with its gate on the copy's gate, has 26 times the copy's W/L and holds the
 copy's drain at 91 to 142 mV (about 4 to 5 UT) over the settings and corners, whatever the
-flip node and the output do. Plain copies followed vdd with about 4 %/V of output
+flip node and the output do. The plan biased the copies' cascodes from a replica of the
+flipped branch; the self-cascode needs no bias line to the six filter OTAs and the
+master's six, and keeps the OTA's ports, which is why it was taken (doc/design_review.rst,
+row 64). Plain copies followed vdd with about 4 %/V of output
 conductance at L = 16, which took 1.9 to 2.5 % of gm from 1.62 to 1.98 V (doc/failures.rst,
 1.37). Both copies stand at one VDS, so their common ratio error does not move the output,
 which sits within -0.61 and +0.37 mV of its input over the three settings and corners

@@ -844,8 +844,8 @@ at the locked corners. Its findings are rows 51 to 63.
        the first 2 um long.
      - logic bench: supply ramp with pd_n high and tune high tunes after bias_ok.
    * - 64
-     - The untrimmed cutoff leaves its window at ss, 70 C, 1.62 V and ff, 0 C, 1.98 V.
+     - Untrimmed cutoff leaves its window at ss, 70 C, 1.62 V and ff, 0 C, 1.98 V.
      - serious
-     - A 1 um pair, self-cascoded copies, wider bank tops and a cascoded bias mirror
-       diode, recentred (failure 1.37).
-     - signoff/extremes.toml in CI.
+     - 1 um pair; copies self-cascoded, not replica-biased, sparing a bias line; wider
+       bank tops; cascoded bias mirror diode (failure 1.37).
+     - signoff/extremes.toml, CI.

@@ -496,3 +496,9 @@ Figures are from the schematic unless a line says otherwise.
    for the whole run. Leaving the tuner out of the untrimmed benches, KLU in every deck
    without a noise analysis and the transistor tuning as a bench outside CI were taken;
    the budget is not met.
+
+2.35 Model bench short of roll-off points at slow
+   With the 1 um pair the tail current at slow had already fallen under 5 % of its rest
+   value at the bench's first input level (0.6 of vdd / 2 over mid-rail), so one level lay
+   on the roll-off and the model bench stopped. The levels now start at 0.3, and the bench
+   fits the knee from four or more points at every locked corner.
