@@ -805,15 +805,17 @@ Tuned cutoff, 20 kHz setting                 19000 to 21000   20287         2051
 Code, 4 / 10 / 20 kHz                        not 0 or 255     74/101/122    40/60/74      116/156/189
 Wake-up with tuning, 4 / 10 / 20 kHz, us     at most 1000     642/285/166   678/339/227   571/263/125
 Tuning, first code change to ready, us       at most 250      234           234           234
-Supply while tuning, 20 kHz setting          at most 20 uA    19.8 uA       16.7 uA       23.7 uA
+Supply, mean bias_ok to ready, 20 kHz, uA    at most 20       19.8          16.7          23.7
 Tuned 4 kHz cutoff over mismatch, 3 sigma    3700 to 4300 Hz                3913-4254     3768-4089
 ===========================================  ===============  ============  ============  ============
 
-The supply row holds at typical, where it is specified, by 0.2 uA; at fast the tuning
-draws 23.7 uA. The OTA's gm/ID is lower with the 1 um pair and the self-cascoded copies,
-and the 20 kHz threshold is 7.5 % higher than ten times the 4 kHz one (doc/design.rst,
-section 6.4), so the tuning draws more than with the 0.5 um pair (16.3 uA at typical). The
-4 kHz cutoff over mismatch has a sigma of 1.39 % at slow and 1.36 % at fast.
+The supply figures while tuning are means from bias_ok to ready, which include the bias
+start-up; the limit on them is the project's own. While the trials run the macro draws more
+than these means. The specification's supply row is the running current (section 4). The
+OTA's gm/ID is lower with the 1 um pair and the self-cascoded copies, and the 20 kHz
+threshold is 7.5 % higher than ten times the 4 kHz one (doc/design.rst, section 6.4), so the
+tuning draws more than with the 0.5 um pair (16.3 uA at typical). The 4 kHz cutoff over
+mismatch has a sigma of 1.39 % at slow and 1.36 % at fast.
 
 The code is found afresh at every wake and frozen until the next one, so within a wake
 the tuned cutoff moves with temperature and supply.
