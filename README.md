@@ -1,21 +1,20 @@
 # Drift-Sieve
 
 Drift-Sieve is a sixth-order Gm-C anti-aliasing low-pass hard macro on SKY130 for the
-audio ADC of a sensor chip's microphone and vibration channel. It has three cutoff settings
-of 4, 10 and 20 kHz, meets every row of its specification at the locked corners (0 C at
-1.62 V on slow silicon, 70 C at 1.98 V on fast silicon) and over mismatch, holds its
-untrimmed cutoff on slow silicon at 70 C and 1.62 V and on fast silicon at 0 C and 1.98 V,
-and wakes from power-down in a bounded time. Its transconductors are symmetrical OTAs, so its output has
-no systematic offset: without mismatch it sits within 2 mV of an input at mid-rail in every
-setting at the locked corners (the offset rows). Mismatch adds a random offset, which is
-not specified. By default the cutoff is untrimmed and follows
-R Cmim. At the crossings of transistors against passives it then spans 0.68 to 1.37 of each
+audio ADC of a sensor chip's microphone and vibration channel. It has three cutoff
+settings of 4, 10 and 20 kHz, meets every row of its specification at the locked corners
+(0 C at 1.62 V on slow silicon, 70 C at 1.98 V on fast silicon) and over mismatch, holds
+its untrimmed cutoff on slow silicon at 70 C and 1.62 V and on fast silicon at 0 C and
+1.98 V, and wakes from power-down in a bounded time. Its transconductors are symmetrical
+OTAs, so its output has no systematic offset: without mismatch it sits within 2 mV of an
+input at mid-rail in every setting at the locked corners (the offset rows). Mismatch adds
+a random offset, which is not specified. By default the cutoff is untrimmed and follows R
+Cmim. At the crossings of transistors against passives it then spans 0.68 to 1.37 of each
 setting, because the kit's passives alone span 1.69 to 1 against the window's 1.67 to 1.
 With tune high the macro trims every OTA's tail current at each wake against a 1.024 MHz
 clock, and the tuned cutoff holds within 5 % of each setting at the locked corners and at
-the eight crossings. It is transistor-level IP built with
-the kit's 1.8 V MOS, cap_mim_m3_1 and res_high_po. The circuit is described in
-doc/design.rst.
+the eight crossings. It is transistor-level IP built with the kit's 1.8 V MOS,
+cap_mim_m3_1 and res_high_po. The circuit is described in doc/design.rst.
 
 ```
  in ─(10 kΩ)─► biquad_low_q ─► biquad_mid_q ─► biquad_high_q ─► out (2 pF)
@@ -116,7 +115,8 @@ and ff, 70 C, 1.62 V) every setting stays within 3052 to 4908 Hz, 7819 to 12008 
 15.87 to 23.83 kHz.
 
 The drawn Q of each biquad deliberately departs from the Butterworth Q, so that the OTA's
-phase brings the passband onto the Butterworth shape (doc/design.rst, section 3.1.2). The Q rows divide each stage's measured Q by its Butterworth Q.
+phase brings the passband onto the Butterworth shape (doc/design.rst, section 3.1.2). The
+Q rows divide each stage's measured Q by its Butterworth Q.
 
 The model rows compare the Verilog-A model (model/ota_model.va, parameters from the model
 bench at the same corner) with the transistors. The flow rows come from the stock OpenROAD
@@ -131,17 +131,17 @@ pd_n high in the 4 kHz and 10 kHz settings, which starts from capacitors at 0 V
 reaches -40 dBc at 566 and 432 mVpp at typical and slow and stays under it up to 700 mVpp
 at fast, a dynamic range of 68.2, 66.0 and over 70.7 dB over the 20 kHz setting's noise,
 which meets the targets of 380 mVpp and 64 dB at slow. signoff/pending, which CI prints
-after every run, holds that row, the parts of the tuned mode not run in CI (the 10 and 20 kHz settings over
-mismatch, the logic as transistors in a tuning, THD with the clock running), the shortcuts
-of the untrimmed benches (the tuner left out, clk as a digital source) and the figures
-that miss the design's own targets: the cutoff sigma (1.32 to 1.97 % over 48 samples
-against 1 %), the passband shape over 48 samples, the shared part of the tail current, the
-OTA's effective mirror pole (50 to 61 w0 against 100) and the trim's steps at the MOS
-corners and its settling. Each 16-sample sigma carries about 18 % of uncertainty
-(doc/failures.rst, 2.21), so the sigma is recorded over 48 samples outside CI
-(doc/datasheet.rst, section 5). signoff/crossings.toml ends SIGNOFF OPEN with the untrimmed
-rows pending at the crossings of transistors against passives, where the tuned rows are
-met, and signoff/extremes.toml ends SIGNOFF PASS.
+after every run, holds that row, the parts of the tuned mode not run in CI (the 10 and 20
+kHz settings over mismatch, the logic as transistors in a tuning, THD with the clock
+running), the shortcuts of the untrimmed benches (the tuner left out, clk as a digital
+source) and the figures that miss the design's own targets: the cutoff sigma (1.32 to 1.97
+% over 48 samples against 1 %), the passband shape over 48 samples, the shared part of the
+tail current, the OTA's effective mirror pole (50 to 61 w0 against 100) and the trim's
+steps at the MOS corners and its settling. Each 16-sample sigma carries about 18 % of
+uncertainty (doc/failures.rst, 2.21), so the sigma is recorded over 48 samples outside CI
+(doc/datasheet.rst, section 5). signoff/crossings.toml ends SIGNOFF OPEN with the
+untrimmed rows pending at the crossings of transistors against passives, where the tuned
+rows are met, and signoff/extremes.toml ends SIGNOFF PASS.
 
 The stopband figures are for the schematic top level with the extracted biquad_high_q.
 The top level is not drawn, and its stopband depends on the coupling there. The drawn top
@@ -173,11 +173,12 @@ two-finger units over two strips (ABBABA and BAABAB) with an off dummy at both e
 both sides share one centroid and the same edges. The eight loads and two copies form one
 NMOS row, L R L R C D L R L R between dummies, so each copy stands at the centroid of its
 own four loads. The copies' two self-cascodes share a strip of their own between dummies,
-and the PMOS mirror is one strip ordered diode, output, output, diode between dummies. The hold switches stand first in their row, so the hold and run lines stay
-off c1 (0.2 and 0.3 fF of extracted coupling into c1), and vss straps run between the C1
-and C2 top-plate straps. The 28 MIM units of C1 and C2 share one centroid inside a ring of
-dummies (`make layout-plot` redraws the picture). The planted layout fault, one C1 unit
-joined to the output strap, is caught by LVS.
+and the PMOS mirror is one strip ordered diode, output, output, diode between dummies. The
+hold switches stand first in their row, so the hold and run lines stay off c1 (0.2 and 0.3
+fF of extracted coupling into c1), and vss straps run between the C1 and C2 top-plate
+straps. The 28 MIM units of C1 and C2 share one centroid inside a ring of dummies (`make
+layout-plot` redraws the picture). The planted layout fault, one C1 unit joined to the
+output strap, is caught by LVS.
 
 ![Layout of biquad_high_q](doc/biquad_high_q.png)
 
