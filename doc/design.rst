@@ -681,8 +681,9 @@ Tuned cutoff, 3 sigma                      +-7.5 %          tuned bench over 16 
 
 The OTA's gm has a sigma of 1.55 % at 10 units and 1.98 % at 2 units by arithmetic, and
 1.73 and 2.40 % measured (section 3.1.1). Six copies give 0.71 % and 0.98 % for the
-master's mean from the measured figures. The plan's nine copies would take the supply in the
-20 kHz setting while tuning over the 20 uA row, where six take it to 18.4 uA at typical.
+master's mean from the measured figures. Six copies keep the tuned bench's mean supply from
+bias_ok to ready in the 20 kHz setting at 19.8 uA at typical, under the project's 20 uA
+limit on it. By arithmetic the plan's nine would take it over.
 The untrimmed cutoff has a sigma of 1.32 to 1.97 %, of which the shared draw of bias and
 bank takes most. Tuning removes the shared draw and adds the master's.
 
